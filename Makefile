@@ -1,0 +1,38 @@
+# cavpeak-rx build and check
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup check test signoff lane lane-short clean
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --upgrade pip
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@echo "== pending rows (signoff/pending)"
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+lane: setup
+	$(PYTHON) benches/lane.py --corner tt --channel board --plot doc/eye_board_tt.png
+
+lane-short: setup
+	$(PYTHON) benches/lane.py --corner tt --channel package --plot doc/eye_package_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+Design notes
+============
+
+Each design failure met while building cavpeak-rx, with its cause and its fix.

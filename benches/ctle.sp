@@ -33,11 +33,11 @@ xtwo midp midn outp outn c0 c1 c2 c3 ibtwo vcctwo 0 ctle_stage_cascode
 
 * first buffer stage as load, with its network as the buffer bench sizes it
 ibbuf vcc ibbuf dc 100u
-xbuf outp outn bop bon bcp bcn blp bln ibbuf vcc 0 bw_stage rlength=1.5u cside=2u
-xlbp bcp bop ind_q6 l=0.5n
-xlbn bcn bon ind_q6 l=0.5n
-xlsp blp vcc ind_q6 l=1.2n
-xlsn bln vcc ind_q6 l=1.2n
+xbuf outp outn bop bon bcp bcn blp bln ibbuf vcc 0 bw_stage rlength=1.5u cside=1.5u
+xlbp bcp bop ind_q6 l=0.8n
+xlbn bcn bon ind_q6 l=0.8n
+xlsp blp vcc ind_q6 l=0.9n
+xlsn bln vcc ind_q6 l=0.9n
 xcwbp bop 0 cparasitic c=20f
 xcwbn bon 0 cparasitic c=20f
 

@@ -2,6 +2,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.signal import find_peaks
 
 
 class ResponseError(Exception):
@@ -51,63 +52,54 @@ class Bandwidth:
     passband_end_hz: float
 
 
-def _passband_end(freq, gain, level):
-    """Last downward crossing of level before the gain first falls 3 dB under it."""
-    deep = np.nonzero(gain < level - 3.0)[0]
-    end = deep[0] if deep.size else gain.size
-    crossings = [i for i in range(1, end + (1 if end < gain.size else 0)) if gain[i - 1] >= level > gain[i]]
-    if not crossings:
-        return None
-    index = crossings[-1]
-    fraction = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
-    return index - 1, freq[index - 1] + fraction * (freq[index] - freq[index - 1])
+PROMINENCE_DB = 0.01
 
 
-def _balance(freq, gain, level):
-    """Area of gain above level less area below, linear frequency axis, over the passband."""
-    found = _passband_end(freq, gain, level)
-    if found is None:
-        return -np.inf
-    index, stop = found
-    grid = np.append(freq[:index + 1], stop)
-    values = np.append(gain[:index + 1], level) - level
-    return float(np.trapezoid(values, grid))
-
-
-def bandwidth(freq, gain):
-    """Average-gain bandwidth of a response in dB.
-
-    The average gain is the level about which the passband ripple has equal
-    areas above and below, on a linear frequency axis, up to the last downward
-    crossing of that level. The bandwidth is where the gain first falls 3 dB
-    under the average, and the ripple is the peak-to-peak gain up to the end
-    of the passband. A monotonic roll-off gives the DC gain, the ordinary
-    3 dB bandwidth and no ripple.
-    """
-    freq, gain = _checked(freq, gain)
-    low, high = float(gain[0]) - 6.0, float(np.max(gain))
-    if _balance(freq, gain, low) < 0:
-        raise ResponseError("no passband found: the gain does not roll off 3 dB under its average")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if _balance(freq, gain, middle) >= 0:
-            low = middle
-        else:
-            high = middle
-    average = low
-
-    deep = np.nonzero(gain < average - 3.0)[0]
+def _edge(freq, gain, level):
+    """First frequency at which the gain falls under level, interpolated."""
+    deep = np.nonzero(gain < level)[0]
     if deep.size == 0:
         raise ResponseError("the gain never falls 3 dB under its average inside the sweep")
     index = deep[0]
     if index == 0:
         raise ResponseError("the sweep starts 3 dB under the average gain")
-    level = average - 3.0
     fraction = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
-    edge = float(freq[index - 1] + fraction * (freq[index] - freq[index - 1]))
+    return index, float(freq[index - 1] + fraction * (freq[index] - freq[index - 1]))
 
-    found = _passband_end(freq, gain, average)
-    stop = float(found[1]) if found else float(freq[0])
-    band = freq <= stop
-    ripple = float(np.ptp(gain[band])) if np.count_nonzero(band) > 1 else 0.0
-    return Bandwidth(average, edge, ripple, stop)
+
+def _last_extremum(gain, stop):
+    """Index of the last peak or dip before index stop, 0 when the gain only falls."""
+    peaks, _ = find_peaks(gain[:stop], prominence=PROMINENCE_DB)
+    dips, _ = find_peaks(-gain[:stop], prominence=PROMINENCE_DB)
+    found = np.concatenate([peaks, dips])
+    return int(found.max()) if found.size else 0
+
+
+def bandwidth(freq, gain):
+    """Average-gain bandwidth of a response in dB.
+
+    The passband runs from the lowest frequency to the last peak or dip
+    before the final roll-off. The average gain is the mean of the gain over
+    the passband on a linear frequency axis, so ripple areas above and below
+    it are equal. The bandwidth is where the gain first falls 3 dB under the
+    average, and the ripple is the peak-to-peak gain over the passband. A
+    monotonic roll-off gives the DC gain, the ordinary 3 dB bandwidth and no
+    ripple.
+    """
+    freq, gain = _checked(freq, gain)
+    average = float(gain[0])
+    for _ in range(100):
+        index, edge = _edge(freq, gain, average - 3.0)
+        end = _last_extremum(gain, index)
+        if end == 0:
+            updated = float(gain[0])
+        else:
+            updated = float(np.trapezoid(gain[:end + 1], freq[:end + 1]) / (freq[end] - freq[0]))
+        if abs(updated - average) < 1e-6:
+            break
+        average = updated
+    else:
+        raise ResponseError("the average gain does not settle")
+    index, edge = _edge(freq, gain, average - 3.0)
+    ripple = float(np.ptp(gain[:end + 1])) if end else 0.0
+    return Bandwidth(average, edge, ripple, float(freq[end]))

@@ -30,10 +30,22 @@ def test_ripple_about_an_average_level():
     response = np.where(freq <= 5e9, 2.0 - 0.5 * np.sin(2 * np.pi * freq / 5e9),
                         2.0 - (freq - 5e9) * 10 / 1e9)
     result = bandwidth(freq, response)
-    assert result.average_db == pytest.approx(2.0, abs=0.01)
-    assert result.bandwidth_hz == pytest.approx(5.3e9, rel=1e-3)
+    average = 2.0 - 0.5 / (1.5 * np.pi)
+    assert result.passband_end_hz == pytest.approx(3.75e9, rel=1e-3)
+    assert result.average_db == pytest.approx(average, abs=0.005)
+    assert result.bandwidth_hz == pytest.approx(5e9 + (3.0 - average + 2.0) / 10 * 1e9, rel=1e-3)
     assert result.ripple_db == pytest.approx(1.0, abs=0.01)
-    assert result.passband_end_hz == pytest.approx(5e9, rel=1e-3)
+
+
+def test_sag_before_roll_off_counts_as_ripple():
+    freq = np.linspace(0, 60e9, 60001)
+    knots = [(0, 0.0), (20, 0.0), (28, -1.5), (34, -1.5), (40, -0.5), (60, -20.5)]
+    response = np.interp(freq, [k[0] * 1e9 for k in knots], [k[1] for k in knots])
+    result = bandwidth(freq, response)
+    assert result.passband_end_hz == pytest.approx(40e9, rel=1e-3)
+    assert result.average_db == pytest.approx(-0.525, abs=0.005)
+    assert result.bandwidth_hz == pytest.approx(43.025e9, rel=1e-3)
+    assert result.ripple_db == pytest.approx(1.5, abs=0.01)
 
 
 def test_peaked_response_average_above_dc():
@@ -42,8 +54,10 @@ def test_peaked_response_average_above_dc():
     s = 1j * freq / corner
     response = gain_db(1 / (1 + s / 1.2 + s * s))
     result = bandwidth(freq, response)
-    assert 0.0 < result.average_db < float(np.max(response))
-    assert result.ripple_db == pytest.approx(float(np.max(response)) - response[0], abs=0.02)
+    peak = int(np.argmax(response))
+    assert result.passband_end_hz == pytest.approx(freq[peak], rel=1e-3)
+    assert result.average_db == pytest.approx(np.mean(response[:peak + 1]), abs=0.01)
+    assert result.ripple_db == pytest.approx(float(response[peak] - response[0]), abs=0.02)
     assert result.bandwidth_hz > corner
 
 

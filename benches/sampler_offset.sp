@@ -1,0 +1,121 @@
+sampler input offset at DAC code 0, one mismatch sample
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+ibs vcc ibs 100u
+ibd vcc ibd 100u
+
+* code 0
+vs0 s0 0 0
+vs1 s1 0 0
+vs2 s2 0 0
+vs3 s3 0 0
+vs4 s4 0 0
+vsign sign 0 0
+
+* data at the buffer's output level
+vdcm dcm 0 {vcc-0.15}
+vdp dp0 dcm pwl(0 0 40p 0 50p 0 203p 0 209p 0 328p 0 334p 0 453p 0 459p 0 700p 0)
+vdn dn0 dcm pwl(0 0 40p 0 50p 0 203p 0 209p 0 328p 0 334p 0 453p 0 459p 0 700p 0)
+rdp dp0 dp 50
+rdn dn0 dn 50
+
+* 8 GHz clock, low level, 18 ps edges
+vckp ckp0 0 pulse(1.275 1.525 10p 18p 18p 44.5p 125p)
+vckn ckn0 0 pulse(1.525 1.275 10p 18p 18p 44.5p 125p)
+rckp ckp0 ckp 50
+rckn ckn0 ckn 50
+
+xs dp dn ckp ckn qp qn offp offn ibs vcc 0 sampler
+xd offp offn s0 s1 s2 s3 s4 sign ibd vcc vdd 0 offset_dac
+
+* demux_1to2 input pair
+xqm1 dmx1 qp dmt 0 npn13G2 Nx=1
+xqm2 dmx2 qn dmt 0 npn13G2 Nx=1
+rdm1 vcc dmx1 55
+rdm2 vcc dmx2 55
+idm dmt 0 5m
+
+* alexander_pd inputs, two XOR top levels
+xqa1 pdx1 qp pdt1 0 npn13G2 Nx=1
+xqa2 pdx2 qn pdt1 0 npn13G2 Nx=1
+xqa3 pdx2 qp pdt2 0 npn13G2 Nx=1
+xqa4 pdx1 qn pdt2 0 npn13G2 Nx=1
+xqa5 pdx3 qp pdt3 0 npn13G2 Nx=1
+xqa6 pdx4 qn pdt3 0 npn13G2 Nx=1
+xqa7 pdx4 qp pdt4 0 npn13G2 Nx=1
+xqa8 pdx3 qn pdt4 0 npn13G2 Nx=1
+rpd1 vcc pdx1 690
+rpd2 vcc pdx2 690
+rpd3 vcc pdx3 690
+rpd4 vcc pdx4 690
+ipd1 pdt1 0 200u
+ipd2 pdt2 0 200u
+ipd3 pdt3 0 200u
+ipd4 pdt4 0 200u
+xcq1 qp 0 cparasitic c=5f
+xcq2 qn 0 cparasitic c=5f
+
+.control
+set num_threads=1
+option noinit
+
+* Every run starts from a reset circuit at zero input, so that one code
+* always has the same operating point. With the test values already applied
+* at time zero, the operating point failed now and then.
+* The sampler remembers its last decision by about 2 mV, so each transient
+* tests two values, one after a 0 and one after a 1, and the offset is the
+* mean of the two bisections. Data changes halfway between rising edges.
+let low_after0 = -0.12
+let high_after0 = 0.12
+let low_after1 = -0.12
+let high_after1 = 0.12
+let step = 0
+while step < 13
+  let test0 = (low_after0 + high_after0)/2
+  let test1 = (low_after1 + high_after1)/2
+  let hbefore0 = (test0 - 0.04)/2
+  let htest0 = test0/2
+  let hbefore1 = (test1 + 0.04)/2
+  let htest1 = test1/2
+  let nbefore0 = -hbefore0
+  let ntest0 = -htest0
+  let nbefore1 = -hbefore1
+  let ntest1 = -htest1
+  set pa = "$&hbefore0"
+  set pb = "$&htest0"
+  set pc = "$&hbefore1"
+  set pd = "$&htest1"
+  set na = "$&nbefore0"
+  set nb = "$&ntest0"
+  set nc = "$&nbefore1"
+  set nd = "$&ntest1"
+  reset
+  alter @vdp[pwl] = [ 0 0 40p 0 50p $pa 203p $pa 209p $pb 328p $pb 334p $pc 453p $pc 459p $pd 700p $pd ]
+  alter @vdn[pwl] = [ 0 0 40p 0 50p $na 203p $na 209p $nb 328p $nb 334p $nc 453p $nc 459p $nd 700p $nd ]
+  tran 1p 630p 0 4p
+  let difference = v(qp) - v(qn)
+  meas tran decision0 find difference at=375p
+  meas tran decision1 find difference at=625p
+  set decided0 = "$&decision0"
+  set decided1 = "$&decision1"
+  destroy all
+  if $decided0 gt 0
+    let high_after0 = test0
+  else
+    let low_after0 = test0
+  end
+  if $decided1 gt 0
+    let high_after1 = test1
+  else
+    let low_after1 = test1
+  end
+  let step = step + 1
+end
+let offset_mv = 250*(low_after0 + high_after0 + low_after1 + high_after1)
+let memory_mv = 500*(low_after0 + high_after0 - low_after1 - high_after1)
+print offset_mv memory_mv
+shell python3 -c "import os;r=lambda p,n:open('/proc/%d/%s'%(p,n)).read();ps=[os.getppid()];[ps.append(int(r(ps[-1],'stat').split()[3])) for k in range(3)];p=[q for q in ps if r(q,'comm').startswith('ngspice')][0];s=r(p,'stat').split();print('cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),1))"
+.endc
+
+.end

@@ -1,0 +1,67 @@
+* HBT master-slave data and edge sampler
+.subckt sampler dp dn ckp ckn qp qn offp offn ibias vcc vss
+
+* master loads, 150 ohm for 275 mV at 1.8 mA
+xrlm1 vcc mn vss rppd w=2u l=0.95u
+xrlm2 vcc mp vss rppd w=2u l=0.95u
+
+* master input pair, emitters are the offset ports
+* The offset current is sunk at the emitters, not at the tail, because a
+* clock-switched injection fades faster than the input current at each edge
+* and the decision would then see only part of the offset.
+xq1 mn dp offn vss npn13G2 Nx=1
+xq2 mp dn offp vss npn13G2 Nx=1
+* 175 ohm each, the threshold moves 175 ohm times the offset current. The
+* clocked step comes out about 25% above this static value.
+xre1 offn tm vss rppd w=4u l=2.43u
+xre2 offp tm vss rppd w=4u l=2.43u
+
+* master latch
+xq3 mn mp lm vss npn13G2 Nx=1
+xq4 mp mn lm vss npn13G2 Nx=1
+
+* master clock pair
+* One tail and clock pair for both halves, so their mismatch stays common
+* mode.
+xq5 tm ckn ta vss npn13G2 Nx=2
+xq6 lm ckp ta vss npn13G2 Nx=2
+
+* slave loads, 170 ohm for 275 mV at 1.6 mA
+xrls1 vcc qn vss rppd w=2u l=1.09u
+xrls2 vcc qp vss rppd w=2u l=1.09u
+
+* slave input pair and latch
+xq9 qn mp es vss npn13G2 Nx=1
+xq10 qp mn es vss npn13G2 Nx=1
+xq11 qn qp ls vss npn13G2 Nx=2
+xq12 qp qn ls vss npn13G2 Nx=2
+
+* The slave input pair kicks its old state back into the master through Cbc at
+* every rising edge. Dummies cross-couple the same Cbc to cancel most of it,
+* and without them the threshold followed the previous decision by several mV.
+xqn1 qp mp mp vss npn13G2 Nx=1
+xqn2 qn mn mn vss npn13G2 Nx=1
+
+* slave clock pair
+xq13 es ckp ts vss npn13G2 Nx=2
+xq14 ls ckn ts vss npn13G2 Nx=2
+
+* tails from 25 uA units, 1.8 mA for the master and 1.6 mA for the slave
+xmbias ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmta ta ibias vss vss sg13_lv_nmos w=2u l=0.5u m=72 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmts ts ibias vss vss sg13_lv_nmos w=2u l=0.5u m=64 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* wiring
+xcp1 mn vss cparasitic c=3f
+xcp2 mp vss cparasitic c=3f
+xcp3 qn vss cparasitic c=4f
+xcp4 qp vss cparasitic c=4f
+xcp5 offn vss cparasitic c=2f
+xcp6 offp vss cparasitic c=2f
+xcp7 lm vss cparasitic c=2f
+xcp8 es vss cparasitic c=2f
+xcp9 ls vss cparasitic c=2f
+xcp10 ta vss cparasitic c=2f
+xcp11 tm vss cparasitic c=2f
+xcp12 ts vss cparasitic c=2f
+.ends sampler

@@ -1,0 +1,32 @@
+* proportional path, steers the ring between upp and upn
+.subckt prop_path earlyp earlyn latep laten upp upn ibias vcc vss
+
+* input followers, about 115 uA each into 13 kohm
+xqf1 vcc earlyp ep vss npn13G2 Nx=1
+xqf2 vcc earlyn en vss npn13G2 Nx=1
+xqf3 vcc latep lp vss npn13G2 Nx=1
+xqf4 vcc laten ln vss npn13G2 Nx=1
+xrf1 ep vss vss rppd w=1u l=50u
+xrf2 en vss vss rppd w=1u l=50u
+xrf3 lp vss vss rppd w=1u l=50u
+xrf4 ln vss vss rppd w=1u l=50u
+
+* early sends its current to upn (slower), late to upp (faster)
+xq1 upn ep te vss npn13G2 Nx=1
+xq2 upp en te vss npn13G2 Nx=1
+xq3 upp lp tl vss npn13G2 Nx=1
+xq4 upn ln tl vss npn13G2 Nx=1
+
+* wires
+xw1 ep vss cparasitic c=2f
+xw2 en vss cparasitic c=2f
+xw3 lp vss cparasitic c=2f
+xw4 ln vss cparasitic c=2f
+xw5 upp vss cparasitic c=3f
+xw6 upn vss cparasitic c=3f
+
+* tails, a tenth of the reference each, so the step tracks the band current
+xmd ibias ibias vss vss sg13_lv_nmos w=14u l=2u ng=7 ad=4.2p as=4.2p pd=32.2u ps=32.2u
+xmte te ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.42p as=0.42p pd=3.4u ps=3.4u
+xmtl tl ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.42p as=0.42p pd=3.4u ps=3.4u
+.ends prop_path

@@ -1,4 +1,76 @@
 Design notes
 ============
 
-Each design failure met while building cavpeak-rx, with its cause and its fix.
+Each design failure met while building cavpeak-rx, with its cause and its fix. Figures are schematic unless a note says otherwise.
+
+Front end
+---------
+
+Pad strap
+   The kit's ``Rparasitic`` is not accepted as a device by the netlister, so ``rx_pad`` would not netlist. A wide rsil strap of about 0.6 Ω now joins ``pad`` and ``core``.
+
+Termination common mode at ss_hot
+   The first ``rx_term`` used a resistor-loaded error amplifier and left about -20 mV of common-mode error at ss_hot. With a DC-coupled transmitter that error pulled current through the 50 Ω path and starved the follower to 0.17 mA. The follower now runs at 1 mA and stays on at every corner. An hv PMOS mirror load cut the error to 5 mV but broke the operating point at ff_cold, so it was dropped.
+
+Operating point at ff_cold, CTLE codes 12 to 15
+   One 50 x 50 µm cap_cmim on the common-mode node made gmin stepping fail. Two 35 x 35 µm capacitors converge without stepping at every corner.
+
+Buffer
+------
+
+Ripple hidden by the average
+   An early network sagged 2.9 dB below its average gain from 10 to 40 GHz and still scored 0.65 dB of ripple, because the ripple was then measured only up to the last crossing of the average gain. The passband now ends at the last peak or dip before the final roll-off, and that design was discarded for a flatter one.
+
+Self-heating droop
+   The kit's HBT model lowers the gain below about 1 GHz by 0.65 dB at ss_hot and 1.25 dB at ff_cold. The sweep starts at 10 MHz, so this counts as ripple. It is left in, because long runs of equal bits see it too.
+
+Second stage over corners
+   Flattening stage 2 at ss_hot peaks it by 1.65 dB at ff_cold. The ss_hot response, where the ripple row binds, was chosen.
+
+Samplers and phase detection
+----------------------------
+
+Offset injected at the clocked tails
+   Current injected at the tails faded with the clock faster than the resistor current, so the clocked step was about 60% of the static one. The offset current is now sunk at the master input emitters through npn cascodes in ``offset_dac``.
+
+Slave kickback
+   The slave input pair's Cbc made the threshold follow the previous decision by about ±10 mV. Cross-coupled Cbc dummies leave about 2 mV, and the ``sampler`` bench averages a bisection after a 0 and one after a 1.
+
+Sign switch on a shared node
+   Steering one magnitude network with a sign switch left a 4.8 mV jump at code 0. Each side now has its own source network, with the sign gating the sources, so both sides carry the same capacitance.
+
+Low current in hold
+   With little current in the input pair during hold the first LSB came out about 1 mV larger than the others. 100 µA bleeds on both sides fixed it.
+
+Unequal switch paths
+   The 15 to 16 step was 7.6 mV, over the 7.5 mV limit, because bits had unequal switch paths. Every bit now has two series switches with widths in proportion to its weight.
+
+Sampler offset under mismatch
+   The kit varies each npn13G2 instance's area by 10% whatever its Nx, and the worst sample moves by 45 to 60 mV while the clock hands the tail current from the input pair to the latch, against a static offset of 14 mV. Separate tails per input emitter gave σ 14.9 mV, one tail 17.5 mV and latch degeneration 19.3 mV, so the row is still missed (see the pending list). A continuous-time gain stage ahead of the master is the next step.
+
+Clocking
+--------
+
+Quadrature under mismatch
+   The first ring (110 Ω loads, small swing, Nx=1 devices) gave σ 4.8° of I/Q error. A large-swing ring (215 Ω, about 0.3 V) with four parallel Nx=1 instances per transistor brought it to about 1.5°, because only parallel instances average the kit's per-instance area spread.
+
+Frequency spread over corners
+   In the small-swing ring the frequency followed 1/Vt, so ff_cold ran about 1.8 times faster than ss_hot at the same code. The large-swing ring plus a switched cap_cmim range bit now covers 7.2 to 8.8 GHz at every corner.
+
+DAC drift and steps
+   The DAC mirrors sat in weak inversion with unequal drain voltages, so the band current moved ±17% over corners. L = 4 µm cut this to ±12%. The narrow devices of bits 0 to 2 carried about 20% too little current and made 3.4 to 3.9% steps at band 15 to 16, and they were widened.
+
+Floating range switches
+   One mismatch sample failed to converge because the range-switch nodes floated when off. Each has a 50 kΩ rhigh keeper to ground.
+
+Bias
+----
+
+Temperature coefficient
+   Sizing the PTAT resistor for a 1.2 V bandgap gave +0.7 mV/K, because the SiGe VBE falls by only about 1 mV/K. The zero-TC point is near 1.09 V, and R1 and Rptat were resized for it.
+
+Start-up hang at ff_cold
+   The core could rest near 60 µA with Q1 and Q2 off, where the loop gain with only the resistors conducting is about one. One of the two R1 resistors is now 3% short, which lifts that loop gain above one.
+
+Core device near saturation at ss_hot
+   The follower feeding the cascode-bias node had only 0.32 V across it. Wider PMOS and a smaller cascode-bias resistor give 0.50 V.

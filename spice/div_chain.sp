@@ -1,0 +1,108 @@
+* Shared clock chain for the deserialiser branches: 4 to 2 to 1 GHz CML, 1 GHz CMOS, 250 MHz word clock
+.subckt div_chain ck4p ck4n ck2p ck2n ck1p ck1n ck1_cmos ck250 rst ibias vcc vdd vss
+
+* Bias reference
+xqref ibias ibias ref_degen vss npn13G2 Nx=1
+xrref ref_degen vss vss rppd w=1u l=5.56u
+* 1.5 kohm, 150 mV at 100 uA
+
+* 4 to 2 GHz, 0.5 mA a latch, 280 mV on 560 ohm
+* The output latch opens as ck4p falls, so ck2 edges sit half a 4 GHz period after the data edges of the lane's demultiplexers.
+xrhalf1p vcc half1p vss rppd w=1u l=1.91u
+xrhalf1n vcc half1n vss rppd w=1u l=1.91u
+xqhalf1dp half1n half2n half1_data vss npn13G2 Nx=1
+xqhalf1dn half1p half2p half1_data vss npn13G2 Nx=1
+xqhalf1hp half1n half1p half1_hold vss npn13G2 Nx=1
+xqhalf1hn half1p half1n half1_hold vss npn13G2 Nx=1
+xqhalf1c1 half1_data ck4p half1_tail vss npn13G2 Nx=1
+xqhalf1c0 half1_hold ck4n half1_tail vss npn13G2 Nx=1
+xqhalf1t half1_tail ibias half1_degen vss npn13G2 Nx=2
+xrhalf1t half1_degen vss vss rppd w=2u l=1.69u
+xchalf1p half1p vss cparasitic c=2f
+xchalf1n half1n vss cparasitic c=2f
+
+xrhalf2p vcc half2p vss rppd w=1u l=1.91u
+xrhalf2n vcc half2n vss rppd w=1u l=1.91u
+xqhalf2dp half2n half1p half2_data vss npn13G2 Nx=1
+xqhalf2dn half2p half1n half2_data vss npn13G2 Nx=1
+xqhalf2hp half2n half2p half2_hold vss npn13G2 Nx=1
+xqhalf2hn half2p half2n half2_hold vss npn13G2 Nx=1
+xqhalf2c1 half2_data ck4n half2_tail vss npn13G2 Nx=1
+xqhalf2c0 half2_hold ck4p half2_tail vss npn13G2 Nx=1
+xqhalf2t half2_tail ibias half2_degen vss npn13G2 Nx=2
+xrhalf2t half2_degen vss vss rppd w=2u l=1.69u
+xchalf2p half2p vss cparasitic c=2f
+xchalf2n half2n vss cparasitic c=2f
+
+* ck2 followers, 0.5 mA each
+xqfol2p vcc half2p ck2p vss npn13G2 Nx=1
+xqfol2n vcc half2n ck2n vss npn13G2 Nx=1
+xqsink2p ck2p ibias sink2p vss npn13G2 Nx=2
+xqsink2n ck2n ibias sink2n vss npn13G2 Nx=2
+xrsink2p sink2p vss vss rppd w=2u l=1.69u
+xrsink2n sink2n vss vss rppd w=2u l=1.69u
+xcck2p ck2p vss cparasitic c=10f
+xcck2n ck2n vss cparasitic c=10f
+* ck2 runs across four branches
+
+* 2 to 1 GHz, 0.25 mA a latch, 280 mV on 1.12 kohm
+* The output latch opens as ck2p falls, half a 2 GHz period after the first demultiplexer's outputs move.
+xrquarter1p vcc quarter1p vss rppd w=1u l=4.09u
+xrquarter1n vcc quarter1n vss rppd w=1u l=4.09u
+xqquarter1dp quarter1n quarter2n quarter1_data vss npn13G2 Nx=1
+xqquarter1dn quarter1p quarter2p quarter1_data vss npn13G2 Nx=1
+xqquarter1hp quarter1n quarter1p quarter1_hold vss npn13G2 Nx=1
+xqquarter1hn quarter1p quarter1n quarter1_hold vss npn13G2 Nx=1
+xqquarter1c1 quarter1_data ck2p quarter1_tail vss npn13G2 Nx=1
+xqquarter1c0 quarter1_hold ck2n quarter1_tail vss npn13G2 Nx=1
+xqquarter1t quarter1_tail ibias quarter1_degen vss npn13G2 Nx=1
+xrquarter1t quarter1_degen vss vss rppd w=2u l=3.66u
+xcquarter1p quarter1p vss cparasitic c=2f
+xcquarter1n quarter1n vss cparasitic c=2f
+
+xrquarter2p vcc quarter2p vss rppd w=1u l=4.09u
+xrquarter2n vcc quarter2n vss rppd w=1u l=4.09u
+xqquarter2dp quarter2n quarter1p quarter2_data vss npn13G2 Nx=1
+xqquarter2dn quarter2p quarter1n quarter2_data vss npn13G2 Nx=1
+xqquarter2hp quarter2n quarter2p quarter2_hold vss npn13G2 Nx=1
+xqquarter2hn quarter2p quarter2n quarter2_hold vss npn13G2 Nx=1
+xqquarter2c1 quarter2_data ck2n quarter2_tail vss npn13G2 Nx=1
+xqquarter2c0 quarter2_hold ck2p quarter2_tail vss npn13G2 Nx=1
+xqquarter2t quarter2_tail ibias quarter2_degen vss npn13G2 Nx=1
+xrquarter2t quarter2_degen vss vss rppd w=2u l=3.66u
+xcquarter2p quarter2p vss cparasitic c=2f
+xcquarter2n quarter2n vss cparasitic c=2f
+
+* ck1 followers, 0.5 mA each
+xqfol1p vcc quarter2p ck1p vss npn13G2 Nx=1
+xqfol1n vcc quarter2n ck1n vss npn13G2 Nx=1
+xqsink1p ck1p ibias sink1p vss npn13G2 Nx=2
+xqsink1n ck1n ibias sink1n vss npn13G2 Nx=2
+xrsink1p sink1p vss vss rppd w=2u l=1.69u
+xrsink1n sink1n vss vss rppd w=2u l=1.69u
+xcck1p ck1p vss cparasitic c=10f
+xcck1n ck1n vss cparasitic c=10f
+
+* Reference for the converter, sourced from vcc
+xqmirror pmos_gate ibias mirror_degen vss npn13G2 Nx=1
+xrmirror mirror_degen vss vss rppd w=1u l=5.56u
+xmpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpout convert_bias pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* 1 GHz to CMOS
+* Fed inverted, so ck1_cmos rises as ck1p falls, in the middle of the second demultiplexers' output bits.
+xconvert quarter2n quarter2p ck1_local convert_bias vcc vdd vss level_conv
+xbufck1 ck1_cmos ck1_local vdd vss sg13g2_buf_8
+xinvck1 ck1_inverted ck1_local vdd vss sg13g2_inv_2
+xcck1_cmos ck1_cmos vss cparasitic c=10f
+
+* Divide by 4, Johnson counter with synchronous reset
+* Clocked on the falling edge of ck1_local, so ck250 rises halfway between two shifts in the branches.
+xffa count_a count_a_inverted ck1_inverted next_a vdd vdd vss sg13g2_dfrbp_1
+xffb count_b count_b_inverted ck1_inverted next_b vdd vdd vss sg13g2_dfrbp_1
+xnora next_a count_b rst vdd vss sg13g2_nor2_1
+xnorb next_b count_a_inverted rst vdd vss sg13g2_nor2_1
+xbufck250 ck250 count_b vdd vss sg13g2_buf_8
+xcck250 ck250 vss cparasitic c=10f
+
+.ends div_chain

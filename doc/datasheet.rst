@@ -1,0 +1,272 @@
+cavpeak-rx datasheet
+====================
+
+cavpeak-rx receives 16 GBd NRZ at the pad and delivers a 128-bit word at 125 MHz in IHP SG13G2. The high-speed path is npn13G2 CML on VCC = 2.5 V. Bias, DACs, level conversion and the deserialiser's flip-flops are sg13_lv CMOS on VDD = 1.2 V. A quadrature CML ring at 8 GHz clocks two data and two edge samplers, so every unit interval (62.5 ps) is resolved at half rate.
+
+Every figure below is schematic: hand-written transistor subcircuits simulated in ngspice 45 with the kit's models, estimated wire loads as ``cparasitic`` and set junction areas. Nothing is extracted yet. Each figure names the bench that made it, run with ``signoff sim signoff/cavpeak_rx.toml BENCH --corner CORNER``.
+
+Signal path
+-----------
+
+The line enters through ``rx_pad`` (kit ESD diodes and about 200 fF a side) into ``rx_term``, two rsil 50 Ω resistors to a buffered 1.4 V common mode. Two emitter-degenerated CTLE stages follow. The first gives a low-level output through a shifted load, and the second a high-level output through an npn cascode. Both take the same 4-bit code, which switches cap_cmim banks to vss through lv NMOS and removes rppd branches through sg13_hv_nmos driven to VCC.
+
+The buffer is two load-limited ``bw_stage`` at 1.1 mA, whose loads are a two-port bandwidth-enhancing network after Pi, Chun and Heydari ("A Synthesis-Based Bandwidth Enhancement Technique for CMOS Amplifiers: Theory and Design", sections V and VI). A low-pass section (rppd in series with a shunt inductor to VCC) and a band-pass section (a bridge inductor across a cap_cmim) make up each load. The inductors are ``ind_q6`` instances at the stage's ports (Q = 6 at 8 GHz, value scaled by ``lscale``), so the core can be drawn and extracted without them.
+
+The buffer drives four HBT master-slave samplers. Data samplers take I and IB, edge samplers Q and QB. Each data sampler has its own ``offset_dac``, a sign-magnitude current DAC injected at the master's input emitters. The Alexander phase detector retimes early and late to the 8 GHz clock, ``prop_path`` steers ±0.6% of the ring's frequency from them, and ``el_latch`` holds them at 1 GHz for the logic. Two CML 1:2 demultiplexers clocked at 4 GHz from ``div2`` give the four 4 GBd streams.
+
+Buffer network
+--------------
+
+Output capacitance Co and load capacitance CL of each stage, from the ``buffer`` bench's operating point at 1 GHz (bridge capacitor subtracted). CL exceeds Co in both stages, so the shunt branch of the symmetric network is dropped beside Co, at the collector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage 1 Co / CL (fF)
+     - stage 2 Co / CL (fF)
+   * - tt
+     - 6.7 / 22.0
+     - 10.8 / 42.1
+   * - ss_hot
+     - 7.3 / 23.5
+     - 11.3 / 47.1
+   * - ff_cold
+     - 6.2 / 20.7
+     - 10.5 / 37.3
+
+.. list-table:: Network values
+   :header-rows: 1
+
+   * - stage
+     - rppd load (w = 2 µm)
+     - bridge cap_cmim
+     - shunt inductor
+     - bridge inductor
+   * - 1
+     - l = 1.5 µm
+     - 1.5 x 1.5 µm
+     - 0.9 nH
+     - 0.8 nH
+   * - 2
+     - l = 1.5 µm
+     - 1.8 x 1.8 µm
+     - 1.0 nH
+     - 1.14 nH
+
+Bandwidth is measured against the average passband gain. The passband runs to the last peak or dip before the final roll-off, the average is the mean gain over it on a linear frequency axis, and the bandwidth is where the gain first falls 3 dB under that average. Ripple is the peak-to-peak gain over the passband. The reference is the same two stages with the inductor ports shorted and the load resistors resized to the same average gain.
+
+Block results
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - CTLE boost at 8 GHz, lowest code (dB)
+     - ctle
+     - 1.01
+     - 1.09
+     - 0.97
+     - ≤ 3 at ss_hot
+   * - CTLE boost at 8 GHz, highest code (dB)
+     - ctle
+     - 17.87
+     - 19.08
+     - 16.21
+     - ≥ 14 at ss_hot
+   * - termination per side (Ω)
+     - ctle
+     - 49.9
+     - 69.5
+     - 34.4
+     -
+   * - buffer DC gain (dB)
+     - buffer
+     - 16.60
+     - 13.99
+     - 19.34
+     - ≥ 10
+   * - buffer bandwidth (GHz)
+     - buffer
+     - 47.5
+     - 42.5
+     - 51.7
+     - ≥ 12 at ss_hot
+   * - buffer ripple (dB)
+     - buffer
+     - 1.18
+     - 0.65
+     - 2.89
+     - < 1.5 at ss_hot
+   * - bandwidth-enhancement ratio
+     - buffer
+     - 4.48
+     - 4.71
+     - 4.27
+     - ≥ 2.0 at ss_hot
+   * - ring, lowest frequency (GHz)
+     - osc
+     - 4.67
+     - 3.75
+     - 6.37
+     - ≤ 7.2
+   * - ring, highest frequency (GHz)
+     - osc
+     - 13.65
+     - 10.30
+     - 19.51
+     - ≥ 8.8
+   * - smallest band overlap (MHz)
+     - osc
+     - 98.7
+     - 102.1
+     - 239
+     - ≥ 0
+   * - proportional step (%)
+     - osc
+     - 0.627
+     - 0.575
+     - 0.641
+     -
+   * - offset DAC span, positive (mV)
+     - sampler
+     - 98.3
+     - 102.4
+     - 93.5
+     - ≥ 80
+   * - offset DAC span, negative (mV)
+     - sampler
+     - 98.4
+     - 102.5
+     - 93.7
+     - ≥ 80
+   * - offset DAC largest step (mV)
+     - sampler
+     - 5.77
+     - 5.88
+     - 5.88
+     - ≤ 7.5
+   * - offset DAC smallest step (mV)
+     - sampler
+     - 4.46
+     - 4.59
+     - 4.22
+     - ≥ 2.5
+   * - bandgap voltage (V)
+     - bias
+     - 1.090
+     - 1.090
+     - 1.087
+     -
+   * - bias output current (µA)
+     - bias
+     - 99.9
+     - 90.1
+     - 111.1
+     -
+
+The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of σ 1.57° with a 3σ span of -4.40 to 5.05°, just over the ±5° limit. ``sampler_offset`` gives σ 17.5 mV with a 3σ span of -56 to +49 mV, over the ±40 mV limit. Both stand on the pending list.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+     - supply current (tt)
+   * - ``rx_pad``
+     - ``pad core vcc vss``
+     - none
+   * - ``rx_term``
+     - ``inp inn vcm vcc vss``
+     - 1.0 mA
+   * - ``ctle_stage``, ``ctle_stage_cascode``
+     - ``inp inn outp outn c0 c1 c2 c3 ibias vcc vss``
+     - 6.0 mA, 6.1 mA
+   * - ``bw_stage``
+     - ``inp inn outp outn colp coln loadp loadn ibias vcc vss`` (parameters ``rlength``, ``cside``)
+     - 1.1 mA
+   * - ``ind_q6``
+     - ``a b`` (parameter ``l``)
+     - none
+   * - ``sampler``
+     - ``dp dn ckp ckn qp qn offp offn ibias vcc vss``
+     - 3.5 mA
+   * - ``offset_dac``
+     - ``outp outn s0 s1 s2 s3 s4 sign ibias vcc vdd vss``
+     - 0.35 to 0.85 mA
+   * - ``ring_osc``
+     - ``ip in qp qn iband ifine upp upn iprop range ibias vcc vss``
+     - 6.1 to 8.3 mA
+   * - ``osc_dac``
+     - ``iband ifine b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 ibias vcc vdd vss``
+     - 0.5 to 0.7 mA at VDD
+   * - ``prop_path``
+     - ``earlyp earlyn latep laten upp upn ibias vcc vss`` (``ibias`` from the ring's ``iprop``)
+     - 0.5 mA
+   * - ``clk_buf``
+     - ``inp inn outp outn ibias vcc vss``
+     - 4.8 mA
+   * - ``alexander_pd``
+     - ``d0p d0n e0p e0n d1p d1n e1p e1n ckp ckn earlyp earlyn latep laten ibias vcc vss``
+     - 5.1 mA
+   * - ``el_latch``
+     - ``earlyp earlyn latep laten ckp ckn qearlyp qearlyn qlatep qlaten ibias vcc vss``
+     - 1.2 mA
+   * - ``div2``
+     - ``ckp ckn outp outn ibias vcc vss``
+     - 6.1 mA (designed)
+   * - ``demux_1to2``
+     - ``dp dn ckp ckn q0p q0n q1p q1n ibias vcc vss`` (parameter ``rate``)
+     - 5, 2.5, 1.25 mA (designed)
+   * - ``div_chain``
+     - ``ck4p ck4n ck2p ck2n ck1p ck1n ck1_cmos ck250 rst ibias vcc vdd vss``
+     - 4.3 mA (designed)
+   * - ``level_conv``
+     - ``inp inn out ibias vcc vdd vss``
+     - 0.30 mA, 75 µA at VDD
+   * - ``deser_branch``
+     - ``dp dn ck2p ck2n ck1p ck1n ck1_cmos ck250 q0 ... q15 ibias vcc vdd vss``
+     - 7.3 mA, 2 mA at VDD (designed)
+   * - ``bias_gen``
+     - ``ibias0 ... ibias23 vcm vcc vdd vss``
+     - 2.7 mA
+
+Every ``ibias`` port takes a 100 µA reference into the block. ``bias_gen`` sources Vbg over an rppd, so a CML load of the same rppd keeps its swing over the corners.
+
+Codes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - bits
+     - meaning
+   * - CTLE
+     - ``c0`` to ``c3``
+     - 0 is the least boost. Both stages take the same code.
+   * - offset
+     - ``s0`` to ``s4``, ``sign``
+     - Sign and magnitude. ``sign`` high moves the threshold negative, and magnitudes above 20 are clamped to 20. A logic value of -1 is sent as ``sign`` = 1, ``s0`` = 1.
+   * - ring
+     - ``range``, ``b0`` to ``b4``, ``f0`` to ``f5``
+     - ``range`` high adds 74 fF a node (the slow range). Bands are geometric, fine is a fixed fraction of the band current.
+
+Control logic
+-------------
+
+The control logic is not built yet. Its sequence must keep these rules, which came out of reviewing the plan:
+
+- The lock step moves to the next CTLE code after each settled attempt that shows errors, and raises its time-out only after every code has failed, within the 50 µs acquisition limit.
+- Each data sampler has its own offset code. The vertical search scans one sampler at a time with the other held, centres each on its own span, and ranks CTLE codes by the narrower of the two spans.
+- After every offset step, including the return to zero, words are discarded for the DAC settling time plus the sampler-to-checker and clock-crossing latency, and the error count is cleared before 1024 bits are counted.
+- Frequency acquisition chooses ``range`` as well as the band, because 8 GHz lies only in the fast range at ss_hot and only in the slow range at ff_cold (``osc`` bench).

@@ -14,7 +14,27 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-Nothing is measured yet. Every row of the specification stands in `signoff/pending` with its reason.
+All figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models by `signoff run signoff/cavpeak_rx.toml` (bench named in each row). No layout is drawn yet, so nothing is extracted. `doc/datasheet.rst` has the full tables with every corner.
+
+| row | figure | bench | limit | status |
+|---|---|---|---|---|
+| CTLE boost, lowest code, ss_hot | 1.10 dB | ctle | ≤ 3 dB | met |
+| CTLE boost, highest code, ss_hot | 19.08 dB | ctle | ≥ 14 dB | met |
+| buffer DC gain, worst corner | 13.99 dB (ss_hot) | buffer | ≥ 10 dB | met |
+| buffer bandwidth, ss_hot | 42.5 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
+| buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
+| bandwidth-enhancement ratio, ss_hot | 4.72 | buffer | ≥ 2.0 | met on schematic, extraction pending |
+| ring low end, worst corner | 6.37 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
+| ring high end, worst corner | 10.30 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
+| smallest band overlap | 98.7 MHz (tt) | osc | ≥ 0 | met |
+| I/Q error under mismatch, 3σ | 5.05° | osc_quadrature | ±5° | missed, pending |
+| offset DAC span, worst | 93.5 mV | sampler | ≥ 80 mV | met |
+| offset DAC steps, largest / smallest | 5.88 / 4.22 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| sampler offset under mismatch, 3σ | -56 to +49 mV | sampler_offset | ±40 mV | missed, pending |
+| PRBS7 over the board trace, lane, eye, energy | none yet | lane_long | | pending |
+| deserialiser branch | none yet | deser | | pending |
+
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (`doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -1,4 +1,4 @@
-* bias_gen testbench: operating point, output compliance and start-up from a supply ramp
+* bias_gen testbench: operating point, output compliance, start-up from a slow and a fast supply ramp
 
 * Supplies
 * The DC values serve the operating point and the ramp serves the transient from 0 V.
@@ -57,6 +57,77 @@ xmload23 ibias23 ibias23 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=
 xterm termp termn vcm vcc_term 0 rx_term
 xcpvcm vcm 0 cparasitic c=20f
 
+* Second copy powered up in 1 ns and loaded as in the lane
+vvccf vccf 0 dc {vcc} pwl(0 0 1n {vcc})
+vvddf vddf 0 dc {vdd} pwl(0 0 1n {vdd})
+vtx txcm 0 dc 1.4 pwl(0 0 1n 1.4)
+xfast fib0 fib1 fib2 fib3 fib4 fib5 fib6 fib7 fib8 fib9 fib10 fib11
++ fib12 fib13 fib14 fib15 fib16 fib17 fib18 fib19 fib20 fib21 fib22 fib23
++ fvcm vccf vddf 0 bias_gen
+
+vf0 fib0 fld0 0
+xqf0 fld0 fld0 femit0 0 npn13G2 Nx=1
+xrf0 femit0 0 0 rppd w=1u l=5.6u
+vf1 fib1 fld1 0
+xqf1 fld1 fld1 femit1 0 npn13G2 Nx=1
+xrf1 femit1 0 0 rppd w=1u l=5.6u
+vf2 fib2 fld2 0
+xqf2 fld2 fld2 femit2 0 npn13G2 Nx=1
+xrf2 femit2 0 0 rppd w=1u l=5.6u
+vf3 fib3 fld3 0
+xqf3 fld3 fld3 femit3 0 npn13G2 Nx=1
+xrf3 femit3 0 0 rppd w=1u l=5.6u
+vf4 fib4 fld4 0
+xqf4 fld4 fld4 femit4 0 npn13G2 Nx=1
+xrf4 femit4 0 0 rppd w=1u l=5.6u
+vf5 fib5 fld5 0
+xqf5 fld5 fld5 femit5 0 npn13G2 Nx=1
+xrf5 femit5 0 0 rppd w=1u l=5.6u
+vf6 fib6 fld6 0
+xqf6 fld6 fld6 femit6 0 npn13G2 Nx=1
+xrf6 femit6 0 0 rppd w=1u l=5.6u
+vf7 fib7 fld7 0
+xqf7 fld7 fld7 femit7 0 npn13G2 Nx=1
+xrf7 femit7 0 0 rppd w=1u l=5.6u
+vf8 fib8 fld8 0
+xqf8 fld8 fld8 femit8 0 npn13G2 Nx=1
+xrf8 femit8 0 0 rppd w=1u l=5.6u
+vf9 fib9 fld9 0
+xqf9 fld9 fld9 femit9 0 npn13G2 Nx=1
+xrf9 femit9 0 0 rppd w=1u l=5.6u
+
+vf10 fib10 fld10 0
+xmf10 fld10 fld10 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf11 fib11 fld11 0
+xmf11 fld11 fld11 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf12 fib12 fld12 0
+xmf12 fld12 fld12 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf13 fib13 fld13 0
+xmf13 fld13 fld13 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf14 fib14 fld14 0
+xmf14 fld14 fld14 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf15 fib15 fld15 0
+xmf15 fld15 fld15 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf16 fib16 fld16 0
+xmf16 fld16 fld16 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf17 fib17 fld17 0
+xmf17 fld17 fld17 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf18 fib18 fld18 0
+xmf18 fld18 fld18 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vf19 fib19 fld19 0
+xmf19 fld19 fld19 0 0 sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Unused outputs
+vfu20 fib20 vccf 0
+vfu21 fib21 vccf 0
+vfu22 fib22 vccf 0
+vfu23 fib23 vccf 0
+
+rtxp ftermp txcm 50
+rtxn ftermn txcm 50
+xfterm ftermp ftermn fvcm vccf 0 rx_term
+xcpfvcm fvcm 0 cparasitic c=20f
+
 .control
 set num_threads=1
 
@@ -84,6 +155,34 @@ end
 print startup_ok
 let vbg_settled = 0.99 * $vbg_op
 meas tran startup_time_s when v(xdut.vbg)=$&vbg_settled rise=1
+
+* Start-up from a 1 ns ramp
+* The lane has no DC operating point, so it starts from 0 V on every node with Gear integration.
+option method=gear maxord=2 itl4=100
+tran 10p 30n 0 20p uic
+meas tran fast_final_a find i(vf0) at=30n
+let fast_outside = abs(i(vf0) / fast_final_a - 1) gt 0.02
+let fast_start_ns = vecmax(time * fast_outside) * 1e9
+let fast_start_ok = 0
+if fast_start_ns < 8
+  let fast_start_ok = 1
+end
+print fast_start_ns fast_start_ok
+
+* Every loaded output and vcm at 8 ns against 30 ns
+let fast_worst_pct = 0
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  meas tran fast_early_a find i(vf$n) at=8n
+  meas tran fast_late_a find i(vf$n) at=30n
+  let fast_error_pct = abs(fast_early_a / fast_late_a - 1) * 100
+  if fast_error_pct > fast_worst_pct
+    let fast_worst_pct = fast_error_pct
+  end
+end
+meas tran fast_vcm_early find v(fvcm) at=8n
+meas tran fast_vcm_late find v(fvcm) at=30n
+let fast_vcm_mv = abs(fast_vcm_early - fast_vcm_late) * 1e3
+print fast_worst_pct fast_vcm_mv
 
 * CPU time
 * ngspice keeps no CPU-time vector, so the deck reads its own from /proc.

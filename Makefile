@@ -28,11 +28,15 @@ signoff: setup
 
 check: test signoff
 
+LANE_RUN := build/signoff/cavpeak_rx_lane.sim.lane_long/spec/lane_long/tt
+
 lane: setup
-	$(PYTHON) benches/lane.py --corner tt --channel board --plot doc/eye_board_tt.png
+	LANE_CHANNEL=board signoff sim benches/lane.toml lane_long --corner tt
+	cp $(LANE_RUN)/eye.png doc/eye_board_tt.png
 
 lane-short: setup
-	$(PYTHON) benches/lane.py --corner tt --channel package --plot doc/eye_package_tt.png
+	LANE_CHANNEL=package signoff sim benches/lane.toml lane_long --corner tt
+	cp $(LANE_RUN)/eye.png doc/eye_package_tt.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Transistor lane over a channel, PRBS7 compared at the four 4 GBd streams."""
-import argparse
 import os
 import resource
 import subprocess
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import bits as bitcheck  # noqa: E402
+from model import cdr  # noqa: E402
 from model import eye as eyemeasure  # noqa: E402
 from model import transmitter  # noqa: E402
 from model.spice_raw import read_raw  # noqa: E402
@@ -98,14 +98,14 @@ SAVED = [
 ]
 
 
-def write_deck(folder, header, netlist, channel, codes, waveform, stop, top=None):
+def write_deck(folder, header, netlist, channel, codes, waveform, stop):
     transmitter_text = transmitter.spice_snippet(waveform, outp="txp", outn="txn")
     (folder / "transmitter.sp").write_text(transmitter_text)
     deck = [
         f"cavpeak-rx lane over the {channel} channel",
         f".include {header}",
         f".include {netlist}",
-        f".include {top or ROOT / 'spice' / 'lane.sp'}",
+        f".include {ROOT / 'spice' / 'lane.sp'}",
         f".include {ROOT / 'spice' / 'channel' / (channel + '.sp')}",
         f".include {folder / 'transmitter.sp'}",
         "",
@@ -134,35 +134,17 @@ def write_deck(folder, header, netlist, channel, codes, waveform, stop, top=None
     return path
 
 
-def settle_bit(ring_edges, start, final_window=200):
-    """First UI after which the ring's phase against the data grid stays within 0.1 UI of its end value."""
-    phase = ((ring_edges - start) / UI) % 2.0
-    unwrapped = np.unwrap(phase * np.pi) / np.pi
-    final = np.mean(unwrapped[-final_window // 2:])
-    outside = np.nonzero(np.abs(unwrapped - final) > 0.1)[0]
-    if outside.size == 0:
-        return 0
-    last = outside[-1]
-    if last + 1 >= ring_edges.size:
-        return None
-    return int(round((ring_edges[last + 1] - start) / UI))
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", help="write an eye plot here as well")
-    options = parser.parse_args()
-
     channel = os.environ.get("LANE_CHANNEL", "board")
     if channel not in CHANNEL_DELAY:
         sys.exit(f"lane: unknown channel {channel!r}")
     corner_name, header, netlist, folder = corner()
     codes = codes_for(corner_name)
 
-    sent_count = int(os.environ.get("LANE_BITS", PREAMBLE + COMPARED + 80))
+    sent_count = PREAMBLE + COMPARED + 80
     waveform = transmitter.transmitter(sent_count, pattern="prbs7", jitter_seed=7, delay=POWER_UP)
     stop = waveform.stop_time + CHANNEL_DELAY[channel] + 1.5e-9
-    deck = write_deck(folder, header, netlist, channel, codes, waveform, stop, os.environ.get("LANE_TOP"))
+    deck = write_deck(folder, header, netlist, channel, codes, waveform, stop)
 
     log = folder / "lane.log"
     with log.open("w") as output:
@@ -179,22 +161,20 @@ def main():
 
     # sampler-input eye
     sample = plot["v(xlane.samplep)"].real - plot["v(xlane.samplen)"].real
-    measured = eyemeasure.measure_eye(time, sample, UI, settle=settle, bits=waveform.bits)
+    driven = time <= waveform.stop_time + CHANNEL_DELAY[channel]
+    measured = eyemeasure.measure_eye(time[driven], sample[driven], UI, settle=settle, bits=waveform.bits)
     figure("eye_height_mv", measured.height_mv)
     figure("eye_width_ui", measured.width_ui)
 
     # ring against the data
     ring = plot["v(xlane.ringip)"].real - plot["v(xlane.ringin)"].real
     edges = bitcheck.clock_edges(time, ring)
-    late = edges > settle
-    frequency = (np.count_nonzero(late) - 1) / (edges[late][-1] - edges[late][0])
-    figure("ring_frequency_error_pct", (frequency / RING_NOMINAL - 1) * 100)
-    early_edges = edges[edges < start + 40 * UI]
-    if early_edges.size > 3:
-        start_frequency = (early_edges.size - 1) / (early_edges[-1] - early_edges[0])
-        figure("ring_start_error_pct", (start_frequency / RING_NOMINAL - 1) * 100)
-    settled = settle_bit(edges, start)
-    figure("cdr_settled_bit", -1 if settled is None else settled)
+    figure("ring_frequency_error_pct", (cdr.frequency(edges[edges > settle]) / RING_NOMINAL - 1) * 100)
+    figure("ring_start_error_pct", (cdr.frequency(edges[edges < start + 40 * UI]) / RING_NOMINAL - 1) * 100)
+    settled = cdr.settled_ui(edges[edges > start], start)
+    if settled is None:
+        sys.exit("lane: the ring's phase is still moving at the end of the run")
+    figure("cdr_settled_bit", settled)
 
     # bits at the four streams
     streams = [plot[f"v(d4g{index}p)"].real - plot[f"v(d4g{index}n)"].real for index in range(4)]
@@ -219,8 +199,23 @@ def main():
     power /= time[window][-1] - time[window][0]
     figure("lane_power_mw", power * 1e3)
 
-    if options.plot:
-        from benches_plot import eye_plot  # noqa: F401
+    plot_eye(time[driven], sample[driven], settle, measured, folder / "eye.png", f"{channel} channel, {corner_name}")
+
+
+def plot_eye(time, sample, settle, measured, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    later = time > settle
+    phase = ((time[later] - measured.clock_phase) % (2 * UI)) / UI
+    figure_, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(phase, sample[later] * 1e3, ",", alpha=0.4)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("sampler input (mV)")
+    axes.set_title(f"{title}: {measured.height_mv:.0f} mV, {measured.width_ui:.2f} UI (schematic)")
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=100)
 
 
 if __name__ == "__main__":

@@ -74,3 +74,24 @@ Start-up hang at ff_cold
 
 Core device near saturation at ss_hot
    The follower feeding the cascode-bias node had only 0.32 V across it. Wider PMOS and a smaller cascode-bias resistor give 0.50 V.
+
+Bias start-up in a fast power-up
+   With a 1 ns supply ramp the first ``bias_gen`` never started within 20 ns. Its 28 mirror gates sat on one line that settled with a time constant of about 12 ns whatever its decoupling, the start-up device was weak and charged through 240 kΩ, and a 30 x 30 µm cap held the cascode line above the gate line. The core now has its own small mirror, a 1:4 npn mirror drives a separate output line, each line has a cap-coupled start-up kick with a cascoded sense, and the big decoupling capacitors are gone. Every output is within 2% by 7 ns at each corner (``bias`` bench). Vbg fell by 0.7 to 1.3% and the supply current rose by 0.55 mA, which is not yet recovered.
+
+Lane
+----
+
+No operating point for the whole lane
+   ngspice finds no DC operating point for ``spice/lane.sp``: direct iteration, gmin stepping, source stepping and the transient operating point all fail, with or without ``.nodeset`` values taken from the blocks' own operating points. The npn13G2 model reports a NaN from its self-heating node in the first iterations. Each group of blocks converges on its own (front end, clocking, samplers, and the back end with Gear integration), and so does a single sampler, but a sampler with its ``offset_dac`` and static clocks needs the transient operating point (``optran 0 0 0 10p 20n 0``). The lane bench therefore powers up from zero with ramped supplies (``uic``, Gear, ``itl4=100``), as the deserialiser bench does.
+
+Ring latched at power-up
+   In that power-up (tt, ideal bias sources in place of ``bias_gen``) the ring settles into a latched state with both stages held (about ±0.245 V) and stays there past 40 ns. The latch tails come up at once, but the input tails follow the ``osc_dac`` band current, and the DAC's long mirrors (L = 4 µm, 160 µm wide) take far longer than the run to settle from 100 µA. The ring starts only from an initial condition with every supply already up, which is how the ``osc`` and ``osc_quadrature`` benches run it. A fix must make the input tails win over the latches from the first nanoseconds, for example a minimum tail current that does not wait for the DAC.
+
+Lane cost
+   The lane at tt, with ideal 100 µA bias sources in place of ``bias_gen`` in a development run, took 1745 CPU s for 44 ns (708 UI), with the ring latched. A run of 1480 bits after the power-up would take over 80 CPU minutes, beyond the bench's 60 minutes, so the lane needs a shorter power-up and a cheaper time step before it can carry the locked rows.
+
+Eye alignment window
+   The eye measurement aligns the sent bits against the folded record, so the sent sequence must cover every folded unit interval. A record that ran past the end of the transmitter's bits, or began more UIs after the first bit than the sequence had spare, failed to align (237 of 466 decisions agreed, a chance level) while the eye itself was open (489 mV, 0.88 UI without the bits). The lane bench must fold only the span that the transmitter drove.
+
+Deserialiser branch
+   ``deser_branch`` alone with static clocks fails gmin and source stepping. The bench starts from zero with ramped supplies instead. Lumped npn copies as clock loads, with an ideal or a resistor tail, stopped the run at the end of the ramp with "timestep too small", so they were replaced by real ``demux_1to2`` instances. The branch transient did not finish within 40 CPU minutes, so the ``deser`` rows have no figure yet.

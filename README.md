@@ -31,8 +31,10 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | offset DAC span, worst | 93.5 mV | sampler | ≥ 80 mV | met |
 | offset DAC steps, largest / smallest | 5.88 / 4.22 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
 | sampler offset under mismatch, 3σ | -56 to +49 mV | sampler_offset | ±40 mV | missed, pending |
-| PRBS7 over the board trace, lane, eye, energy | none yet | lane_long | | pending |
+| PRBS7 over the board trace, lane eye, energy | none yet | lane_long (`make lane`) | | pending |
 | deserialiser branch | none yet | deser | | pending |
+
+The whole transistor lane (`spice/lane.sp`) is assembled from every block but does not yet carry data. ngspice finds no DC operating point for it, so `benches/lane.py` powers it up from zero. In a development run of that power-up at tt, with ideal 100 µA bias sources standing in for `bias_gen` (whose start-up was then too slow), the ring stayed latched through 44 ns while the band DAC's long mirrors settled. Those 44 ns (708 UI) took 1745 CPU s. The sampler input was open in that run (489 mV and 0.88 UI, folded on the transmitter's UI and classified by its own decisions rather than the sent bits, schematic). `doc/design_notes.rst` records this and every other design failure met so far.
 
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (`doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
@@ -42,7 +44,7 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 
 | command | what it does |
 |---|---|
-| `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot |
+| `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot (`make lane-short` for the package route) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.

@@ -16,27 +16,27 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - A plain CML master moves its threshold 8 to 11 mV for 0.2 mA, bends the step as atanh, and a PTAT DAC current makes the step follow temperature by 1.62, so the offset DAC cannot reach ±80 mV within the step limits.
      - serious
      - rppd-degenerated master input pair, linear over ±100 mV. Signed DAC of ±20 codes with a bandgap-over-rppd full scale.
-     - ``sampler`` rows (span both ways, largest and smallest step) at every corner.
+     - ``sampler`` rows (span both ways, largest and smallest step) at every corner, met on schematic.
    * - R2
      - lv current sinks sit on high-level HBT nodes (2.1 to 2.6 V on the sampler load, 1.5 to 1.7 V on ring tails at ff_cold).
      - serious
      - Every lv current reaches an HBT node only through an npn cascode with its drain at most 1.0 V. Explicit injection ports on sampler and ring.
-     - ``stress`` rows over a short lane transient at every corner.
+     - ``stress`` rows over a short lane transient at every corner, pending until the lane transient runs.
    * - R3
      - CTLE switches between emitters have about 0.1 V of overdrive at ss_hot, so no single switch size gives both 3 dB and 14 dB.
      - serious
      - cap_cmim switched to vss by lv NMOS at full VDD overdrive. Floating rppd segments switched by sg13_hv_nmos driven to VCC through level shifters.
-     - ``ctle`` rows at ss_hot. The bench prints each switch's overdrive.
+     - ``ctle`` rows at ss_hot, met on schematic (1.1 and 19.1 dB). The bench prints each switch's overdrive, at least 0.74 V at ss_hot.
    * - R4
      - Four branches that each divide their own clock power up in independent states, so the words start at independent offsets and training fails on a good link.
      - serious
      - One ``div_chain`` with one synchronous reset feeds every branch, and ``final_demux`` restores stream order.
-     - ``deser`` rows (one branch with the shared chain). The logic bench case with physical stream order is pending with the logic.
+     - ``deser`` rows (one branch with the shared chain), pending because the branch transient does not finish yet. The logic bench case with physical stream order is pending with the logic.
    * - R5
      - A ring band plan of 6 to 11 GHz at tt misses 7.2 GHz at ff_cold and 8.8 GHz at ss_hot, and 16 bands with a 0.1% fine step cannot overlap.
      - serious
      - 32 geometric bands over about 5.3 to 12 GHz at tt, fine range of at least two band steps as a fixed fraction of the band current, a cap_cmim range bit if needed.
-     - ``osc`` rows (low end, high end, overlap) at every corner.
+     - ``osc`` rows (low end, high end, overlap) at every corner, met on schematic with a range bit.
    * - R6
      - A 50-cycle count window resolves 1%, coarser than the fine range, so a good channel can end in the lock time-out.
      - serious
@@ -51,17 +51,17 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - An AC-coupled source leaves 70 to 80 mV of baseline offset after the preamble, and a 0.5 UI start phase takes 500 UI at ±0.4%.
      - serious
      - DC-coupled transmitter at the termination's 1.4 V, ring started from an initial condition, ±0.6% proportional step, 400-bit preamble, ring table taken with the lane's loads.
-     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts. The lane bench prints the ring's frequency error and the bit at which the CDR settled.
+     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, pending. The lane bench prints the ring's frequency error and the UI at which the CDR settled.
    * - R9
      - At 6 mA a stage the reference buffer already reaches 20 GHz, so a ratio of 2.0 is out of reach.
      - serious
      - Load-limited stages near 1.1 mA with 250 Ω loads.
-     - ``buffer`` rows at ss_hot, DC gain at every corner.
+     - ``buffer`` rows at ss_hot, DC gain at every corner, met on schematic. Extraction is pending.
    * - R10
      - The energy table summed to 304 mW and left out the DAC fix, the flip-flops and a 4 GHz clock buffer, for 316 to 322 mW against 320.
      - serious
      - The buffer fix frees 24 mW and the dividers are shared.
-     - ``energy_per_bit_tt`` from the lane bench.
+     - ``energy_per_bit_tt`` from the lane bench, pending.
    * - R11
      - A ring table over all codes is 1024 transients, so a lane bench overruns CI.
      - serious

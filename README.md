@@ -48,3 +48,8 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+
+## CI
+
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone on this 8-core machine took 1742 s (29 minutes), of which `signoff run` took 1684 s. The `osc` bench dominates, at 23 to 33 CPU minutes a corner, and the `sampler` bench takes 5 to 7. The transistor lane, once wired, costs about 2.5 CPU s a UI (the development run above), so a 1480-bit run at three corners will not fit a 2-core machine's 120 minutes without a cheaper time step.
+

@@ -85,7 +85,7 @@ No operating point for the whole lane
    ngspice finds no DC operating point for ``spice/lane.sp``: direct iteration, gmin stepping, source stepping and the transient operating point all fail, with or without ``.nodeset`` values taken from the blocks' own operating points. The npn13G2 model reports a NaN from its self-heating node in the first iterations. Each group of blocks converges on its own (front end, clocking, samplers, and the back end with Gear integration), and so does a single sampler, but a sampler with its ``offset_dac`` and static clocks needs the transient operating point (``optran 0 0 0 10p 20n 0``). The lane bench therefore powers up from zero with ramped supplies (``uic``, Gear, ``itl4=100``), as the deserialiser bench does.
 
 Ring latched at power-up
-   In that power-up (tt, ideal bias sources in place of ``bias_gen``) the ring settles into a latched state with both stages held (about ±0.245 V) and stays there past 40 ns. The latch tails come up at once, but the input tails follow the ``osc_dac`` band current, and the DAC's long mirrors (L = 4 µm, 160 µm wide) take far longer than the run to settle from 100 µA. The ring starts only from an initial condition with every supply already up, which is how the ``osc`` and ``osc_quadrature`` benches run it. A fix must make the input tails win over the latches from the first nanoseconds, for example a minimum tail current that does not wait for the DAC.
+   In that power-up (tt, ideal bias sources in place of ``bias_gen``) the ring settles into a latched state with both stages held (about ±0.245 V) and stays there past 40 ns. The latch tails come up at once, but the input tails follow the ``osc_dac`` band current, and the DAC's long mirrors (L = 4 µm, 160 µm wide) take far longer than the run to settle from 100 µA. A 300 ns power-up of the clocking blocks alone (ring, ``osc_dac``, ``clk_buf`` and ``prop_path`` with ideal 100 µA references, tt, development run) shows the band current arriving and the ring starting between 80 and 100 ns, far into a lane run. The ``osc`` and ``osc_quadrature`` benches start the ring from an initial condition with every supply already up, so they never saw this. A fix must make the input tails win over the latches from the first nanoseconds, for example a minimum tail current that does not wait for the DAC.
 
 Lane cost
    The lane at tt, with ideal 100 µA bias sources in place of ``bias_gen`` in a development run, took 1745 CPU s for 44 ns (708 UI), with the ring latched. A run of 1480 bits after the power-up would take over 80 CPU minutes, beyond the bench's 60 minutes, so the lane needs a shorter power-up and a cheaper time step before it can carry the locked rows.

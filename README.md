@@ -30,6 +30,7 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | I/Q error under mismatch, 3σ | 5.05° | osc_quadrature | ±5° | missed, pending |
 | offset DAC span, worst | 93.5 mV | sampler | ≥ 80 mV | met |
 | offset DAC steps, largest / smallest | 5.88 / 4.22 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| threshold at the offset code's -1 and -20 patterns (own rows) | -5.66 / -98.29 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
 | sampler offset under mismatch, 3σ | -56 to +49 mV | sampler_offset | ±40 mV | missed, pending |
 | PRBS7 over the board trace, lane eye, energy | none yet | lane_long (`make lane`) | | pending |
 | deserialiser branch | none yet | deser | | pending |

@@ -3,7 +3,7 @@ cavpeak-rx datasheet
 
 cavpeak-rx receives 16 GBd NRZ at the pad and delivers a 128-bit word at 125 MHz in IHP SG13G2. The high-speed path is npn13G2 CML on VCC = 2.5 V. Bias, DACs, level conversion and the deserialiser's flip-flops are sg13_lv CMOS on VDD = 1.2 V. A quadrature CML ring at 8 GHz clocks two data and two edge samplers, so every unit interval (62.5 ps) is resolved at half rate.
 
-Every figure below is schematic: hand-written transistor subcircuits simulated in ngspice 45 with the kit's models, estimated wire loads as ``cparasitic`` and set junction areas. Nothing is extracted yet. Each figure names the bench that made it, run with ``signoff sim signoff/cavpeak_rx.toml BENCH --corner CORNER``.
+Every figure below is schematic: hand-written transistor subcircuits simulated in ngspice 45 with the kit's models, estimated wire loads as ``cparasitic`` and set junction areas. Nothing is extracted yet. Each figure in the results table names the bench that made it, from ``signoff sim signoff/cavpeak_rx.toml BENCH --corner CORNER`` runs while each block was designed. The worst value of every locked row was run again by ``signoff run`` in CI, and those agree with the table within 0.2%.
 
 Signal path
 -----------
@@ -240,7 +240,7 @@ Ports
      - ``ibias0 ... ibias23 vcm vcc vdd vss``
      - 2.7 mA
 
-Every ``ibias`` port takes a 100 µA reference into the block. ``bias_gen`` sources Vbg over an rppd, so a CML load of the same rppd keeps its swing over the corners.
+The supply currents are schematic, read from each block's operating point at tt in the development runs of its own bench (the ``level_conv`` figure from a transient of one converter). Where a figure says designed, no run has measured it yet, because the ``deser`` bench has not finished. Every ``ibias`` port takes a 100 µA reference into the block. ``bias_gen`` sources Vbg over an rppd, so a CML load of the same rppd keeps its swing over the corners.
 
 Codes
 -----

@@ -24,6 +24,9 @@ Ripple hidden by the average
 Self-heating droop
    The kit's HBT model lowers the gain below about 1 GHz by 0.65 dB at ss_hot and 1.25 dB at ff_cold. The sweep starts at 10 MHz, so this counts as ripple. It is left in, because long runs of equal bits see it too.
 
+Operating point for Co and CL at ff_cold
+   The operating point that the buffer bench uses to read Co and CL failed at ff_cold from a cold start. Seeding it with ``.nodeset`` values from the first run's solution fixed it.
+
 Second stage over corners
    Flattening stage 2 at ss_hot peaks it by 1.65 dB at ff_cold. The ss_hot response, where the ripple row binds, was chosen.
 
@@ -45,6 +48,12 @@ Low current in hold
 Unequal switch paths
    The 15 to 16 step was 7.6 mV, over the 7.5 mV limit, because bits had unequal switch paths. Every bit now has two series switches with widths in proportion to its weight.
 
+First decision after the operating point
+   The first decision after the operating point came out a few mV off the steady state, so the ``sampler`` bench reads the decisions of the third and fifth clock edges.
+
+Early and late sign
+   The phase detector's sign was first stated the wrong way round: an edge decision equal to the earlier bit means the clock samples early, so the ring must slow down. ``alexander_pd`` asserts early in that case, and ``prop_path`` then puts its current on ``upn``, the slow side. A bench with the data shifted by ±15 ps against the clock gave 19 early and 19 late decisions in 24 periods (tt).
+
 Sampler offset under mismatch
    The kit varies each npn13G2 instance's area by 10% whatever its Nx, and the worst sample moves by 45 to 60 mV while the clock hands the tail current from the input pair to the latch, against a static offset of 14 mV. Separate tails per input emitter gave σ 14.9 mV, one tail 17.5 mV and latch degeneration 19.3 mV, so the row is still missed (see the pending list). A continuous-time gain stage ahead of the master is the next step.
 
@@ -59,6 +68,9 @@ Frequency spread over corners
 
 DAC drift and steps
    The DAC mirrors sat in weak inversion with unequal drain voltages, so the band current moved ±17% over corners. L = 4 µm cut this to ±12%. The narrow devices of bits 0 to 2 carried about 20% too little current and made 3.4 to 3.9% steps at band 15 to 16, and they were widened.
+
+Frequency drift after the initial condition
+   The ring's frequency creeps down by about 0.3% over the first nanoseconds after its initial condition is released, and by up to 2% at the highest band currents, because the bias settles. The band table reads a little high at the top bands for this reason. The 8 GHz codes come from a ten-period run that rescales the table before a fine search.
 
 Floating range switches
    One mismatch sample failed to converge because the range-switch nodes floated when off. Each has a 50 kΩ rhigh keeper to ground.
@@ -93,5 +105,20 @@ Lane cost
 Eye alignment window
    The eye measurement aligns the sent bits against the folded record, so the sent sequence must cover every folded unit interval. A record that ran past the end of the transmitter's bits, or began more UIs after the first bit than the sequence had spare, failed to align (237 of 466 decisions agreed, a chance level) while the eye itself was open (489 mV, 0.88 UI without the bits). The lane bench must fold only the span that the transmitter drove.
 
+Follower stress in the level converter
+   With its collector on vcc, the second emitter follower of ``level_conv`` would have seen about 1.9 V collector-emitter. Its collector now sits on a diode one VBE below vcc.
+
 Deserialiser branch
    ``deser_branch`` alone with static clocks fails gmin and source stepping. The bench starts from zero with ramped supplies instead. Lumped npn copies as clock loads, with an ideal or a resistor tail, stopped the run at the end of the ramp with "timestep too small", so they were replaced by real ``demux_1to2`` instances. The branch transient did not finish within 40 CPU minutes, so the ``deser`` rows have no figure yet.
+
+Measurements and tools
+----------------------
+
+Eye threshold
+   The first eye measurement found its decision level from the median of the samples. With ±level data the median sits on a rail, which shifted the fold and gave a width of 0.997 UI for an ideal eye of 1.0. It now uses the midpoint of the 2nd and 98th percentiles.
+
+Transmitter source
+   ngspice 45 rejects ``pwl file=``, so the transmitter writes its PWL points inline as continuation lines.
+
+ngspice control sections
+   ngspice has no CPU-time vector, so the decks read their own CPU time from /proc through ``shell``. Vectors made with ``let`` are lost when ``reset`` makes a new plot, so code loops keep their results in set variables. ``ac lin 2`` returns a single point, so two-point sweeps use ``ac lin 3``.

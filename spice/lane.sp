@@ -9,7 +9,7 @@
 + ck4p ck4n qearlyp qearlyn qlatep qlaten
 + vcc vdd vss
 
-* bias
+* bias, four spare outputs parked on vcc
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
 + vcc vcc vcc vcc vcm vcc vdd vss bias_gen
 
@@ -23,6 +23,7 @@ xctle1 inp inn c1p c1n ctle0 ctle1 ctle2 ctle3 ib0 vcc vss ctle_stage
 xctle2 c1p c1n c2p c2n ctle0 ctle1 ctle2 ctle3 ib1 vcc vss ctle_stage_cascode
 
 * buffer, inductors lumped at the core's ports
+* Network values are those the buffer bench was tuned with, flattest at ss_hot.
 xbw1 c2p c2n b1p b1n col1p col1n load1p load1n ib2 vcc vss bw_stage rlength=1.5u cside=1.5u
 xlb1p col1p b1p ind_q6 l=0.8n
 xlb1n col1n b1n ind_q6 l=0.8n
@@ -35,6 +36,7 @@ xls2p load2p vcc ind_q6 l=1n
 xls2n load2n vcc ind_q6 l=1n
 
 * samplers, data on I and IB, edges on Q and QB
+* The edge samplers' offset ports stay open, because only data decisions are trimmed.
 xsd0 samplep samplen ckip ckin d0p d0n offip offin ib4 vcc vss sampler
 xsd1 samplep samplen ckin ckip d1p d1n offbp offbn ib5 vcc vss sampler
 xse0 samplep samplen ckqp ckqn e0p e0n spare0p spare0n ib6 vcc vss sampler
@@ -50,10 +52,12 @@ xclkq ringqp ringqn ckqp ckqn ib13 vcc vss clk_buf
 
 * clock recovery
 xpd d0p d0n e0p e0n d1p d1n e1p e1n ckip ckin earlyp earlyn latep laten ib14 vcc vss alexander_pd
+* prop_path takes its reference from the ring, so the step follows the band
 xprop earlyp earlyn latep laten upp upn iprop vcc vss prop_path
 xel earlyp earlyn latep laten ck1p ck1n qearlyp qearlyn qlatep qlaten ib15 vcc vss el_latch
 
 * demultiplexers and clock chain
+* div2 runs from Q, so the demultiplexers sample midway between the I and IB streams' edges.
 xdiv2 ckqp ckqn ck4p ck4n ib16 vcc vss div2
 xdm0 d0p d0n ck4p ck4n d4g0p d4g0n d4g2p d4g2n ib17 vcc vss demux_1to2 rate=8
 xdm1 d1p d1n ck4p ck4n d4g1p d4g1n d4g3p d4g3n ib18 vcc vss demux_1to2 rate=8

@@ -37,7 +37,7 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 
 The whole transistor lane (`spice/lane.sp`) is assembled from every block but does not yet carry data. ngspice finds no DC operating point for it, so `benches/lane.py` powers it up from zero. In a development run of that power-up at tt, with ideal 100 µA bias sources standing in for `bias_gen` (whose start-up was then too slow), the ring stayed latched through 44 ns while the band DAC's long mirrors settled. Those 44 ns (708 UI) took 1745 CPU s. The sampler input was open in that run (489 mV and 0.88 UI, folded on the transmitter's UI and classified by its own decisions rather than the sent bits, schematic). `doc/design_notes.rst` records this and every other design failure met so far.
 
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (`doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -52,7 +52,7 @@ First decision after the operating point
    The first decision after the operating point came out a few mV off the steady state, so the ``sampler`` bench reads the decisions of the third and fifth clock edges.
 
 Early and late sign
-   The phase detector's sign was first stated the wrong way round: an edge decision equal to the earlier bit means the clock samples early, so the ring must slow down. ``alexander_pd`` asserts early in that case, and ``prop_path`` then puts its current on ``upn``, the slow side. A bench with the data shifted by ±15 ps against the clock gave 19 early and 19 late decisions in 24 periods (tt).
+   The phase detector's sign was first stated the wrong way round: an edge decision equal to the earlier bit means the clock samples early, so the ring must slow down. ``alexander_pd`` asserts early in that case, and ``prop_path`` then puts its current on ``upn``, the slow side. In a development bench at tt, data 15 ps late against the clock gave 19 early decisions and no late ones in 24 periods, and data 15 ps early gave the reverse.
 
 Sampler offset under mismatch
    The kit varies each npn13G2 instance's area by 10% whatever its Nx, and the worst sample moves by 45 to 60 mV while the clock hands the tail current from the input pair to the latch, against a static offset of 14 mV. Separate tails per input emitter gave σ 14.9 mV, one tail 17.5 mV and latch degeneration 19.3 mV, so the row is still missed (see the pending list). A continuous-time gain stage ahead of the master is the next step.

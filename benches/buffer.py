@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Buffer bench: two bw_stage with their networks against the same stages with plain resistor loads."""
+"""Buffer bench: the lane's buffer subckt against the same stages with plain resistor loads."""
 import os
 import re
 import resource
@@ -14,18 +14,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.ac import ResponseError, bandwidth, gain_db  # noqa: E402
 from model.spice_raw import RawError, read_raw  # noqa: E402
 
-# rppd load length, bridge cmim side, shunt and bridge inductors of each stage
-STAGES = [
-    {"rlength": "1.5u", "cside": "1.5u", "shunt": "0.9n", "bridge": "0.8n"},
-    {"rlength": "1.5u", "cside": "1.8u", "shunt": "1n", "bridge": "1.14n"},
-]
+ROOT = Path(__file__).resolve().parents[1]
+BUFFER = ROOT / "spice" / "buffer.sp"
 
-# input, output and bias nets of each stage
-NETS = [("inp", "inn", "midp", "midn", "ib1"), ("midp", "midn", "outp", "outn", "ib2")]
+# nets of each stage inside the buffer subckt: input, output, collectors, loads, bias
+STAGE_NETS = [
+    (("inp", "inn"), ("midp", "midn"), ("col1p", "col1n"), ("load1p", "load1n"), "ib1"),
+    (("midp", "midn"), ("outp", "outn"), ("col2p", "col2n"), ("load2p", "load2n"), "ib2"),
+]
+INNER_NETS = ["col1p", "col1n", "load1p", "load1n", "midp", "midn", "col2p", "col2n", "load2p", "load2n"]
 
 # The 10 MHz point lies below the HBT thermal pole, so DC gain and ripple include self-heating.
 SWEEP = "ac lin 1600 10e6 80e9"
-LEVEL_NETS = ["inp", "inn", "c1p", "c1n", "l1p", "l1n", "midp", "midn", "c2p", "c2n", "l2p", "l2n", "outp", "outn"]
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
                      r"timestep too small|no such command|undefined parameter|unable to open")
 
@@ -34,6 +34,24 @@ class BenchError(Exception):
     pass
 
 
+def network(path=BUFFER):
+    """Load length, bridge cmim side and inductors of each stage, as the buffer subckt sets them."""
+    text = Path(path).read_text()
+    stages = []
+    for index in (1, 2):
+        core = re.search(rf"(?im)^xbw{index}\s.*\sbw_stage\s+rlength=(\S+)\s+cside=(\S+)\s*$", text)
+        bridge = re.search(rf"(?im)^xlb{index}p\s+col{index}p\s+\S+\s+ind_q6\s+l=(\S+)\s*$", text)
+        shunt = re.search(rf"(?im)^xls{index}p\s+load{index}p\s+vcc\s+ind_q6\s+l=(\S+)\s*$", text)
+        if not (core and bridge and shunt):
+            raise BenchError(f"stage {index} of the buffer subckt not found in {path}")
+        stages.append({"rlength": core.group(1), "cside": core.group(2),
+                       "bridge": bridge.group(1), "shunt": shunt.group(1)})
+    return stages
+
+
+# Each sampler-input net carries what the lane hangs on it: four samplers, the
+# two data samplers' offset DACs and the edge samplers' code-zero DACs. The
+# route itself is in buffer_wires.
 SURROUNDINGS = """
 * second CTLE stage as the source, at code 8, fed low level through 50 ohm
 vsrcp srcp 0 dc 1.4 ac 0.5
@@ -44,44 +62,49 @@ xctle ctlep ctlen inp inn 0 0 0 code3 ibctle vcc 0 ctle_stage_cascode
 vcode3 code3 0 dc {vdd}
 ibctle vcc ibctle dc 100u
 
-* wire between stages
-xwmp midp 0 cparasitic c=4f
-xwmn midn 0 cparasitic c=4f
-
 * Clocks are held static with two samplers tracking and two holding, as the
 * quadrature clock leaves them at any instant.
 vckh ckhigh 0 dc 1.55
 vckl cklow 0 dc 1.25
 xrckh ckhigh ckh 0 rppd w=6u l=0.88u
 xrckl cklow ckl 0 rppd w=6u l=0.88u
-xsi outp outn ckl ckh qip qin offip offin ibi vcc 0 sampler
-xsq outp outn ckl ckh qqp qqn offqp offqn ibq vcc 0 sampler
-xsib outp outn ckh ckl qibp qibn offibp offibn ibib vcc 0 sampler
-xsqb outp outn ckh ckl qqbp qqbn offqbp offqbn ibqb vcc 0 sampler
-ibi vcc ibi dc 100u
-ibq vcc ibq dc 100u
-ibib vcc ibib dc 100u
-ibqb vcc ibqb dc 100u
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
+xsd0 outp outn ckl ckh qd0p qd0n offd0p offd0n ibsd0 vcc 0 sampler
+xsd1 outp outn ckh ckl qd1p qd1n offd1p offd1n ibsd1 vcc 0 sampler
+xse0 outp outn ckl ckh qe0p qe0n offe0p offe0n ibse0 vcc 0 sampler
+xse1 outp outn ckh ckl qe1p qe1n offe1p offe1n ibse1 vcc 0 sampler
+xdd0 offd0p offd0n 0 0 0 0 0 0 ibdd0 vcc vdd 0 offset_dac
+xdd1 offd1p offd1n 0 0 0 0 0 0 ibdd1 vcc vdd 0 offset_dac
+xde0 offe0p offe0n 0 0 0 0 0 0 ibde0 vcc vdd 0 offset_dac
+xde1 offe1p offe1n 0 0 0 0 0 0 ibde1 vcc vdd 0 offset_dac
+ibsd0 vcc ibsd0 dc 100u
+ibsd1 vcc ibsd1 dc 100u
+ibse0 vcc ibse0 dc 100u
+ibse1 vcc ibse1 dc 100u
+ibdd0 vcc ibdd0 dc 100u
+ibdd1 vcc ibdd1 dc 100u
+ibde0 vcc ibde0 dc 100u
+ibde1 vcc ibde1 dc 100u
 
 * supplies and bias, the stages on their own source
 vcc vcc 0 dc {vcc}
+vdd vdd 0 dc {vdd}
 vbuf vccb 0 dc {vcc}
 ib1 vcc ib1 dc 100u
 ib2 vcc ib2 dc 100u
 """
 
+WIRES = "xwires midp midn outp outn 0 buffer_wires"
+
 
 def stage_core(index, stage, col, load, rlength):
-    ip, im, op, om, bias = NETS[index - 1]
+    (ip, im), (op, om), _, _, bias = STAGE_NETS[index - 1]
     return (f"x{index} {ip} {im} {op} {om} {col[0]} {col[1]} {load[0]} {load[1]} {bias} vccb 0 bw_stage"
             f" rlength={rlength} cside={stage['cside']}")
 
 
 def enhanced_stage(index, stage):
-    _, _, op, om, _ = NETS[index - 1]
-    col, load = (f"c{index}p", f"c{index}n"), (f"l{index}p", f"l{index}n")
+    """One stage written out flat from the buffer subckt's values."""
+    _, (op, om), col, load, _ = STAGE_NETS[index - 1]
     return "\n".join([
         stage_core(index, stage, col, load, stage["rlength"]),
         f"xlb{index}p {col[0]} {op} ind_q6 l={stage['bridge']}",
@@ -93,7 +116,7 @@ def enhanced_stage(index, stage):
 
 def reference_stage(index, stage):
     """Inductor ports shorted, which shorts the bridge cmim too and leaves the rppd load alone."""
-    _, _, op, om, _ = NETS[index - 1]
+    _, (op, om), _, _, _ = STAGE_NETS[index - 1]
     return stage_core(index, stage, (op, om), ("vccb", "vccb"), "{rref}")
 
 
@@ -103,8 +126,7 @@ def forced_stage(index, stage, mode, levels):
     Mode "col" drives the collectors with 1 V of AC, mode "out" the outputs. A lone cmim of the
     bridge size is driven beside it, so that the bridge can be taken off the driven net.
     """
-    _, _, op, om, _ = NETS[index - 1]
-    col, load = (f"c{index}p", f"c{index}n"), (f"l{index}p", f"l{index}n")
+    _, (op, om), col, load, _ = STAGE_NETS[index - 1]
     lines = [stage_core(index, stage, col, load, stage["rlength"])]
     driven = col if mode == "col" else (op, om)
     for net in (*col, *load, op, om):
@@ -121,6 +143,7 @@ def deck(title, body, analysis, extra="", driven=True):
     return f"""{title}
 .include {header}
 .include {netlist}
+.include {BUFFER}
 {extra}
 {surroundings}
 {body}
@@ -136,20 +159,58 @@ echo "supply_current = $&i(vbuf)"
 
 
 def sweep(raw, levels=False):
-    lines = [f'echo "level_{net} = $&v({net})"' for net in LEVEL_NETS] if levels else []
-    lines += [SWEEP, f"write {raw} v(inp) v(inn) v(outp) v(outn) v(midp) v(midn)"]
+    lines = []
+    if levels:
+        lines += [f'echo "level_{net} = $&v({net})"' for net in ("outp", "outn")]
+        lines += [f'echo "level_{net} = $&v(xbuf.{net})"' for net in INNER_NETS]
+        lines.append("print all > operating_point.txt")
+    lines += [SWEEP, f"write {raw} v(inp) v(inn) v(outp) v(outn)"]
     return "\n".join(lines)
+
+
+def operating_point(path):
+    """Node voltages of the enhanced deck's operating point, renamed as the flat stages' nets."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name or "(" in name:
+            continue
+        name = re.sub(r"^xbuf\.xbw(\d)\.", r"x\1.", name)
+        try:
+            found[name.removeprefix("xbuf.")] = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable node voltage {line.strip()!r} in {path}") from None
+    if len(found) < 100:
+        raise BenchError(f"only {len(found)} node voltages in {path}")
+    return found
+
+
+def nodeset(voltages):
+    """A .nodeset of every HBT's thermal and substrate node at the enhanced deck's operating point.
+
+    The held network nets start at their operating point while the rest of a capacitance deck
+    starts at zero. From there the samplers and offset DACs behind them drove the self-heating
+    nodes to NaN, and gmin and source stepping then failed. Of the starts tried, only these two
+    node kinds together converged at both ss_hot and ff_cold. Every node of the deck failed at
+    ss_hot, and the thermal nodes alone at ff_cold.
+    """
+    words = [f"v({name})={value:.6f}" for name, value in voltages.items() if name.endswith((".t", ".s1"))]
+    if not words:
+        raise BenchError("no HBT thermal or substrate nodes in the enhanced operating point")
+    return "\n".join(".nodeset " + " ".join(words[start:start + 8]) for start in range(0, len(words), 8))
 
 
 def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    # ngspice's notes on stderr once landed inside a figure's line, so the two streams stay apart
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=err, cwd=folder)
     output = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILURE.search(output):
-        raise BenchError(f"ngspice failed on {path}, see {log}")
+    if done.returncode != 0 or FAILURE.search(output) or FAILURE.search(notes.read_text(errors="replace")):
+        raise BenchError(f"ngspice failed on {path}, see {log} and {notes}")
     return output
 
 
@@ -167,7 +228,7 @@ def response(raw):
     return freq, gain_db(transfer)
 
 
-def capacitances(folder, levels):
+def capacitances(folder, stages, levels, voltages):
     """Co and CL of each stage in fF, from the admittance at 1 GHz about the enhanced operating point.
 
     A stage that is not measured keeps its inductors, so that the stage 2 input shows its Miller
@@ -175,22 +236,21 @@ def capacitances(folder, levels):
     """
     found = {}
     for name, modes in (("caps_a", ("col", "out")), ("caps_b", ("live", "col")), ("caps_c", ("out", "live"))):
-        body, sources = [], []
-        for index, (stage, mode) in enumerate(zip(STAGES, modes), start=1):
+        body, sources = [WIRES], []
+        for index, (stage, mode) in enumerate(zip(stages, modes), start=1):
             if mode == "live":
                 body.append(enhanced_stage(index, stage))
                 continue
             body.append(forced_stage(index, stage, mode, levels))
-            net = f"c{index}p" if mode == "col" else NETS[index - 1][2]
+            net = STAGE_NETS[index - 1][2][0] if mode == "col" else STAGE_NETS[index - 1][1][0]
             sources.append((("co" if mode == "col" else "cl") + str(index), f"vf{net}", f"vcb{index}"))
         analysis = ["ac lin 1 1e9 1e9"]
         for _, *pair in sources:
             for source in pair:
                 analysis.append(f"let c_{source} = imag(-i({source})) / (2 * pi * 1e9)")
                 analysis.append(f'echo "c_{source} = $&c_{source}"')
-        # The held nets start at zero without a nodeset, and the operating point then fails at ff_cold.
-        nodeset = ".nodeset " + " ".join(f"v({net})={value:.6f}" for net, value in levels.items())
-        output = run(folder, name, deck("buffer, Co and CL", "\n".join(body), "\n".join(analysis), nodeset, driven=False))
+        output = run(folder, name, deck("buffer, Co and CL", "\n".join(body), "\n".join(analysis), nodeset(voltages),
+                                        driven=False))
         for figure, driven, bridge in sources:
             found[figure] = 1e15 * (logged(output, f"c_{driven}") - logged(output, f"c_{bridge}"))
     return found
@@ -199,9 +259,10 @@ def capacitances(folder, levels):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     start = time.process_time()
+    stages = network()
 
-    # enhanced
-    body = "\n".join(enhanced_stage(index, stage) for index, stage in enumerate(STAGES, start=1))
+    # enhanced, the buffer subckt itself
+    body = "xbuf inp inn outp outn ib1 ib2 vccb 0 buffer"
     output = run(folder, "enhanced", deck("buffer, bandwidth-enhanced stages", body, sweep("enhanced.raw", True)))
     freq, gain = response(folder / "enhanced.raw")
     enhanced = bandwidth(freq, gain)
@@ -212,8 +273,8 @@ def main():
     print(f"supply_ma = {-1e3 * logged(output, 'supply_current'):.3f}")
 
     # Co and CL at the operating point
-    levels = {net: logged(output, f"level_{net}") for net in LEVEL_NETS}
-    found = capacitances(folder, levels)
+    levels = {net: logged(output, f"level_{net}") for net in ("outp", "outn", *INNER_NETS)}
+    found = capacitances(folder, stages, levels, operating_point(folder / "operating_point.txt"))
     for index in (1, 2):
         print(f"co{index}_ff = {found[f'co{index}']:.2f}")
         print(f"cl{index}_ff = {found[f'cl{index}']:.2f}")
@@ -221,7 +282,7 @@ def main():
         print(f"cl_over_co{index} = {found[f'cl{index}'] / found[f'co{index}']:.3f}")
 
     # reference, load length found by secant on the average gain
-    body = "\n".join(reference_stage(index, stage) for index, stage in enumerate(STAGES, start=1))
+    body = "\n".join([WIRES, *(reference_stage(index, stage) for index, stage in enumerate(stages, start=1))])
     lengths, errors = [], []
     length = 2.0
     for attempt in range(8):

@@ -49,7 +49,12 @@ def main():
     axes.set_ylim(top - 30, top)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"Two bw_stage, schematic, {arguments.corner}")
+    # the run folder ends in the corner's name, so a given folder names its own corner
+    try:
+        run_name = arguments.run.resolve().relative_to(ROOT)
+    except ValueError:
+        run_name = arguments.run
+    axes.set_title(f"Buffer at {arguments.run.name}, schematic\nrun {run_name}", fontsize=9)
     axes.grid(True, linewidth=0.5)
     axes.legend(loc="lower left")
     figure.tight_layout()

@@ -32,9 +32,13 @@ xd offp offn s0 s1 s2 s3 s4 sign ibd vcc vdd 0 offset_dac
 * demux_1to2 input pair
 xqm1 dmx1 qp dmt 0 npn13G2 Nx=1
 xqm2 dmx2 qn dmt 0 npn13G2 Nx=1
-rdm1 vcc dmx1 55
-rdm2 vcc dmx2 55
-idm dmt 0 5m
+xrdm1 vcc dmx1 0 rppd w=10u l=1.85u
+xrdm2 vcc dmx2 0 rppd w=10u l=1.85u
+* Every tail here is an rppd sized for the lane's current (5 mA, 200 uA).
+* Ideal current-source tails drove the first operating-point iterations to
+* NaN in the HBT self-heating nodes, and some mismatch samples then found no
+* operating point.
+xrdm dmt 0 0 rppd w=10u l=10.4u
 
 * alexander_pd inputs, two XOR top levels
 xqa1 pdx1 qp pdt1 0 npn13G2 Nx=1
@@ -45,16 +49,20 @@ xqa5 pdx3 qp pdt3 0 npn13G2 Nx=1
 xqa6 pdx4 qn pdt3 0 npn13G2 Nx=1
 xqa7 pdx4 qp pdt4 0 npn13G2 Nx=1
 xqa8 pdx3 qn pdt4 0 npn13G2 Nx=1
-rpd1 vcc pdx1 690
-rpd2 vcc pdx2 690
-rpd3 vcc pdx3 690
-rpd4 vcc pdx4 690
-ipd1 pdt1 0 200u
-ipd2 pdt2 0 200u
-ipd3 pdt3 0 200u
-ipd4 pdt4 0 200u
+xrpd1l vcc pdx1 0 rppd w=1u l=2.38u
+xrpd2l vcc pdx2 0 rppd w=1u l=2.38u
+xrpd3l vcc pdx3 0 rppd w=1u l=2.38u
+xrpd4l vcc pdx4 0 rppd w=1u l=2.38u
+xrpd1 pdt1 0 0 rppd w=1u l=27u
+xrpd2 pdt2 0 0 rppd w=1u l=27u
+xrpd3 pdt3 0 0 rppd w=1u l=27u
+xrpd4 pdt4 0 0 rppd w=1u l=27u
 xcq1 qp 0 cparasitic c=5f
 xcq2 qn 0 cparasitic c=5f
+
+* At the default reltol the paralleled master devices stop some transients
+* at a clock edge (timestep too small).
+.option reltol=1e-4
 
 .control
 set num_threads=1
@@ -68,6 +76,8 @@ let codes = vector(43) - 20
 let codes[41] = 31
 let codes[42] = -31
 let thresholds = vector(43)*0
+let after0 = vector(43)*0
+let after1 = vector(43)*0
 
 let index = 0
 while index < ncode
@@ -82,42 +92,53 @@ while index < ncode
   let bit3 = floor(magnitude/8) - 2*floor(magnitude/16)
   let bit4 = floor(magnitude/16) - 2*floor(magnitude/32)
 
-* Bisect in a window around the threshold extrapolated from the last two
-* codes. An answer on the window edge is bisected again over the full range.
+* Bisect the thresholds after a 0 and after a 1 each in its own window,
+* extrapolated from the last two codes. With one shared window, many codes at
+* ss_hot landed on its edge and took a second, full bisection. An answer on
+* its window's edge is bisected again over the full range.
   if index eq 0
-    let low = -0.2
-    let high = 0
+    let low0 = -0.2
+    let high0 = 0
+    let low1 = -0.2
+    let high1 = 0
     let steps = 11
   end
   if index eq 1
-    let low = thresholds[0] + 0.001
-    let high = thresholds[0] + 0.011
+    let low0 = after0[0] + 0.001
+    let high0 = after0[0] + 0.011
+    let low1 = after1[0] + 0.001
+    let high1 = after1[0] + 0.011
     let steps = 7
   end
   if index gt 1
-    let guess = 2*thresholds[index - 1] - thresholds[index - 2]
-    let low = guess - 0.002
-    let high = guess + 0.002
+    let guess0 = 2*after0[index - 1] - after0[index - 2]
+    let guess1 = 2*after1[index - 1] - after1[index - 2]
+    let low0 = guess0 - 0.002
+    let high0 = guess0 + 0.002
+    let low1 = guess1 - 0.002
+    let high1 = guess1 + 0.002
     let steps = 6
   end
   if index eq 41
-    let low = thresholds[40] - 0.003
-    let high = thresholds[40] + 0.003
+    let low0 = after0[40] - 0.003
+    let high0 = after0[40] + 0.003
+    let low1 = after1[40] - 0.003
+    let high1 = after1[40] + 0.003
     let steps = 7
   end
   if index eq 42
-    let low = thresholds[0] - 0.003
-    let high = thresholds[0] + 0.003
+    let low0 = after0[0] - 0.003
+    let high0 = after0[0] + 0.003
+    let low1 = after1[0] - 0.003
+    let high1 = after1[0] + 0.003
     let steps = 7
   end
   let pass = 0
   while pass < 2
-    let window_low = low
-    let window_high = high
-    let low_after0 = low
-    let high_after0 = high
-    let low_after1 = low
-    let high_after1 = high
+    let low_after0 = low0
+    let high_after0 = high0
+    let low_after1 = low1
+    let high_after1 = high1
     let step = 0
     while step < steps
 * Every run starts from a reset circuit at zero input, so that one code
@@ -174,21 +195,23 @@ while index < ncode
       end
       let step = step + 1
     end
-    let low = (low_after0 + low_after1)/2
-    let high = (high_after0 + high_after1)/2
     let pass = pass + 1
     let edge = 0.00015
-    let outside = (low_after0 lt window_low + edge) or (high_after0 gt window_high - edge)
-    let outside = outside or (low_after1 lt window_low + edge) or (high_after1 gt window_high - edge)
+    let outside = (low_after0 lt low0 + edge) or (high_after0 gt high0 - edge)
+    let outside = outside or (low_after1 lt low1 + edge) or (high_after1 gt high1 - edge)
     if outside and (pass lt 2)
-      let low = -0.3
-      let high = 0.3
+      let low0 = -0.3
+      let high0 = 0.3
+      let low1 = -0.3
+      let high1 = 0.3
       let steps = 13
     else
       let pass = 2
     end
   end
-  let thresholds[index] = (low + high)/2
+  let after0[index] = (low_after0 + high_after0)/2
+  let after1[index] = (low_after1 + high_after1)/2
+  let thresholds[index] = (after0[index] + after1[index])/2
   let index = index + 1
 end
 

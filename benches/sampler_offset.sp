@@ -32,9 +32,13 @@ xd offp offn s0 s1 s2 s3 s4 sign ibd vcc vdd 0 offset_dac
 * demux_1to2 input pair
 xqm1 dmx1 qp dmt 0 npn13G2 Nx=1
 xqm2 dmx2 qn dmt 0 npn13G2 Nx=1
-rdm1 vcc dmx1 55
-rdm2 vcc dmx2 55
-idm dmt 0 5m
+xrdm1 vcc dmx1 0 rppd w=10u l=1.85u
+xrdm2 vcc dmx2 0 rppd w=10u l=1.85u
+* Every tail here is an rppd sized for the lane's current (5 mA, 200 uA).
+* Ideal current-source tails drove the first operating-point iterations to
+* NaN in the HBT self-heating nodes, and some mismatch samples then found no
+* operating point.
+xrdm dmt 0 0 rppd w=10u l=10.4u
 
 * alexander_pd inputs, two XOR top levels
 xqa1 pdx1 qp pdt1 0 npn13G2 Nx=1
@@ -45,16 +49,20 @@ xqa5 pdx3 qp pdt3 0 npn13G2 Nx=1
 xqa6 pdx4 qn pdt3 0 npn13G2 Nx=1
 xqa7 pdx4 qp pdt4 0 npn13G2 Nx=1
 xqa8 pdx3 qn pdt4 0 npn13G2 Nx=1
-rpd1 vcc pdx1 690
-rpd2 vcc pdx2 690
-rpd3 vcc pdx3 690
-rpd4 vcc pdx4 690
-ipd1 pdt1 0 200u
-ipd2 pdt2 0 200u
-ipd3 pdt3 0 200u
-ipd4 pdt4 0 200u
+xrpd1l vcc pdx1 0 rppd w=1u l=2.38u
+xrpd2l vcc pdx2 0 rppd w=1u l=2.38u
+xrpd3l vcc pdx3 0 rppd w=1u l=2.38u
+xrpd4l vcc pdx4 0 rppd w=1u l=2.38u
+xrpd1 pdt1 0 0 rppd w=1u l=27u
+xrpd2 pdt2 0 0 rppd w=1u l=27u
+xrpd3 pdt3 0 0 rppd w=1u l=27u
+xrpd4 pdt4 0 0 rppd w=1u l=27u
 xcq1 qp 0 cparasitic c=5f
 xcq2 qn 0 cparasitic c=5f
+
+* At the default reltol the paralleled master devices stop some transients
+* at a clock edge (timestep too small).
+.option reltol=1e-4
 
 .control
 set num_threads=1

@@ -18,6 +18,15 @@ Operating point at ff_cold, CTLE codes 12 to 15
 Buffer
 ------
 
+The lane's buffer was not the benched one
+   The buffer bench loaded the sampler inputs with 20 fF and the stage joint with 4 fF, the lane had neither, and the network values were written in both places. The buffer is now one subckt (``spice/buffer.sp``) with its inductors and estimated routes, which the lane instantiates and the bench measures, loaded with four samplers and four offset DACs at code zero as in the lane. CL2 at ss_hot rose from 47 to 63 fF and the bandwidth fell from 42.5 to 29.8 GHz, with the ripple still 0.65 dB. Scaling stage 2's inductors and bridge capacitance by 15% or 33% gave 36 or 32 GHz but 2.1 or 1.4 dB of ripple, so the network was kept.
+
+Operating point of the Co and CL decks
+   With offset DACs on the sampler inputs, the decks that hold the network nets at their operating point found none (NaN in the self-heating nodes). They now start from the enhanced deck's HBT thermal and substrate node voltages, which converges at every corner. A nodeset of every node failed at ss_hot, and one of the thermal nodes alone failed at ff_cold.
+
+Stepping notes inside a figure line
+   The buffer bench logged ngspice's stdout and stderr together, a stepping note from stderr landed in the middle of a level line, and a figure went missing. The two streams now go to separate files.
+
 Ripple hidden by the average
    An early network sagged 2.9 dB below its average gain from 10 to 40 GHz and still scored 0.65 dB of ripple, because the ripple was then measured only up to the last crossing of the average gain. The passband now ends at the last peak or dip before the final roll-off, and that design was discarded for a flatter one.
 
@@ -55,7 +64,22 @@ Early and late sign
    The phase detector's sign was first stated the wrong way round: an edge decision equal to the earlier bit means the clock samples early, so the ring must slow down. ``alexander_pd`` asserts early in that case, and ``prop_path`` then puts its current on ``upn``, the slow side. In a development bench at tt, data 15 ps late against the clock gave 19 early decisions and no late ones in 24 periods, and data 15 ps early gave the reverse.
 
 Sampler offset under mismatch
-   The kit varies each npn13G2 instance's area by 10% whatever its Nx, and the worst sample moves by 45 to 60 mV while the clock hands the tail current from the input pair to the latch, against a static offset of 14 mV. Separate tails per input emitter gave σ 14.9 mV, one tail 17.5 mV and latch degeneration 19.3 mV, so the row is still missed (see the pending list). A continuous-time gain stage ahead of the master is the next step.
+   The kit varies each npn13G2 instance's area by 10% whatever its Nx. In a sensitivity run at tt, 10% more area moved the threshold 9.4 mV for a master latch device, 3.0 mV for an input device and 1.7 mV for a slave input device, and a master load 10% longer moved it 20 mV. The latch dominates because the input's share of the master nodes has faded by the time the latch takes the tail. The first attempt (one Nx=1 device each) gave σ 17.5 mV, 3σ -56 to +49 mV, and separate tails per input emitter or latch degeneration did no better (σ 14.9 and 19.3 mV). In the second attempt the master input pair is two parallel Nx=1 devices a side, the latch four, and the master loads are 4 µm wide. ``sampler_offset`` now gives σ 5.05 mV, 3σ -12.5 to +17.8 mV at tt over 10 samples (schematic), so the row is met. Four input devices a side gave no lower offset (σ 5.0 mV) and raised each sampler's input capacitance from about 5.5 to 19 fF a side, which pulled the buffer's ss_hot bandwidth down to 8.2 GHz.
+
+Operating point and time step of the sampler benches
+   With the paralleled master devices, 3 of 40 mismatch samples found no operating point, because the ideal current-source tails of the bench's lumped next-stage pairs drove the first iterations to NaN in the HBT self-heating nodes. With rppd tails all 40 converged. At the default reltol some transients still stopped at a clock edge with "timestep too small", so both sampler benches set reltol=1e-4.
+
+Threshold bisection windows
+   The ``sampler`` bench bisected the thresholds after a 0 and after a 1 in one shared window. At ss_hot many codes landed on the window's edge and were bisected again over the full range, which cost 962 CPU s. Each threshold now has its own window, and ss_hot takes 198 CPU s.
+
+Phase detector follower sinks
+   The level-shift followers in ``alexander_pd`` were sunk by lv NMOS whose drains sat one VBE below high-level outputs, 1.76 V at tt and 1.83 V at ff_cold in the ``phase_detector`` bench. Each sink is now an lv mirror under an npn cascode whose base hangs on an npn diode stacked over the mirror's lv diode, so the lv drains sit near 0.5 V. The largest lv voltage in the detector is now 0.96 V, on the XOR and OR tails at ss_hot.
+
+Base-collector forward bias in the detector
+   The detector's swings were meant to be 0.275 V but came out at 0.31 to 0.33 V, because the tails sat 0.3 to 0.45 V above the mirror diode and carried 7 to 12% more than their unit count. With latch glitches at each clock edge and sampler overshoot above vcc, the OR and ``el_latch`` input pairs reached 0.385 V of forward bias at tt. Every stage now swings about 0.2 V, by shorter loads and fewer tail units, and the worst is 0.284 V at ff_cold.
+
+Detector bench start-up
+   The ``phase_detector`` bench's operating point needed about 2400 iterations of dynamic gmin stepping and failed at ff_cold, so the bench ramps its supplies from zero with ``uic``. Its lv mirror gate lines, which took about 4 ns to charge from 100 µA alone, get a short extra current during the ramp. The bench takes its references from the bandgap voltage over an rppd like ``bias_gen``'s R1, because ``bias_gen`` more than doubled its CPU time.
 
 Clocking
 --------

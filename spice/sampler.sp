@@ -1,24 +1,42 @@
 * HBT master-slave data and edge sampler
 .subckt sampler dp dn ckp ckn qp qn offp offn ibias vcc vss
 
-* master loads, 150 ohm for 275 mV at 1.8 mA
-xrlm1 vcc mn vss rppd w=2u l=0.95u
-xrlm2 vcc mp vss rppd w=2u l=0.95u
+* master loads, 158 ohm for about 280 mV at 1.8 mA
+* 4 um wide, because 10% on one load moves the threshold 20 mV and the
+* narrow resistor's spread was the second largest term of the offset.
+xrlm1 vcc mn vss rppd w=4u l=2.16u
+xrlm2 vcc mp vss rppd w=4u l=2.16u
 
 * master input pair, emitters are the offset ports
 * The offset current is sunk at the emitters, not at the tail, because a
 * clock-switched injection fades faster than the input current at each edge
 * and the decision would then see only part of the offset.
-xq1 mn dp offn vss npn13G2 Nx=1
-xq2 mp dn offp vss npn13G2 Nx=1
+* The kit draws one area per instance whatever its Nx, so each side is two
+* Nx=1 devices in parallel. Four gave no lower offset and over three times
+* the single pair's input capacitance.
+* With the paralleled devices some transients stop at a clock edge (timestep
+* too small) under the default reltol, so the sampler's benches set 1e-4.
+xq1a mn dp offn vss npn13G2 Nx=1
+xq1b mn dp offn vss npn13G2 Nx=1
+xq2a mp dn offp vss npn13G2 Nx=1
+xq2b mp dn offp vss npn13G2 Nx=1
 * 175 ohm each, the threshold moves 175 ohm times the offset current. The
 * clocked step comes out about 25% above this static value.
 xre1 offn tm vss rppd w=4u l=2.43u
 xre2 offp tm vss rppd w=4u l=2.43u
 
-* master latch
-xq3 mn mp lm vss npn13G2 Nx=1
-xq4 mp mn lm vss npn13G2 Nx=1
+* master latch, four Nx=1 a side
+* Its area spread reaches the input about three times larger than that of
+* the input pair, because the input's share of the master nodes has faded
+* by the time the latch takes the tail.
+xq3a mn mp lm vss npn13G2 Nx=1
+xq3b mn mp lm vss npn13G2 Nx=1
+xq3c mn mp lm vss npn13G2 Nx=1
+xq3d mn mp lm vss npn13G2 Nx=1
+xq4a mp mn lm vss npn13G2 Nx=1
+xq4b mp mn lm vss npn13G2 Nx=1
+xq4c mp mn lm vss npn13G2 Nx=1
+xq4d mp mn lm vss npn13G2 Nx=1
 
 * master clock pair
 * One tail and clock pair for both halves, so their mismatch stays common

@@ -1,0 +1,83 @@
+import pytest
+
+from benches.buffer import BUFFER, BenchError, network, nodeset, operating_point
+
+STAGES = """
+.subckt buffer inp inn outp outn ib1 ib2 vcc vss
+xbw2 midp midn outp outn col2p col2n load2p load2n ib2 vcc vss bw_stage rlength=1.7u cside=2u
+xlb2p col2p outp ind_q6 l=1.2n
+xls2p load2p vcc ind_q6 l=1.1n
+xbw1 inp inn midp midn col1p col1n load1p load1n ib1 vcc vss bw_stage rlength=1.4u cside=1.6u
+xlb1p col1p midp ind_q6 l=0.7n
+xls1p load1p vcc ind_q6 l=0.95n
+.ends buffer
+"""
+
+
+def test_network_reads_each_stage_by_its_own_name(tmp_path):
+    path = tmp_path / "buffer.sp"
+    path.write_text(STAGES)
+    first, second = network(path)
+    assert first == {"rlength": "1.4u", "cside": "1.6u", "bridge": "0.7n", "shunt": "0.95n"}
+    assert second == {"rlength": "1.7u", "cside": "2u", "bridge": "1.2n", "shunt": "1.1n"}
+
+
+def test_network_reads_the_lane_buffer():
+    stages = network(BUFFER)
+    assert len(stages) == 2
+    assert all(value.endswith(("u", "n")) for stage in stages for value in stage.values())
+
+
+def test_network_without_a_shunt_inductor_fails(tmp_path):
+    path = tmp_path / "buffer.sp"
+    path.write_text(STAGES.replace("xls1p load1p vcc ind_q6 l=0.95n\n", ""))
+    with pytest.raises(BenchError):
+        network(path)
+
+
+def test_operating_point_renames_the_buffer_nets(tmp_path):
+    lines = [f"xsd0.xq{index}.t = {index * 0.1}" for index in range(100)]
+    lines += [
+        "xbuf.xbw1.tail = 1.45",
+        "xbuf.xbw2.xq1.s1 = 0.2",
+        "xbuf.midp = 2.24",
+        "vcc#branch = -0.01",
+        "n.xsd0.xmta.nsg13_lv_nmos#gp = 0.6",
+        "i(vcc) = -0.01",
+    ]
+    path = tmp_path / "operating_point.txt"
+    path.write_text("\n".join(lines) + "\n")
+    found = operating_point(path)
+    assert found["x1.tail"] == pytest.approx(1.45)
+    assert found["x2.xq1.s1"] == pytest.approx(0.2)
+    assert found["midp"] == pytest.approx(2.24)
+    assert not any("#" in name or "(" in name for name in found)
+
+
+def test_operating_point_too_short_fails(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("midp = 2.24\noutp = 2.23\n")
+    with pytest.raises(BenchError):
+        operating_point(path)
+
+
+def test_operating_point_garbled_value_fails(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("midp = 2.24\noutp = garbled\n")
+    with pytest.raises(BenchError):
+        operating_point(path)
+
+
+def test_nodeset_holds_only_thermal_and_substrate_nodes():
+    voltages = {"x1.xq1.t": 3.5, "x1.xq1.s1": 0.1, "midp": 2.24, "x1.xrl1.dt": 0.4}
+    voltages.update({f"xsd0.xq{index}.t": 1.0 for index in range(10)})
+    text = nodeset(voltages)
+    assert "v(x1.xq1.t)=3.500000" in text
+    assert "v(x1.xq1.s1)=0.100000" in text
+    assert "midp" not in text and ".dt" not in text
+    assert all(line.startswith(".nodeset ") and line.count("v(") <= 8 for line in text.splitlines())
+
+
+def test_nodeset_without_thermal_nodes_fails():
+    with pytest.raises(BenchError):
+        nodeset({"midp": 2.24, "outp": 2.23})

@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup check test signoff lane lane-short clean
+.PHONY: setup check test signoff lane lane-short lane-step clean
 
 setup: $(VENV)/ready
 
@@ -28,15 +28,18 @@ signoff: setup
 
 check: test signoff
 
-LANE_RUN := build/signoff/cavpeak_rx_lane.sim.lane_long/spec/lane_long/tt
+LANE_RUN := build/lane/spec/lane_long/tt
 
 lane: setup
-	LANE_CHANNEL=board signoff sim benches/lane.toml lane_long --corner tt
+	LANE_CHANNEL=board signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane
 	cp $(LANE_RUN)/eye.png doc/eye_board_tt.png
 
 lane-short: setup
-	LANE_CHANNEL=package signoff sim benches/lane.toml lane_long --corner tt
+	LANE_CHANNEL=package signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane
 	cp $(LANE_RUN)/eye.png doc/eye_package_tt.png
+
+lane-step: setup
+	signoff sim benches/lane.toml lane_step --corner tt --out build/lane_step
 
 clean:
 	rm -rf build

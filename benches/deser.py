@@ -1,190 +1,314 @@
-"""Deserialiser branch bench: 4 GBd PRBS7 through one deser_branch with div2 and the shared div_chain."""
+#!/usr/bin/env python3
+"""Deserialiser branch with the shared divider chain, 4 GBd PRBS7 compared at the 16-bit word."""
 import os
 import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from model.bits import clock_edges  # noqa: E402
-from model.deser import DeserError, compare_words, decide_words  # noqa: E402
+from model.deser import DeserError, compare_words, decide_words, supply_power, word_edges  # noqa: E402
+from model.spice_raw import RawError, read_raw  # noqa: E402
 from model.transmitter import nrz, prbs7  # noqa: E402
 
-SAMPLER_UNIT_INTERVAL = 125e-12
+UNIT_INTERVAL = 250e-12
 WORD_PERIOD = 4e-9
-PATTERN_SEED = 0x7F
-SUPPLY_RAMP = 0.5e-9
-CLOCK_START = 1e-9
-RESET_END = 8e-9
-FIRST_WORD = 20e-9
-WORDS = 18
-SWING = 0.28
-SAMPLE_DELAY = 2e-9
+WORDS = 16
 
-# The lane drives div2 from the Q phase, a quarter period after I. Its data samplers
-# clocked by I and IB move their outputs about 25 ps after their own rising edges.
-Q_DELAY = 31.25e-12
-SAMPLER_DELAY = 25e-12
+# ck4p rises at 100 ps and every 250 ps after. The lane's rate-8 demultiplexers move
+# their outputs about 30 ps after that edge, and the chain's ck2 samples half a UI later.
+CLOCK_RISE = 100e-12
+CLOCK_EDGE = 25e-12
+CLOCK_SOURCE_RESISTANCE = 50.0
+DATA_DELAY = 30e-12
+DATA_EDGE = 20e-12
+DATA_SWING = 0.28
+DATA_SOURCE_RESISTANCE = 280.0
 
-STOP = FIRST_WORD + WORDS * WORD_PERIOD
+# Power-up as in the lane: supplies ramp from zero in 1 ns with every node at zero.
+# The clock, data and held sources are referred to vcc and the references ramp too,
+# so no base rises above its collector on the way up.
+SUPPLY_RAMP = 1e-9
+REFERENCE = f"pwl(0 0 {SUPPLY_RAMP * 1e9:g}n 100u)"
+
+# The line idles at 1 until the pattern starts at 3.13 ns on the last of PRBS7's seven
+# ones, so every bit the branch takes in after its supplies have settled agrees with it.
+PATTERN_START = 6
+DATA_START = CLOCK_RISE + DATA_DELAY + 12 * UNIT_INTERVAL
+
+# ck250 first rises about 2 ns after the reset falls. Released at 6.5 ns, the first word
+# starts a few idle bits before the pattern (two at tt, one at ff_cold, depending on the
+# state the dividers power up in), and no compared bit was taken in during the ramp.
+RESET_END = 6.5e-9
+RESET_EDGE = 50e-12
+RESET_SOURCE_RESISTANCE = 1e3
+FIRST_WORD = 8e-9
+SAMPLE_DELAY = 0.5e-9
+STOP = FIRST_WORD + (WORDS - 1) * WORD_PERIOD + 1.3e-9
+
+# Integration, chosen against a 1 ps run at tt over the same words. At 20 ps the runs end
+# in "timestep too small" in the HBT bias networks, and 10 ps costs about as much as 5 ps.
+METHOD = "gear"
+MAX_STEP = 5e-12
+TRTOL = 7
+SOLVER = "klu"
+
+# A word period once the supplies and bias have settled
+POWER_START = 2e-9
+POWER_STOP = POWER_START + WORD_PERIOD
+# The run ends a little after the window, whose end must lie inside the last time point.
+POWER_MARGIN = 100e-12
+
 OUTPUTS = [f"q{index}" for index in range(16)]
+SUPPLIES = ["vcc_branch", "vdd_branch", "vcc_chain", "vdd_chain"]
 
 
-def pwl(time, values):
-    return " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in zip(time, values))
+class BenchError(RuntimeError):
+    pass
 
 
-def deck(header, netlist, pattern):
-    bit_count = int(STOP / SAMPLER_UNIT_INTERVAL) + 2
-    bits = pattern[np.arange(bit_count) % pattern.size]
-    # I crosses 10 ps into each 20 ps edge
-    edge_i = CLOCK_START + 10e-12
-    data = nrz(bits, ui=SAMPLER_UNIT_INTERVAL, edge=20e-12, swing=SWING, common_mode=-SWING / 2,
-               jitter_rms=0.0, delay=edge_i + SAMPLER_DELAY)
-    other = nrz(bits[::-1].copy(), ui=SAMPLER_UNIT_INTERVAL, edge=20e-12, swing=SWING, common_mode=-SWING / 2,
-                jitter_rms=0.0, delay=edge_i + SAMPLER_UNIT_INTERVAL / 2 + SAMPLER_DELAY)
-    ramp = f"pwl(0 0 {SUPPLY_RAMP * 1e9:.3f}n"
-    clock_delay = f"{(CLOCK_START - 10e-12 + Q_DELAY) * 1e12:.3f}p"
-    outputs = " ".join(OUTPUTS)
-    saved = " ".join(f"v({name})" for name in ["ck250", *OUTPUTS])
-    probes = "v(ck8p) v(ck8n) v(ck4p) v(ck4n) v(ck2p) v(ck1p) v(ck1_cmos) v(dp) v(dn)"
-    others = ["* The other three branches' demultiplexers on ck2 and ck1, data held still"]
+@dataclass
+class SupplyPower:
+    """Mean power in W drawn from each supply of the branch and the chain."""
+    branch_vcc: float
+    branch_vdd: float
+    chain_vcc: float
+    chain_vdd: float
+
+    @property
+    def branch(self):
+        return self.branch_vcc + self.branch_vdd
+
+    @property
+    def chain(self):
+        return self.chain_vcc + self.chain_vdd
+
+
+def corner_supplies(header):
+    """vcc and vdd of the corner, as the header sets them."""
+    text = Path(header).read_text()
+    values = {}
+    for name in ("vcc", "vdd"):
+        found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"{header} sets .param {name} {len(found)} times, expected once")
+        values[name] = float(found[0])
+    return values["vcc"], values["vdd"]
+
+
+def pattern():
+    return np.roll(prbs7(127), -PATTERN_START)
+
+
+# Deck
+
+def pwl_lines(name, plus, minus, time, values):
+    points = [f"+ {moment * 1e12:.3f}p {value:.6f}" for moment, value in zip(time, values)]
+    return [f"{name} {plus} {minus} pwl("] + points + ["+ )"]
+
+
+def deck(header, netlist, stop, max_step=MAX_STEP, method=METHOD, trtol=TRTOL, solver=SOLVER, reset=True,
+         loads=True, raw="deser.raw"):
+    """The bench deck; without reset the chain counts from power-up, without loads the clocks drive one branch."""
+    corner_supplies(header)
+    bit_count = int(np.ceil(stop / UNIT_INTERVAL)) + 2
+    sent = np.resize(pattern(), bit_count)
+    data = nrz(sent, ui=UNIT_INTERVAL, edge=DATA_EDGE, swing=DATA_SWING, common_mode=-DATA_SWING / 2,
+               jitter_rms=0.0, delay=DATA_START)
+
+    clock_start = CLOCK_RISE - CLOCK_EDGE / 2
+    clock_timing = f"{clock_start * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p " \
+                   f"{(UNIT_INTERVAL / 2 - CLOCK_EDGE) * 1e12:g}p {UNIT_INTERVAL * 1e12:g}p"
+    ramp = f"{SUPPLY_RAMP * 1e9:g}n"
+    if reset:
+        reset_wave = f"pwl(0 0 {ramp} {{vdd}} {RESET_END * 1e9:g}n {{vdd}} {(RESET_END + RESET_EDGE) * 1e9:g}n 0)"
+    else:
+        reset_wave = "dc 0"
+
+    lines = [
+        "deserialiser branch with the shared divider chain",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies, one pair for each part whose power is reported",
+        f"vcc_branch vcc_branch 0 pwl(0 0 {ramp} {{vcc}})",
+        f"vdd_branch vdd_branch 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vcc_chain vcc_chain 0 pwl(0 0 {ramp} {{vcc}})",
+        f"vdd_chain vdd_chain 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vcc_aux vcc_aux 0 pwl(0 0 {ramp} {{vcc}})",
+        f"vdd_aux vdd_aux 0 pwl(0 0 {ramp} {{vdd}})",
+        "",
+        "* 100 uA references, drawn from vcc_aux because bias_gen supplies them in the lane",
+        f"ib_branch vcc_aux ibias_branch {REFERENCE}",
+        f"ib_chain vcc_aux ibias_chain {REFERENCE}",
+        "",
+        "* 4 GHz low-level clock from div2",
+        f"vck4p ck4p_source vcc_aux pulse(-1.14 -0.86 {clock_timing})",
+        f"vck4n ck4n_source vcc_aux pulse(-0.86 -1.14 {clock_timing})",
+        f"rck4p ck4p_source ck4p {CLOCK_SOURCE_RESISTANCE:g}",
+        f"rck4n ck4n_source ck4n {CLOCK_SOURCE_RESISTANCE:g}",
+        "",
+        "* 4 GBd high-level data from the lane's rate-8 demultiplexer, its load resistor as source",
+        *pwl_lines("vdatap", "dp_source", "vcc_aux", data.time, data.positive),
+        *pwl_lines("vdatan", "dn_source", "vcc_aux", data.time, data.negative),
+        f"rdatap dp_source dp {DATA_SOURCE_RESISTANCE:g}",
+        f"rdatan dn_source dn {DATA_SOURCE_RESISTANCE:g}",
+        "",
+        "* synchronous reset from the logic",
+        f"vrst rst_source 0 {reset_wave}",
+        f"rrst rst_source rst {RESET_SOURCE_RESISTANCE:g}",
+        "",
+        "xchain ck4p ck4n ck2p ck2n ck1p ck1n ck1_cmos ck250 rst ibias_chain vcc_chain vdd_chain 0 div_chain",
+        "xbranch dp dn ck2p ck2n ck1p ck1n ck1_cmos ck250 " + " ".join(OUTPUTS)
+        + " ibias_branch vcc_branch vdd_branch 0 deser_branch",
+        "",
+        "* word outputs into the logic",
+        *[f"xload{index} load{index} q{index} vdd_aux 0 sg13g2_inv_1" for index in range(16)],
+        "",
+    ]
+    lines += clock_loads() if loads else []
+    lines += [
+        "",
+        f".options method={method} maxord=2 trtol={trtol:g}" + (" klu" if solver == "klu" else ""),
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(["v(ck250)", *[f"v({name})" for name in OUTPUTS], *[f"i({name})" for name in SUPPLIES]]),
+        f"tran {max_step * 1e12:g}p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p uic",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clock_loads():
+    """The other three branches and the lane's early/late latch on the chain's clocks."""
+    lines = [
+        "* the other three branches on the chain's clocks, data held",
+        "vhigh held_high vcc_aux dc 0",
+        "vlow held_low vcc_aux dc -0.28",
+    ]
     for branch in range(1, 4):
-        others.append(f"ib_other{branch} vcc_aux ibias_other{branch} dc 100u")
-        others.append(f"xother{branch} lane_high lane_low ck2p ck2n other{branch}_ep other{branch}_en "
-                      f"other{branch}_op other{branch}_on ibias_other{branch} vcc_aux 0 demux_1to2 rate=4")
+        lines += [
+            f"ib_other{branch} vcc_aux ibias_other{branch} {REFERENCE}",
+            f"xother{branch} held_high held_low ck2p ck2n even{branch}p even{branch}n odd{branch}p odd{branch}n "
+            f"ibias_other{branch} vcc_aux 0 demux_1to2 rate=4",
+        ]
         for half in range(2):
-            others.append(f"ib_other{branch}{half} vcc_aux ibias_other{branch}{half} dc 100u")
-            others.append(f"xother{branch}{half} lane_high lane_low ck1p ck1n other{branch}{half}_ep other{branch}{half}_en "
-                          f"other{branch}{half}_op other{branch}{half}_on ibias_other{branch}{half} vcc_aux 0 demux_1to2 rate=2")
-    others = "\n".join(others)
-    loads = "\n".join(f"xload{index} load{index} q{index} vdd_aux 0 sg13g2_inv_1" for index in range(16))
-    return f"""deserialiser branch with div2 and the shared divider chain
-.include {header}
-.include {netlist}
-
-* Supplies, one pair for each part whose power is reported, ramped up from zero
-vcc_branch vcc_branch 0 {ramp} {{vcc}})
-vdd_branch vdd_branch 0 {ramp} {{vdd}})
-vcc_chain vcc_chain 0 {ramp} {{vcc}})
-vdd_chain vdd_chain 0 {ramp} {{vdd}})
-vcc_aux vcc_aux 0 {ramp} {{vcc}})
-vdd_aux vdd_aux 0 {ramp} {{vdd}})
-
-* Bias references
-ib_branch vcc_branch ibias_branch dc 100u
-ib_chain vcc_chain ibias_chain dc 100u
-ib_div2 vcc_aux ibias_div2 dc 100u
-ib_lane0 vcc_aux ibias_lane0 dc 100u
-ib_lane1 vcc_aux ibias_lane1 dc 100u
-
-* 8 GHz LL clock in the Q phase, 20 ps edges, 50 ohm source
-vck8p ck8p_open 0 pulse({{vcc-1.14}} {{vcc-0.86}} {clock_delay} 20p 20p 42.5p 125p)
-vck8n ck8n_open 0 pulse({{vcc-0.86}} {{vcc-1.14}} {clock_delay} 20p 20p 42.5p 125p)
-rck8p ck8p_open ck8p 50
-rck8n ck8n_open ck8n 50
-
-* Sampler outputs at 8 GBd, HL through 280 ohm, timed to the I and IB edges
-vdata_top data_top 0 {ramp} {{vcc}})
-vlane_high lane_high 0 {ramp} {{vcc}})
-vlane_low lane_low 0 {ramp} {{vcc-0.28}})
-vdatap datap_open data_top pwl({pwl(data.time, data.positive)})
-vdatan datan_open data_top pwl({pwl(data.time, data.negative)})
-rdatap datap_open lane0_dp 280
-rdatan datan_open lane0_dn 280
-votherp otherp_open data_top pwl({pwl(other.time, other.positive)})
-vothern othern_open data_top pwl({pwl(other.time, other.negative)})
-rotherp otherp_open lane1_dp 280
-rothern othern_open lane1_dn 280
-
-* 8 to 4 GHz and the lane's two demultiplexers
-* lane0's earlier output is a 4 GBd PRBS7, since every second bit of PRBS7 is PRBS7 again.
-xdiv2 ck8p ck8n ck4p ck4n ibias_div2 vcc_aux 0 div2
-xlane0 lane0_dp lane0_dn ck4p ck4n dp dn lane0_q1p lane0_q1n ibias_lane0 vcc_aux 0 demux_1to2 rate=8
-xlane1 lane1_dp lane1_dn ck4p ck4n lane1_q0p lane1_q0n lane1_q1p lane1_q1n ibias_lane1 vcc_aux 0 demux_1to2 rate=8
-
-* Shared chain with a synchronous reset at start-up
-vrst rst 0 pwl(0 0 {SUPPLY_RAMP * 1e9:.3f}n {{vdd}} {RESET_END * 1e9:.3f}n {{vdd}} {RESET_END * 1e9 + 0.05:.3f}n 0)
-xchain ck4p ck4n ck2p ck2n ck1p ck1n ck1_cmos ck250 rst ibias_chain vcc_chain vdd_chain 0 div_chain
-
-* Branch under test
-xbranch dp dn ck2p ck2n ck1p ck1n ck1_cmos ck250 {outputs} ibias_branch vcc_branch vdd_branch 0 deser_branch
-{loads}
-
-{others}
-xshiftload1 shift_load1 ck1_cmos vdd_aux 0 sg13g2_buf_4
-xshiftload2 shift_load2 ck1_cmos vdd_aux 0 sg13g2_buf_4
-xshiftload3 shift_load3 ck1_cmos vdd_aux 0 sg13g2_buf_4
-xwordload1 word_load1 ck250 vdd_aux 0 sg13g2_buf_4
-xwordload2 word_load2 ck250 vdd_aux 0 sg13g2_buf_4
-xwordload3 word_load3 ck250 vdd_aux 0 sg13g2_buf_4
-
-* The run starts from zero with the supplies ramping, because the DC operating point of
-* this many latches does not converge. A small start-up imbalance sets each divider going.
-.ic v(xdiv2.firstp)=0.1 v(xchain.half1p)=0.1 v(xchain.quarter1p)=0.1
-
-* Gear and a higher iteration limit carry the start-up from zero through the latches resolving
-.option itl4=100 method=gear
-.save {saved} {probes} i(vcc_branch) i(vdd_branch) i(vcc_chain) i(vdd_chain)
-.control
-set num_threads=1
-tran 5p {STOP * 1e9:.3f}n uic
-meas tran branch_vcc_current avg i(vcc_branch) from={FIRST_WORD * 1e9:.3f}n to={STOP * 1e9:.3f}n
-meas tran branch_vdd_current avg i(vdd_branch) from={FIRST_WORD * 1e9:.3f}n to={STOP * 1e9:.3f}n
-meas tran chain_vcc_current avg i(vcc_chain) from={FIRST_WORD * 1e9:.3f}n to={STOP * 1e9:.3f}n
-meas tran chain_vdd_current avg i(vdd_chain) from={FIRST_WORD * 1e9:.3f}n to={STOP * 1e9:.3f}n
-linearize {saved}
-wrdata deser_waves.txt {saved}
-wrdata deser_clocks.txt {probes}
-.endc
-.end
-"""
+            prefix = f"stream{branch}{half}"
+            lines += [
+                f"ib_other{branch}{half} vcc_aux ibias_other{branch}{half} {REFERENCE}",
+                f"xother{branch}{half} held_high held_low ck1p ck1n {prefix}a_p {prefix}a_n {prefix}b_p {prefix}b_n "
+                f"ibias_other{branch}{half} vcc_aux 0 demux_1to2 rate=2",
+            ]
+        lines += [
+            f"xshiftbuffer{branch} shift_clock{branch} ck1_cmos vdd_aux 0 sg13g2_buf_4",
+            f"xwordbuffer{branch} word_clock{branch} ck250 vdd_aux 0 sg13g2_buf_4",
+        ]
+    lines += [
+        "",
+        "* the lane's early/late latch on ck1, phase detector outputs held",
+        f"ib_el vcc_aux ibias_el {REFERENCE}",
+        "xel held_high held_low held_high held_low ck1p ck1n qearlyp qearlyn qlatep qlaten ibias_el vcc_aux 0 el_latch",
+    ]
+    return lines
 
 
-def measured(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise DeserError(f"ngspice printed no {name}")
-    return float(found[-1])
+# Running
+
+FAILURES = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|non-existent node|could not be simulated"
+                      r"|no such vector).*$")
+
+
+def simulate(folder, name, text, stop):
+    """Run one deck in folder and return its plot, failing on any sign of a broken run."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    raw_path = folder / f"{name}.raw"
+    deck_path.write_text(text)
+    raw_path.unlink(missing_ok=True)
+    with log_path.open("w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text(errors="replace")
+    failure = FAILURES.search(log_text)
+    if done.returncode != 0 or failure:
+        reason = failure[0].strip() if failure else f"exit status {done.returncode}"
+        raise BenchError(f"ngspice failed ({reason}), see {log_path}")
+    try:
+        plot = read_raw(raw_path)
+        time = plot["time"].real
+    except RawError as error:
+        raise BenchError(f"{error}, see {log_path}") from None
+    if time.size < 2 or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the run stopped at {time[-1]:g} s of {stop:g} s, see {log_path}")
+    return plot
+
+
+def powers(plot, vcc, vdd, start, stop):
+    time = plot["time"].real
+    try:
+        values = {supply: supply_power(time, plot[f"i({supply})"].real, vcc if supply.startswith("vcc") else vdd,
+                                       start, stop)
+                  for supply in SUPPLIES}
+    except (DeserError, RawError) as error:
+        raise BenchError(str(error)) from None
+    return SupplyPower(values["vcc_branch"], values["vdd_branch"], values["vcc_chain"], values["vdd_chain"])
+
+
+def branch_power(header, netlist, folder):
+    """Supply power in W of one branch at the corner of header, from a short run in folder.
+
+    The branch powers up as in the deser bench, without the other branches' clock loads,
+    and its power is averaged over one word period from 2 ns on. Any failed run or
+    figure raises BenchError.
+    """
+    vcc, vdd = corner_supplies(header)
+    stop = POWER_STOP + POWER_MARGIN
+    text = deck(header, netlist, stop, reset=False, loads=False, raw="branch_power.raw")
+    plot = simulate(folder, "branch_power", text, stop)
+    return powers(plot, vcc, vdd, POWER_START, POWER_STOP).branch
+
+
+def run(header, netlist, folder):
+    vcc, vdd = corner_supplies(header)
+    plot = simulate(folder, "deser", deck(header, netlist, STOP), STOP)
+
+    time = plot["time"].real
+    try:
+        clock = plot["v(ck250)"].real
+        outputs = [plot[f"v({name})"].real for name in OUTPUTS]
+        words = decide_words(time, clock, outputs, SAMPLE_DELAY, vdd / 2, start=FIRST_WORD)
+        comparison = compare_words(words, pattern())
+        edges = word_edges(time, clock, vdd / 2, start=FIRST_WORD)[:len(words)]
+    except (DeserError, RawError) as error:
+        raise BenchError(str(error)) from None
+    if len(words) < WORDS:
+        raise BenchError(f"only {len(words)} words were decided, need {WORDS}")
+    power = powers(plot, vcc, vdd, edges[0], edges[WORDS - 1])
+    return comparison, power
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vcc = float(os.environ["SIGNOFF_VCC"])
-    pattern = prbs7(127, PATTERN_SEED)
-
-    (folder / "deser.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], pattern))
-    with open(folder / "deser.log", "w") as log_file:
-        done = subprocess.run(["ngspice", "-b", "deser.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-    log = (folder / "deser.log").read_text(errors="replace")
-    failure = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", log)
-    if done.returncode != 0 or failure:
-        sys.exit(f"ngspice failed: {failure[0] if failure else done.returncode}; see {folder}/deser.log")
-
-    waves = np.loadtxt(folder / "deser_waves.txt")
-    if waves.ndim != 2 or waves.shape[1] != 2 * 17:
-        sys.exit(f"deser_waves.txt has shape {waves.shape}, expected 34 columns")
-    time = waves[:, 0]
-    clock = waves[:, 1]
-    outputs = [waves[:, 2 * index + 3] for index in range(16)]
-    words = decide_words(time, clock, outputs, SAMPLE_DELAY, vdd / 2)
-    edges = clock_edges(time, clock, vdd / 2)[:len(words)]
-    words = words[edges >= FIRST_WORD]
-    comparison = compare_words(words, pattern)
-
-    branch_w = -vcc * measured(log, "branch_vcc_current") - vdd * measured(log, "branch_vdd_current")
-    chain_w = -vcc * measured(log, "chain_vcc_current") - vdd * measured(log, "chain_vdd_current")
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        sys.exit(f"deser: {missing} is not set; run through signoff")
+    try:
+        comparison, power = run(header, netlist, folder)
+    except BenchError as error:
+        sys.exit(f"deser: {error}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     print(f"errors = {comparison.errors}")
     print(f"bits = {comparison.bits}")
-    print(f"branch_mw = {branch_w * 1e3:.3f}")
-    print(f"chain_mw = {chain_w * 1e3:.3f}")
+    print(f"branch_power_mw = {power.branch * 1e3:.3f}")
+    print(f"chain_mw = {power.chain * 1e3:.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

@@ -1,88 +1,83 @@
-I/Q phase of the loaded ring at the 8 GHz codes
+I/Q phase of the ring at the 8 GHz codes, with the lane's clock loads and bias
 
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* supplies from zero, as the lane powers up
+vgnd vss 0 0
+vcc vcc 0 pwl(0 0 1n {vcc})
+vdd vdd 0 pwl(0 0 1n {vdd})
 
-* ring, DACs and proportional path
-xdac iband ifine b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 ibdac vcc vdd 0 osc_dac
-xring ip in qp qn iband ifine upp upn iprop rng ibring vcc 0 ring_osc
-xprop ep en lp ln upp upn iprop vcc 0 prop_path
-ibd vcc ibdac dc 100u
-ibr vcc ibring dc 100u
+* bias and the clock chain, as in the lane, outputs for the data path parked on vcc
+xbias vcc vcc vcc vcc ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 vcc ib16 vcc vcc vcc
++ ib20 ib21 vcc vcc vcm vcc vdd vss bias_gen
+xring ringip ringin ringqp ringqn iin ilat upp upn iprop range vcc vss ring_osc
+xoscdac iin ilat band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ib11 ib10 vdd vss osc_dac
+xclki ringip ringin ckip ckin ib12 vcc vss clk_buf
+xclkq ringqp ringqn ckqp ckqn ib13 vcc vss clk_buf
 
-* early and late from a high-level CML source
-vep epx 0 {vcc-0.3}
-ven enx 0 {vcc}
-vlp lpx 0 {vcc-0.3}
-vln lnx 0 {vcc}
-xre1 epx ep 0 rppd w=4u l=0.7u
-xre2 enx en 0 rppd w=4u l=0.7u
-xre3 lpx lp 0 rppd w=4u l=0.7u
-xre4 lnx ln 0 rppd w=4u l=0.7u
+* samplers, every one with an offset DAC at code zero, the phase detector and the divider
+xsd0 samplep samplen ckip ckin d0p d0n offip offin ib4 vcc vss sampler
+xsd1 samplep samplen ckin ckip d1p d1n offbp offbn ib5 vcc vss sampler
+xse0 samplep samplen ckqp ckqn e0p e0n offqp offqn ib6 vcc vss sampler
+xse1 samplep samplen ckqn ckqp e1p e1n offqbp offqbn ib7 vcc vss sampler
+xdaci offip offin 0 0 0 0 0 0 ib8 vcc vdd vss offset_dac
+xdacb offbp offbn 0 0 0 0 0 0 ib9 vcc vdd vss offset_dac
+xdacq offqp offqn 0 0 0 0 0 0 ib20 vcc vdd vss offset_dac
+xdacqb offqbp offqbn 0 0 0 0 0 0 ib21 vcc vdd vss offset_dac
+xpd d0p d0n e0p e0n d1p d1n e1p e1n ckip ckin earlyp earlyn latep laten ib14 vcc vss alexander_pd
+xdiv2 ckqp ckqn ck4p ck4n ib16 vcc vss div2
 
-* clock buffers
-xbi ip in ckip ckin ibi vcc 0 clk_buf
-xbq qp qn ckqp ckqn ibq vcc 0 clk_buf
-ibi vcc ibi dc 100u
-ibq vcc ibq dc 100u
+* proportional path held neutral by a high-level CML source
+xprop epb enb lpb lnb upp upn iprop vcc vss prop_path
+vepx epx 0 pwl(0 0 1n {vcc-0.3})
+venx enx 0 pwl(0 0 1n {vcc})
+vlpx lpx 0 pwl(0 0 1n {vcc-0.3})
+vlnx lnx 0 pwl(0 0 1n {vcc})
+xrep epx epb vss rppd w=4u l=0.7u
+xren enx enb vss rppd w=4u l=0.7u
+xrlp lpx lpb vss rppd w=4u l=0.7u
+xrln lnx lnb vss rppd w=4u l=0.7u
 
-* data and edge samplers and the divider, on their own bias
-vdh dh 0 {vcc-0.05}
-vdl dl 0 {vcc-0.3}
-xdata0 dh dl ckip ckin d0p d0n d0offp d0offn ibd0 vcc 0 sampler
-xdata1 dl dh ckin ckip d1p d1n d1offp d1offn ibd1 vcc 0 sampler
-xedge0 dh dl ckqp ckqn e0p e0n e0offp e0offn ibe0 vcc 0 sampler
-xedge1 dl dh ckqn ckqp e1p e1n e1offp e1offn ibe1 vcc 0 sampler
-xdiv ckip ckin d4p d4n ibdiv vcc 0 div2
-ibd0 vcc ibd0 dc 100u
-ibd1 vcc ibd1 dc 100u
-ibe0 vcc ibe0 dc 100u
-ibe1 vcc ibe1 dc 100u
-ibdiv vcc ibdiv dc 100u
+* buffer output held at one level, so the phase detector stays neutral
+vdatap datap 0 pwl(0 0 1n {vcc-0.02})
+vdatan datan 0 pwl(0 0 1n {vcc-0.28})
+xrdp datap samplep vss rppd w=2u l=1.8u
+xrdn datan samplen vss rppd w=2u l=1.8u
 
-* clock wires
-xw1 ckip 0 cparasitic c=20f
-xw2 ckin 0 cparasitic c=20f
-xw3 ckqp 0 cparasitic c=20f
-xw4 ckqn 0 cparasitic c=20f
+* 8 GHz code at tt from the osc bench on the schematic
+.param slow=0 band=22 fine=19
+vrange range 0 {vdd*slow}
+vb0 band0 0 {vdd*floor(band/1)-2*vdd*floor(band/2)}
+vb1 band1 0 {vdd*floor(band/2)-2*vdd*floor(band/4)}
+vb2 band2 0 {vdd*floor(band/4)-2*vdd*floor(band/8)}
+vb3 band3 0 {vdd*floor(band/8)-2*vdd*floor(band/16)}
+vb4 band4 0 {vdd*floor(band/16)-2*vdd*floor(band/32)}
+vf0 fine0 0 {vdd*floor(fine/1)-2*vdd*floor(fine/2)}
+vf1 fine1 0 {vdd*floor(fine/2)-2*vdd*floor(fine/4)}
+vf2 fine2 0 {vdd*floor(fine/4)-2*vdd*floor(fine/8)}
+vf3 fine3 0 {vdd*floor(fine/8)-2*vdd*floor(fine/16)}
+vf4 fine4 0 {vdd*floor(fine/16)-2*vdd*floor(fine/32)}
+vf5 fine5 0 {vdd*floor(fine/32)-2*vdd*floor(fine/64)}
 
-* 8 GHz codes at tt from the osc bench
-.param slow=0 band=1 fine=40
-vrng rng 0 {vdd*slow}
-vb0 b0 0 {vdd*floor(band/1)-2*vdd*floor(band/2)}
-vb1 b1 0 {vdd*floor(band/2)-2*vdd*floor(band/4)}
-vb2 b2 0 {vdd*floor(band/4)-2*vdd*floor(band/8)}
-vb3 b3 0 {vdd*floor(band/8)-2*vdd*floor(band/16)}
-vb4 b4 0 {vdd*floor(band/16)-2*vdd*floor(band/32)}
-vf0 f0 0 {vdd*floor(fine/1)-2*vdd*floor(fine/2)}
-vf1 f1 0 {vdd*floor(fine/2)-2*vdd*floor(fine/4)}
-vf2 f2 0 {vdd*floor(fine/4)-2*vdd*floor(fine/8)}
-vf3 f3 0 {vdd*floor(fine/8)-2*vdd*floor(fine/16)}
-vf4 f4 0 {vdd*floor(fine/16)-2*vdd*floor(fine/32)}
-vf5 f5 0 {vdd*floor(fine/32)-2*vdd*floor(fine/64)}
-
-* start on the quadrature orbit, I balanced and Q at full swing
-.ic v(ip)={vcc-0.15} v(in)={vcc-0.15} v(qp)={vcc} v(qn)={vcc-0.3}
+* a small imbalance starts the ring, which a noiseless simulation would leave balanced
+.ic v(ringqp)=0.05 v(ringqn)=0
+.option klu itl4=100
 
 .control
 set num_threads=1
-tran 1p 3n 1n
-meas tran ia when v(ip)=v(in) rise=2
-meas tran ib when v(ip)=v(in) rise=10
-meas tran ca when v(ckip)=v(ckin) rise=2
-meas tran cb when v(ckip)=v(ckin) rise=10
+tran 3p 9.5n 0 3p uic
+meas tran ia when v(ringip)=v(ringin) rise=1 td=8n
+meas tran ib when v(ringip)=v(ringin) rise=9 td=8n
+meas tran ca when v(ckip)=v(ckin) rise=1 td=8n
+meas tran cb when v(ckip)=v(ckin) rise=9 td=8n
 let ring_start = ia
 let clock_start = ca
-meas tran qa when v(qp)=v(qn) rise=1 td=$&ring_start
-meas tran qb when v(qp)=v(qn) rise=9 td=$&ring_start
+meas tran qa when v(ringqp)=v(ringqn) rise=1 td=$&ring_start
+meas tran qb when v(ringqp)=v(ringqn) rise=9 td=$&ring_start
 meas tran da when v(ckqp)=v(ckqn) rise=1 td=$&clock_start
 meas tran db when v(ckqp)=v(ckqn) rise=9 td=$&clock_start
 let period = (ib-ia)/8
-let ring_phase = ((qa+qb)/2-(ia+ib)/2)/period*360
-let clock_phase = ((da+db)/2-(ca+cb)/2)/period*360
 let freq_ghz = 1/period/1e9
-let error_deg = ring_phase-90
-let clock_error_deg = clock_phase-90
+let error_deg = ((qa+qb)/2-(ia+ib)/2)/period*360-90
+let clock_error_deg = ((da+db)/2-(ca+cb)/2)/period*360-90
 echo "freq_ghz = $&freq_ghz"
 echo "error_deg = $&error_deg"
 echo "clock_error_deg = $&clock_error_deg"

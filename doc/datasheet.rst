@@ -173,6 +173,74 @@ Block results
 
 The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of σ 1.57° with a 3σ span of -4.40 to 5.05°, just over the ±5° limit. ``sampler_offset`` gives σ 17.5 mV with a 3σ span of -56 to +49 mV, over the ±40 mV limit. Both stand on the pending list.
 
+Lane
+----
+
+``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 8 ns. It counts a 400-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The ring's codes come from the ``osc`` bench at each corner (``benches/lane_codes.toml``), because the logic that will find them is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - bits compared after the preamble
+     - 1104
+     - 1105
+     - no figure
+     - ≥ 1000
+   * - errors
+     - 0
+     - 0
+     - no figure
+     - 0
+   * - sampler-input eye height (mV)
+     - 443
+     - 353
+     - no figure
+     - ≥ 100 at ss_hot
+   * - sampler-input eye width (UI)
+     - 0.894
+     - 0.873
+     - no figure
+     - ≥ 0.45 at ss_hot
+   * - ring frequency error before the data (%)
+     - +0.22
+     - −0.10
+     - no figure
+     -
+   * - ring frequency error after the preamble (%)
+     - 0.00
+     - +0.005
+     - no figure
+     -
+   * - bit at which the CDR settled
+     - 70
+     - 57
+     - no figure
+     -
+   * - lane power (mW)
+     - 181.5
+     - 144.3
+     - no figure
+     -
+   * - one deserialiser branch (mW)
+     - 14.1
+     -
+     -
+     -
+   * - energy a bit (pJ)
+     - 14.9
+     -
+     -
+     - ≤ 20 at tt
+
+At ff_cold the run stops with "timestep too small" in the divider chain's level converter, whose cause is not found yet (design notes, "Level converter at ff_cold"). The figures are from ``lane_long`` runs of ``signoff sim`` at each corner (schematic).
+
+The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step``) chose the KLU solver, the trapezoidal rule and a 3 ps step limit against a 1 ps Gear run over 268 decisions at tt: no decision differed and the eye height was 0.5 % lower (development runs).
+
 Ports
 -----
 
@@ -194,6 +262,9 @@ Ports
    * - ``bw_stage``
      - ``inp inn outp outn colp coln loadp loadn ibias vcc vss`` (parameters ``rlength``, ``cside``)
      - 1.1 mA
+   * - ``buffer``
+     - ``inp inn outp outn ib1 ib2 vcc vss``, both ``bw_stage`` with their network and wire loads
+     - 2.2 mA
    * - ``ind_q6``
      - ``a b`` (parameter ``l``)
      - none
@@ -204,11 +275,11 @@ Ports
      - ``outp outn s0 s1 s2 s3 s4 sign ibias vcc vdd vss``
      - 0.35 to 0.85 mA
    * - ``ring_osc``
-     - ``ip in qp qn iband ifine upp upn iprop range ibias vcc vss``
-     - 6.1 to 8.3 mA
+     - ``ip in qp qn iin ilat upp upn iprop range vcc vss``
+     - 6.0 mA
    * - ``osc_dac``
-     - ``iband ifine b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 ibias vcc vdd vss``
-     - 0.5 to 0.7 mA at VDD
+     - ``iin ilat b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 ibias icas vdd vss``
+     - 1.46 mA at VDD
    * - ``prop_path``
      - ``earlyp earlyn latep laten upp upn ibias vcc vss`` (``ibias`` from the ring's ``iprop``)
      - 0.5 mA
@@ -259,7 +330,7 @@ Codes
      - Sign and magnitude. ``sign`` high moves the threshold negative, and magnitudes above 20 are clamped to 20. A logic value of -1 is sent as ``sign`` = 1, ``s0`` = 1.
    * - ring
      - ``range``, ``b0`` to ``b4``, ``f0`` to ``f5``
-     - ``range`` high adds 74 fF a node (the slow range). Bands are geometric, fine is a fixed fraction of the band current.
+     - ``range`` high switches in five more input-tail units a stage (the fast range). Bands are geometric, fine is a fixed fraction of the band current.
 
 Control logic
 -------------
@@ -269,4 +340,4 @@ The control logic is not built yet. Its sequence must keep these rules, which ca
 - The lock step moves to the next CTLE code after each settled attempt that shows errors, and raises its time-out only after every code has failed, within the 50 µs acquisition limit.
 - Each data sampler has its own offset code. The vertical search scans one sampler at a time with the other held, centres each on its own span, and ranks CTLE codes by the narrower of the two spans.
 - After every offset step, including the return to zero, words are discarded for the DAC settling time plus the sampler-to-checker and clock-crossing latency, and the error count is cleared before 1024 bits are counted.
-- Frequency acquisition chooses ``range`` as well as the band, because 8 GHz lies only in the fast range at ss_hot and only in the slow range at ff_cold (``osc`` bench).
+- Frequency acquisition chooses ``range`` as well as the band, because the ``osc`` bench puts 8 GHz in the fast range at ss_hot and in the slow range at tt and ff_cold.

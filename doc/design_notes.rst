@@ -85,7 +85,7 @@ Clocking
 --------
 
 Quadrature under mismatch
-   The first ring (110 Ω loads, small swing, Nx=1 devices) gave σ 4.8° of I/Q error. A large-swing ring (215 Ω, about 0.3 V) with four parallel Nx=1 instances per transistor brought it to about 1.5°, because only parallel instances average the kit's per-instance area spread.
+   The first ring (110 Ω loads, small swing, Nx=1 devices) gave σ 4.8° of I/Q error. A large-swing ring (215 Ω, about 0.3 V) with four parallel Nx=1 instances per transistor brought it to about 1.5°, because only parallel instances average the kit's per-instance area spread. A four-instance ring still missed by 0.05° (3σ 5.05° at tt over 10 samples). The present ring, eight parallel instances a transistor with 240 Ω loads, gives 3σ −1.20 to +1.70° at tt over 10 samples (``osc_quadrature``, schematic). Its frequency at a fixed code spreads with σ 0.81 GHz in those samples, a spread that the band search covers and whose cause is not yet traced.
 
 Frequency spread over corners
    In the small-swing ring the frequency followed 1/Vt, so ff_cold ran about 1.8 times faster than ss_hot at the same code. The large-swing ring plus a switched cap_cmim range bit now covers 7.2 to 8.8 GHz at every corner.
@@ -98,6 +98,30 @@ Frequency drift after the initial condition
 
 Floating range switches
    One mismatch sample failed to converge because the range-switch nodes floated when off. Each has a 50 kΩ rhigh keeper to ground.
+
+Saturated ring
+   Once the latch agreed with the input, each 215 Ω load carried both tails, so the ring swung 0.58 V a side at tt and 0.66 V at ss_hot and its switching devices sat with 0.57 to 0.65 V of forward base-collector bias at every corner. The loads are now 240 Ω, each four 960 Ω rppd segments, under a 75 Ω common-mode resistor, so the swing at speed is 0.17 to 0.27 V. The worst ring device now has 0.213, 0.172 and 0.267 V of forward bias at tt, ss_hot and ff_cold (``osc``, schematic).
+
+Ring start after power-up
+   From a 1 ns supply ramp at tt the ring came within 0.15 % of its frequency only at 8.3 ns, although ``bias_gen`` was ready at 4.5 ns. Each DAC mirror node slewed through its threshold on 35 to 45 µA into up to 350 fF, the 1:4 hv turnaround carried about 27 µm² of gate, and the proportional path's L = 2 µm diode settled over another 2 ns. The DAC chain now runs at twice the current with its large diodes halved, the turnaround is 1:3 at L = 0.4 µm and the proportional-path mirrors are L = 0.5 µm. The ring settles at 5.85 ns at tt and 5.86 ns at ff_cold. At ss_hot it settles at 10.13 ns, because ``bias_gen``'s outputs drift by about 5 % between 6 and 12 ns there (``osc``, schematic).
+
+DAC steps at the higher current
+   At twice the current the 1 µm bit switches dropped enough to pull bit 4 below the sum of the lower bits, and the band steps went negative at 15 to 16 (−2 to −3 % at ss_hot, DC sweep). The switches are now 2 µm wide and the bit-4 mirror 34 units, and the steps are 1.4 to 2.1 % at tt, 1.1 to 1.9 % at ss_hot and 1.4 to 2.4 % at ff_cold.
+
+DAC cascode at the top code
+   The larger line current pulled the turnaround's gate, which is the cascode's collector, down to 0.83 V, and the cascode reached 0.29 V of forward base-collector bias at the top code at ss_hot. Its base is now VBE + 0.3 V, and the worst DAC figure is 0.038 V.
+
+Range switch kick
+   With the switch at the bottom of the extra units' emitter resistors, an off drain floats at 0.38 to 0.45 V, but its gate charge kicked the drain to −0.62 V at the range 1 to 0 step. A 2.5 kΩ gate resistor (about 0.12 ns) removed the kick, and the lowest drain voltage over the run is 0.014 V.
+
+Osc bench cost
+   The osc bench took 641 to 856 CPU s a corner. It ran 53 ns with ten samples, nine fixed checks and a fixed 11 ns start, and each mid-run Python call imported scipy for about 2 s. It now takes four samples with a power-law table between them, two checks (the second with the table bent through the first's measured frequency), a start-up segment that ends once the ring has settled, 4 ps trapezoidal steps (0.03 % from 3 ps at tt) and a lazy import, and it takes 177 to 276 s.
+
+Samples read while the ring moved
+   An early rework read bench samples up to 0.6 % off because its settle times came from tt. The bench now fails any segment whose last two windows differ by more than 0.1 %, and sizes the segments for ss_hot.
+
+Clock buffer limiting pair
+   ``clk_buf``'s limiting pair had 0.37 V of forward base-collector bias at ss_hot, because the saturated ring drove its bases up to vcc. The ring's 75 Ω common-mode resistor now holds its outputs 0.1 to 0.35 V below vcc, and with ``clk_buf`` unchanged its worst device has 0.186, 0.138 and 0.203 V at tt, ss_hot and ff_cold (``osc``, schematic).
 
 Bias
 ----
@@ -120,20 +144,56 @@ Lane
 No operating point for the whole lane
    ngspice finds no DC operating point for ``spice/lane.sp``: direct iteration, gmin stepping, source stepping and the transient operating point all fail, with or without ``.nodeset`` values taken from the blocks' own operating points. The npn13G2 model reports a NaN from its self-heating node in the first iterations. Each group of blocks converges on its own (front end, clocking, samplers, and the back end with Gear integration), and so does a single sampler, but a sampler with its ``offset_dac`` and static clocks needs the transient operating point (``optran 0 0 0 10p 20n 0``). The lane bench therefore powers up from zero with ramped supplies (``uic``, Gear, ``itl4=100``), as the deserialiser bench does.
 
+Start from the blocks' operating points
+   We tried to start the lane from its blocks' own operating points. Each group converges alone in about 60 CPU s at tt (front end, clocking with guessed early and late states, samplers, divider, chain and detector through Gear ``optran`` and then a ``.nodeset`` refinement, bias and proportional path solved alone). The whole lane would not take them. With ``uic``, ``.ic`` fails at the first step on the latch-type CML, because the VBIC inner nodes start at zero and cannot be set. Without ``uic``, the operating point converges only through gmin stepping, and ngspice's cost for each held node grows with the number of held nodes, about 1.6 s an iteration with 2700 nodes, so the start took 137 s for the groups and about 400 s for the lane. ``.nodeset`` and ``optran`` on the whole lane end in a NaN from the VBIC thermal limiting in the first junction iteration, and KLU refuses ``.ic`` on nodes that only ``rppd`` resistors touch. The lane therefore powers up from zero with a 1 ns supply ramp, ``uic`` and Gear, and its data starts at 8 ns, once the bias, the ring and the supply current have settled (12 ns power-up at tt: 545 CPU s with the sparse solver at 1 ps, 184 CPU s with KLU at 3 ps, same waveforms).
+
 Ring latched at power-up
    In that power-up (tt, ideal bias sources in place of ``bias_gen``) the ring settles into a latched state with both stages held (about ±0.245 V) and stays there past 40 ns. The latch tails come up at once, but the input tails follow the ``osc_dac`` band current, and the DAC's long mirrors (L = 4 µm, 160 µm wide) take far longer than the run to settle from 100 µA. A 300 ns power-up of the clocking blocks alone (ring, ``osc_dac``, ``clk_buf`` and ``prop_path`` with ideal 100 µA references, tt, development run) shows the band current arriving and the ring starting between 80 and 100 ns, far into a lane run. The ``osc`` and ``osc_quadrature`` benches start the ring from an initial condition with every supply already up, so they never saw this. A fix must make the input tails win over the latches from the first nanoseconds, for example a minimum tail current that does not wait for the DAC.
 
 Lane cost
-   The lane at tt, with ideal 100 µA bias sources in place of ``bias_gen`` in a development run, took 1745 CPU s for 44 ns (708 UI), with the ring latched. A run of 1480 bits after the power-up would take over 80 CPU minutes, beyond the bench's 60 minutes, so the lane needs a shorter power-up and a cheaper time step before it can carry the locked rows.
+   The lane at tt, with ideal 100 µA bias sources in place of ``bias_gen`` in a development run, took 1745 CPU s for 44 ns (708 UI), with the ring latched. With the repaired ring and the KLU solver, the step is set by the truncation error and not by the maximum step: once the ring runs, the run takes 450 to 500 time points a nanosecond whether the limit is 3 ps or 5 ps, and 77 % of the CPU time goes to loading the 1100 devices (10299 equations). A 4 ps limit with relaxed tolerances stopped with "timestep too small" in ``bias_gen``, and 5 ps and 8 ps limits with ``trtol=20`` stopped in the level converter of the divider chain (development runs, tt). The step is therefore chosen by ``benches/lane_step.py`` among 3 ps candidates, against a 1 ps run with the sparse solver.
+
+Step comparison and the divider's phase
+   The first step comparison counted 176 of 580 decisions as different between runs whose eyes agreed. The divider in the chain settles in either phase at power-up, so the four streams moved by two bits between runs, and the decisions taken before the data arrived rest on numerical noise. The comparison now starts after the CDR's settling window and finds the best lag of the interleaved sequence within eight bits, and no candidate then differs from the 1 ps run.
+
+Gear at 3 ps
+   Gear integration at a 3 ps limit read the sampler-input eye 3.0 % below the 1 ps run at tt (433.0 against 446.6 mV, schematic), on the edge of the 3 % allowed, because the method damps the fast edges. The trapezoidal rule at the same limit read it 0.5 % below.
+
+Stream order
+   The first full lane run at tt decided every bit but found no alignment with the streams taken in the order ``d4g0`` to ``d4g3`` (267 of 1053 bits wrong). Taken as ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2`` the same decisions held no error in 1054 bits, so the IB sampler's bit leads each pair. The bench and the datasheet now state that order, which the final demultiplexer in the logic must follow.
+
+Preamble counted from the wrong edge
+   At ss_hot the lane compared only 962 bits. The bench counted the preamble in received bits from time zero, but the first received bit belongs to the first 4 GHz edge, which at ss_hot comes late and before which the clock made a few edges during the supply ramp. The bench now drops the periods before the data's arrival and counts the 400-bit preamble from there, and the same run compares 1105 bits without an error.
+
+Level converter at ff_cold
+   The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop. The cause is not found yet, so ff_cold has no lane figure.
+
+Divider buffer tail
+   The tail of ``div2``'s output buffer sits under emitters one VBE below a high level, and it reached 1.606 V collector-emitter at ff_cold in a short lane run (``stress``, schematic). A 100 Ω rppd in its collector takes 0.2 V off at its 2 mA, and the worst collector-emitter voltage of the lane is now 1.431 V at tt and 1.484 V at ff_cold (``stress``, schematic).
 
 Eye alignment window
    The eye measurement aligns the sent bits against the folded record, so the sent sequence must cover every folded unit interval. A record that ran past the end of the transmitter's bits, or began more UIs after the first bit than the sequence had spare, failed to align (237 of 466 decisions agreed, a chance level) while the eye itself was open (489 mV, 0.88 UI without the bits). The lane bench must fold only the span that the transmitter drove.
 
 Follower stress in the level converter
-   With its collector on vcc, the second emitter follower of ``level_conv`` would have seen about 1.9 V collector-emitter. Its collector now sits on a diode one VBE below vcc.
+   With its collector on vcc, the second emitter follower of ``level_conv`` would have seen about 1.9 V collector-emitter. Its collector now sits on a diode one VBE below vcc. The first followers' sinks still sat one VBE below a CML high level with only 0.1 V of degeneration, 1.634 V collector-emitter at tt in a short lane run (``stress``, schematic). A diode in each first sink's collector takes off another VBE, and the sinks now sit at 0.57 to 0.93 V.
+
+Clock follower sinks in the chain and the divider
+   The ck2 and ck1 follower sinks of ``div_chain`` reached 1.646 V collector-emitter at ff_cold for the same reason, since ff_cold has the highest vcc and VBE, and ``div2``'s sinks reached 1.622 V (DC operating point). A 280 Ω rppd in each chain sink's collector and a 150 Ω rppd in each ``div2`` sink's collector bring the worst collector-emitter voltage of the chain and branch to 1.528 V at ff_cold and 1.436 V at tt (short deserialiser runs), and ``div2``'s sinks to 1.491 V (DC at ff_cold, no transient yet).
 
 Deserialiser branch
-   ``deser_branch`` alone with static clocks fails gmin and source stepping. The bench starts from zero with ramped supplies instead. Lumped npn copies as clock loads, with an ideal or a resistor tail, stopped the run at the end of the ramp with "timestep too small", so they were replaced by real ``demux_1to2`` instances. The branch transient did not finish within 40 CPU minutes, so the ``deser`` rows have no figure yet.
+   ``deser_branch`` alone with static clocks fails gmin and source stepping, and with ``.nodeset`` states the operating point failed at ss_hot and ran for over 10 minutes at ff_cold. The bench now powers up as the lane does, from a 1 ns supply ramp with ``uic``. Its first ramped run stopped with "timestep too small" because the held data and clock sources sat at full vcc while the supply ramped, which put load bases above their collectors. The sources are now referred to vcc and the references ramp with it.
+
+Start-up bits in the first word
+   An earlier deserialiser run found 2 errors in 256 bits at tt, both in the first word, which held ten bits from before the pattern started. The reset is now released later, so the first word holds at most a few idle ones, which agree with PRBS7's run of seven ones.
+
+Deserialiser cost
+   The ``deser`` bench takes 24 to 28 CPU minutes a corner. Each Newton iteration costs 15 to 20 ms, most of it in the 1300 PSP devices, of which the 32 kit flip-flops hold 1088, and 5 ps steps over 69 ns make about 17 900 time points. Steps of 20 ps stopped with "timestep too small" during the power-up whatever the method, and ``bypass=1`` made no difference. A smaller flip-flop of our own is the next step.
+
+Flip-flop internal nodes
+   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device sees up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reach 1.31 to 1.32 V and a NOR2 stack 1.46 V. A transmission-gate master-slave flip-flop of our own reached 1.32 V at tt in a 16-stage development run, against 1.42 V for the kit cell, and it is not built into the branch yet.
+
+CMOS clock at ss_hot
+   At ss_hot the chain's 1 GHz CMOS clock never toggles, so ``ck250`` stays high and the ``deser`` bench decides no word. ``level_conv``'s comparator is an NMOS pair with no tail on a PMOS mirror, and its gates sit two VBE below the CML levels (0.73 to 1.0 V), so the off device still conducts. At ss_hot the compare node reaches only 0.74 V of 1.14 V in half a period. A tail current under the pair is the fix, and it is not made yet.
 
 Measurements and tools
 ----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4. The last column names the test or run that covers each fault, or says that it is still pending and why.
+The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, and a review of the first built lane added L1 to L8. The last column names the test or run that covers each fault, or says that it is still pending and why.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,43 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - serious
      - The code is sign and magnitude (``sign`` high for a negative shift, five magnitude bits). The ``sampler`` bench drives the bit patterns of -20, -1, 0, +1 and +20.
      - ``sampler`` bench figures ``threshold_m20_mv`` to ``threshold_p20_mv``.
+   * - L1
+     - ``alexander_pd``'s level-shift followers were sunk by lv NMOS with their drains one VBE below high-level outputs, 1.76 V at tt, 1.71 V at ss_hot and 1.83 V at ff_cold in the ``phase_detector`` bench.
+     - serious
+     - An npn cascode above each lv sink, its base on an npn diode stacked over the mirror's diode, so the lv drains sit near 0.5 V. The detector's swings are about 0.2 V.
+     - ``phase_detector`` bench, largest lv voltage in the detector 0.934, 0.958 and 0.945 V at tt, ss_hot and ff_cold (schematic). No detector device is the worst of the ``stress`` bench.
+   * - L2
+     - Each ring load carried both tails once the latch agreed, so the swing was 0.58 to 0.66 V a side and the switching devices had 0.57 to 0.65 V of forward base-collector bias at every corner.
+     - serious
+     - 240 Ω loads of four 960 Ω rppd segments under a 75 Ω common-mode resistor, so the swing at speed is 0.17 to 0.27 V. The band table was retaken.
+     - ``osc`` figure ``ring_vbc_forward_max_v``: 0.213, 0.172 and 0.267 V at tt, ss_hot and ff_cold (schematic).
+   * - L3
+     - The latch tails came up at once while the input tails waited for ``osc_dac``'s long mirrors, so the ring stayed latched for 80 to 100 ns. A first fix still settled only at 8.3 ns at tt.
+     - serious
+     - Input and latch lines from identical short DAC chains, so the input-to-latch ratio holds from the first nanosecond. The chain at twice the current, a 1:3 turnaround at L = 0.4 µm and proportional-path mirrors at L = 0.5 µm.
+     - ``osc`` figure ``start_ns`` from a 1 ns supply ramp: 5.85 ns at tt and 5.86 ns at ff_cold. At ss_hot 10.13 ns, set by ``bias_gen``'s output drift between 6 and 12 ns, which stays open.
+   * - L4
+     - The lane's codes came from ideal 100 µA references and a ring without the lane's clock loads, while ``bias_gen`` gives 90 to 111 µA and a band step is about 2 %.
+     - serious
+     - The osc bench runs the ring from ``bias_gen`` with the clock loads read from the lane's own netlist and checks the chosen code on the ring itself.
+     - ``osc`` figure ``f8g_error_pct``: −0.064, +0.044 and −0.064 % at tt, ss_hot and ff_cold, and the ``lane_long`` figure ``ring_frequency_error_pct``.
+   * - L5
+     - The buffer bench loaded the sampler inputs with 20 fF and the stage joint with 4 fF and the network was tuned to them, but the lane had neither.
+     - serious
+     - One ``buffer`` subcircuit holds both stages, the network values and the wire loads, and the bench and the lane both instantiate it.
+     - ``buffer`` rows rerun: 29.75 GHz, 0.65 dB and an enhancement ratio of 3.97 at ss_hot (schematic).
+   * - L6
+     - The whole lane had no DC operating point, powered up from zero and stepped at 1 ps with the sparse solver, 209 CPU s for its first 4 ns at tt.
+     - serious
+     - A start from the blocks' own operating points was tried and failed (design notes, "Start from the blocks' operating points"). The lane powers up from a 1 ns supply ramp, its ring runs within 6 ns at tt, and data starts at 8 ns. KLU, the trapezoidal rule and a 3 ps limit were chosen against a 1 ps Gear run over 268 decisions at tt: no decision differs, and the eye height is 0.5 % lower (``lane_step``'s measurement in development runs, schematic).
+     - ``lane_step`` (``make lane-step``) and ``lane_long`` in CI, whose CPU seconds a bit stand in the README.
+   * - L7
+     - The lane bench failed ngspice only when its log held both "error" and "simulation interrupted", and a ring that had not started raised a bare exception.
+     - moderate
+     - Any non-zero exit, any failure line in the log, a missing raw file, a run that stopped short and any missing or non-finite figure fail the bench with a message.
+     - ``tests/test_lane_run.py`` with failing logs, exit codes and a missing raw file.
+   * - L8
+     - Edge samplers without the data samplers' DAC bleeds and emitter load, 4 GBd outputs with no deserialiser load, range-switch drains forward-biased every cycle with the range bit off, and ``clk_buf``'s limiting pair at 0.37 V of forward base-collector bias at ss_hot.
+     - moderate
+     - Each edge sampler carries an ``offset_dac`` held at code zero. A branch's input is 5.5 fF (AC at 4 GHz, tt, development run), a 1.6 ps time constant on the 280 Ω stream loads, so ``lane_long`` leaves the streams unloaded while ``stress`` carries one real branch on the first stream. The range switch sits under the extra units' emitter resistors with a 2.5 kΩ gate resistor, so an off drain floats at 0.38 to 0.45 V. The ring's common-mode resistor keeps ``clk_buf``'s bases 0.1 to 0.35 V below vcc.
+     - ``osc`` figures ``range_switch_min_v`` (0.014 V at worst) and ``clkbuf_vbc_forward_max_v`` (0.186, 0.138 and 0.203 V), the lane's eye, and ``stress``.

@@ -1,4 +1,4 @@
-"""Word decisions and bit comparison for the deserialiser branch bench."""
+"""Word decisions, bit comparison and supply power for the deserialiser branch bench."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -21,15 +21,31 @@ class WordComparison:
     error_positions: np.ndarray
 
 
-def decide_words(time, clock, outputs, delay, threshold):
-    """Decide q0..q15 once per word, `delay` seconds after each rising clock edge.
+def _checked_time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise DeserError("time must be a 1-d array of at least two points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise DeserError("time must be finite and must not run backwards")
+    return time
+
+
+def word_edges(time, clock, threshold, start=0.0):
+    """Rising clock edges at or after start."""
+    try:
+        edges = clock_edges(time, clock, threshold)
+    except BitsError as error:
+        raise DeserError(str(error)) from None
+    return edges[edges >= start]
+
+
+def decide_words(time, clock, outputs, delay, threshold, start=0.0):
+    """Decide q0..q15 once per word, `delay` seconds after each rising clock edge from start on.
 
     Returns a (words, 16) uint8 array whose row k holds word k with q0 in column 0.
     Words whose sampling instant falls past the end of the waveform are dropped.
     """
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise DeserError("time must be a 1-d array of at least two points")
+    time = _checked_time(time)
     if outputs is None or len(outputs) != WORD_BITS:
         raise DeserError(f"need {WORD_BITS} outputs, q0 first")
     columns = []
@@ -41,13 +57,13 @@ def decide_words(time, clock, outputs, delay, threshold):
             raise DeserError(f"q{index} holds NaN or infinite values")
         columns.append(output)
     try:
-        edges = clock_edges(time, clock, threshold)
+        all_edges = clock_edges(time, clock, threshold)
     except BitsError as error:
         raise DeserError(str(error)) from None
-    if not 0 < delay < np.min(np.diff(edges)):
+    if not 0 < delay < np.min(np.diff(all_edges)):
         raise DeserError(f"sampling delay {delay:g} s must lie inside one clock period")
 
-    instants = edges + delay
+    instants = all_edges[all_edges >= start] + delay
     instants = instants[instants <= time[-1]]
     return np.array([np.interp(instants, time, column) > threshold for column in columns],
                     dtype=np.uint8).T
@@ -87,3 +103,27 @@ def compare_words(words, pattern, **options):
     if words.ndim != 2 or words.shape[1] != WORD_BITS:
         raise DeserError(f"words must be an array of rows of {WORD_BITS} bits")
     return compare_periodic(words.ravel(), pattern, **options)
+
+
+def supply_power(time, current, voltage, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    current is ngspice's branch current of the supply source, which is negative while the
+    source delivers power, so the result is positive for a load.
+    """
+    time = _checked_time(time)
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape:
+        raise DeserError(f"current has {current.size} points, the time axis {time.size}")
+    if not np.all(np.isfinite(current)):
+        raise DeserError("supply current holds NaN or infinite values")
+    if not (np.isfinite(voltage) and voltage > 0):
+        raise DeserError(f"supply voltage {voltage!r} must be positive")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise DeserError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    charge = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return -voltage * charge / (stop - start)

@@ -38,17 +38,24 @@ xrbufp vcc bufp vss rppd w=2u l=0.82u
 xrbufn vcc bufn vss rppd w=2u l=0.82u
 xqbufp bufn firstp buf_tail vss npn13G2 Nx=2
 xqbufn bufp firstn buf_tail vss npn13G2 Nx=2
-xqbuft buf_tail ibias buf_degen vss npn13G2 Nx=8
+* The pair's emitters sit one VBE below a high level, so the tail takes 100 ohm
+* (0.2 V) in its collector to stay under 1.6 V at ff_cold.
+xrbufc buf_tail buf_collector vss rppd w=4u l=1.28u
+xqbuft buf_collector ibias buf_degen vss npn13G2 Nx=8
 xrbuft buf_degen vss vss rppd w=4u l=0.71u
 xcbufp bufp vss cparasitic c=3f
 xcbufn bufn vss cparasitic c=3f
 
 * Emitter followers to LL, 1 mA each
+* A high buffer output sits at vcc, so a sink straight under its follower would see vcc less
+* one VBE (1.62 V at ff_cold). 150 ohm in each sink's collector takes off 150 mV.
 xqfolp vcc bufp outp vss npn13G2 Nx=2
 xqfoln vcc bufn outn vss npn13G2 Nx=2
-xqsinkp outp ibias sinkp_degen vss npn13G2 Nx=4
+xrdropp outp dropp vss rppd w=4u l=2.05u
+xrdropn outn dropn vss rppd w=4u l=2.05u
+xqsinkp dropp ibias sinkp_degen vss npn13G2 Nx=4
 xrsinkp sinkp_degen vss vss rppd w=2u l=0.71u
-xqsinkn outn ibias sinkn_degen vss npn13G2 Nx=4
+xqsinkn dropn ibias sinkn_degen vss npn13G2 Nx=4
 xrsinkn sinkn_degen vss vss rppd w=2u l=0.71u
 xcoutp outp vss cparasitic c=5f
 xcoutn outn vss cparasitic c=5f

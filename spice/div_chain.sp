@@ -35,10 +35,14 @@ xchalf2p half2p vss cparasitic c=2f
 xchalf2n half2n vss cparasitic c=2f
 
 * ck2 followers, 0.5 mA each
+* A high latch output sits at vcc, so a sink straight under its follower would see vcc less
+* one VBE (1.65 V at ff_cold). 280 ohm in each sink's collector takes off 140 mV.
 xqfol2p vcc half2p ck2p vss npn13G2 Nx=1
 xqfol2n vcc half2n ck2n vss npn13G2 Nx=1
-xqsink2p ck2p ibias sink2p vss npn13G2 Nx=2
-xqsink2n ck2n ibias sink2n vss npn13G2 Nx=2
+xrdrop2p ck2p drop2p vss rppd w=2u l=1.91u
+xrdrop2n ck2n drop2n vss rppd w=2u l=1.91u
+xqsink2p drop2p ibias sink2p vss npn13G2 Nx=2
+xqsink2n drop2n ibias sink2n vss npn13G2 Nx=2
 xrsink2p sink2p vss vss rppd w=2u l=1.69u
 xrsink2n sink2n vss vss rppd w=2u l=1.69u
 xcck2p ck2p vss cparasitic c=10f
@@ -73,11 +77,13 @@ xrquarter2t quarter2_degen vss vss rppd w=2u l=3.66u
 xcquarter2p quarter2p vss cparasitic c=2f
 xcquarter2n quarter2n vss cparasitic c=2f
 
-* ck1 followers, 0.5 mA each
+* ck1 followers, 0.5 mA each, with the same 280 ohm under each
 xqfol1p vcc quarter2p ck1p vss npn13G2 Nx=1
 xqfol1n vcc quarter2n ck1n vss npn13G2 Nx=1
-xqsink1p ck1p ibias sink1p vss npn13G2 Nx=2
-xqsink1n ck1n ibias sink1n vss npn13G2 Nx=2
+xrdrop1p ck1p drop1p vss rppd w=2u l=1.91u
+xrdrop1n ck1n drop1n vss rppd w=2u l=1.91u
+xqsink1p drop1p ibias sink1p vss npn13G2 Nx=2
+xqsink1n drop1n ibias sink1n vss npn13G2 Nx=2
 xrsink1p sink1p vss vss rppd w=2u l=1.69u
 xrsink1n sink1n vss vss rppd w=2u l=1.69u
 xcck1p ck1p vss cparasitic c=10f

@@ -1,4 +1,6 @@
 * cavpeak-rx lane, pad to four 4 GBd streams
+.include buffer.sp
+
 .subckt lane padp padn
 + ctle0 ctle1 ctle2 ctle3
 + offi0 offi1 offi2 offi3 offi4 offisign
@@ -6,12 +8,12 @@
 + band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 range rst
 + d4g0p d4g0n d4g1p d4g1n d4g2p d4g2n d4g3p d4g3n
-+ ck4p ck4n qearlyp qearlyn qlatep qlaten
-+ vcc vdd vss
++ ck4p ck4n ck2p ck2n ck1p ck1n ck1_cmos ck250 qearlyp qearlyn qlatep qlaten
++ ibdeser0 ibdeser1 vcc vdd vss
 
-* bias, four spare outputs parked on vcc
+* bias, the last two outputs for deserialiser branches outside the lane
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 ib17 ib18 ib19
-+ vcc vcc vcc vcc vcm vcc vdd vss bias_gen
++ ib20 ib21 ibdeser0 ibdeser1 vcm vcc vdd vss bias_gen
 
 * pads and termination
 xpadp padp inp vcc vss rx_pad
@@ -22,31 +24,26 @@ xterm inp inn vcm vcc vss rx_term
 xctle1 inp inn c1p c1n ctle0 ctle1 ctle2 ctle3 ib0 vcc vss ctle_stage
 xctle2 c1p c1n c2p c2n ctle0 ctle1 ctle2 ctle3 ib1 vcc vss ctle_stage_cascode
 
-* buffer, inductors lumped at the core's ports
-* Network values are those the buffer bench was tuned with, flattest at ss_hot.
-xbw1 c2p c2n b1p b1n col1p col1n load1p load1n ib2 vcc vss bw_stage rlength=1.5u cside=1.5u
-xlb1p col1p b1p ind_q6 l=0.8n
-xlb1n col1n b1n ind_q6 l=0.8n
-xls1p load1p vcc ind_q6 l=0.9n
-xls1n load1n vcc ind_q6 l=0.9n
-xbw2 b1p b1n samplep samplen col2p col2n load2p load2n ib3 vcc vss bw_stage rlength=1.5u cside=1.8u
-xlb2p col2p samplep ind_q6 l=1.14n
-xlb2n col2n samplen ind_q6 l=1.14n
-xls2p load2p vcc ind_q6 l=1n
-xls2n load2n vcc ind_q6 l=1n
+* buffer, with its network values and wires in its own subckt, which the
+* buffer bench measures as it stands
+xbuf c2p c2n samplep samplen ib2 ib3 vcc vss buffer
 
 * samplers, data on I and IB, edges on Q and QB
-* The edge samplers' offset ports stay open, because only data decisions are trimmed.
+* Each edge sampler carries an offset_dac held at code zero, so all four see
+* the same bleeds and emitter load and the phase detector compares like with
+* like. Their references are bias_gen's outputs 20 and 21.
 xsd0 samplep samplen ckip ckin d0p d0n offip offin ib4 vcc vss sampler
 xsd1 samplep samplen ckin ckip d1p d1n offbp offbn ib5 vcc vss sampler
-xse0 samplep samplen ckqp ckqn e0p e0n spare0p spare0n ib6 vcc vss sampler
-xse1 samplep samplen ckqn ckqp e1p e1n spare1p spare1n ib7 vcc vss sampler
+xse0 samplep samplen ckqp ckqn e0p e0n offqp offqn ib6 vcc vss sampler
+xse1 samplep samplen ckqn ckqp e1p e1n offqbp offqbn ib7 vcc vss sampler
 xdaci offip offin offi0 offi1 offi2 offi3 offi4 offisign ib8 vcc vdd vss offset_dac
 xdacb offbp offbn offb0 offb1 offb2 offb3 offb4 offbsign ib9 vcc vdd vss offset_dac
+xdacq offqp offqn vss vss vss vss vss vss ib20 vcc vdd vss offset_dac
+xdacqb offqbp offqbn vss vss vss vss vss vss ib21 vcc vdd vss offset_dac
 
 * clock
-xring ringip ringin ringqp ringqn iband ifine upp upn iprop range ib10 vcc vss ring_osc
-xoscdac iband ifine band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ib11 vcc vdd vss osc_dac
+xring ringip ringin ringqp ringqn iin ilat upp upn iprop range vcc vss ring_osc
+xoscdac iin ilat band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 ib11 ib10 vdd vss osc_dac
 xclki ringip ringin ckip ckin ib12 vcc vss clk_buf
 xclkq ringqp ringqn ckqp ckqn ib13 vcc vss clk_buf
 

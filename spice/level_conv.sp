@@ -11,10 +11,14 @@ xqclamp vcc vcc clamp vss npn13G2 Nx=1
 * One VBE below vcc, so the second followers stay under 1.6 V Vce with their emitters near 0.6 V
 
 * Two emitter followers a side, 50 uA each
+* A CML high input sits at vcc, so a first sink straight under its follower would see vcc
+* less one VBE (1.64 V at tt). A diode in each first sink's collector takes off another VBE.
 xqfirstp vcc inp firstp vss npn13G2 Nx=1
 xqfirstn vcc inn firstn vss npn13G2 Nx=1
-xqsink1p firstp ibias sink1p vss npn13G2 Nx=1
-xqsink1n firstn ibias sink1n vss npn13G2 Nx=1
+xqdropp firstp firstp dropp vss npn13G2 Nx=1
+xqdropn firstn firstn dropn vss npn13G2 Nx=1
+xqsink1p dropp ibias sink1p vss npn13G2 Nx=1
+xqsink1n dropn ibias sink1n vss npn13G2 Nx=1
 xrsink1p sink1p vss vss rppd w=1u l=7.51u
 xrsink1n sink1n vss vss rppd w=1u l=7.51u
 xqsecondp clamp firstp secondp vss npn13G2 Nx=1

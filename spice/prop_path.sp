@@ -26,7 +26,9 @@ xw5 upp vss cparasitic c=3f
 xw6 upn vss cparasitic c=3f
 
 * tails, a tenth of the reference each, so the step tracks the band current
-xmd ibias ibias vss vss sg13_lv_nmos w=14u l=2u ng=7 ad=4.2p as=4.2p pd=32.2u ps=32.2u
-xmte te ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.42p as=0.42p pd=3.4u ps=3.4u
-xmtl tl ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.42p as=0.42p pd=3.4u ps=3.4u
+* Half-micron devices, because the neutral share that upp feeds into the ring's
+* reference settled over 2 ns at power-up with 2 um ones.
+xmd ibias ibias vss vss sg13_lv_nmos w=7u l=0.5u ng=2 ad=2.1p as=2.1p pd=11.6u ps=11.6u
+xmte te ibias vss vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.24p as=0.24p pd=2.1u ps=2.1u
+xmtl tl ibias vss vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.24p as=0.24p pd=2.1u ps=2.1u
 .ends prop_path

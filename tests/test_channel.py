@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import numpy as np
@@ -44,9 +45,28 @@ def test_loss_follows_skin_and_dielectric_shape(name):
     assert np.all(np.diff(model.loss_db(np.linspace(0.1e9, 20e9, 200))) > 0)
 
 
+def tokens(text):
+    return re.findall(r"\S+", text)
+
+
+def number(token):
+    try:
+        return float(token)
+    except ValueError:
+        return None
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_file_is_current(name):
-    assert channel.spice_path(name).read_text() == channel.spice_text(channel.channel(name))
+    """Same words, and numbers equal to 1e-6, since the last printed digit moves between numpy releases."""
+    committed = tokens(channel.spice_path(name).read_text())
+    generated = tokens(channel.spice_text(channel.channel(name)))
+    assert len(committed) == len(generated)
+    for old, new in zip(committed, generated):
+        if number(old) is None or number(new) is None:
+            assert old == new
+        else:
+            assert number(old) == pytest.approx(number(new), rel=1e-6, abs=1e-30)
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -1,7 +1,11 @@
+import os
+import stat
+
 import numpy as np
 import pytest
 
-from model.deser import DeserError, compare_periodic, compare_words, decide_words
+from benches.deser import BenchError, branch_power, corner_supplies, deck, main, pattern, simulate
+from model.deser import DeserError, compare_periodic, compare_words, decide_words, supply_power
 from model.transmitter import prbs7
 
 PERIOD = 4e-9
@@ -32,6 +36,8 @@ def sent_words(count, offset):
     return pattern, stream.reshape(count, 16)
 
 
+# word decisions and comparison
+
 def test_clean_words_align_with_no_errors():
     pattern, words = sent_words(20, offset=37)
     time, clock, outputs = waves(words)
@@ -39,6 +45,14 @@ def test_clean_words_align_with_no_errors():
     assert np.array_equal(decided[:20], words)
     result = compare_words(decided[:20], pattern)
     assert (result.errors, result.bits, result.shift) == (0, 320, 37)
+
+
+def test_words_before_start_are_left_out():
+    pattern, words = sent_words(12, offset=3)
+    time, clock, outputs = waves(words)
+    # edges at 1, 5, 9 ... ns, so a start of 6 ns drops the first two words
+    decided = decide_words(time, clock, outputs, delay=0.5e-9, threshold=VDD / 2, start=6e-9)
+    assert np.array_equal(decided[:10], words[2:12])
 
 
 def test_known_error_count():
@@ -49,6 +63,17 @@ def test_known_error_count():
     result = compare_words(words, pattern)
     assert result.errors == 3
     assert list(result.error_positions) == [3 * 16, 9 * 16 + 15, 17 * 16 + 7]
+
+
+def test_best_shift_is_the_one_with_fewer_errors_in_either_order():
+    pattern = np.array([0, 0, 1, 1, 0, 1, 1, 1])
+    index = np.arange(64)
+    for longer, shorter in [(1, 6), (6, 1)]:
+        # 40 bits at one shift, then 24 at the other
+        received = np.where(index < 40, pattern[(index + longer) % 8], pattern[(index + shorter) % 8])
+        result = compare_periodic(received, pattern, max_error_rate=1.0)
+        assert result.shift == longer
+        assert result.errors == np.count_nonzero(received != pattern[(index + longer) % 8]) > 0
 
 
 def test_reversed_bit_order_is_not_clean():
@@ -88,3 +113,160 @@ def test_missing_or_broken_waves_fail():
         decide_words(time, clock, outputs, delay=5e-9, threshold=VDD / 2)
     with pytest.raises(DeserError):
         compare_periodic(np.ones(50, dtype=np.uint8), prbs7(127))
+
+
+# supply power
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 8e-9, 801)
+    # 1 mA for the first half of each 4 ns period and 3 mA for the second, drawn from 2.5 V
+    current = -np.where((time % 4e-9) < 2e-9, 1e-3, 3e-3)
+    assert supply_power(time, current, 2.5, 0, 8e-9) == pytest.approx(5e-3, rel=1e-2)
+    assert supply_power(time, current, 2.5, 0, 2e-9) == pytest.approx(2.5e-3, rel=1e-2)
+    assert supply_power(time, current, 2.5, 2e-9, 4e-9) == pytest.approx(7.5e-3, rel=1e-2)
+
+
+def test_power_sign_follows_the_source_current():
+    time = np.linspace(0, 1e-9, 11)
+    assert supply_power(time, np.full(11, -2e-3), 1.2, 0, 1e-9) == pytest.approx(2.4e-3)
+    assert supply_power(time, np.full(11, 2e-3), 1.2, 0, 1e-9) == pytest.approx(-2.4e-3)
+
+
+def test_power_refuses_bad_input():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.full(11, -1e-3)
+    with pytest.raises(DeserError):
+        supply_power(time, current[:10], 2.5, 0, 1e-9)
+    broken = current.copy()
+    broken[3] = np.nan
+    with pytest.raises(DeserError):
+        supply_power(time, broken, 2.5, 0, 1e-9)
+    with pytest.raises(DeserError):
+        supply_power(time, current, 2.5, 0, 2e-9)
+    with pytest.raises(DeserError):
+        supply_power(time, current, 0.0, 0, 1e-9)
+
+
+# deck
+
+def test_idle_line_agrees_with_the_pattern():
+    # The line idles at 1 before the pattern, and the first word may hold up to six
+    # idle bits, which the comparison takes as the pattern's last six bits.
+    sent = pattern()
+    assert sent[0] == 1
+    assert np.all(sent[-6:] == 1)
+    assert sent[-7] == 0
+
+
+def test_deck_powers_up_like_the_lane(tmp_path):
+    header = write_header(tmp_path)
+    text = deck(header, tmp_path / "cells.spice", 10e-9)
+    assert "vcc_branch vcc_branch 0 pwl(0 0 1n {vcc})" in text
+    assert "tran 5p 10.0000n 0 5p uic" in text
+    assert ".nodeset" not in text
+    assert "method=gear" in text
+    assert text.count("demux_1to2 rate=4") == 3 and text.count("demux_1to2 rate=2") == 6
+    assert "demux_1to2" not in deck(header, tmp_path / "cells.spice", 10e-9, loads=False)
+
+
+def test_corner_supplies_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 105\n.param vdd=1.14\n.param vcc=2.375\n.param lscale=1.15\n")
+    assert corner_supplies(header) == (2.375, 1.14)
+    header.write_text(".param vdd=1.14\n")
+    with pytest.raises(BenchError):
+        corner_supplies(header)
+
+
+# failed runs
+
+def fake_ngspice(folder, log, raw=None):
+    """An ngspice on PATH that prints log and, if given, copies raw into place."""
+    script = folder / "ngspice"
+    copy = f"cp {raw} \"$(basename \"$2\" .sp).raw\"\n" if raw else ""
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{log}\nEND\n{copy}")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return f"{folder}:{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("log", [
+    "doAnalyses: TRAN:  Timestep too small; time = 2.6e-10",
+    "Error: The operating point could not be simulated successfully.",
+    "Warning : Nodeset on non-existent node - xel.mep, ignored",
+    "tran simulation(s) aborted",
+])
+def test_a_broken_run_fails(tmp_path, monkeypatch, log):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log))
+    with pytest.raises(BenchError):
+        simulate(tmp_path, "deser", "title\n.end\n", 1e-9)
+
+
+def raw_text(columns):
+    """An ascii raw file of a transient whose first column is time."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: deser", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'current'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.12e}")
+        lines += [f"\t{columns[name][point]:.12e}" for name in names[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def write_header(folder, vcc=2.5, vdd=1.2):
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.temp 27\n.param vdd={vdd}\n.param vcc={vcc}\n")
+    return header
+
+
+def test_branch_power_of_a_known_current(tmp_path, monkeypatch):
+    # 4 mA from vcc and 2 mA from vdd in the averaging window, ten times that before it
+    time = np.linspace(0.0, 7e-9, 701)
+    settled = time >= 1.9e-9
+    columns = {
+        "time": time,
+        "i(vcc_branch)": np.where(settled, -4e-3, -40e-3),
+        "i(vdd_branch)": np.where(settled, -2e-3, -20e-3),
+        "i(vcc_chain)": np.full(time.size, -3e-3),
+        "i(vdd_chain)": np.full(time.size, -1e-3),
+    }
+    raw = tmp_path / "known.raw"
+    raw.write_text(raw_text(columns))
+    header = write_header(tmp_path, vcc=2.375, vdd=1.14)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Note: Simulation executed from .control section", raw))
+    assert branch_power(header, tmp_path / "cells.spice", tmp_path) == pytest.approx(2.375 * 4e-3 + 1.14 * 2e-3)
+
+
+def test_branch_power_fails_with_its_run(tmp_path, monkeypatch):
+    header = write_header(tmp_path)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
+    with pytest.raises(BenchError):
+        branch_power(header, tmp_path / "cells.spice", tmp_path)
+
+
+def test_branch_power_fails_on_a_short_run(tmp_path, monkeypatch):
+    time = np.linspace(0.0, 3e-9, 31)
+    columns = {"time": time, **{f"i({name})": np.full(time.size, -1e-3)
+                                for name in ("vcc_branch", "vdd_branch", "vcc_chain", "vdd_chain")}}
+    raw = tmp_path / "short.raw"
+    raw.write_text(raw_text(columns))
+    header = write_header(tmp_path)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Note: Simulation executed from .control section", raw))
+    with pytest.raises(BenchError, match="stopped"):
+        branch_power(header, tmp_path / "cells.spice", tmp_path)
+
+
+def test_a_run_without_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Note: Simulation executed from .control section"))
+    with pytest.raises(BenchError, match="raw"):
+        simulate(tmp_path, "deser", "title\n.end\n", 1e-9)
+
+
+def test_the_bench_needs_its_corner(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as stop:
+        main()
+    assert stop.value.code != 0

@@ -14,30 +14,35 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-All figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models by `signoff run signoff/cavpeak_rx.toml` (bench named in each row). No layout is drawn yet, so nothing is extracted. `doc/datasheet.rst` has the full tables with every corner.
+All figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. Each row names its bench. The figures come from `signoff sim` runs of each bench at each corner on the committed netlists, and `signoff run signoff/cavpeak_rx.toml` in CI repeats every one of them. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
-| CTLE boost, lowest code, ss_hot | 1.10 dB | ctle | ≤ 3 dB | met |
+| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1104 bits | lane_long | 0 in ≥ 1000 | met |
+| PRBS7 over the board trace, every corner | 0 in 1105 bits (ss_hot); no figure at ff_cold | lane_long | 0 in ≥ 1000 | missed at ff_cold, pending |
+| sampler-input eye height, ss_hot | 353 mV | lane_long | ≥ 100 mV | met |
+| sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
+| energy a bit, tt | 14.9 pJ | lane_long | ≤ 20 pJ | met |
+| eye height against the lane model | none | lane_long | ≤ 20 % | pending with the model |
+| CTLE boost, lowest code, ss_hot | 1.09 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.08 dB | ctle | ≥ 14 dB | met |
-| buffer DC gain, worst corner | 13.99 dB (ss_hot) | buffer | ≥ 10 dB | met |
-| buffer bandwidth, ss_hot | 42.5 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
+| buffer DC gain, worst corner | 13.97 dB (ss_hot) | buffer | ≥ 10 dB | met |
+| buffer bandwidth, ss_hot | 29.75 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
 | buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
-| bandwidth-enhancement ratio, ss_hot | 4.72 | buffer | ≥ 2.0 | met on schematic, extraction pending |
-| ring low end, worst corner | 6.37 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
-| ring high end, worst corner | 10.30 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
-| smallest band overlap | 98.7 MHz (tt) | osc | ≥ 0 | met |
-| I/Q error under mismatch, 3σ | 5.05° | osc_quadrature | ±5° | missed, pending |
-| offset DAC span, worst | 93.5 mV | sampler | ≥ 80 mV | met |
-| offset DAC steps, largest / smallest | 5.88 / 4.22 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
-| threshold at the offset code's -1 and -20 patterns (own rows) | -5.66 / -98.29 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
-| sampler offset under mismatch, 3σ | -56 to +49 mV | sampler_offset | ±40 mV | missed, pending |
-| PRBS7 over the board trace, lane eye, energy | none yet | lane_long (`make lane`) | | pending |
-| deserialiser branch | none yet | deser | | pending |
+| bandwidth-enhancement ratio, ss_hot | 3.97 | buffer | ≥ 2.0 | met on schematic, extraction pending |
+| ring low end, worst corner | 6.92 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
+| ring high end, worst corner | 9.64 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
+| smallest band overlap | 76.9 MHz (ss_hot) | osc | ≥ 0 | met |
+| I/Q error under mismatch, 3σ | −1.20 to +1.70° | osc_quadrature | ±5° | met |
+| offset DAC span and steps | see the datasheet | sampler | ≥ 80 mV, ≤ 7.5 / ≥ 2.5 mV | met |
+| sampler offset under mismatch, 3σ | −12.5 to +17.8 mV | sampler_offset | ±40 mV | met |
+| deserialiser branch, errors and bits | 0 in 256 (tt, ff_cold); no figure at ss_hot | deser | 0 in ≥ 256 | missed at ss_hot, pending |
+| largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
+| largest lv terminal voltage | 1.497 V (ff_cold) | stress | ≤ 1.32 V | missed, pending |
 
-The whole transistor lane (`spice/lane.sp`) is assembled from every block but does not yet carry data. ngspice finds no DC operating point for it, so `benches/lane.py` powers it up from zero. In a development run of that power-up at tt, with ideal 100 µA bias sources standing in for `bias_gen` (whose start-up was then too slow), the ring stayed latched through 44 ns while the band DAC's long mirrors settled. Those 44 ns (708 UI) took 1745 CPU s. The sampler input was open in that run (489 mV and 0.88 UI, folded on the transmitter's UI and classified by its own decisions rather than the sent bits, schematic). `doc/design_notes.rst` records this and every other design failure met so far.
+The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at tt and ss_hot without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. At ff_cold the run stops with "timestep too small" in the chain's level converter, so that corner has no figure yet.
 
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -46,11 +51,11 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 | command | what it does |
 |---|---|
 | `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot (`make lane-short` for the package route) |
+| `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone on this 8-core machine took 1742 s (29 minutes), of which `signoff run` took 1684 s. The `osc` bench dominates, at 23 to 33 CPU minutes a corner, and the `sampler` bench takes 5 to 7. The transistor lane, once wired, costs about 2.5 CPU s a UI (the development run above), so a 1480-bit run at three corners will not fit a 2-core machine's 120 minutes without a cheaper time step.
-
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. The sign-off's CPU time is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. In the development runs a `lane_long` corner took 1700 CPU s (1.5 to 1.8 CPU s a compared bit), a `deser` corner 1000 to 1250 s, a `stress` corner 450 to 800 s and an `osc` corner 180 to 280 s. The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them, at steps that the truncation error holds near 2 ps. The deserialiser's 32 kit flip-flops hold most of its 1300 PSP devices, so a smaller flip-flop of our own is the next saving.

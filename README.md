@@ -14,15 +14,15 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-All figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. Each row names its bench. The figures come from `signoff sim` runs of each bench at each corner on the committed netlists, and `signoff run signoff/cavpeak_rx.toml` in CI repeats every one of them. `doc/datasheet.rst` has the full tables with every corner.
+All figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. Each row names its bench. The figures come from `signoff run signoff/cavpeak_rx.toml` in CI (`.ci/run` from a clean clone), which runs every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
-| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1104 bits | lane_long | 0 in ≥ 1000 | met |
+| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1102 bits | lane_long | 0 in ≥ 1000 | met |
 | PRBS7 over the board trace, every corner | 0 in 1105 bits (ss_hot); no figure at ff_cold | lane_long | 0 in ≥ 1000 | missed at ff_cold, pending |
 | sampler-input eye height, ss_hot | 353 mV | lane_long | ≥ 100 mV | met |
-| sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
-| energy a bit, tt | 14.9 pJ | lane_long | ≤ 20 pJ | met |
+| sampler-input eye width, ss_hot | 0.871 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
+| energy a bit, tt | 14.86 pJ | lane_long | ≤ 20 pJ | met |
 | eye height against the lane model | none | lane_long | ≤ 20 % | pending with the model |
 | CTLE boost, lowest code, ss_hot | 1.09 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.08 dB | ctle | ≥ 14 dB | met |
@@ -30,11 +30,13 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | buffer bandwidth, ss_hot | 29.75 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
 | buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
 | bandwidth-enhancement ratio, ss_hot | 3.97 | buffer | ≥ 2.0 | met on schematic, extraction pending |
-| ring low end, worst corner | 6.92 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
+| ring low end, worst corner | 6.93 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
 | ring high end, worst corner | 9.64 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
 | smallest band overlap | 76.9 MHz (ss_hot) | osc | ≥ 0 | met |
 | I/Q error under mismatch, 3σ | −1.20 to +1.70° | osc_quadrature | ±5° | met |
-| offset DAC span and steps | see the datasheet | sampler | ≥ 80 mV, ≤ 7.5 / ≥ 2.5 mV | met |
+| offset DAC span, worst | 88.47 mV (ff_cold) | sampler | ≥ 80 mV | met |
+| offset DAC steps, largest / smallest | 5.38 / 4.10 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| threshold at the offset code's -1 and -20 patterns (own rows) | -4.94 / -93.0 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
 | sampler offset under mismatch, 3σ | −12.5 to +17.8 mV | sampler_offset | ±40 mV | met |
 | deserialiser branch, errors and bits | 0 in 256 (tt, ff_cold); no figure at ss_hot | deser | 0 in ≥ 256 | missed at ss_hot, pending |
 | largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
@@ -42,7 +44,7 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at tt and ss_hot without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. At ff_cold the run stops with "timestep too small" in the chain's level converter, so that corner has no figure yet.
 
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1104 bits without an error, with a 445 mV, 0.87 UI eye and 14.86 pJ a bit (`doc/eye_package_tt.png`, schematic, 2638 CPU s on a loaded machine). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -58,4 +60,20 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in 
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. The sign-off's CPU time is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. In the development runs a `lane_long` corner took 1700 CPU s (1.5 to 1.8 CPU s a compared bit), a `deser` corner 1000 to 1250 s, a `stress` corner 450 to 800 s and an `osc` corner 180 to 280 s. The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them, at steps that the truncation error holds near 2 ps. The deserialiser's 32 kit flip-flops hold most of its 1300 PSP devices, so a smaller flip-flop of our own is the next saving.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone with an empty `HOME` on this 8-core machine took 2790 s (46.5 minutes), of which the sign-off took 2718 s, and it ended in SIGNOFF OPEN.
+
+The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. Its benches printed 12708 CPU s, and the two runs that stopped before printing (`deser` at ss_hot, `lane_long` at ff_cold) ran for about 1350 and 780 s more, so the whole is about 247 CPU minutes.
+
+| bench | CPU s (tt, ss_hot, ff_cold) |
+|---|---|
+| lane_long | 2306, 1920, stopped at 18.4 ns |
+| deser | 1252, stopped, 1456 |
+| stress | 554, 490, 796 |
+| sampler | 376, 471, 482 |
+| osc_quadrature | 1157 over 10 samples at tt |
+| osc | 198, 235, 262 |
+| buffer | 290, 108, 94 |
+| sampler_offset | 248 over 10 samples at tt |
+| ctle | 11 at ss_hot |
+
+The lane costs 2.09 CPU s a compared bit at tt and 1.74 at ss_hot. Its 1100 devices give 10299 equations, 77 % of its time goes to loading them, and the truncation error holds the steps near 2 ps whatever the limit. The deserialiser's 32 kit flip-flops hold most of its 1300 PSP devices, so a smaller flip-flop of our own is the next saving, and it would also mend the lv stress.

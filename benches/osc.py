@@ -807,17 +807,13 @@ def run(header, netlist, folder):
 
 
 def main():
-    if len(sys.argv) == 4 and sys.argv[1] == "pick":
+    # ngspice calls back between segments as "osc.py pick|look FOLDER INDEX"
+    callbacks = {"pick": pick, "look": look}
+    if len(sys.argv) == 4 and sys.argv[1] in callbacks:
         try:
-            pick(int(sys.argv[3]), Path(sys.argv[2]))
+            callbacks[sys.argv[1]](int(sys.argv[3]), Path(sys.argv[2]))
         except (OscError, ValueError) as error:
-            sys.exit(f"osc pick: {error}")
-        return 0
-    if len(sys.argv) == 4 and sys.argv[1] == "look":
-        try:
-            look(int(sys.argv[3]), Path(sys.argv[2]))
-        except (OscError, ValueError) as error:
-            sys.exit(f"osc pick: {error}")
+            sys.exit(f"osc {sys.argv[1]}: {error}")
         return 0
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])

@@ -166,7 +166,7 @@ Preamble counted from the wrong edge
    At ss_hot the lane compared only 962 bits. The bench counted the preamble in received bits from time zero, but the first received bit belongs to the first 4 GHz edge, which at ss_hot comes late and before which the clock made a few edges during the supply ramp. The bench now drops the periods before the data's arrival and counts the 400-bit preamble from there, and the same run compares 1105 bits without an error.
 
 Level converter at ff_cold
-   The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop. The cause is not found yet, so ff_cold has no lane figure.
+   The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop. The cause is not found yet, so ff_cold has no lane figure.
 
 Divider buffer tail
    The tail of ``div2``'s output buffer sits under emitters one VBE below a high level, and it reached 1.606 V collector-emitter at ff_cold in a short lane run (``stress``, schematic). A 100 Ω rppd in its collector takes 0.2 V off at its 2 mA, and the worst collector-emitter voltage of the lane is now 1.431 V at tt and 1.484 V at ff_cold (``stress``, schematic).
@@ -197,6 +197,15 @@ CMOS clock at ss_hot
 
 Measurements and tools
 ----------------------
+
+Buffer bench cell list
+   A CI run of the sign-off failed because the ``buffer`` bench's cell list lacked ``offset_dac``, which the bench's sampler loads now instantiate, so ngspice stopped on an unknown subcircuit at every corner. The list now names every cell the bench instantiates.
+
+Branch power window
+   The lane's energy figure stopped at tt with "window 2e-09 to 6e-09 s lies outside the run", because the short branch run ended exactly at the end of its averaging window and the last time point fell a rounding error short of it. The run now goes 100 ps past the window.
+
+Channel file digits
+   A fresh Python environment failed the test that the committed channel netlists equal the generator's output, because a newer numpy printed a different last digit. The test now compares the numbers to 1e-6, and ``requirements.txt`` pins the package versions.
 
 Eye threshold
    The first eye measurement found its decision level from the median of the samples. With ±level data the median sits on a rail, which shifted the fold and gave a width of 0.997 UI for an ideal eye of 1.0. It now uses the midpoint of the 2nd and 98th percentiles.

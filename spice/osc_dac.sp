@@ -7,8 +7,8 @@
 * corners and both lines rise together at power-up.
 * Units are short (l = 0.3 um) and run dense, so the chain follows bias_gen
 * within about 1.5 ns at power-up and a band change within 1.5 ns. Each node
-* first slews through its threshold on the current it gets, which is why the
-* reference and the second and third diodes are half the size they were.
+* first slews through its threshold on the current it gets, so the reference
+* and the second and third diodes are kept small.
 * Drain voltages differ between stages, so the chain's absolute gain moves
 * about 25 % over corners, while its ratios and the latch ratio do not.
 

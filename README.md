@@ -44,7 +44,7 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at tt and ss_hot without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. At ff_cold the run stops with "timestep too small" in the chain's level converter, so that corner has no figure yet.
 
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1104 bits without an error, with a 445 mV, 0.87 UI eye and 14.86 pJ a bit (`doc/eye_package_tt.png`, schematic, 2638 CPU s on a loaded machine). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1104 bits without an error, with a 445 mV, 0.87 UI eye and 14.86 pJ a bit (a development run of the `signoff sim` command that the target runs, `doc/eye_package_tt.png`, schematic, 2638 CPU s on a loaded machine). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -25,7 +25,19 @@ STAGE_NETS = [
 INNER_NETS = ["col1p", "col1n", "load1p", "load1n", "midp", "midn", "col2p", "col2n", "load2p", "load2n"]
 
 # The 10 MHz point lies below the HBT thermal pole, so DC gain and ripple include self-heating.
-SWEEP = "ac lin 1600 10e6 80e9"
+SWEEP_POINTS, SWEEP_LOW, SWEEP_HIGH = 1600, 10e6, 80e9
+
+# The reference stages fall 3 dB below 12 GHz at every corner, so their sweep stops near 30 GHz
+# on the same frequency grid and gives the same figures.
+REFERENCE_POINTS = 600
+
+# The bandwidth, ripple and enhancement-ratio rows hold at ss_hot alone, so the reference
+# search, and Co and CL beside it, run there only. DC gain holds at every corner.
+ENHANCEMENT_CORNERS = ("ss_hot",)
+
+# first reference load length, near the gain-matched lengths of 1.48 to 1.57 um over corners
+FIRST_LENGTH = 1.55
+
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
                      r"timestep too small|no such command|undefined parameter|unable to open")
 
@@ -137,9 +149,12 @@ def forced_stage(index, stage, mode, levels):
     return "\n".join(lines)
 
 
-def deck(title, body, analysis, extra="", driven=True):
+def deck(title, body, analysis, extra="", driven=True, supply=False):
+    """A deck of the bench. Only the enhanced deck takes a separate operating point, for its
+    supply current and levels, since the AC analysis solves its own."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     surroundings = SURROUNDINGS if driven else SURROUNDINGS.replace(" ac 0.5 180", "").replace(" ac 0.5", "")
+    operating = 'op\necho "supply_current = $&i(vbuf)"\n' if supply else ""
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -150,21 +165,27 @@ def deck(title, body, analysis, extra="", driven=True):
 
 .control
 set num_threads=1
-op
-echo "supply_current = $&i(vbuf)"
-{analysis}
+{operating}{analysis}
 .endc
 .end
 """
 
 
-def sweep(raw, levels=False):
+def sweep_command(points=SWEEP_POINTS):
+    """The AC sweep over the first points of the full sweep's grid."""
+    if not 3 <= points <= SWEEP_POINTS:
+        raise BenchError(f"a sweep of {points} points is outside the grid of {SWEEP_POINTS}")
+    top = SWEEP_LOW + (points - 1) * (SWEEP_HIGH - SWEEP_LOW) / (SWEEP_POINTS - 1)
+    return f"ac lin {points} {SWEEP_LOW:g} {top:.9g}"
+
+
+def sweep(raw, levels=False, points=SWEEP_POINTS):
     lines = []
     if levels:
         lines += [f'echo "level_{net} = $&v({net})"' for net in ("outp", "outn")]
         lines += [f'echo "level_{net} = $&v(xbuf.{net})"' for net in INNER_NETS]
         lines.append("print all > operating_point.txt")
-    lines += [SWEEP, f"write {raw} v(inp) v(inn) v(outp) v(outn)"]
+    lines += [sweep_command(points), f"write {raw} v(inp) v(inn) v(outp) v(outn)"]
     return "\n".join(lines)
 
 
@@ -256,14 +277,23 @@ def capacitances(folder, stages, levels, voltages):
     return found
 
 
+def measures_enhancement(corner):
+    """Whether the reference stages and Co and CL are simulated at this corner."""
+    if not corner:
+        raise BenchError("run through signoff: SIGNOFF_CORNER is not set")
+    return corner in ENHANCEMENT_CORNERS
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     start = time.process_time()
     stages = network()
+    full = measures_enhancement(os.environ.get("SIGNOFF_CORNER", ""))
 
     # enhanced, the buffer subckt itself
     body = "xbuf inp inn outp outn ib1 ib2 vccb 0 buffer"
-    output = run(folder, "enhanced", deck("buffer, bandwidth-enhanced stages", body, sweep("enhanced.raw", True)))
+    output = run(folder, "enhanced", deck("buffer, bandwidth-enhanced stages", body, sweep("enhanced.raw", True),
+                                          supply=True))
     freq, gain = response(folder / "enhanced.raw")
     enhanced = bandwidth(freq, gain)
     print(f"dc_gain_db = {gain[0]:.3f}")
@@ -271,7 +301,15 @@ def main():
     print(f"bw_ghz = {enhanced.bandwidth_hz / 1e9:.3f}")
     print(f"ripple_db = {enhanced.ripple_db:.3f}")
     print(f"supply_ma = {-1e3 * logged(output, 'supply_current'):.3f}")
+    if full:
+        reference_figures(folder, stages, enhanced, output)
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + time.process_time() - start:.2f}")
+
+
+def reference_figures(folder, stages, enhanced, output):
+    """Co and CL of each stage, then the gain-matched reference stages and the enhancement ratio."""
     # Co and CL at the operating point
     levels = {net: logged(output, f"level_{net}") for net in ("outp", "outn", *INNER_NETS)}
     found = capacitances(folder, stages, levels, operating_point(folder / "operating_point.txt"))
@@ -284,10 +322,11 @@ def main():
     # reference, load length found by secant on the average gain
     body = "\n".join([WIRES, *(reference_stage(index, stage) for index, stage in enumerate(stages, start=1))])
     lengths, errors = [], []
-    length = 2.0
+    length = FIRST_LENGTH
     for attempt in range(8):
         name = f"reference{attempt}"
-        run(folder, name, deck("buffer, reference stages", body, sweep(f"{name}.raw"), f".param rref={length:.5f}u"))
+        run(folder, name, deck("buffer, reference stages", body, sweep(f"{name}.raw", points=REFERENCE_POINTS),
+                               f".param rref={length:.5f}u"))
         freq, gain = response(folder / f"{name}.raw")
         reference = bandwidth(freq, gain)
         lengths.append(length)
@@ -307,9 +346,6 @@ def main():
     print(f"reference_gain_error_db = {errors[-1]:.4f}")
     print(f"reference_bw_ghz = {reference.bandwidth_hz / 1e9:.3f}")
     print(f"bwer = {enhanced.bandwidth_hz / reference.bandwidth_hz:.4f}")
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime + time.process_time() - start:.2f}")
 
 
 if __name__ == "__main__":

@@ -42,25 +42,30 @@ REFERENCE = f"pwl(0 0 {SUPPLY_RAMP * 1e9:g}n 100u)"
 PATTERN_START = 6
 DATA_START = CLOCK_RISE + DATA_DELAY + 12 * UNIT_INTERVAL
 
-# ck250 first rises about 2 ns after the reset falls. Released at 6.5 ns, the first word
-# starts a few idle bits before the pattern (two at tt, one at ff_cold, depending on the
-# state the dividers power up in), and no compared bit was taken in during the ramp.
+# The counter holds ck250 low during the reset, and ck250 first rises 1.4 to 2.4 ns after
+# the reset falls, depending on the phase the dividers power up in. Released at 6.5 ns, the
+# first word starts a few idle bits before the pattern, and no compared bit was taken in
+# during the ramp. FIRST_WORD lies between the release and the earliest first edge.
 RESET_END = 6.5e-9
 RESET_EDGE = 50e-12
 RESET_SOURCE_RESISTANCE = 1e3
-FIRST_WORD = 8e-9
+FIRST_WORD = 7e-9
 SAMPLE_DELAY = 0.5e-9
-STOP = FIRST_WORD + (WORDS - 1) * WORD_PERIOD + 1.3e-9
+# The sixteenth word comes at most 2.5 ns plus fifteen word periods after the release.
+STOP = RESET_END + 2.5e-9 + (WORDS - 1) * WORD_PERIOD + SAMPLE_DELAY + 0.1e-9
 
-# Integration, chosen against a 1 ps run at tt over the same words. At 20 ps the runs end
-# in "timestep too small" in the HBT bias networks, and 10 ps costs about as much as 5 ps.
+# Integration, chosen against a 1 ps Gear run at tt over the same words: the same 256 bits
+# decided and the branch and chain power within 0.1 %, with a sixth of its time points.
+# Above 8 ps the VBIC model of the early/late latch load returns NaN in its thermal node and
+# the run ends in "timestep too small", at ss_hot and ff_cold.
 METHOD = "gear"
-MAX_STEP = 5e-12
+MAX_STEP = 8e-12
 TRTOL = 7
 SOLVER = "klu"
 
-# A word period once the supplies and bias have settled
-POWER_START = 2e-9
+# A word period once the bias has settled. The branch's PMOS splitter gate overshoots on the
+# supply ramp and settles by 4 ns.
+POWER_START = 4e-9
 POWER_STOP = POWER_START + WORD_PERIOD
 # The run ends a little after the window, whose end must lie inside the last time point.
 POWER_MARGIN = 100e-12
@@ -266,7 +271,7 @@ def branch_power(header, netlist, folder):
     """Supply power in W of one branch at the corner of header, from a short run in folder.
 
     The branch powers up as in the deser bench, without the other branches' clock loads,
-    and its power is averaged over one word period from 2 ns on. Any failed run or
+    and its power is averaged over one word period from POWER_START on. Any failed run or
     figure raises BenchError.
     """
     vcc, vdd = corner_supplies(header)

@@ -21,7 +21,7 @@ from model.spice_raw import RawError  # noqa: E402
 
 PREAMBLE = 400
 COMPARED = 1000
-SPARE_BITS = 100
+SPARE_BITS = 30
 DATA_START = 8e-9
 CHANNEL_DELAY = {"board": 1.5e-9, "package": 0.15e-9}
 PIPELINE = 2e-9

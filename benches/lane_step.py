@@ -23,9 +23,8 @@ MAX_LAG = 8
 MIN_COMPARED = 200
 CANDIDATES = [
     ("reference", "1p", "method=gear maxord=2"),
-    ("klu_3p_gear", "3p", "method=gear maxord=2 klu"),
-    ("klu_3p_gear_reltol", "3p", "method=gear maxord=2 klu reltol=3e-3 trtol=15"),
     ("klu_3p_trap", "3p", "method=trap klu"),
+    ("klu_3p_trap_xmu", "3p", "method=trap klu xmu=0.3"),
 ]
 # Candidates run side by side, one ngspice each
 WORKERS = int(os.environ.get("LANE_STEP_WORKERS", "1"))

@@ -497,6 +497,7 @@ def transient_deck(header, netlist, instances, saved, pick_command, look_command
         "* a small imbalance starts the ring, which a noiseless simulation would leave balanced",
         ".ic v(ringqp)=0.05 v(ringqn)=0",
         ".option klu itl4=100",
+        f".save {vectors}",
         ".control",
         *control_lines(samples, checks, vectors, pick_command, look_command),
         ".endc",

@@ -60,14 +60,53 @@ vf5 fine5 0 {vdd*floor(fine/32)-2*vdd*floor(fine/64)}
 * a small imbalance starts the ring, which a noiseless simulation would leave balanced
 .ic v(ringqp)=0.05 v(ringqn)=0
 .option klu itl4=100
+.save v(ringip) v(ringin) v(ringqp) v(ringqn) v(ckip) v(ckin) v(ckqp) v(ckqn)
 
 .control
 set num_threads=1
-tran 3p 9.5n 0 3p uic
-meas tran ia when v(ringip)=v(ringin) rise=1 td=8n
-meas tran ib when v(ringip)=v(ringin) rise=9 td=8n
-meas tran ca when v(ckip)=v(ckin) rise=1 td=8n
-meas tran cb when v(ckip)=v(ckin) rise=9 td=8n
+
+* The ring swings once bias_gen has settled, about 5 ns after the supplies
+* start. The run pauses every half nanosecond until then, and goes on only
+* to the end of the eight periods measured. They start 1 ns after the first
+* swing, where every mismatch sample's I/Q error was within 0.05 degrees of
+* its value at 8 ns.
+let opening = 0
+let now = 4.5e-9
+let limit = 9e-9
+stop when time > $&now
+tran 4p 12n 0 4p uic
+let ring = v(ringip) - v(ringin)
+while vecmax(ring) lt 0.1
+  if now ge limit
+    echo "Error: the ring does not swing by $&limit s"
+    quit 1
+  end
+  let now = now + 0.5e-9
+  delete all
+  stop when time > $&now
+  resume
+  let ring = v(ringip) - v(ringin)
+end
+meas tran first when ring=0.1 rise=1
+let opening = first + 1e-9
+* nine periods and a quarter, and the clock buffer's delay, at the slowest
+* ring of the mismatch samples (6.8 GHz)
+let now = opening + 1.5e-9
+delete all
+stop when time > $&now
+resume
+
+* Each window opens 30 ps before its first rising crossing, because ngspice
+* interpolates a crossing in the time step after td from td's own point, which
+* moved one sample's error by 0.13 degrees.
+meas tran ring_first when v(ringip)=v(ringin) rise=1 td=$&opening
+meas tran clock_first when v(ckip)=v(ckin) rise=1 td=$&opening
+let ring_window = ring_first - 30e-12
+let clock_window = clock_first - 30e-12
+meas tran ia when v(ringip)=v(ringin) rise=1 td=$&ring_window
+meas tran ib when v(ringip)=v(ringin) rise=9 td=$&ring_window
+meas tran ca when v(ckip)=v(ckin) rise=1 td=$&clock_window
+meas tran cb when v(ckip)=v(ckin) rise=9 td=$&clock_window
 let ring_start = ia
 let clock_start = ca
 meas tran qa when v(ringqp)=v(ringqn) rise=1 td=$&ring_start
@@ -78,9 +117,11 @@ let period = (ib-ia)/8
 let freq_ghz = 1/period/1e9
 let error_deg = ((qa+qb)/2-(ia+ib)/2)/period*360-90
 let clock_error_deg = ((da+db)/2-(ca+cb)/2)/period*360-90
+let swing_ns = first*1e9
 echo "freq_ghz = $&freq_ghz"
 echo "error_deg = $&error_deg"
 echo "clock_error_deg = $&clock_error_deg"
+echo "swing_ns = $&swing_ns"
 shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if s[1] == '(ngspice)' else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), (int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

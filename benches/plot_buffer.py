@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.ac import bandwidth  # noqa: E402
-from benches.buffer import response  # noqa: E402
+from benches.buffer import ENHANCEMENT_CORNERS, response  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,7 +35,8 @@ def main():
     # the reference run with the highest number is the gain-matched one
     references = sorted(arguments.run.glob("reference*.raw"), key=lambda path: int(path.stem[len("reference"):]))
     if not references:
-        sys.exit(f"no reference raw file in {arguments.run}")
+        corners = ", ".join(ENHANCEMENT_CORNERS)
+        sys.exit(f"no reference raw file in {arguments.run}: the bench makes them at {corners} only")
     curves = [("enhanced", arguments.run / "enhanced.raw"), ("reference", references[-1])]
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ibs vcc ibs 100u
 ibd vcc ibd 100u
 
-* code bits, set by the sweep
+* code bits, set for each code
 vs0 s0 0 0
 vs1 s1 0 0
 vs2 s2 0 0
@@ -27,7 +27,11 @@ rckp ckp0 ckp 50
 rckn ckn0 ckn 50
 
 xs dp dn ckp ckn qp qn offp offn ibs vcc 0 sampler
-xd offp offn s0 s1 s2 s3 s4 sign ibd vcc vdd 0 offset_dac
+xd dacp dacn s0 s1 s2 s3 s4 sign ibd vcc vdd 0 offset_dac
+
+* DAC currents, read at each code's operating point
+vsensep offp dacp 0
+vsensen offn dacn 0
 
 * demux_1to2 input pair
 xqm1 dmx1 qp dmt 0 npn13G2 Nx=1
@@ -61,7 +65,7 @@ xcq1 qp 0 cparasitic c=5f
 xcq2 qn 0 cparasitic c=5f
 
 * At the default reltol the paralleled master devices stop some transients
-* at a clock edge (timestep too small).
+* at a clock edge (timestep too small). Gear moved the thresholds by 0.1 mV.
 .option reltol=1e-4
 
 .control
@@ -70,149 +74,420 @@ option noinit
 
 let vhigh = @vdd[dc]
 
-* codes -20 to +20, then the unused magnitude 31 both ways
-let ncode = 43
-let codes = vector(43) - 20
-let codes[41] = 31
-let codes[42] = -31
+* search order, and the code whose results give each first guess
+let order = vector(43)
+let previous = vector(43)
+let index = 0
+while index < 21
+  let order[index] = index
+  let previous[index] = index - 1
+  let index = index + 1
+end
+while index < 41
+  let order[index] = 20 - index
+  let previous[index] = 21 - index
+  let index = index + 1
+end
+let order[41] = 31
+let previous[41] = 20
+let order[42] = -31
+let previous[42] = -20
+
+* results by slot: codes -20 to +20, then +31 and -31
 let thresholds = vector(43)*0
 let after0 = vector(43)*0
 let after1 = vector(43)*0
+let current = vector(43)*0
+let tests = vector(43)*0
+let code = 0
+let magnitude = 0
+let slot = 0
+let before = 0
+let earlier = 0
+let pattern = 0
+let below = 0
+let seen = vector(5)*0
+let repeat = vector(10)*0
 
-let index = 0
-while index < ncode
-  let code = codes[index]
+* search state, after a 0 at [0] and after a 1 at [1], depths at [8*j + k]
+let linear = 0.02
+let steer = 0.06
+let longest = 2e-3
+let strong = 30
+let slope = vector(16)*0
+let age = vector(16)*0 + 99
+let mlast = vector(16)*0
+let mlo = vector(16)*0
+let mhi = vector(16)*0
+let m = vector(8)*0
+let xnow = vector(2)*0
+let xlast = vector(2)*0
+let lo = vector(2)*0
+let hi = vector(2)*0
+let loset = vector(2)*0
+let hiset = vector(2)*0
+let expand = vector(2)*0
+let xall = vector(16)*0
+let dall = vector(16)*0
+let count = vector(2)*0
+let done = vector(2)*0
+let result = vector(2)*0
+let edge = 0
+let tread = 0
+let tstop = 0
+let reached = 0
+let k = 0
+let kbest = 0
+let kfalse = 0
+let width = 0
+let z = 0
+let correction = 0
+let accept = 0
+let step = 0
+let probe = 0
+let decided = 0
+let failed = 0
+let position = 0
+let h0 = 0
+let h1 = 0
+let f0 = 0
+let f1 = 0
+
+let n = 0
+while n < 43
+  let code = order[n]
+  let magnitude = abs(code)
+  let slot = code + 20
+  if code eq 31
+    let slot = 41
+  end
+  if code eq -31
+    let slot = 42
+  end
+  let before = previous[n] + 20
+  if previous[n] eq 20
+    let before = 40
+  end
+  if previous[n] eq -20
+    let before = 0
+  end
+  let earlier = 2*before - slot
+
+* First guesses. A step repeats the last step on the same side that turned
+* the same low bits off, which the line through the two codes before misses
+* at every carry. The first code each way from zero starts one nominal step
+* out, and the unused magnitude at the clamped code's thresholds.
+  let pattern = 0
+  let below = magnitude - 1
+  while (below gt 0) and (below - 2*floor(below/2) eq 1)
+    let pattern = pattern + 1
+    let below = floor(below/2)
+  end
+  if code eq -1
+    let seen = seen*0
+  end
+  if n eq 0
+    let xnow = xnow*0
+  else
+    let xnow[0] = after0[before]
+    let xnow[1] = after1[before]
+    if abs(code) eq 1
+      let xnow[0] = xnow[0] + 0.005*code
+      let xnow[1] = xnow[1] + 0.005*code
+    end
+    if (abs(code) gt 1) and (abs(code) le 20)
+      let xnow[0] = 2*after0[before] - after0[earlier]
+      let xnow[1] = 2*after1[before] - after1[earlier]
+      if seen[pattern]
+        let xnow[0] = after0[before] + repeat[pattern]
+        let xnow[1] = after1[before] + repeat[5 + pattern]
+      end
+    end
+  end
+  let count = count*0
+  let done = done*0
+  let loset = loset*0
+  let hiset = hiset*0
+  let expand = expand*0 + 2.5e-4
+  let age = age + 1
 
 * sign-magnitude bits as the logic sends them
-  let magnitude = abs(code)
-  let negative = code lt 0
-  let bit0 = magnitude - 2*floor(magnitude/2)
-  let bit1 = floor(magnitude/2) - 2*floor(magnitude/4)
-  let bit2 = floor(magnitude/4) - 2*floor(magnitude/8)
-  let bit3 = floor(magnitude/8) - 2*floor(magnitude/16)
-  let bit4 = floor(magnitude/16) - 2*floor(magnitude/32)
+  alter vs0 dc = (magnitude - 2*floor(magnitude/2))*vhigh
+  alter vs1 dc = (floor(magnitude/2) - 2*floor(magnitude/4))*vhigh
+  alter vs2 dc = (floor(magnitude/4) - 2*floor(magnitude/8))*vhigh
+  alter vs3 dc = (floor(magnitude/8) - 2*floor(magnitude/16))*vhigh
+  alter vs4 dc = (floor(magnitude/16) - 2*floor(magnitude/32))*vhigh
+  alter vsign dc = (code lt 0)*vhigh
 
-* Bisect the thresholds after a 0 and after a 1 each in its own window,
-* extrapolated from the last two codes. With one shared window, many codes at
-* ss_hot landed on its edge and took a second, full bisection. An answer on
-* its window's edge is bisected again over the full range.
-  if index eq 0
-    let low0 = -0.2
-    let high0 = 0
-    let low1 = -0.2
-    let high1 = 0
-    let steps = 11
-  end
-  if index eq 1
-    let low0 = after0[0] + 0.001
-    let high0 = after0[0] + 0.011
-    let low1 = after1[0] + 0.001
-    let high1 = after1[0] + 0.011
-    let steps = 7
-  end
-  if index gt 1
-    let guess0 = 2*after0[index - 1] - after0[index - 2]
-    let guess1 = 2*after1[index - 1] - after1[index - 2]
-    let low0 = guess0 - 0.002
-    let high0 = guess0 + 0.002
-    let low1 = guess1 - 0.002
-    let high1 = guess1 + 0.002
-    let steps = 6
-  end
-  if index eq 41
-    let low0 = after0[40] - 0.003
-    let high0 = after0[40] + 0.003
-    let low1 = after1[40] - 0.003
-    let high1 = after1[40] + 0.003
-    let steps = 7
-  end
-  if index eq 42
-    let low0 = after0[0] - 0.003
-    let high0 = after0[0] + 0.003
-    let low1 = after1[0] - 0.003
-    let high1 = after1[0] + 0.003
-    let steps = 7
-  end
-  let pass = 0
-  while pass < 2
-    let low_after0 = low0
-    let high_after0 = high0
-    let low_after1 = low1
-    let high_after1 = high1
-    let step = 0
-    while step < steps
-* Every run starts from a reset circuit at zero input, so that one code
-* always has the same operating point. With the test values already applied
-* at time zero, the operating point failed now and then.
-* The sampler remembers its last decision by about 2 mV, so each run tests
-* two values, one after a 0 and one after a 1, and the threshold is the mean
-* of the two bisections. Data changes halfway between rising edges.
-      let test0 = (low_after0 + high_after0)/2
-      let test1 = (low_after1 + high_after1)/2
-      let before0 = test0 - 0.04
-      let before1 = test1 + 0.04
-      let nbefore0 = -before0/2
-      let ntest0 = -test0/2
-      let nbefore1 = -before1/2
-      let ntest1 = -test1/2
-      let hbefore0 = before0/2
-      let htest0 = test0/2
-      let hbefore1 = before1/2
-      let htest1 = test1/2
-      set pa = "$&hbefore0"
-      set pb = "$&htest0"
-      set pc = "$&hbefore1"
-      set pd = "$&htest1"
-      set na = "$&nbefore0"
-      set nb = "$&ntest0"
-      set nc = "$&nbefore1"
-      set nd = "$&ntest1"
-      reset
-      alter vs0 dc = bit0*vhigh
-      alter vs1 dc = bit1*vhigh
-      alter vs2 dc = bit2*vhigh
-      alter vs3 dc = bit3*vhigh
-      alter vs4 dc = bit4*vhigh
-      alter vsign dc = negative*vhigh
-      alter @vdp[pwl] = [ 0 0 40p 0 50p $pa 203p $pa 209p $pb 328p $pb 334p $pc 453p $pc 459p $pd 700p $pd ]
-      alter @vdn[pwl] = [ 0 0 40p 0 50p $na 203p $na 209p $nb 328p $nb 334p $nc 453p $nc 459p $nd 700p $nd ]
-      tran 1p 630p 0 4p
-      let difference = v(qp) - v(qn)
-      meas tran decision0 find difference at=375p
-      meas tran decision1 find difference at=625p
-      set decided0 = "$&decision0"
-      set decided1 = "$&decision1"
-      destroy all
-      if $decided0 gt 0
-        let high_after0 = test0
-      else
-        let low_after0 = test0
-      end
-      if $decided1 gt 0
-        let high_after1 = test1
-      else
-        let low_after1 = test1
-      end
-      let step = step + 1
+  while (done[0] eq 0) or (done[1] eq 0)
+* Every test starts from the operating point at zero input, which always
+* converges, as it did not with the test values at time zero, and which is
+* the lane's, whose mean input is zero. The sampler remembers its last
+* decision, so each threshold is the mean of one after a 0, decided at the
+* third clock edge, and one after a 1, decided at the fifth, each behind a
+* value 40 mV beyond it. Data changes halfway between rising edges. Once the
+* threshold after a 1 is found, the run stops after the third edge.
+    let h0 = xnow[0]/2
+    let f0 = (xnow[0] - 0.04)/2
+    let h1 = xnow[1]/2
+    let f1 = (xnow[1] + 0.04)/2
+    set pa = "$&f0"
+    set pb = "$&h0"
+    set pc = "$&f1"
+    set pd = "$&h1"
+    let f0 = -f0
+    let h0 = -h0
+    let f1 = -f1
+    let h1 = -h1
+    set na = "$&f0"
+    set nb = "$&h0"
+    set nc = "$&f1"
+    set nd = "$&h1"
+    alter @vdp[pwl] = [ 0 0 40p 0 50p $pa 203p $pa 209p $pb 328p $pb 334p $pc 453p $pc 459p $pd 700p $pd ]
+    alter @vdn[pwl] = [ 0 0 40p 0 50p $na 203p $na 209p $nb 328p $nb 334p $nc 453p $nc 459p $nd 700p $nd ]
+    let tstop = 570e-12
+    if done[1]
+      let tstop = 320e-12
     end
-    let pass = pass + 1
-    let edge = 0.00015
-    let outside = (low_after0 lt low0 + edge) or (high_after0 gt high0 - edge)
-    let outside = outside or (low_after1 lt low1 + edge) or (high_after1 gt high1 - edge)
-    if outside and (pass lt 2)
-      let low0 = -0.3
-      let high0 = 0.3
-      let low1 = -0.3
-      let high1 = 0.3
-      let steps = 13
-    else
-      let pass = 2
+    let reached = 0
+    tran 1p $&tstop 0 4p
+    let reached = vecmax(time)
+    if reached lt 0.999*tstop
+      echo "Error: the transient at code $&code stopped at $&reached s"
+      quit 1
     end
+    if count[0] + count[1] eq 0
+      let current[slot] = i(vsensep)[0] - i(vsensen)[0]
+    end
+    let dm = v(xs.mp) - v(xs.mn)
+
+    let j = 0
+    while j < 2
+      if done[j] eq 0
+* The master's differential at eight depths after the deciding edge. While
+* the latch regenerates it grows in proportion to the input's distance from
+* the threshold, so each depth gives a Newton step until it saturates. Its
+* sign 49 ps after the edge is the decision.
+        let edge = 269e-12 + 250e-12*j
+        let k = 0
+        while k < 8
+          let tread = edge + 7e-12*k
+          meas tran level find dm at=$&tread
+          let m[k] = level
+          let k = k + 1
+        end
+        let decided = m[7]
+        let position = 8*j + count[j]
+        let xall[position] = xnow[j]
+        let dall[position] = decided
+        let count[j] = count[j] + 1
+
+* the decisions bracket the threshold
+        if decided gt 0
+          if (hiset[j] eq 0) or (xnow[j] lt hi[j])
+            let hi[j] = xnow[j]
+            let hiset[j] = 1
+            let k = 0
+            while k < 8
+              let mhi[8*j + k] = m[k]
+              let k = k + 1
+            end
+          end
+        else
+          if (loset[j] eq 0) or (xnow[j] gt lo[j])
+            let lo[j] = xnow[j]
+            let loset[j] = 1
+            let k = 0
+            while k < 8
+              let mlo[8*j + k] = m[k]
+              let k = k + 1
+            end
+          end
+        end
+
+* secant slopes where this test and the last are both linear
+        if count[j] gt 1
+          let step = xnow[j] - xlast[j]
+          if abs(step) gt 1e-6
+            let k = 0
+            while k < 8
+              if (abs(m[k]) lt linear) and (abs(mlast[8*j + k]) lt linear)
+                if (m[k] - mlast[8*j + k])/step gt 0
+                  let slope[8*j + k] = (m[k] - mlast[8*j + k])/step
+                  let age[8*j + k] = 0
+                end
+              end
+              let k = k + 1
+            end
+          end
+        end
+        let xlast[j] = xnow[j]
+        let k = 0
+        while k < 8
+          let mlast[8*j + k] = m[k]
+          let k = k + 1
+        end
+
+* and between the bracket's ends, the closest tests on either side
+        if loset[j] and hiset[j]
+          if hi[j] - lo[j] gt 1e-6
+            let k = 0
+            while k < 8
+              if (abs(mlo[8*j + k]) lt linear) and (abs(mhi[8*j + k]) lt linear) and (mhi[8*j + k] gt mlo[8*j + k])
+                let slope[8*j + k] = (mhi[8*j + k] - mlo[8*j + k])/(hi[j] - lo[j])
+                let age[8*j + k] = 0
+              end
+              let k = k + 1
+            end
+          end
+        end
+
+* Newton step from the deepest depth with a known slope, first among those
+* within 20 mV, where the latch is linear, then within 60 mV, where it has
+* compressed by a few percent and only steers. A slope of 30 or more puts
+* that depth's zero within 0.01 mV of the decision's. A slope is taken as 2 %
+* off when fresh and 1 % more for every code since, and the step is accepted
+* when that leaves less than 0.01 mV.
+        let kbest = -1
+        let k = 7
+        while k ge 0
+          if (kbest lt 0) and (abs(m[k]) lt linear) and (slope[8*j + k] ge strong)
+            let kbest = k
+          end
+          let k = k - 1
+        end
+        let k = 7
+        while k ge 0
+          if (kbest lt 0) and (abs(m[k]) lt steer) and (slope[8*j + k] ge strong)
+            let kbest = k
+          end
+          let k = k - 1
+        end
+        let k = 7
+        while k ge 0
+          if (kbest lt 0) and (abs(m[k]) lt steer) and (slope[8*j + k] gt 0)
+            let kbest = k
+          end
+          let k = k - 1
+        end
+        let accept = 0
+        if kbest ge 0
+          let z = xnow[j] - m[kbest]/slope[8*j + kbest]
+          let correction = z - xnow[j]
+          if (abs(m[kbest]) lt linear) and (slope[8*j + kbest] ge strong) and (abs(correction) lt 2.5e-4)
+            if abs(correction)*(0.02 + 0.01*age[8*j + kbest]) lt 1e-5
+              let accept = 1
+            end
+          end
+          if accept eq 0
+            let step = correction
+            if abs(step) gt longest
+              let step = longest*(2*(step gt 0) - 1)
+            end
+* A probe beside a weak estimate, small enough that the next secant also
+* reaches the next depth, where the slope is about eight times larger.
+            let probe = linear/(16*slope[8*j + kbest])
+            if abs(step) lt probe
+              let step = -probe*(2*(m[kbest] gt 0) - 1)
+            end
+            let z = xnow[j] + step
+          end
+        else
+          let z = xnow[j] - longest*(2*(decided gt 0) - 1)
+        end
+
+* An estimate outside the bracket is not taken. Once both ends are known, a
+* next test comes from false position on the deepest depth still unsaturated
+* at both ends, where that depth lies deeper than the Newton step's or the
+* step would land near an end. Beyond the only end known so far, the next
+* test moves out twice as far each time.
+        if accept
+          if loset[j] and (z lt lo[j] - 2e-5)
+            let accept = 0
+          end
+          if hiset[j] and (z gt hi[j] + 2e-5)
+            let accept = 0
+          end
+        end
+        if accept eq 0
+          if loset[j] and hiset[j]
+            let width = hi[j] - lo[j]
+            let k = 7
+            let kfalse = -1
+            while k ge 0
+              if (kfalse lt 0) and (mlo[8*j + k] lt 0) and (mhi[8*j + k] gt 0) and (mhi[8*j + k] - mlo[8*j + k] lt 0.4)
+                let kfalse = k
+              end
+              let k = k - 1
+            end
+            if (kfalse gt kbest) or (z lt lo[j] + 0.1*width) or (z gt hi[j] - 0.1*width)
+              let z = (lo[j] + hi[j])/2
+              if kfalse ge 0
+                let z = lo[j] + width*mlo[8*j + kfalse]/(mlo[8*j + kfalse] - mhi[8*j + kfalse])
+              end
+* kept off the ends, so that a depth with an offset still shrinks the bracket
+              if z lt lo[j] + 0.2*width
+                let z = lo[j] + 0.2*width
+              end
+              if z gt hi[j] - 0.2*width
+                let z = hi[j] - 0.2*width
+              end
+            end
+          else
+            let expand[j] = 2*expand[j]
+            if loset[j] and (z le lo[j])
+              let z = lo[j] + expand[j]
+            end
+            if hiset[j] and (z ge hi[j])
+              let z = hi[j] - expand[j]
+            end
+          end
+        end
+
+        if accept
+          let result[j] = z
+          let done[j] = 1
+* every test farther than 0.05 mV must have decided on its own side
+          let k = 0
+          while k < count[j]
+            if abs(xall[8*j + k] - z) gt 5e-5
+              if (dall[8*j + k] gt 0) ne (xall[8*j + k] gt z)
+                let failed = 1
+              end
+            end
+            let k = k + 1
+          end
+        else
+          if count[j] ge 8
+            let failed = 2
+          end
+          let xnow[j] = z
+        end
+        if failed eq 1
+          echo "Error: threshold search at code $&code after a $&j: a decision contradicts the estimate"
+        end
+        if failed eq 2
+          echo "Error: threshold search at code $&code after a $&j found no estimate in 8 tests"
+        end
+        if failed gt 0
+          quit 1
+        end
+      end
+      let j = j + 1
+    end
+    destroy all
   end
-  let after0[index] = (low_after0 + high_after0)/2
-  let after1[index] = (low_after1 + high_after1)/2
-  let thresholds[index] = (after0[index] + after1[index])/2
-  let index = index + 1
+
+  let after0[slot] = result[0]
+  let after1[slot] = result[1]
+  if (abs(code) ge 1) and (abs(code) le 20)
+    let repeat[pattern] = result[0] - after0[before]
+    let repeat[5 + pattern] = result[1] - after1[before]
+    let seen[pattern] = 1
+  end
+  let thresholds[slot] = (result[0] + result[1])/2
+  let tests[slot] = count[0] + count[1]
+  let n = n + 1
 end
 
 * figures in mV
@@ -234,10 +509,13 @@ let dac_span_pos_mv = mv[40] - mv[20]
 let dac_span_neg_mv = mv[20] - mv[0]
 let dac_lsb_max_mv = vecmax(steps)
 let dac_lsb_min_mv = vecmin(steps)
-print mv
+let memory_mv = (after0 - after1)*1000
+let dac_ua = current*1e6
+let threshold_tests = mean(tests)*length(tests)
+print mv memory_mv dac_ua tests
 print threshold_m20_mv threshold_m1_mv threshold_0_mv threshold_p1_mv threshold_p20_mv
 print threshold_m31_mv threshold_p31_mv
-print dac_span_pos_mv dac_span_neg_mv dac_lsb_max_mv dac_lsb_min_mv
+print dac_span_pos_mv dac_span_neg_mv dac_lsb_max_mv dac_lsb_min_mv threshold_tests
 shell python3 -c "import os;r=lambda p,n:open('/proc/%d/%s'%(p,n)).read();ps=[os.getppid()];[ps.append(int(r(ps[-1],'stat').split()[3])) for k in range(3)];p=[q for q in ps if r(q,'comm').startswith('ngspice')][0];s=r(p,'stat').split();print('cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),1))"
 .endc
 

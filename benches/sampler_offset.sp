@@ -68,61 +68,327 @@ xcq2 qn 0 cparasitic c=5f
 set num_threads=1
 option noinit
 
-* Every run starts from a reset circuit at zero input, so that one code
-* always has the same operating point. With the test values already applied
-* at time zero, the operating point failed now and then.
-* The sampler remembers its last decision by about 2 mV, so each transient
-* tests two values, one after a 0 and one after a 1, and the offset is the
-* mean of the two bisections. Data changes halfway between rising edges.
-let low_after0 = -0.12
-let high_after0 = 0.12
-let low_after1 = -0.12
-let high_after1 = 0.12
+* search state, after a 0 at [0] and after a 1 at [1], depths at [8*j + k]
+let linear = 0.02
+let steer = 0.06
+let longest = 20e-3
+let strong = 200
+let slope = vector(16)*0
+let age = vector(16)*0 + 99
+* Slopes of the typical sampler steer the first tests. Only slopes that this
+* sample's own tests give can end the search.
+let k = 0
+while k < 2
+  let slope[8*k] = 0.75
+  let slope[8*k + 1] = 0.8
+  let slope[8*k + 2] = 6
+  let slope[8*k + 3] = 50
+  let slope[8*k + 4] = 250
+  let k = k + 1
+end
+let mlast = vector(16)*0
+let mlo = vector(16)*0
+let mhi = vector(16)*0
+let m = vector(8)*0
+let xnow = vector(2)*0
+let xlast = vector(2)*0
+let lo = vector(2)*0
+let hi = vector(2)*0
+let loset = vector(2)*0
+let hiset = vector(2)*0
+let expand = vector(2)*0
+let xall = vector(32)*0
+let dall = vector(32)*0
+let count = vector(2)*0
+let done = vector(2)*0
+let result = vector(2)*0
+let edge = 0
+let tread = 0
+let tstop = 0
+let reached = 0
+let k = 0
+let kbest = 0
+let kfalse = 0
+let width = 0
+let z = 0
+let correction = 0
+let accept = 0
 let step = 0
-while step < 13
-  let test0 = (low_after0 + high_after0)/2
-  let test1 = (low_after1 + high_after1)/2
-  let hbefore0 = (test0 - 0.04)/2
-  let htest0 = test0/2
-  let hbefore1 = (test1 + 0.04)/2
-  let htest1 = test1/2
-  let nbefore0 = -hbefore0
-  let ntest0 = -htest0
-  let nbefore1 = -hbefore1
-  let ntest1 = -htest1
-  set pa = "$&hbefore0"
-  set pb = "$&htest0"
-  set pc = "$&hbefore1"
-  set pd = "$&htest1"
-  set na = "$&nbefore0"
-  set nb = "$&ntest0"
-  set nc = "$&nbefore1"
-  set nd = "$&ntest1"
-  reset
+let probe = 0
+let decided = 0
+let failed = 0
+let position = 0
+let h0 = 0
+let h1 = 0
+let f0 = 0
+let f1 = 0
+
+let count = count*0
+let done = done*0
+let loset = loset*0
+let hiset = hiset*0
+let expand = expand*0 + 2.5e-4
+
+while (done[0] eq 0) or (done[1] eq 0)
+* Every test starts from the operating point at zero input, which always
+* converges, as it did not with the test values at time zero, and which is
+* the lane's, whose mean input is zero. The sampler remembers its last
+* decision, so each threshold is the mean of one after a 0, decided at the
+* third clock edge, and one after a 1, decided at the fifth, each behind a
+* value 40 mV beyond it. Data changes halfway between rising edges. Once the
+* threshold after a 1 is found, the run stops after the third edge.
+  let h0 = xnow[0]/2
+  let f0 = (xnow[0] - 0.04)/2
+  let h1 = xnow[1]/2
+  let f1 = (xnow[1] + 0.04)/2
+  set pa = "$&f0"
+  set pb = "$&h0"
+  set pc = "$&f1"
+  set pd = "$&h1"
+  let f0 = -f0
+  let h0 = -h0
+  let f1 = -f1
+  let h1 = -h1
+  set na = "$&f0"
+  set nb = "$&h0"
+  set nc = "$&f1"
+  set nd = "$&h1"
   alter @vdp[pwl] = [ 0 0 40p 0 50p $pa 203p $pa 209p $pb 328p $pb 334p $pc 453p $pc 459p $pd 700p $pd ]
   alter @vdn[pwl] = [ 0 0 40p 0 50p $na 203p $na 209p $nb 328p $nb 334p $nc 453p $nc 459p $nd 700p $nd ]
-  tran 1p 630p 0 4p
-  let difference = v(qp) - v(qn)
-  meas tran decision0 find difference at=375p
-  meas tran decision1 find difference at=625p
-  set decided0 = "$&decision0"
-  set decided1 = "$&decision1"
+  let tstop = 570e-12
+  if done[1]
+    let tstop = 320e-12
+  end
+  let reached = 0
+  tran 1p $&tstop 0 4p
+  let reached = vecmax(time)
+  if reached lt 0.999*tstop
+    echo "Error: the transient stopped at $&reached s"
+    quit 1
+  end
+  let dm = v(xs.mp) - v(xs.mn)
+
+  let j = 0
+  while j < 2
+    if done[j] eq 0
+* The master's differential at eight depths after the deciding edge. While
+* the latch regenerates it grows in proportion to the input's distance from
+* the threshold, so each depth gives a Newton step until it saturates. Its
+* sign 49 ps after the edge is the decision.
+      let edge = 269e-12 + 250e-12*j
+      let k = 0
+      while k < 8
+        let tread = edge + 7e-12*k
+        meas tran level find dm at=$&tread
+        let m[k] = level
+        let k = k + 1
+      end
+      let decided = m[7]
+      let position = 16*j + count[j]
+      let xall[position] = xnow[j]
+      let dall[position] = decided
+      let count[j] = count[j] + 1
+
+* the decisions bracket the threshold
+      if decided gt 0
+        if (hiset[j] eq 0) or (xnow[j] lt hi[j])
+          let hi[j] = xnow[j]
+          let hiset[j] = 1
+          let k = 0
+          while k < 8
+            let mhi[8*j + k] = m[k]
+            let k = k + 1
+          end
+        end
+      else
+        if (loset[j] eq 0) or (xnow[j] gt lo[j])
+          let lo[j] = xnow[j]
+          let loset[j] = 1
+          let k = 0
+          while k < 8
+            let mlo[8*j + k] = m[k]
+            let k = k + 1
+          end
+        end
+      end
+
+* secant slopes where this test and the last are both linear
+      if count[j] gt 1
+        let step = xnow[j] - xlast[j]
+        if abs(step) gt 1e-6
+          let k = 0
+          while k < 8
+            if (abs(m[k]) lt linear) and (abs(mlast[8*j + k]) lt linear)
+              if (m[k] - mlast[8*j + k])/step gt 0
+                let slope[8*j + k] = (m[k] - mlast[8*j + k])/step
+                let age[8*j + k] = 0
+              end
+            end
+            let k = k + 1
+          end
+        end
+      end
+      let xlast[j] = xnow[j]
+      let k = 0
+      while k < 8
+        let mlast[8*j + k] = m[k]
+        let k = k + 1
+      end
+
+* and between the bracket's ends, the closest tests on either side
+      if loset[j] and hiset[j]
+        if hi[j] - lo[j] gt 1e-6
+          let k = 0
+          while k < 8
+            if (abs(mlo[8*j + k]) lt linear) and (abs(mhi[8*j + k]) lt linear) and (mhi[8*j + k] gt mlo[8*j + k])
+              let slope[8*j + k] = (mhi[8*j + k] - mlo[8*j + k])/(hi[j] - lo[j])
+              let age[8*j + k] = 0
+            end
+            let k = k + 1
+          end
+        end
+      end
+
+* Newton step from the deepest depth with a known slope, first among those
+* within 20 mV, where the latch is linear, then within 60 mV, where it has
+* compressed by a few percent and only steers. With the latch's own
+* mismatch, a slope of 200 or more puts that depth's zero within 0.01 mV of
+* the decision's. A slope from this sample's own tests is taken as 2 % off,
+* and the step is accepted when that leaves less than 0.01 mV.
+      let kbest = -1
+      let k = 7
+      while k ge 0
+        if (kbest lt 0) and (abs(m[k]) lt linear) and (slope[8*j + k] ge strong)
+          let kbest = k
+        end
+        let k = k - 1
+      end
+      let k = 7
+      while k ge 0
+        if (kbest lt 0) and (abs(m[k]) lt steer) and (slope[8*j + k] ge strong)
+          let kbest = k
+        end
+        let k = k - 1
+      end
+      let k = 7
+      while k ge 0
+        if (kbest lt 0) and (abs(m[k]) lt steer) and (slope[8*j + k] gt 0)
+          let kbest = k
+        end
+        let k = k - 1
+      end
+      let accept = 0
+      if kbest ge 0
+        let z = xnow[j] - m[kbest]/slope[8*j + kbest]
+        let correction = z - xnow[j]
+        if (abs(m[kbest]) lt linear) and (slope[8*j + kbest] ge strong) and (abs(correction) lt 2.5e-4)
+          if abs(correction)*(0.02 + 0.01*age[8*j + kbest]) lt 1e-5
+            let accept = 1
+          end
+        end
+        if accept eq 0
+          let step = correction
+          if abs(step) gt longest
+            let step = longest*(2*(step gt 0) - 1)
+          end
+* A probe beside a weak estimate, small enough that the next secant also
+* reaches the next depth, where the slope is about eight times larger.
+          let probe = linear/(16*slope[8*j + kbest])
+          if abs(step) lt probe
+            let step = -probe*(2*(m[kbest] gt 0) - 1)
+          end
+          let z = xnow[j] + step
+        end
+      else
+        let z = xnow[j] - longest*(2*(decided gt 0) - 1)
+      end
+
+* An estimate outside the bracket is not taken. Once both ends are known, a
+* next test comes from false position on the deepest depth still unsaturated
+* at both ends, where that depth lies deeper than the Newton step's or the
+* step would land near an end. Beyond the only end known so far, the next
+* test moves out twice as far each time.
+      if accept
+        if loset[j] and (z lt lo[j] - 2e-5)
+          let accept = 0
+        end
+        if hiset[j] and (z gt hi[j] + 2e-5)
+          let accept = 0
+        end
+      end
+      if accept eq 0
+        if loset[j] and hiset[j]
+          let width = hi[j] - lo[j]
+          let k = 7
+          let kfalse = -1
+          while k ge 0
+            if (kfalse lt 0) and (mlo[8*j + k] lt 0) and (mhi[8*j + k] gt 0) and (mhi[8*j + k] - mlo[8*j + k] lt 0.4)
+              let kfalse = k
+            end
+            let k = k - 1
+          end
+          if (kfalse gt kbest) or (z lt lo[j] + 0.1*width) or (z gt hi[j] - 0.1*width)
+            let z = (lo[j] + hi[j])/2
+            if kfalse ge 0
+              let z = lo[j] + width*mlo[8*j + kfalse]/(mlo[8*j + kfalse] - mhi[8*j + kfalse])
+            end
+* kept off the ends, so that a depth with an offset still shrinks the bracket
+            if z lt lo[j] + 0.2*width
+              let z = lo[j] + 0.2*width
+            end
+            if z gt hi[j] - 0.2*width
+              let z = hi[j] - 0.2*width
+            end
+          end
+        else
+          let expand[j] = 2*expand[j]
+          if loset[j] and (z le lo[j])
+            let z = lo[j] + expand[j]
+          end
+          if hiset[j] and (z ge hi[j])
+            let z = hi[j] - expand[j]
+          end
+        end
+      end
+
+      if accept
+        let result[j] = z
+        let done[j] = 1
+* every test farther than 0.05 mV must have decided on its own side
+        let k = 0
+        while k < count[j]
+          if abs(xall[16*j + k] - z) gt 5e-5
+            if (dall[16*j + k] gt 0) ne (xall[16*j + k] gt z)
+              let failed = 1
+            end
+          end
+          let k = k + 1
+        end
+      else
+        if count[j] ge 16
+          let failed = 2
+        end
+        let xnow[j] = z
+      end
+      if failed eq 1
+        echo "Error: threshold search after a $&j: a decision contradicts the estimate"
+      end
+      if failed eq 2
+        echo "Error: threshold search after a $&j found no estimate in 16 tests"
+      end
+      if failed gt 0
+        quit 1
+      end
+    end
+    let j = j + 1
+  end
   destroy all
-  if $decided0 gt 0
-    let high_after0 = test0
-  else
-    let low_after0 = test0
-  end
-  if $decided1 gt 0
-    let high_after1 = test1
-  else
-    let low_after1 = test1
-  end
-  let step = step + 1
 end
-let offset_mv = 250*(low_after0 + high_after0 + low_after1 + high_after1)
-let memory_mv = 500*(low_after0 + high_after0 - low_after1 - high_after1)
-print offset_mv memory_mv
+
+let offset_mv = 500*(result[0] + result[1])
+let memory_mv = 1000*(result[0] - result[1])
+let threshold_tests = count[0] + count[1]
+print offset_mv memory_mv threshold_tests
 shell python3 -c "import os;r=lambda p,n:open('/proc/%d/%s'%(p,n)).read();ps=[os.getppid()];[ps.append(int(r(ps[-1],'stat').split()[3])) for k in range(3)];p=[q for q in ps if r(q,'comm').startswith('ngspice')][0];s=r(p,'stat').split();print('cpu_s',chr(61),round((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK'),1))"
 .endc
 

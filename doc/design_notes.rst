@@ -39,6 +39,9 @@ Operating point for Co and CL at ff_cold
 Second stage over corners
    Flattening stage 2 at ss_hot peaks it by 1.65 dB at ff_cold. The ss_hot response, where the ripple row binds, was chosen.
 
+Buffer bench cost
+   The ``buffer`` bench took 290 CPU s at tt, because each of its three Co and CL decks needed gmin and source stepping twice, once for ``op`` and again for the AC analysis. Only the enhanced deck now takes a separate operating point. The reference search, and Co and CL beside it, run at ss_hot only, where the bandwidth, ripple and enhancement-ratio rows hold. The reference sweeps stop near 30 GHz on the same frequency grid. The bench takes 4.4, 58.0 and 7.7 CPU s at tt, ss_hot and ff_cold, with every figure unchanged except ``bwer`` at 3.9692, which was 3.9691 (development runs, schematic).
+
 Samplers and phase detection
 ----------------------------
 
@@ -71,6 +74,12 @@ Operating point and time step of the sampler benches
 
 Threshold bisection windows
    The ``sampler`` bench bisected the thresholds after a 0 and after a 1 in one shared window. At ss_hot many codes landed on the window's edge and were bisected again over the full range, which cost 962 CPU s. Each threshold now has its own window, and ss_hot takes 198 CPU s.
+
+Sampler bench cost
+   The ``sampler`` bench took 376 to 482 CPU s a corner, because each of 43 codes took about six bisection steps, each a 630 ps transient after a ``reset``. The bench now reads the master's differential at eight depths, 0 to 49 ps after the deciding edge. While the latch regenerates, the differential grows in proportion to the input's distance from the threshold, so a Newton step from the deepest depth within 20 mV gives the threshold. Slopes come from secants of earlier tests, a step is accepted only from a slope of 30 or more, and the decisions bracket every estimate. The ``reset`` was dropped, because the thresholds came out bit-identical without it. The bench now takes 84, 109 and 118 CPU s at tt, ss_hot and ff_cold (development runs, schematic). Every threshold is within 0.033 mV of the bisection and every step within 0.056 mV. Two variants were rejected. Several tests in one transient from one operating point moved the threshold at code 8 by 0.3 mV, because the input pair heats with the test's mean input (the HBT thermal time constant is about 5 ns), and Gear integration moved the thresholds by 0.1 mV.
+
+Sampler offset bench cost
+   The ``sampler_offset`` bench took 248 CPU s over its 10 samples. It now uses the same search, with the typical sampler's slopes to steer the first tests. Only a depth with a slope of 200 or more can end the search, because the latch's own mismatch offsets the zero of the shallow depths (in one sample the zero at 7 ps lay 8 mV from the threshold). It takes 111 CPU s, every sample's offset is within 0.015 mV, and 3σ is 17.79 / −12.50 mV against 17.81 / −12.52 mV (development run, schematic).
 
 Phase detector follower sinks
    The level-shift followers in ``alexander_pd`` were sunk by lv NMOS whose drains sat one VBE below high-level outputs, 1.76 V at tt and 1.83 V at ff_cold in the ``phase_detector`` bench. Each sink is now an lv mirror under an npn cascode whose base hangs on an npn diode stacked over the mirror's lv diode, so the lv drains sit near 0.5 V. The largest lv voltage in the detector is now 0.96 V, on the XOR and OR tails at ss_hot.
@@ -116,6 +125,12 @@ Range switch kick
 
 Osc bench cost
    The osc bench took 641 to 856 CPU s a corner. It ran 53 ns with ten samples, nine fixed checks and a fixed 11 ns start, and each mid-run Python call imported scipy for about 2 s. It now takes four samples with a power-law table between them, two checks (the second with the table bent through the first's measured frequency), a start-up segment that ends once the ring has settled, 4 ps trapezoidal steps (0.03 % from 3 ps at tt) and a lazy import, and it takes 177 to 276 s.
+
+Quadrature bench cost
+   The ``osc_quadrature`` bench took 1157 CPU s over 10 samples, with 3 ps steps to 9.5 ns and every node saved. It now saves only the ring and clock nodes, steps at 4 ps, pauses every 0.5 ns until the ring swings, and measures eight periods from 1 ns after the first swing. ngspice's ``meas ... when ... td=`` interpolates a crossing in the time step after ``td`` from ``td``'s own point, which moved one sample's error by 0.13°, so each window now opens 30 ps before its first crossing. It takes 750 CPU s, every sample is within 0.046° of the old figure, and 3σ is 1.698 / −1.240° against 1.709 / −1.223° (development run, schematic). The power-up to the first swing is about 60 % of each run, and no shortcut held: the operating point fails in ``alexander_pd``, steps of 5 ps or more stop in ``prop_path``'s ``xq4`` at the ring's start, and ``optran`` fails.
+
+Osc bench saved vectors
+   The ``osc`` bench now saves only the vectors it writes, which cut about 10 % at tt in a same-machine run with figures unchanged. Running range 1's slowest code straight after the start-up, so that the DAC changes band only once, saved 1.5 ns but moved that code's frequency by 0.47 % at ff_cold, because a code's frequency still depends on the codes run in the nanoseconds before it. The schedule was kept.
 
 Samples read while the ring moved
    An early rework read bench samples up to 0.6 % off because its settle times came from tt. The bench now fails any segment whose last two windows differ by more than 0.1 %, and sizes the segments for ss_hot.
@@ -166,7 +181,12 @@ Preamble counted from the wrong edge
    At ss_hot the lane compared only 962 bits. The bench counted the preamble in received bits from time zero, but the first received bit belongs to the first 4 GHz edge, which at ss_hot comes late and before which the clock made a few edges during the supply ramp. The bench now drops the periods before the data's arrival and counts the 400-bit preamble from there, and the same run compares 1105 bits without an error.
 
 Level converter at ff_cold
-   The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop. The cause is not found yet, so ff_cold has no lane figure.
+   The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop.
+
+   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. The cause is not found, and ff_cold has no lane figure.
+
+Step limit and damping
+   With the new converter and flip-flop, a 20 ns lane window at tt takes 7200 to 7400 time points whether ``reltol`` is 1e-3, 2e-3 or 3e-3 and whether ``trtol`` is 7, 10 or 12, and its CPU time changes by less than 8 %, because the steps sit on the 3 ps limit and take about four Newton iterations each. A 4 ps limit took 14 % fewer points but as much CPU time. Limits of 5 ps and 8 ps stop with "timestep too small" in the chain's converter at 10.23 ns and 4.36 ns with both converter designs (development runs, tt). The step comparison was rerun on the new netlist (``make lane-step``, tt, 268 decisions): the trapezoidal rule at 3 ps differs in no decision and reads the eye 2.7 % below the 1 ps Gear run (441.3 against 453.8 mV, schematic). The damped rule with ``xmu=0.3``, which ran past the ff_cold stop in one window, differs in 107 decisions and reads the eye 4.6 % low, so it was rejected and the plain trapezoidal rule stays.
 
 Divider buffer tail
    The tail of ``div2``'s output buffer sits under emitters one VBE below a high level, and it reached 1.606 V collector-emitter at ff_cold in a short lane run (``stress``, schematic). A 100 Ω rppd in its collector takes 0.2 V off at its 2 mA, and the worst collector-emitter voltage of the lane is now 1.431 V at tt and 1.484 V at ff_cold (``stress``, schematic).
@@ -187,13 +207,13 @@ Start-up bits in the first word
    An earlier deserialiser run found 2 errors in 256 bits at tt, both in the first word, which held ten bits from before the pattern started. The reset is now released later, so the first word holds at most a few idle ones, which agree with PRBS7's run of seven ones.
 
 Deserialiser cost
-   The ``deser`` bench takes 24 to 28 CPU minutes a corner. Each Newton iteration costs 15 to 20 ms, most of it in the 1300 PSP devices, of which the 32 kit flip-flops hold 1088, and 5 ps steps over 69 ns make about 17 900 time points. Steps of 20 ps stopped with "timestep too small" during the power-up whatever the method, and ``bypass=1`` made no difference. A smaller flip-flop of our own is the next step.
+   The ``deser`` bench took 24 to 28 CPU minutes a corner. Each Newton iteration cost 15 to 20 ms, most of it in the 1300 PSP devices, of which the 32 kit flip-flops held 1088, and 5 ps steps over 69 ns made about 17 900 time points. Steps of 20 ps stopped with "timestep too small" during the power-up whatever the method, and ``bypass=1`` made no difference. With the 16-transistor flip-flop the bench takes 1011, 977 and 1224 CPU s at tt, ss_hot and ff_cold (development runs with nine other ngspice runs on the eight cores, schematic), still more than twice the 450 s a corner that the sign-off's budget leaves it.
 
 Flip-flop internal nodes
-   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device sees up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reach 1.31 to 1.32 V and a NOR2 stack 1.46 V. A transmission-gate master-slave flip-flop of our own reached 1.32 V at tt in a 16-stage development run, against 1.42 V for the kit cell, and it is not built into the branch yet.
+   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device saw up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reached 1.31 to 1.32 V and a NOR2 stack 1.46 V. The branch and the chain's counter now use ``flip_flop``, a static master-slave flip-flop of our own with transmission gates and weak keepers and no stacked clocked devices (16 transistors against 34). The chain's NOR gates take the reset on the upper PMOS, which stays on while the counter runs, and small MOS capacitors slow the counter's internal clock and next-state nodes. The worst lv terminal pair is now 1.264 V at tt, 1.200 V at ss_hot and 1.320 V at ff_cold (1.31998 V, the chain flip-flop's clock inverter, ``stress``, development runs of the committed netlist, schematic), so ff_cold meets the limit with no margin to speak of.
 
 CMOS clock at ss_hot
-   At ss_hot the chain's 1 GHz CMOS clock never toggles, so ``ck250`` stays high and the ``deser`` bench decides no word. ``level_conv``'s comparator is an NMOS pair with no tail on a PMOS mirror, and its gates sit two VBE below the CML levels (0.73 to 1.0 V), so the off device still conducts. At ss_hot the compare node reaches only 0.74 V of 1.14 V in half a period. A tail current under the pair is the fix, and it is not made yet.
+   At ss_hot the chain's 1 GHz CMOS clock never toggled, so ``ck250`` stayed high and the ``deser`` bench decided no word. ``level_conv``'s comparator was an NMOS pair with no tail on a PMOS mirror, and its gates sat two VBE below the CML levels (0.73 to 1.0 V), so the off device still conducted. At ss_hot the compare node reached only 0.74 V of 1.14 V in half a period. The converter now has one emitter follower a side, a resistor divider that sets the comparator's input as a ratio of the follower output (vcc less one VBE, 1.67 to 1.70 V over the corners), and an NMOS pair with a 100 µA tail mirrored from ``ibias``. A level shift by a sink under a resistor was rejected, because it moves with the sheet resistance and its sink saturates at ss_hot or ff_cold. The ``deser`` bench now gives 0 errors in 256 bits at tt, ss_hot and ff_cold (development runs of the committed netlist, schematic).
 
 Measurements and tools
 ----------------------
@@ -214,4 +234,4 @@ Transmitter source
    ngspice 45 rejects ``pwl file=``, so the transmitter writes its PWL points inline as continuation lines.
 
 ngspice control sections
-   ngspice has no CPU-time vector, so the decks read their own CPU time from /proc through ``shell``. Vectors made with ``let`` are lost when ``reset`` makes a new plot, so code loops keep their results in set variables. ``ac lin 2`` returns a single point, so two-point sweeps use ``ac lin 3``.
+   ngspice has no CPU-time vector, so the decks read their own CPU time from /proc through ``shell``. Vectors made with ``let`` are lost when ``reset`` makes a new plot, so code loops keep their results in set variables. ``ac lin 2`` returns a single point, so two-point sweeps use ``ac lin 3``. A paused ``tran`` followed by a ``stop when`` earlier than the pause warns "breakpoint in the past", and an ``op`` in between clears the pause. The control language has no ``sgn``, a nested index on the left of ``let`` does not parse, and a node named like a control vector (``code``) shadows that vector while a transient plot is current.

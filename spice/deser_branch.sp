@@ -8,15 +8,17 @@ xrref ref_degen vss vss rppd w=1u l=5.56u
 * 1.5 kohm, 150 mV at 100 uA
 xqmirror pmos_gate ibias mirror_degen vss npn13G2 Nx=1
 xrmirror mirror_degen vss vss rppd w=1u l=5.56u
-xmpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpfirst bias_first pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpsecond0 bias_second0 pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpsecond1 bias_second1 pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpconvert0 bias_convert0 pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpconvert1 bias_convert1 pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpconvert2 bias_convert2 pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpconvert3 bias_convert3 pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpfirst bias_first pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpsecond0 bias_second0 pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpsecond1 bias_second1 pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpconvert0 bias_convert0 pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpconvert1 bias_convert1 pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpconvert2 bias_convert2 pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpconvert3 bias_convert3 pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * Each demultiplexer and converter takes its own 100 uA reference.
+* The PMOS are 8/0.5 um so that the diode drops 1.3 V at 100 uA and xqmirror keeps 0.9 V of Vce
+* at ss_hot. At 4/1 um it dropped 2.2 V and saturated xqmirror there.
 
 * 4 to 2 GBd
 xfirst dp dn ck2p ck2n evenp evenn oddp oddn bias_first vcc vss demux_1to2 rate=4
@@ -39,42 +41,42 @@ xcshift shift_clock vss cparasitic c=10f
 xcword word_clock vss cparasitic c=10f
 
 * Shift registers at 1 GHz, stage 3 holds the oldest bit
-xshift00 shift00 shift00_inverted shift_clock stream0 vdd vdd vss sg13g2_dfrbp_1
-xshift01 shift01 shift01_inverted shift_clock shift00 vdd vdd vss sg13g2_dfrbp_1
-xshift02 shift02 shift02_inverted shift_clock shift01 vdd vdd vss sg13g2_dfrbp_1
-xshift03 shift03 shift03_inverted shift_clock shift02 vdd vdd vss sg13g2_dfrbp_1
+xshift00 stream0 shift_clock shift00 vdd vss flip_flop
+xshift01 shift00 shift_clock shift01 vdd vss flip_flop
+xshift02 shift01 shift_clock shift02 vdd vss flip_flop
+xshift03 shift02 shift_clock shift03 vdd vss flip_flop
 
-xshift10 shift10 shift10_inverted shift_clock stream1 vdd vdd vss sg13g2_dfrbp_1
-xshift11 shift11 shift11_inverted shift_clock shift10 vdd vdd vss sg13g2_dfrbp_1
-xshift12 shift12 shift12_inverted shift_clock shift11 vdd vdd vss sg13g2_dfrbp_1
-xshift13 shift13 shift13_inverted shift_clock shift12 vdd vdd vss sg13g2_dfrbp_1
+xshift10 stream1 shift_clock shift10 vdd vss flip_flop
+xshift11 shift10 shift_clock shift11 vdd vss flip_flop
+xshift12 shift11 shift_clock shift12 vdd vss flip_flop
+xshift13 shift12 shift_clock shift13 vdd vss flip_flop
 
-xshift20 shift20 shift20_inverted shift_clock stream2 vdd vdd vss sg13g2_dfrbp_1
-xshift21 shift21 shift21_inverted shift_clock shift20 vdd vdd vss sg13g2_dfrbp_1
-xshift22 shift22 shift22_inverted shift_clock shift21 vdd vdd vss sg13g2_dfrbp_1
-xshift23 shift23 shift23_inverted shift_clock shift22 vdd vdd vss sg13g2_dfrbp_1
+xshift20 stream2 shift_clock shift20 vdd vss flip_flop
+xshift21 shift20 shift_clock shift21 vdd vss flip_flop
+xshift22 shift21 shift_clock shift22 vdd vss flip_flop
+xshift23 shift22 shift_clock shift23 vdd vss flip_flop
 
-xshift30 shift30 shift30_inverted shift_clock stream3 vdd vdd vss sg13g2_dfrbp_1
-xshift31 shift31 shift31_inverted shift_clock shift30 vdd vdd vss sg13g2_dfrbp_1
-xshift32 shift32 shift32_inverted shift_clock shift31 vdd vdd vss sg13g2_dfrbp_1
-xshift33 shift33 shift33_inverted shift_clock shift32 vdd vdd vss sg13g2_dfrbp_1
+xshift30 stream3 shift_clock shift30 vdd vss flip_flop
+xshift31 shift30 shift_clock shift31 vdd vss flip_flop
+xshift32 shift31 shift_clock shift32 vdd vss flip_flop
+xshift33 shift32 shift_clock shift33 vdd vss flip_flop
 
 * Word register at 250 MHz, q0 is the earliest bit
-xword0 q0 q0_inverted word_clock shift03 vdd vdd vss sg13g2_dfrbp_1
-xword1 q1 q1_inverted word_clock shift13 vdd vdd vss sg13g2_dfrbp_1
-xword2 q2 q2_inverted word_clock shift23 vdd vdd vss sg13g2_dfrbp_1
-xword3 q3 q3_inverted word_clock shift33 vdd vdd vss sg13g2_dfrbp_1
-xword4 q4 q4_inverted word_clock shift02 vdd vdd vss sg13g2_dfrbp_1
-xword5 q5 q5_inverted word_clock shift12 vdd vdd vss sg13g2_dfrbp_1
-xword6 q6 q6_inverted word_clock shift22 vdd vdd vss sg13g2_dfrbp_1
-xword7 q7 q7_inverted word_clock shift32 vdd vdd vss sg13g2_dfrbp_1
-xword8 q8 q8_inverted word_clock shift01 vdd vdd vss sg13g2_dfrbp_1
-xword9 q9 q9_inverted word_clock shift11 vdd vdd vss sg13g2_dfrbp_1
-xword10 q10 q10_inverted word_clock shift21 vdd vdd vss sg13g2_dfrbp_1
-xword11 q11 q11_inverted word_clock shift31 vdd vdd vss sg13g2_dfrbp_1
-xword12 q12 q12_inverted word_clock shift00 vdd vdd vss sg13g2_dfrbp_1
-xword13 q13 q13_inverted word_clock shift10 vdd vdd vss sg13g2_dfrbp_1
-xword14 q14 q14_inverted word_clock shift20 vdd vdd vss sg13g2_dfrbp_1
-xword15 q15 q15_inverted word_clock shift30 vdd vdd vss sg13g2_dfrbp_1
+xword0 shift03 word_clock q0 vdd vss flip_flop
+xword1 shift13 word_clock q1 vdd vss flip_flop
+xword2 shift23 word_clock q2 vdd vss flip_flop
+xword3 shift33 word_clock q3 vdd vss flip_flop
+xword4 shift02 word_clock q4 vdd vss flip_flop
+xword5 shift12 word_clock q5 vdd vss flip_flop
+xword6 shift22 word_clock q6 vdd vss flip_flop
+xword7 shift32 word_clock q7 vdd vss flip_flop
+xword8 shift01 word_clock q8 vdd vss flip_flop
+xword9 shift11 word_clock q9 vdd vss flip_flop
+xword10 shift21 word_clock q10 vdd vss flip_flop
+xword11 shift31 word_clock q11 vdd vss flip_flop
+xword12 shift00 word_clock q12 vdd vss flip_flop
+xword13 shift10 word_clock q13 vdd vss flip_flop
+xword14 shift20 word_clock q14 vdd vss flip_flop
+xword15 shift30 word_clock q15 vdd vss flip_flop
 
 .ends deser_branch

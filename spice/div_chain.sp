@@ -92,23 +92,39 @@ xcck1n ck1n vss cparasitic c=10f
 * Reference for the converter, sourced from vcc
 xqmirror pmos_gate ibias mirror_degen vss npn13G2 Nx=1
 xrmirror mirror_degen vss vss rppd w=1u l=5.56u
-xmpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpout convert_bias pmos_gate vcc vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpout convert_bias pmos_gate vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 8/0.5 um PMOS, so xqmirror keeps 0.9 V of Vce at ss_hot
 
 * 1 GHz to CMOS
 * Fed inverted, so ck1_cmos rises as ck1p falls, in the middle of the second demultiplexers' output bits.
 xconvert quarter2n quarter2p ck1_local convert_bias vcc vdd vss level_conv
-xbufck1 ck1_cmos ck1_local vdd vss sg13g2_buf_8
-xinvck1 ck1_inverted ck1_local vdd vss sg13g2_inv_2
+xbufck1 ck1_cmos ck1_local vdd vss sg13g2_buf_4
+xinvck1 ck1_inverted ck1_local vdd vss sg13g2_inv_1
+* Edge rates are kept down on purpose. A gate whose input edge is much faster than its own
+* output can follow couples that edge through its gate-drain overlap and overshoots the rail,
+* and at ff_cold vdd is only 60 mV below the 1.32 V terminal limit. So the clock buffers are
+* sized to their loads (buf_4 and inv_1, not buf_8 and inv_2), and the counter's NOR inputs
+* carry a 2 by 0.5 um MOS capacitor to each rail.
 xcck1_cmos ck1_cmos vss cparasitic c=10f
 
 * Divide by 4, Johnson counter with synchronous reset
 * Clocked on the falling edge of ck1_local, so ck250 rises halfway between two shifts in the branches.
-xffa count_a count_a_inverted ck1_inverted next_a vdd vdd vss sg13g2_dfrbp_1
-xffb count_b count_b_inverted ck1_inverted next_b vdd vdd vss sg13g2_dfrbp_1
-xnora next_a count_b rst vdd vss sg13g2_nor2_1
-xnorb next_b count_a_inverted rst vdd vss sg13g2_nor2_1
-xbufck250 ck250 count_b vdd vss sg13g2_buf_8
+xffa next_a ck1_inverted count_a vdd vss flip_flop
+xffb next_b ck1_inverted count_b vdd vss flip_flop
+xinva count_a_inverted count_a vdd vss sg13g2_inv_1
+xnora next_a rst count_b vdd vss sg13g2_nor2_1
+xnorb next_b rst count_a_inverted vdd vss sg13g2_nor2_1
+* rst drives the NOR's upper PMOS, which stays on while the counter runs, so the node
+* between the two PMOS never floats.
+* next_a and next_b drive only a flip-flop's input transmission gate and overshot the rail by
+* 127 mV at ff_cold. The capacitors slow the NOR inputs instead of their outputs, because a slow
+* NOR output cannot write the flip-flop's master past its keeper at ss_hot.
+xmslowan vss count_b vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmslowap vdd count_b vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmslowbn vss count_a_inverted vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmslowbp vdd count_a_inverted vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufck250 ck250 count_b vdd vss sg13g2_buf_4
 xcck250 ck250 vss cparasitic c=10f
 
 .ends div_chain

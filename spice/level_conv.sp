@@ -1,45 +1,35 @@
 * HL CML at up to 1 GBd to 1.2 V CMOS
 .subckt level_conv inp inn out ibias vcc vdd vss
 
-* Bias reference
-xqref ibias ibias ref_degen vss npn13G2 Nx=2
-xrref ref_degen vss vss rppd w=1u l=3.62u
-* 1 kohm, 100 mV at 100 uA, so the 50 uA sinks keep Vce above 0.35 V at ff_cold
+* Followers and dividers
+* A divider sets the comparator's input level as a ratio of the follower output, which is vcc
+* less one VBE and stays within 1.67 to 1.70 V over the corners. A current sink under a level
+* shift resistor would move that level with the sheet resistance (10 %), and would saturate at
+* ss_hot or at ff_cold. The followers carry close to 60 uA each and sit at one VBE or more of Vce.
+xqfollowp vcc inp followp vss npn13G2 Nx=1
+xqfollown vcc inn follown vss npn13G2 Nx=1
+xrtopp followp shiftp vss rppd w=0.5u l=26u
+xrtopn follown shiftn vss rppd w=0.5u l=26u
+xrbottomp shiftp vss vss rppd w=0.5u l=30u
+xrbottomn shiftn vss vss rppd w=0.5u l=30u
+* 13.6 over 15.7 kohm, ratio 0.53: 0.92 V high and 145 mV of swing at tt
 
-* Collector node for the second followers
-xqclamp vcc vcc clamp vss npn13G2 Nx=1
-* One VBE below vcc, so the second followers stay under 1.6 V Vce with their emitters near 0.6 V
-
-* Two emitter followers a side, 50 uA each
-* A CML high input sits at vcc, so a first sink straight under its follower would see vcc
-* less one VBE (1.64 V at tt). A diode in each first sink's collector takes off another VBE.
-xqfirstp vcc inp firstp vss npn13G2 Nx=1
-xqfirstn vcc inn firstn vss npn13G2 Nx=1
-xqdropp firstp firstp dropp vss npn13G2 Nx=1
-xqdropn firstn firstn dropn vss npn13G2 Nx=1
-xqsink1p dropp ibias sink1p vss npn13G2 Nx=1
-xqsink1n dropn ibias sink1n vss npn13G2 Nx=1
-xrsink1p sink1p vss vss rppd w=1u l=7.51u
-xrsink1n sink1n vss vss rppd w=1u l=7.51u
-xqsecondp clamp firstp secondp vss npn13G2 Nx=1
-xqsecondn clamp firstn secondn vss npn13G2 Nx=1
-xqsink2p secondp ibias sink2p vss npn13G2 Nx=1
-xqsink2n secondn ibias sink2n vss npn13G2 Nx=1
-xrsink2p sink2p vss vss rppd w=1u l=7.51u
-xrsink2n sink2n vss vss rppd w=1u l=7.51u
-xcfirstp firstp vss cparasitic c=2f
-xcfirstn firstn vss cparasitic c=2f
-xcsecondp secondp vss cparasitic c=2f
-xcsecondn secondn vss cparasitic c=2f
+* Tail reference, 100 uA from ibias mirrored 1:1
+xmreference ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=8.68u
+xmtail tail ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=8.68u
+* L = 0.5 um for matching, wide enough to leave the tail 0.12 V of Vds at ss_hot
 
 * Comparator, NMOS pair on a PMOS mirror
-xmn1 mirror secondn vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn2 compare secondp vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp1 mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp2 compare mirror vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xccompare compare vss cparasitic c=1f
+xmpairn mirror shiftn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpairp compare shiftp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmloadn mirror mirror vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmloadp compare mirror vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* compare swings from below 0.25 V to within 0.2 V of vdd at every corner
 
 * Output
-xinv out compare vdd vss sg13g2_inv_1
+xmoutp out compare vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmoutn out compare vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* NMOS at 0.8 um puts the threshold low on the mirror's slow rising edge, so rise and fall
+* delays agree within 20 ps
 
 .ends level_conv

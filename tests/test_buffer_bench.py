@@ -1,6 +1,7 @@
 import pytest
 
-from benches.buffer import BUFFER, BenchError, network, nodeset, operating_point
+from benches.buffer import (BUFFER, BenchError, deck, measures_enhancement, network, nodeset, operating_point,
+                            sweep_command)
 
 STAGES = """
 .subckt buffer inp inn outp outn ib1 ib2 vcc vss
@@ -81,3 +82,39 @@ def test_nodeset_holds_only_thermal_and_substrate_nodes():
 def test_nodeset_without_thermal_nodes_fails():
     with pytest.raises(BenchError):
         nodeset({"midp": 2.24, "outp": 2.23})
+
+
+def test_enhancement_figures_only_where_their_rows_hold():
+    assert measures_enhancement("ss_hot")
+    assert not measures_enhancement("tt")
+    assert not measures_enhancement("ff_cold")
+
+
+def test_enhancement_without_a_corner_fails():
+    with pytest.raises(BenchError):
+        measures_enhancement("")
+
+
+def test_only_the_enhanced_deck_takes_its_own_operating_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    reference = deck("reference", "x1 a b", "ac lin 3 1e9 2e9")
+    enhanced = deck("enhanced", "x1 a b", "ac lin 3 1e9 2e9", supply=True)
+    assert "\nop\n" not in reference and "supply_current" not in reference
+    assert enhanced.index("\nop\n") < enhanced.index("supply_current") < enhanced.index("ac lin")
+
+
+def test_reference_sweep_keeps_the_full_grid():
+    words = sweep_command().split()
+    assert words[:3] == ["ac", "lin", "1600"]
+    assert float(words[3]) == pytest.approx(10e6) and float(words[4]) == pytest.approx(80e9)
+    short = sweep_command(600).split()
+    spacing = (float(words[4]) - float(words[3])) / 1599
+    assert (float(short[4]) - float(short[3])) / 599 == pytest.approx(spacing, rel=1e-8)
+    assert float(short[4]) == pytest.approx(30e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("points", [2, 1601])
+def test_sweep_outside_the_grid_fails(points):
+    with pytest.raises(BenchError):
+        sweep_command(points)

@@ -162,7 +162,7 @@ def test_deck_powers_up_like_the_lane(tmp_path):
     header = write_header(tmp_path)
     text = deck(header, tmp_path / "cells.spice", 10e-9)
     assert "vcc_branch vcc_branch 0 pwl(0 0 1n {vcc})" in text
-    assert "tran 5p 10.0000n 0 5p uic" in text
+    assert "tran 8p 10.0000n 0 8p uic" in text
     assert ".nodeset" not in text
     assert "method=gear" in text
     assert text.count("demux_1to2 rate=4") == 3 and text.count("demux_1to2 rate=2") == 6
@@ -223,8 +223,8 @@ def write_header(folder, vcc=2.5, vdd=1.2):
 
 def test_branch_power_of_a_known_current(tmp_path, monkeypatch):
     # 4 mA from vcc and 2 mA from vdd in the averaging window, ten times that before it
-    time = np.linspace(0.0, 7e-9, 701)
-    settled = time >= 1.9e-9
+    time = np.linspace(0.0, 9e-9, 901)
+    settled = time >= 3.9e-9
     columns = {
         "time": time,
         "i(vcc_branch)": np.where(settled, -4e-3, -40e-3),

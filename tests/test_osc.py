@@ -487,3 +487,12 @@ def test_code_current_on_the_fine_lines():
     assert osc.code_current(current, (4, 47.5)) == pytest.approx(103e-6)
     with pytest.raises(KeyError):
         osc.code_current(current, (5, 0))
+
+
+def test_transient_deck_keeps_only_the_vectors_it_writes():
+    lines = osc.transient_deck("header.spice", "cells.spice", [], ["ringip", "ringin"], "shell pick", "shell look")
+    saved = [line for line in lines if line.startswith(".save ")]
+    written = [line for line in lines if line.startswith("write osc_run.raw ")]
+    assert len(saved) == 1 and len(written) == 1
+    assert saved[0].split()[1:] == written[0].split()[2:]
+    assert "v(ringip)" in saved[0] and "i(vcc)" in saved[0]

@@ -20,8 +20,8 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 |---|---|---|---|---|
 | PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1102 bits | lane_long | 0 in ≥ 1000 | met |
 | PRBS7 over the board trace, every corner | 0 in 1105 bits (ss_hot); no figure at ff_cold | lane_long | 0 in ≥ 1000 | missed at ff_cold, pending |
-| sampler-input eye height, ss_hot | 353 mV | lane_long | ≥ 100 mV | met |
-| sampler-input eye width, ss_hot | 0.871 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
+| sampler-input eye height, ss_hot | 354 mV | lane_long | ≥ 100 mV | met |
+| sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
 | energy a bit, tt | 14.86 pJ | lane_long | ≤ 20 pJ | met |
 | eye height against the lane model | none | lane_long | ≤ 20 % | pending with the model |
 | CTLE boost, lowest code, ss_hot | 1.09 dB | ctle | ≤ 3 dB | met |
@@ -33,14 +33,14 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | ring low end, worst corner | 6.93 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
 | ring high end, worst corner | 9.64 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
 | smallest band overlap | 76.9 MHz (ss_hot) | osc | ≥ 0 | met |
-| I/Q error under mismatch, 3σ | −1.20 to +1.70° | osc_quadrature | ±5° | met |
-| offset DAC span, worst | 88.47 mV (ff_cold) | sampler | ≥ 80 mV | met |
-| offset DAC steps, largest / smallest | 5.38 / 4.10 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
-| threshold at the offset code's -1 and -20 patterns (own rows) | -4.94 / -93.0 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
+| I/Q error under mismatch, 3σ | −1.24 to +1.70° | osc_quadrature | ±5° | met |
+| offset DAC span, worst | 88.49 mV (ff_cold) | sampler | ≥ 80 mV | met |
+| offset DAC steps, largest / smallest | 5.37 / 4.12 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| threshold at the offset code's -1 and -20 patterns (own rows) | -4.97 / -93.0 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
 | sampler offset under mismatch, 3σ | −12.5 to +17.8 mV | sampler_offset | ±40 mV | met |
-| deserialiser branch, errors and bits | 0 in 256 (tt, ff_cold); no figure at ss_hot | deser | 0 in ≥ 256 | missed at ss_hot, pending |
+| deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met |
 | largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.497 V (ff_cold) | stress | ≤ 1.32 V | missed, pending |
+| largest lv terminal voltage | 1.320 V (ff_cold, 1.31998 V) | stress | ≤ 1.32 V | met, no margin at ff_cold |
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at tt and ss_hot without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. At ff_cold the run stops with "timestep too small" in the chain's level converter, so that corner has no figure yet.
 

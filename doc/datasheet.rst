@@ -156,45 +156,45 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - ≤ 0.3
    * - offset DAC span, positive (mV)
      - sampler
-     - 92.97
-     - 97.03
-     - 88.47
+     - 92.98
+     - 97.04
+     - 88.49
      - ≥ 80
    * - offset DAC span, negative (mV)
      - sampler
-     - 93.03
-     - 97.09
-     - 88.50
+     - 93.02
+     - 97.06
+     - 88.53
      - ≥ 80
    * - offset DAC largest step (mV)
      - sampler
      - 5.14
-     - 5.38
-     - 5.01
+     - 5.37
+     - 5.02
      - ≤ 7.5
    * - offset DAC smallest step (mV)
      - sampler
-     - 4.33
+     - 4.34
      - 4.54
-     - 4.10
+     - 4.12
      - ≥ 2.5
    * - threshold at the -1 and -20 patterns (mV)
      - sampler
-     - −4.94 / −93.0
-     - −4.92 / −97.1
-     - −4.98 / −88.5
+     - −4.97 / −93.0
+     - −4.93 / −97.0
+     - −4.99 / −88.5
      - −7.5 to −2.5 / ≤ −80
    * - deserialiser branch, errors in bits
      - deser
      - 0 in 256
-     - no figure
+     - 0 in 256
      - 0 in 256
      - 0 in ≥ 256
    * - one branch / divider chain (mW)
      - deser
-     - 16.76 / 9.43
-     - no figure
-     - 18.49 / 10.43
+     - 15.89 / 9.17
+     - 14.01 / 7.98
+     - 17.59 / 10.15
      -
    * - largest HBT collector-emitter (V)
      - stress
@@ -204,12 +204,12 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.443
-     - 1.315
-     - 1.497
+     - 1.264
+     - 1.200
+     - 1.320
      - ≤ 1.32
 
-The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.20 to +1.70°, and ``sampler_offset`` an offset of 3σ −12.5 to +17.8 mV. At ss_hot the chain's 1 GHz CMOS clock does not toggle, so the ``deser`` bench decides no word there (design notes, "CMOS clock at ss_hot").
+The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.24 to +1.70°, and ``sampler_offset`` an offset of 3σ −12.5 to +17.8 mV. The worst lv terminal pair at ff_cold is the clock inverter of a flip-flop in the divider chain, at 1.31998 V, so that row holds with no margin to speak of.
 
 Lane
 ----
@@ -225,8 +225,8 @@ Lane
      - ff_cold
      - limit
    * - bits compared after the preamble
-     - 1102
-     - 1105
+     - 1033
+     - 1033
      - no figure
      - ≥ 1000
    * - errors
@@ -235,49 +235,49 @@ Lane
      - no figure
      - 0
    * - sampler-input eye height (mV)
-     - 443
-     - 353
+     - 444
+     - 354
      - no figure
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
-     - 0.894
-     - 0.871
+     - 0.892
+     - 0.873
      - no figure
      - ≥ 0.45 at ss_hot
    * - ring frequency error before the data (%)
-     - +0.26
-     - −0.10
+     - +0.23
+     - −0.11
      - no figure
      -
    * - ring frequency error after the preamble (%)
      - 0.000
-     - +0.002
+     - +0.003
      - no figure
      -
    * - bit at which the CDR settled
-     - 26
-     - 67
+     - 97
+     - 69
      - no figure
      -
    * - lane power (mW)
-     - 181.3
-     - 144.2
+     - 181.1
+     - 144.1
      - no figure
      -
    * - one deserialiser branch (mW)
-     - 14.1
+     - 15.8
      -
      -
      -
    * - energy a bit (pJ)
-     - 14.86
+     - 15.27
      -
      -
      - ≤ 20 at tt
 
-At ff_cold the run stops with "timestep too small" in the divider chain's level converter, whose cause is not found yet (design notes, "Level converter at ff_cold"). The figures are from the CI run of ``lane_long`` (schematic), which repeated the development runs' figures.
+At ff_cold the run stops at 66.4 ns with "timestep too small" in the follower of the divider chain's level converter, whose cause is not found yet (design notes, "Level converter at ff_cold"). The figures are from development runs of ``lane_long`` on the committed netlist (``signoff sim``, schematic).
 
-The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step``) chose the KLU solver, the trapezoidal rule and a 3 ps step limit against a 1 ps Gear run over 268 decisions at tt: no decision differed and the eye height was 0.5 % lower (development runs).
+The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step``) chose the KLU solver, the trapezoidal rule and a 3 ps step limit against a 1 ps Gear run over 268 decisions at tt: no decision differed and the eye height was 0.5 % lower, and 2.7 % lower after the level converter and the flip-flop were redesigned (development runs).
 
 Ports
 -----
@@ -341,7 +341,10 @@ Ports
      - 4.3 mA (designed)
    * - ``level_conv``
      - ``inp inn out ibias vcc vdd vss``
-     - 0.30 mA, 75 µA at VDD
+     - 0.22 mA, 0.1 mA at VDD (designed)
+   * - ``flip_flop``
+     - ``d clk q vdd vss``
+     - switching current only
    * - ``deser_branch``
      - ``dp dn ck2p ck2n ck1p ck1n ck1_cmos ck250 q0 ... q15 ibias vcc vdd vss``
      - 7.3 mA, 2 mA at VDD (designed)
@@ -349,7 +352,7 @@ Ports
      - ``ibias0 ... ibias23 vcm vcc vdd vss``
      - 2.7 mA
 
-The supply currents are schematic, read from each block's operating point at tt in the development runs of its own bench (the ``level_conv`` figure from a transient of one converter). Where a figure says designed, no bench prints it yet. The ``deser`` bench prints one branch's power, 16.76 mW at tt. Every ``ibias`` port takes a 100 µA reference into the block. ``bias_gen`` sources Vbg over an rppd, so a CML load of the same rppd keeps its swing over the corners.
+The supply currents are schematic, read from each block's operating point at tt in the development runs of its own bench Where a figure says designed, no bench prints it yet. The ``deser`` bench prints one branch's power, 15.89 mW at tt. Every ``ibias`` port takes a 100 µA reference into the block. ``bias_gen`` sources Vbg over an rppd, so a CML load of the same rppd keeps its swing over the corners.
 
 Codes
 -----

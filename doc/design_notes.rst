@@ -183,7 +183,7 @@ Preamble counted from the wrong edge
 Level converter at ff_cold
    The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop.
 
-   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. The cause is not found, and ff_cold has no lane figure.
+   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The committed netlist stops at 66.4 ns in the same follower (lane_long at ff_cold, development run). The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. A Gear run at a 3 ps limit ran for 90 minutes without a stop but did not finish inside the bench's time limit. The cause is not found, and ff_cold has no lane figure.
 
 Step limit and damping
    With the new converter and flip-flop, a 20 ns lane window at tt takes 7200 to 7400 time points whether ``reltol`` is 1e-3, 2e-3 or 3e-3 and whether ``trtol`` is 7, 10 or 12, and its CPU time changes by less than 8 %, because the steps sit on the 3 ps limit and take about four Newton iterations each. A 4 ps limit took 14 % fewer points but as much CPU time. Limits of 5 ps and 8 ps stop with "timestep too small" in the chain's converter at 10.23 ns and 4.36 ns with both converter designs (development runs, tt). The step comparison was rerun on the new netlist (``make lane-step``, tt, 268 decisions): the trapezoidal rule at 3 ps differs in no decision and reads the eye 2.7 % below the 1 ps Gear run (441.3 against 453.8 mV, schematic). The damped rule with ``xmu=0.3``, which ran past the ff_cold stop in one window, differs in 107 decisions and reads the eye 4.6 % low, so it was rejected and the plain trapezoidal rule stays.

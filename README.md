@@ -75,55 +75,5 @@ The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs
 | buffer | 6, 66, 9 |
 | sampler_offset | 141 over 10 samples at tt |
 | ctle | 17 at ss_hot |
-| CTLE boost, highest code, ss_hot | 19.08 dB | ctle | ≥ 14 dB | met |
-| buffer DC gain, worst corner | 13.97 dB (ss_hot) | buffer | ≥ 10 dB | met |
-| buffer bandwidth, ss_hot | 29.75 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
-| buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
-| bandwidth-enhancement ratio, ss_hot | 3.97 | buffer | ≥ 2.0 | met on schematic, extraction pending |
-| ring low end, worst corner | 6.93 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
-| ring high end, worst corner | 9.64 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
-| smallest band overlap | 76.9 MHz (ss_hot) | osc | ≥ 0 | met |
-| I/Q error under mismatch, 3σ | −1.24 to +1.70° | osc_quadrature | ±5° | met |
-| offset DAC span, worst | 88.49 mV (ff_cold) | sampler | ≥ 80 mV | met |
-| offset DAC steps, largest / smallest | 5.37 / 4.12 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
-| threshold at the offset code's -1 and -20 patterns (own rows) | -4.97 / -93.0 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
-| sampler offset under mismatch, 3σ | −12.5 to +17.8 mV | sampler_offset | ±40 mV | met |
-| deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met |
-| largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.320 V (ff_cold, 1.31998 V) | stress | ≤ 1.32 V | met, no margin at ff_cold |
-
-The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at tt and ss_hot without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. At ff_cold the run stops at 66.4 ns with "timestep too small" in the follower of the chain's level converter, with every node at a normal level, so that corner has no figure yet (design notes, "Level converter at ff_cold").
-
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1104 bits without an error, with a 445 mV, 0.87 UI eye and 14.86 pJ a bit (a development run of the `signoff sim` command that the target runs, `doc/eye_package_tt.png`, schematic, 2638 CPU s on a loaded machine, made before the level converter and the flip-flop were redesigned and not repeated since). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
-
-## Use
-
-Two commands do all the set-up on a fresh machine (they make a Python environment under `build/venv`):
-
-| command | what it does |
-|---|---|
-| `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot (`make lane-short` for the package route) |
-| `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt |
-| `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
-
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
-
-## CI
-
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone with an empty `HOME` on this 8-core machine took 2790 s (46.5 minutes), of which the sign-off took 2718 s, and it ended in SIGNOFF OPEN.
-
-The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. Its benches printed 12708 CPU s, and the two runs that stopped before printing (`deser` at ss_hot, `lane_long` at ff_cold) ran for about 1350 and 780 s more, so the whole is about 247 CPU minutes.
-
-| bench | CPU s (tt, ss_hot, ff_cold) |
-|---|---|
-| lane_long | 2306, 1920, stopped at 18.4 ns |
-| deser | 1252, stopped, 1456 |
-| stress | 554, 490, 796 |
-| sampler | 376, 471, 482 |
-| osc_quadrature | 1157 over 10 samples at tt |
-| osc | 198, 235, 262 |
-| buffer | 290, 108, 94 |
-| sampler_offset | 248 over 10 samples at tt |
-| ctle | 11 at ss_hot |
 
 The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop in the divider chain's level converter (design notes, "Step limit and damping"). The deserialiser now uses a 16-transistor flip-flop of our own in place of the kit's 34-transistor one, and it still takes about 1000 CPU s a corner. The budget stays open in `signoff/pending` (`cpu_budget`).

@@ -207,10 +207,10 @@ Start-up bits in the first word
    An earlier deserialiser run found 2 errors in 256 bits at tt, both in the first word, which held ten bits from before the pattern started. The reset is now released later, so the first word holds at most a few idle ones, which agree with PRBS7's run of seven ones.
 
 Deserialiser cost
-   The ``deser`` bench took 24 to 28 CPU minutes a corner. Each Newton iteration cost 15 to 20 ms, most of it in the 1300 PSP devices, of which the 32 kit flip-flops held 1088, and 5 ps steps over 69 ns made about 17 900 time points. Steps of 20 ps stopped with "timestep too small" during the power-up whatever the method, and ``bypass=1`` made no difference. With the 16-transistor flip-flop the bench takes 1011, 977 and 1224 CPU s at tt, ss_hot and ff_cold (development runs with nine other ngspice runs on the eight cores, schematic), still more than twice the 450 s a corner that the sign-off's budget leaves it.
+   The ``deser`` bench took 24 to 28 CPU minutes a corner. Each Newton iteration cost 15 to 20 ms, most of it in the 1300 PSP devices, of which the 32 kit flip-flops held 1088, and 5 ps steps over 69 ns made about 17 900 time points. Steps of 20 ps stopped with "timestep too small" during the power-up whatever the method, and ``bypass=1`` made no difference. With the 14-transistor flip-flop and an 8 ps limit the bench takes 773, 722 and 898 CPU s at tt, ss_hot and ff_cold (CI, schematic), still well over the 450 s a corner that the sign-off's budget leaves it. Against a 1 ps Gear run at tt, the 8 ps run decides all 256 bits correctly and reads the branch and chain power within 0.03 % and 0.09 %; the two runs powered the dividers up half a ck1 period apart, so their words start two bits apart. At 10 ps, ss_hot and ff_cold stop after a NaN in a VBIC thermal node of the early/late latch.
 
 Flip-flop internal nodes
-   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device saw up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reached 1.31 to 1.32 V and a NOR2 stack 1.46 V. The branch and the chain's counter now use ``flip_flop``, a static master-slave flip-flop of our own with transmission gates and weak keepers and no stacked clocked devices (16 transistors against 34). The chain's NOR gates take the reset on the upper PMOS, which stays on while the counter runs, and small MOS capacitors slow the counter's internal clock and next-state nodes. The worst lv terminal pair is now 1.264 V at tt, 1.200 V at ss_hot and 1.320 V at ff_cold (1.31998 V, the chain flip-flop's clock inverter, ``stress``, development runs of the committed netlist, schematic), so ff_cold meets the limit with no margin to speak of.
+   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device saw up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reached 1.31 to 1.32 V and a NOR2 stack 1.46 V. The branch and the chain's counter now use ``flip_flop``, a static master-slave flip-flop of our own with transmission gates and weak keepers and no stacked clocked devices (14 transistors against 34). The chain's NOR gates take the reset on the upper PMOS, which stays on while the counter runs, and small MOS capacitors slow the counter's internal clock and next-state nodes. The worst lv terminal pair is now 1.264 V at tt, 1.200 V at ss_hot and 1.320 V at ff_cold (1.31998 V, the chain flip-flop's clock inverter, ``stress``, development runs of the committed netlist, schematic), so ff_cold meets the limit with no margin to speak of.
 
 CMOS clock at ss_hot
    At ss_hot the chain's 1 GHz CMOS clock never toggled, so ``ck250`` stayed high and the ``deser`` bench decided no word. ``level_conv``'s comparator was an NMOS pair with no tail on a PMOS mirror, and its gates sat two VBE below the CML levels (0.73 to 1.0 V), so the off device still conducted. At ss_hot the compare node reached only 0.74 V of 1.14 V in half a period. The converter now has one emitter follower a side, a resistor divider that sets the comparator's input as a ratio of the follower output (vcc less one VBE, 1.67 to 1.70 V over the corners), and an NMOS pair with a 100 µA tail mirrored from ``ibias``. A level shift by a sink under a resistor was rejected, because it moves with the sheet resistance and its sink saturates at ss_hot or ff_cold. The ``deser`` bench now gives 0 errors in 256 bits at tt, ss_hot and ff_cold (development runs of the committed netlist, schematic).

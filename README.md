@@ -76,4 +76,4 @@ The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs
 | sampler_offset | 141 over 10 samples at tt |
 | ctle | 17 at ss_hot |
 
-The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop in the divider chain's level converter (design notes, "Step limit and damping"). The deserialiser now uses a 16-transistor flip-flop of our own in place of the kit's 34-transistor one, and it still takes about 1000 CPU s a corner. The budget stays open in `signoff/pending` (`cpu_budget`).
+The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop in the divider chain's level converter (design notes, "Step limit and damping"). The deserialiser now uses a 14-transistor flip-flop of our own in place of the kit's 34-transistor one, and it still takes about 1000 CPU s a corner. The budget stays open in `signoff/pending` (`cpu_budget`).

@@ -183,7 +183,7 @@ Preamble counted from the wrong edge
 Level converter at ff_cold
    The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop.
 
-   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The committed netlist stops at 66.4 ns in the same follower (lane_long at ff_cold, development run). The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. A Gear run at a 3 ps limit ran for 90 minutes without a stop but did not finish inside the bench's time limit. The cause is not found, and ff_cold has no lane figure.
+   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The committed netlist stops at 66.4272 ns in the same follower, in a development run and in CI alike, and the log first reports "The temperature limiting function received NaN", the message that also stops the deserialiser at a 10 ps limit in the early/late latch. A NaN out of the solve rather than the follower itself is the suspect, and a run with the sparse solver in place of KLU is the next test. The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. A Gear run at a 3 ps limit ran for 90 minutes without a stop but did not finish inside the bench's time limit. The cause is not found, and ff_cold has no lane figure.
 
 Step limit and damping
    With the new converter and flip-flop, a 20 ns lane window at tt takes 7200 to 7400 time points whether ``reltol`` is 1e-3, 2e-3 or 3e-3 and whether ``trtol`` is 7, 10 or 12, and its CPU time changes by less than 8 %, because the steps sit on the 3 ps limit and take about four Newton iterations each. A 4 ps limit took 14 % fewer points but as much CPU time. Limits of 5 ps and 8 ps stop with "timestep too small" in the chain's converter at 10.23 ns and 4.36 ns with both converter designs (development runs, tt). The step comparison was rerun on the new netlist (``make lane-step``, tt, 268 decisions): the trapezoidal rule at 3 ps differs in no decision and reads the eye 2.7 % below the 1 ps Gear run (441.3 against 453.8 mV, schematic). The damped rule with ``xmu=0.3``, which ran past the ff_cold stop in one window, differs in 107 decisions and reads the eye 4.6 % low, so it was rejected and the plain trapezoidal rule stays.
@@ -210,7 +210,10 @@ Deserialiser cost
    The ``deser`` bench took 24 to 28 CPU minutes a corner. Each Newton iteration cost 15 to 20 ms, most of it in the 1300 PSP devices, of which the 32 kit flip-flops held 1088, and 5 ps steps over 69 ns made about 17 900 time points. Steps of 20 ps stopped with "timestep too small" during the power-up whatever the method, and ``bypass=1`` made no difference. With the 14-transistor flip-flop and an 8 ps limit the bench takes 773, 722 and 898 CPU s at tt, ss_hot and ff_cold (CI, schematic), still well over the 450 s a corner that the sign-off's budget leaves it. Against a 1 ps Gear run at tt, the 8 ps run decides all 256 bits correctly and reads the branch and chain power within 0.03 % and 0.09 %; the two runs powered the dividers up half a ck1 period apart, so their words start two bits apart. At 10 ps, ss_hot and ff_cold stop after a NaN in a VBIC thermal node of the early/late latch.
 
 Flip-flop internal nodes
-   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device saw up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reached 1.31 to 1.32 V and a NOR2 stack 1.46 V. The branch and the chain's counter now use ``flip_flop``, a static master-slave flip-flop of our own with transmission gates and weak keepers and no stacked clocked devices (14 transistors against 34). The chain's NOR gates take the reset on the upper PMOS, which stays on while the counter runs, and small MOS capacitors slow the counter's internal clock and next-state nodes. The worst lv terminal pair is now 1.264 V at tt, 1.200 V at ss_hot and 1.320 V at ff_cold (1.31998 V, the chain flip-flop's clock inverter, ``stress``, development runs of the committed netlist, schematic), so ff_cold meets the limit with no margin to speak of.
+   Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device saw up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reached 1.31 to 1.32 V and a NOR2 stack 1.46 V. The branch and the chain's counter now use ``flip_flop``, a static master-slave flip-flop of our own with transmission gates and weak keepers and no stacked clocked devices (14 transistors against 34). The chain's NOR gates take the reset on the upper PMOS, which stays on while the counter runs, and small MOS capacitors slow the counter's internal clock and next-state nodes. The worst lv terminal pair is now 1.264 V at tt, 1.200 V at ss_hot and 1.320 V at ff_cold (1.31998 V, the chain flip-flop's clock inverter, ``stress``, development runs of the committed netlist, schematic), so ff_cold meets the limit with no margin to speak of. Fast edges into lightly loaded gates also overshot the rails through their gate-drain overlap, the counter's NOR outputs by 127 mV at ff_cold, so the chain's clock buffers are now sized to their loads and the NOR inputs carry MOS capacitors. Capacitors on the NOR outputs, tried first, made the counter divide by 5 at tt and 6 at ss_hot, because the slowed NOR could not write the master past its keeper; the keepers went to L = 1 µm at the same time.
+
+Splitter PMOS
+   The 4/1 µm hv PMOS of the branch's and the chain's bias splitters dropped 2.2 V at 100 µA, which saturated ``xqmirror`` at ss_hot with 0.64 V of forward base-collector bias. At 8/0.5 µm they drop 1.3 V and the bias settles by about 4 ns instead of about 6, so ``branch_power`` now averages from 4 ns. Its old 2 ns window read 13.3 mW against a settled 15.6 mW at tt (deserialiser development runs, schematic).
 
 CMOS clock at ss_hot
    At ss_hot the chain's 1 GHz CMOS clock never toggled, so ``ck250`` stayed high and the ``deser`` bench decided no word. ``level_conv``'s comparator was an NMOS pair with no tail on a PMOS mirror, and its gates sat two VBE below the CML levels (0.73 to 1.0 V), so the off device still conducted. At ss_hot the compare node reached only 0.74 V of 1.14 V in half a period. The converter now has one emitter follower a side, a resistor divider that sets the comparator's input as a ratio of the follower output (vcc less one VBE, 1.67 to 1.70 V over the corners), and an NMOS pair with a 100 µA tail mirrored from ``ibias``. A level shift by a sink under a resistor was rejected, because it moves with the sheet resistance and its sink saturates at ss_hot or ff_cold. The ``deser`` bench now gives 0 errors in 256 bits at tt, ss_hot and ff_cold (development runs of the committed netlist, schematic).

@@ -23,7 +23,7 @@ xmlatchn slave q vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0
 
 * Sizes are set by the 1.32 V terminal limit at ff_cold, where vdd is 1.26 V.
 * The transmission gates are narrow because each leaves its channel charge on master or slave
-* as it opens, and the weak keepers let that kick stay. At 0.15 and 0.3 um it stays under 55 mV.
+* as it opens, and the weak keepers let that kick stay. At 0.15 and 0.3 um it stays under 56 mV at ff_cold.
 * Their PMOS is twice as wide so that rising and falling writes take about as long at ss_hot.
 * The wide inverters put about 5 fF on master and slave, so the gates write them in 60 ps or more
 * at ff_cold and the inverters' outputs do not couple past the rails.

@@ -30,16 +30,20 @@ check: test signoff
 
 LANE_RUN := build/lane/spec/lane_long/tt
 
+# signoff sim exits with 1 while a row of lane_long has no figure yet, so the
+# eye is copied before its status is returned.
 lane: setup
-	LANE_CHANNEL=board signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane
-	cp $(LANE_RUN)/eye.png doc/eye_board_tt.png
+	LANE_CHANNEL=board signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane; \
+	status=$$?; cp $(LANE_RUN)/eye.png doc/eye_board_tt.png || status=1; exit $$status
 
 lane-short: setup
-	LANE_CHANNEL=package signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane
-	cp $(LANE_RUN)/eye.png doc/eye_package_tt.png
+	LANE_CHANNEL=package signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane; \
+	status=$$?; cp $(LANE_RUN)/eye.png doc/eye_package_tt.png || status=1; exit $$status
+
+STEP_CORNER ?= tt
 
 lane-step: setup
-	signoff sim benches/lane.toml lane_step --corner tt --out build/lane_step
+	signoff sim benches/lane.toml lane_step --corner $(STEP_CORNER) --out build/lane_step_$(STEP_CORNER)
 
 clean:
 	rm -rf build

@@ -64,7 +64,8 @@ def run(channel, corner_name, header, netlist, folder):
 
     arrival = DATA_START + CHANNEL_DELAY[channel]
     stop = waveform.stop_time + CHANNEL_DELAY[channel] + PIPELINE
-    plot = lane_run.transient(folder, header, netlist, channel, transmitter_file, codes, stop, SAVED)
+    plot = lane_run.transient(folder, header, netlist, channel, transmitter_file, codes, stop, SAVED,
+                              max_step=lane_run.long_run_max_step(corner_name))
     time = plot["time"].real
 
     # sampler-input eye after the preamble, over the span the transmitter drove

@@ -36,6 +36,8 @@ PORTS = (
 # Solver and step, chosen against a 1 ps run (benches/lane_step.py)
 TRANSIENT_OPTIONS = "method=trap klu"
 MAX_STEP = "3p"
+# The long run at ff_cold meets a NaN in a Newton iterate at 3 ps, so it takes 2.5 ps.
+LONG_RUN_MAX_STEP = {"ff_cold": "2.5p"}
 
 FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|"
                      r"could not be simulated|no such vector|failed).*$")
@@ -92,6 +94,10 @@ def code_lines(codes):
     lines += bit_sources("fine", codes["fine"], 6)
     lines.append(f"vrange range 0 dc {'{vdd}' if codes['range'] else '0'}")
     return lines
+
+
+def long_run_max_step(corner_name):
+    return LONG_RUN_MAX_STEP.get(corner_name, MAX_STEP)
 
 
 def lane_instance():

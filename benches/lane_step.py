@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import lane
 import lane_run
 from lane_run import ROOT, UI, LaneError
 
@@ -24,7 +25,7 @@ MIN_COMPARED = 200
 CANDIDATES = [
     ("reference", "1p", "method=gear maxord=2"),
     ("klu_3p_trap", "3p", "method=trap klu"),
-    ("klu_3p_trap_xmu", "3p", "method=trap klu xmu=0.3"),
+    ("klu_2p5_trap", "2.5p", "method=trap klu"),
 ]
 # Candidates run side by side, one ngspice each
 WORKERS = int(os.environ.get("LANE_STEP_WORKERS", "1"))
@@ -44,7 +45,8 @@ def measure(plot, waveform):
 
     # Decisions before the data and the CDR have settled rest on numerical noise.
     early = int(np.count_nonzero(bitcheck.clock_edges(time, clock) < settle))
-    return eye.height_mv, bitcheck.interleave(decided[:, early:])
+    # In the lane's stream order, so that the divider's phase moves the whole sequence
+    return eye.height_mv, bitcheck.interleave(decided[:, early:], lane.STREAM_ORDER)
 
 
 def differing(reference, candidate, max_lag=MAX_LAG):
@@ -77,8 +79,14 @@ def main():
 
     def simulate(candidate):
         name, step, options = candidate
-        plot = lane_run.transient(folder, header, netlist, "board", transmitter_file, codes, stop, SAVED,
-                                  name=name, max_step=step, options=options)
+        try:
+            plot = lane_run.transient(folder, header, netlist, "board", transmitter_file, codes, stop, SAVED,
+                                      name=name, max_step=step, options=options)
+        except LaneError as error:
+            # A candidate that stops is a result of the comparison; the reference is not.
+            if name == "reference":
+                raise
+            return name, error
         height, decided = measure(plot, waveform)
         return name, (height, decided, lane_run.CPU_SECONDS[name])
 
@@ -86,7 +94,13 @@ def main():
         results = dict(pool.map(simulate, CANDIDATES))
 
     reference_height, reference_decided, _ = results["reference"]
-    for name, (height, decided, seconds) in results.items():
+    for name, result in results.items():
+        if isinstance(result, LaneError):
+            print(f"{name} stopped: {result}", file=sys.stderr)
+            print(f"{name}_stopped = 1")
+            print(f"{name}_cpu_s = {lane_run.CPU_SECONDS[name]:.1f}")
+            continue
+        height, decided, seconds = result
         count, length = differing(reference_decided, decided)
         print(f"{name}_eye_height_mv = {height:.3f}")
         print(f"{name}_eye_height_change_pct = {(height / reference_height - 1) * 100:.3f}")

@@ -227,42 +227,42 @@ Lane
    * - bits compared after the preamble
      - 1033
      - 1033
-     - no figure
+     - 1031
      - ≥ 1000
    * - errors
      - 0
      - 0
-     - no figure
+     - 0
      - 0
    * - sampler-input eye height (mV)
      - 444
      - 354
-     - no figure
+     - 532
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
      - 0.892
      - 0.873
-     - no figure
+     - 0.884
      - ≥ 0.45 at ss_hot
    * - ring frequency error before the data (%)
      - +0.23
      - −0.11
-     - no figure
+     - −0.21
      -
    * - ring frequency error after the preamble (%)
      - 0.000
      - +0.003
-     - no figure
+     - −0.005
      -
    * - bit at which the CDR settled
      - 97
      - 69
-     - no figure
+     - 49
      -
    * - lane power (mW)
      - 181.1
      - 144.1
-     - no figure
+     - 221.7
      -
    * - one deserialiser branch (mW)
      - 15.8
@@ -275,9 +275,9 @@ Lane
      -
      - ≤ 20 at tt
 
-At ff_cold the run stops at 66.4 ns with "timestep too small" in the follower of the divider chain's level converter, whose cause is not found yet (design notes, "Level converter at ff_cold"). The figures are from development runs of ``lane_long`` on the committed netlist (``signoff sim``, schematic).
+At ff_cold the trapezoidal rule at a 3 ps limit meets a NaN in a Newton iterate, so the bench takes 2.5 ps there (design notes, "Lane stop at ff_cold"). The figures are from development runs of ``lane_long`` on the committed netlist (``signoff sim``, schematic).
 
-The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step``) chose the KLU solver, the trapezoidal rule and a 3 ps step limit against a 1 ps Gear run over 268 decisions at tt: no decision differed and the eye height was 0.5 % lower, and 2.7 % lower after the level converter and the flip-flop were redesigned (development runs).
+The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step STEP_CORNER=tt``, and likewise ``ss_hot`` and ``ff_cold``) compares the KLU solver and the trapezoidal rule at 3 ps and 2.5 ps limits with a 1 ps Gear run over 268 decisions. No decision differs at any corner, and the eye height is within 2.3 % at 3 ps and within 1.2 % at 2.5 ps (development runs, schematic). ``lane_long`` takes 3 ps at tt and ss_hot and 2.5 ps at ff_cold, where a 3 ps run stops on a NaN.
 
 Ports
 -----

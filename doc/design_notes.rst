@@ -177,16 +177,25 @@ Gear at 3 ps
 Stream order
    The first full lane run at tt decided every bit but found no alignment with the streams taken in the order ``d4g0`` to ``d4g3`` (267 of 1053 bits wrong). Taken as ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2`` the same decisions held no error in 1054 bits, so the IB sampler's bit leads each pair. The bench and the datasheet now state that order, which the final demultiplexer in the logic must follow.
 
+Lock point and stream order
+   The step comparison first counted 66 and 67 of 268 decisions as different for the 3 ps runs at ss_hot and ff_cold, with eyes within 0.6 % of the 1 ps run. Against the transmitter's bits, both runs and the 1 ps run decided every compared bit right. The 3 ps runs had locked one UI over, so each bit had moved to the neighbouring stream (the 1 ps run's ``d4g0`` was the 3 ps run's ``d4g3``, and so on). Read in the lane's order, ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``, that is a shift of the sequence by one bit, which the comparison's lag search absorbs; but ``benches/lane_step.py`` read the streams in the order ``d4g0`` to ``d4g3``, where it is not a shift. It now reads them in the lane's order, and the same runs' raw files, read again, differ in no decision. A half-rate CDR can lock either way, and ``lane_long``'s alignment search takes either, since it also reads the lane's order.
+
 Preamble counted from the wrong edge
    At ss_hot the lane compared only 962 bits. The bench counted the preamble in received bits from time zero, but the first received bit belongs to the first 4 GHz edge, which at ss_hot comes late and before which the clock made a few edges during the supply ramp. The bench now drops the periods before the data's arrival and counts the 400-bit preamble from there, and the same run compares 1105 bits without an error.
 
-Level converter at ff_cold
+Lane stop at ff_cold
    The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop.
 
    The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The committed netlist stops at 66.4272 ns in the same follower, in a development run and in CI alike, and the log first reports "The temperature limiting function received NaN", the message that also stops the deserialiser at a 10 ps limit in the early/late latch. A NaN out of the solve rather than the follower itself is the suspect, and a run with the sparse solver in place of KLU is the next test. The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. A Gear run at a 3 ps limit ran for 90 minutes without a stop but did not finish inside the bench's time limit. The cause is not found, and ff_cold has no lane figure.
 
+   The converter is not the cause. A rerun that saved every node (``save all``, ``gmin=1e-10``, stop at 17.36 ns) shows every node and every HBT thermal node at a normal level at the last accepted point (thermal rises 0 to 13 K), and the step falling from 3 ps to 4e-24 s at once. So one Newton iterate went to NaN, and from then on every retry failed. Every stop names ``xqfollown``, the last npn13G2 of the netlist, whichever solver and option ran, so the name more likely reflects the order in which ngspice checks its devices than the place of the fault. At that moment the chain's flip-flops take a clock edge and the samplers switch. The whole lane at ff_cold stops at the trapezoidal rule's 3 ps limit whatever the solver: the sparse solver at 14.1 ns, ``gmin=1e-10`` at 17.4 ns and ``rshunt=1e10`` at 40.1 ns. The divider chain alone, driven by an ideal 4 GHz clock, runs 150 ns at ff_cold without trouble. With self-heating off in every npn13G2 (``selft=0``, a diagnostic that changes the model, not a fix) the lane ran 60 ns at ff_cold without a stop. So the NaN probably comes from the VBIC thermal path, which at -40 °C has the least headroom, but this is not proven (development runs, ff_cold, schematic).
+
+   The whole ``lane_long`` run at ff_cold goes through with the trapezoidal rule at a 2.5 ps limit: 0 errors in 1031 bits, a 532 mV, 0.884 UI eye, and 3115 CPU s (``signoff sim``, development run, schematic). A Gear run at 3 ps was stopped unfinished after 55 CPU minutes, slower than that. The bench therefore takes 2.5 ps at ff_cold and 3 ps elsewhere (``LONG_RUN_MAX_STEP`` in ``benches/lane_run.py``). A single run that goes through does not prove that the NaN cannot come back: a change of the netlist or the deck can bring it back, and each such change needs a new run at ff_cold. The step comparison holds the 2.5 ps limit at both corners ("Step limit and damping").
+
 Step limit and damping
    With the new converter and flip-flop, a 20 ns lane window at tt takes 7200 to 7400 time points whether ``reltol`` is 1e-3, 2e-3 or 3e-3 and whether ``trtol`` is 7, 10 or 12, and its CPU time changes by less than 8 %, because the steps sit on the 3 ps limit and take about four Newton iterations each. A 4 ps limit took 14 % fewer points but as much CPU time. Limits of 5 ps and 8 ps stop with "timestep too small" in the chain's converter at 10.23 ns and 4.36 ns with both converter designs (development runs, tt). The step comparison was rerun on the new netlist (``make lane-step``, tt, 268 decisions): the trapezoidal rule at 3 ps differs in no decision and reads the eye 2.7 % below the 1 ps Gear run (441.3 against 453.8 mV, schematic). The damped rule with ``xmu=0.3``, which ran past the ff_cold stop in one window, differs in 107 decisions and reads the eye 4.6 % low, so it was rejected and the plain trapezoidal rule stays.
+
+   After the ff_cold stop the comparison was run again with a 2.5 ps candidate at tt, ss_hot and ff_cold (``make lane-step STEP_CORNER=...``, 268 decisions each, development runs, schematic). No candidate differs from the 1 ps run in any decision at any corner. The eye reads 2.3 % low at 3 ps and 1.2 % low at 2.5 ps at tt (443.2 and 448.2 against 453.8 mV), 0.5 % and 0.4 % low at ss_hot (354.3 and 355.0 against 356.2 mV), and 0.6 % and 0.1 % high at ff_cold (532.8 and 530.3 against 529.6 mV). A 3 ps run takes 593 to 989 CPU s and a 2.5 ps run 662 to 881. The bench as it ran counted 66 and 67 differing decisions for the 3 ps runs at ss_hot and ff_cold, which had locked one UI over, because it read the streams in the wrong order ("Lock point and stream order"); the counts above come from the same runs' raw files, read again in the lane's order. The 31 ns comparison at ff_cold did not reach the NaN, so the lane takes 2.5 ps at ff_cold because of the stop, and 3 ps at tt and ss_hot.
 
 Divider buffer tail
    The tail of ``div2``'s output buffer sits under emitters one VBE below a high level, and it reached 1.606 V collector-emitter at ff_cold in a short lane run (``stress``, schematic). A 100 Ω rppd in its collector takes 0.2 V off at its 2 mA, and the worst collector-emitter voltage of the lane is now 1.431 V at tt and 1.484 V at ff_cold (``stress``, schematic).

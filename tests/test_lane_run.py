@@ -99,3 +99,9 @@ def test_cpu_seconds_are_kept_by_run(tmp_path, monkeypatch):
     with pytest.raises(LaneError):
         lane_run.ngspice(tmp_path, "timed", "* empty\n.end\n")
     assert 0 <= lane_run.CPU_SECONDS["timed"] < 5
+
+
+def test_long_run_step_is_finer_only_at_ff_cold():
+    assert lane_run.long_run_max_step("ff_cold") == "2.5p"
+    assert lane_run.long_run_max_step("tt") == lane_run.MAX_STEP == "3p"
+    assert lane_run.long_run_max_step("ss_hot") == "3p"

@@ -36,3 +36,29 @@ def test_lag_beyond_the_search_differs():
 def test_short_or_garbled_decisions_fail(candidate):
     with pytest.raises(LaneError):
         lane_step.differing(BITS, candidate)
+
+
+def streams_from(serial, offset):
+    """The four 4 GBd streams of a serial sequence read in the lane's order, grouped from offset."""
+    import lane
+
+    usable = (serial.size - offset) // 4 * 4
+    periods = serial[offset:offset + usable].reshape(-1, 4)
+    streams = np.empty((4, periods.shape[0]), dtype=np.uint8)
+    for position, stream in enumerate(lane.STREAM_ORDER):
+        streams[stream] = periods[:, position]
+    return streams
+
+
+def test_lock_one_bit_over_in_the_lane_order_is_a_shift():
+    import lane
+    from model import bits as bitcheck
+
+    # A CDR that locks one UI over moves every bit to the neighbouring stream.
+    one = bitcheck.interleave(streams_from(BITS, 0), lane.STREAM_ORDER)
+    other = bitcheck.interleave(streams_from(BITS, 1), lane.STREAM_ORDER)
+    assert lane_step.differing(one, other)[0] == 0
+    assert lane_step.differing(other, one)[0] == 0
+    # read in another order, the same two runs seem to differ in about a quarter of their bits
+    scrambled = [bitcheck.interleave(streams_from(BITS, offset)) for offset in (0, 1)]
+    assert lane_step.differing(*scrambled)[0] > 50

@@ -19,7 +19,7 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
 | PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1033 bits | lane_long | 0 in ≥ 1000 | met |
-| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot); no figure at ff_cold | lane_long | 0 in ≥ 1000 | missed at ff_cold, pending |
+| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1031 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met |
 | sampler-input eye height, ss_hot | 354 mV | lane_long | ≥ 100 mV | met |
 | sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
 | energy a bit, tt | 15.27 pJ | lane_long | ≤ 20 pJ | met |
@@ -42,9 +42,9 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
 | largest lv terminal voltage | 1.320 V (ff_cold, 1.31998 V) | stress | ≤ 1.32 V | met, no margin at ff_cold |
 
-The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at tt and ss_hot without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. At ff_cold the run stops at 66.4 ns with "timestep too small" in the follower of the chain's level converter, with every node at a normal level, so that corner has no figure yet (design notes, "Level converter at ff_cold").
+The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. Its step limit is 3 ps, checked against a 1 ps run at every corner (`make lane-step`: no decision differs, eye within 2.3 %), and 2.5 ps at ff_cold, where a 3 ps run meets a NaN in a Newton iterate (design notes, "Lane stop at ff_cold").
 
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1104 bits without an error, with a 445 mV, 0.87 UI eye and 14.86 pJ a bit (a development run of the `signoff sim` command that the target runs, `doc/eye_package_tt.png`, schematic, 2638 CPU s on a loaded machine, made before the level converter and the flip-flop were redesigned and not repeated since). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1031 bits without an error, with a 446 mV, 0.87 UI eye, the CDR settled at bit 67 and 15.27 pJ a bit (`make lane-short` on the committed netlist, `doc/eye_package_tt.png`, schematic, 2466 CPU s). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -53,7 +53,7 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 | command | what it does |
 |---|---|
 | `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot (`make lane-short` for the package route) |
-| `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt |
+| `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt (`STEP_CORNER=ss_hot` or `ff_cold` for another corner) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.

@@ -60,20 +60,20 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in 
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone with an empty `HOME` on this 8-core machine took 3120 s (52.0 minutes, 235.6 CPU minutes of user time), of which `make check` took 3115 s, and it ended in SIGNOFF OPEN.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone with an empty `HOME` on this 8-core machine took 2881 s (48.0 minutes, 194.9 CPU minutes of user time), of which `make check` took 2877 s, and it ended in SIGNOFF OPEN.
 
-The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. Its benches printed 11323 CPU s, and the lane run at ff_cold, which stops before printing, ran for about 2750 s more, so the whole is about 235 CPU minutes.
+The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes: its benches printed 11612 CPU s (194 CPU minutes). The lane takes 2.00, 1.68, 2.71 CPU s a compared bit at tt, ss_hot and ff_cold.
 
 | bench | CPU s (tt, ss_hot, ff_cold) |
 |---|---|
-| lane_long | 2694, 2233, stopped |
-| deser | 772, 722, 898 |
-| stress | 491, 436, 704 |
-| sampler | 106, 128, 155 |
-| osc_quadrature | 880 over 10 samples at tt |
-| osc | 248, 294, 323 |
-| buffer | 6, 66, 9 |
-| sampler_offset | 141 over 10 samples at tt |
-| ctle | 17 at ss_hot |
+| lane_long | 2069, 1732, 2794 |
+| deser | 600, 572, 713 |
+| stress | 410, 375, 550 |
+| sampler | 60, 70, 102 |
+| osc_quadrature | 690 over 10 samples at tt |
+| osc | 203, 244, 264 |
+| buffer | 5, 55, 7 |
+| sampler_offset | 85 over 10 samples at tt |
+| ctle | 12 at ss_hot |
 
-The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop in the divider chain's level converter (design notes, "Step limit and damping"). The deserialiser now uses a 14-transistor flip-flop of our own in place of the kit's 34-transistor one, and it still takes about 1000 CPU s a corner. The budget stays open in `signoff/pending` (`cpu_budget`).
+The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"); at ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The deserialiser uses a 14-transistor flip-flop of our own in place of the kit's 34-transistor one, and it still takes 570 to 710 CPU s a corner. CPU times vary with the machine's load: the same benches took 11323 CPU s in an earlier CI run on a busier machine, without the lane at ff_cold. The budget stays open in `signoff/pending` (`cpu_budget`).

@@ -178,7 +178,7 @@ Stream order
    The first full lane run at tt decided every bit but found no alignment with the streams taken in the order ``d4g0`` to ``d4g3`` (267 of 1053 bits wrong). Taken as ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2`` the same decisions held no error in 1054 bits, so the IB sampler's bit leads each pair. The bench and the datasheet now state that order, which the final demultiplexer in the logic must follow.
 
 Lock point and stream order
-   The step comparison first counted 66 and 67 of 268 decisions as different for the 3 ps runs at ss_hot and ff_cold, with eyes within 0.6 % of the 1 ps run. Against the transmitter's bits, both runs and the 1 ps run decided every compared bit right. The 3 ps runs had locked one UI over, so each bit had moved to the neighbouring stream (the 1 ps run's ``d4g0`` was the 3 ps run's ``d4g3``, and so on). Read in the lane's order, ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``, that is a shift of the sequence by one bit, which the comparison's lag search absorbs; but ``benches/lane_step.py`` read the streams in the order ``d4g0`` to ``d4g3``, where it is not a shift. It now reads them in the lane's order, and the same runs' raw files, read again, differ in no decision. A half-rate CDR can lock either way, and ``lane_long``'s alignment search takes either, since it also reads the lane's order.
+   The step comparison first counted 66 and 67 of 268 decisions as different for the 3 ps runs at ss_hot and ff_cold, with eyes within 0.6 % of the 1 ps run. Against the transmitter's bits, both runs and the 1 ps runs decided right every bit after a 200-bit preamble, about 138 bits a run. The 3 ps runs had locked one UI over, so each bit had moved to the neighbouring stream (the 1 ps run's ``d4g0`` was the 3 ps run's ``d4g3``, and so on). Read in the lane's order, ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``, that is a shift of the sequence by one bit, which the comparison's lag search absorbs; but ``benches/lane_step.py`` read the streams in the order ``d4g0`` to ``d4g3``, where it is not a shift. It now reads them in the lane's order, and the same runs' raw files, read again, differ in no decision. A half-rate CDR can lock either way, and ``lane_long``'s alignment search takes either, since it also reads the lane's order.
 
 Preamble counted from the wrong edge
    At ss_hot the lane compared only 962 bits. The bench counted the preamble in received bits from time zero, but the first received bit belongs to the first 4 GHz edge, which at ss_hot comes late and before which the clock made a few edges during the supply ramp. The bench now drops the periods before the data's arrival and counts the 400-bit preamble from there, and the same run compares 1105 bits without an error.
@@ -190,7 +190,7 @@ Lane stop at ff_cold
 
    The converter is not the cause. A rerun that saved every node (``save all``, ``gmin=1e-10``, stop at 17.36 ns) shows every node and every HBT thermal node at a normal level at the last accepted point (thermal rises 0 to 13 K), and the step falling from 3 ps to 4e-24 s at once. So one Newton iterate went to NaN, and from then on every retry failed. Every stop names ``xqfollown``, the last npn13G2 of the netlist, whichever solver and option ran, so the name more likely reflects the order in which ngspice checks its devices than the place of the fault. At that moment the chain's flip-flops take a clock edge and the samplers switch. The whole lane at ff_cold stops at the trapezoidal rule's 3 ps limit whatever the solver: the sparse solver at 14.1 ns, ``gmin=1e-10`` at 17.4 ns and ``rshunt=1e10`` at 40.1 ns. The divider chain alone, driven by an ideal 4 GHz clock, runs 150 ns at ff_cold without trouble. With self-heating off in every npn13G2 (``selft=0``, a diagnostic that changes the model, not a fix) the lane ran 60 ns at ff_cold without a stop. So the NaN probably comes from the VBIC thermal path, which at -40 °C has the least headroom, but this is not proven (development runs, ff_cold, schematic).
 
-   The whole ``lane_long`` run at ff_cold goes through with the trapezoidal rule at a 2.5 ps limit: 0 errors in 1031 bits, a 532 mV, 0.884 UI eye, and 3115 CPU s (``signoff sim``, development run, schematic), and CI read the same figures in 2794 CPU s. A Gear run at 3 ps was stopped unfinished after 55 CPU minutes, slower than that. The bench therefore takes 2.5 ps at ff_cold and 3 ps elsewhere (``LONG_RUN_MAX_STEP`` in ``benches/lane_run.py``). A single run that goes through does not prove that the NaN cannot come back: a change of the netlist or the deck can bring it back, and each such change needs a new run at ff_cold. The step comparison holds the 2.5 ps limit at both corners ("Step limit and damping").
+   The whole ``lane_long`` run at ff_cold goes through with the trapezoidal rule at a 2.5 ps limit: 0 errors in 1031 bits, a 532 mV, 0.884 UI eye, and 3115 CPU s (``signoff sim``, development run, schematic), and CI read the same figures in 2794 CPU s. A Gear run at 3 ps was stopped unfinished after 55 CPU minutes, slower than that. The bench therefore takes 2.5 ps at ff_cold and 3 ps elsewhere (``LONG_RUN_MAX_STEP`` in ``benches/lane_run.py``). A single run that goes through does not prove that the NaN cannot come back: a change of the netlist or the deck can bring it back, and each such change needs a new run at ff_cold. The step comparison holds the 2.5 ps limit at every corner ("Step limit and damping").
 
 Step limit and damping
    With the new converter and flip-flop, a 20 ns lane window at tt takes 7200 to 7400 time points whether ``reltol`` is 1e-3, 2e-3 or 3e-3 and whether ``trtol`` is 7, 10 or 12, and its CPU time changes by less than 8 %, because the steps sit on the 3 ps limit and take about four Newton iterations each. A 4 ps limit took 14 % fewer points but as much CPU time. Limits of 5 ps and 8 ps stop with "timestep too small" in the chain's converter at 10.23 ns and 4.36 ns with both converter designs (development runs, tt). The step comparison was rerun on the new netlist (``make lane-step``, tt, 268 decisions): the trapezoidal rule at 3 ps differs in no decision and reads the eye 2.7 % below the 1 ps Gear run (441.3 against 453.8 mV, schematic). The damped rule with ``xmu=0.3``, which ran past the ff_cold stop in one window, differs in 107 decisions and reads the eye 4.6 % low, so it was rejected and the plain trapezoidal rule stays.

@@ -186,7 +186,7 @@ Preamble counted from the wrong edge
 Lane stop at ff_cold
    The lane run at ff_cold stops with "timestep too small" in the sink under the second follower of the chain's level converter, at 75.6 ns before the divider fixes and at 18.4 ns with them, while tt and ss_hot run through. The same device stopped Gear runs with relaxed tolerances at tt. With ``xmu=0.45`` the stop came at 22 ns, and with 2 fF of wire on the new diode nodes at 35.5 ns (development runs, schematic). A Gear run at a 2 ps limit was stopped unfinished. The converter alone at ff_cold with an ideal 4 GHz clock ran 40 ns without trouble, and its nodes held normal levels up to the stop.
 
-   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The committed netlist stops at 66.4272 ns in the same follower, in a development run and in CI alike, and the log first reports "The temperature limiting function received NaN", the message that also stops the deserialiser at a 10 ps limit in the early/late latch. A NaN out of the solve rather than the follower itself is the suspect, and a run with the sparse solver in place of KLU is the next test. The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. A Gear run at a 3 ps limit ran for 90 minutes without a stop but did not finish inside the bench's time limit. The cause is not found, and ff_cold has no lane figure.
+   The converter was then redesigned (one follower a side, a resistor divider and a tailed comparator, see "CMOS clock at ss_hot"), and the lane at ff_cold still stops in the chain's converter, now in the follower on the same side (``xlane.xchain.xconvert.xqfollown``): at 32.1 ns with the trapezoidal rule and at 17.4 ns with ``xmu=0.3`` after a later change to the chain's buffers (lane_long at ff_cold, development runs, schematic). A rerun that saved the chain's nodes stopped at the same 17.43 ns with every node at a normal level. The follower was in a steady state with 0.84 V of VBE and its base was not moving, and the steps had been 3 ps right up to the stop, so Newton fails suddenly rather than the truncation error closing in. The committed netlist stops at 66.4272 ns in the same follower, in a development run and in CI alike, and the log first reports "The temperature limiting function received NaN", the message that also stops the deserialiser at a 10 ps limit in the early/late latch. A NaN out of the solve rather than the follower itself is the suspect, and a run with the sparse solver in place of KLU is the next test. The stop moves with every small change of the circuit or the integration, so no fix can be shown by one run. A Gear run at a 3 ps limit ran for 90 minutes without a stop but did not finish inside the bench's time limit. The cause was not found then, and ff_cold had no lane figure.
 
    The converter is not the cause. A rerun that saved every node (``save all``, ``gmin=1e-10``, stop at 17.36 ns) shows every node and every HBT thermal node at a normal level at the last accepted point (thermal rises 0 to 13 K), and the step falling from 3 ps to 4e-24 s at once. So one Newton iterate went to NaN, and from then on every retry failed. Every stop names ``xqfollown``, the last npn13G2 of the netlist, whichever solver and option ran, so the name more likely reflects the order in which ngspice checks its devices than the place of the fault. At that moment the chain's flip-flops take a clock edge and the samplers switch. The whole lane at ff_cold stops at the trapezoidal rule's 3 ps limit whatever the solver: the sparse solver at 14.1 ns, ``gmin=1e-10`` at 17.4 ns and ``rshunt=1e10`` at 40.1 ns. The divider chain alone, driven by an ideal 4 GHz clock, runs 150 ns at ff_cold without trouble. With self-heating off in every npn13G2 (``selft=0``, a diagnostic that changes the model, not a fix) the lane ran 60 ns at ff_cold without a stop. So the NaN probably comes from the VBIC thermal path, which at -40 °C has the least headroom, but this is not proven (development runs, ff_cold, schematic).
 

@@ -230,6 +230,9 @@ CMOS clock at ss_hot
 Measurements and tools
 ----------------------
 
+Lane targets and the missing model figure
+   ``make lane-short`` ran its lane through (0 errors in 1031 bits) but left the old eye plot in ``doc/``, because ``signoff sim`` exits with 1 while ``lane_long``'s model-agreement row has no figure, and make stopped before the copy. ``make lane`` and ``make lane-short`` now copy the plot and then return ``signoff sim``'s status, so the target still fails while that row has no figure.
+
 Buffer bench cell list
    A CI run of the sign-off failed because the ``buffer`` bench's cell list lacked ``offset_dac``, which the bench's sampler loads now instantiate, so ngspice stopped on an unknown subcircuit at every corner. The list now names every cell the bench instantiates.
 

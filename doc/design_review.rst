@@ -135,7 +135,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
    * - L6
      - The whole lane had no DC operating point, powered up from zero and stepped at 1 ps with the sparse solver, 209 CPU s for its first 4 ns at tt.
      - serious
-     - A start from the blocks' own operating points was tried and failed (design notes, "Start from the blocks' operating points"). The lane powers up from a 1 ns supply ramp, its ring runs within 6 ns at tt, and data starts at 8 ns. KLU, the trapezoidal rule and a 3 ps limit were chosen against a 1 ps Gear run over 268 decisions at tt: no decision differs, and the eye height is 0.5 % lower, and 2.7 % lower after the level converter and flip-flop were redesigned (``lane_step``'s measurement in development runs, schematic). The comparison now runs at every corner with a 2.5 ps candidate: neither limit differs in a decision anywhere, and the eye is within 2.3 % at 3 ps and 1.2 % at 2.5 ps. At ff_cold the long run meets a NaN in a Newton iterate at 3 ps, so ``lane_long`` takes 2.5 ps there (design notes, "Lane stop at ff_cold").
+     - A start from the blocks' own operating points was tried and failed (design notes, "Start from the blocks' operating points"). The lane powers up from a 1 ns supply ramp, its ring runs within 6 ns at tt, and data starts at 8 ns. KLU, the trapezoidal rule and a 3 ps limit were chosen against a 1 ps Gear run over 268 decisions at tt: no decision differs, and the eye height is 0.5 % lower, and 2.7 % lower after the level converter and flip-flop were redesigned (``lane_step``'s measurement in development runs, schematic). The comparison now runs at every corner with a 2.5 ps candidate: neither limit differs in a decision anywhere, and the eye is within 2.3 % at 3 ps and 1.2 % at 2.5 ps (development runs, schematic; the ss_hot and ff_cold decisions read again from the runs' raw files after the bench's stream order was mended). At ff_cold the long run meets a NaN in a Newton iterate at 3 ps, so ``lane_long`` takes 2.5 ps there (design notes, "Lane stop at ff_cold").
      - ``lane_step`` (``make lane-step``) and ``lane_long`` in CI, whose CPU seconds a bit stand in the README.
    * - L7
      - The lane bench failed ngspice only when its log held both "error" and "simulation interrupted", and a ring that had not started raised a bare exception.

@@ -42,7 +42,7 @@ All figures are schematic: the hand-written transistor subcircuits in `spice/`, 
 | largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
 | largest lv terminal voltage | 1.320 V (ff_cold, 1.31998 V) | stress | ≤ 1.32 V | met, no margin at ff_cold |
 
-The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. Its step limit is 3 ps, checked against a 1 ps run at every corner (`make lane-step`: no decision differs, eye within 2.3 %), and 2.5 ps at ff_cold, where a 3 ps run meets a NaN in a Newton iterate (design notes, "Lane stop at ff_cold").
+The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. Its step limit is 3 ps, checked against a 1 ps run at every corner (`make lane-step`, development runs, schematic: no decision differs, eye within 2.3 %, the ss_hot and ff_cold decisions read again from the runs' raw files after the bench's stream order was mended), and 2.5 ps at ff_cold, where a 3 ps run meets a NaN in a Newton iterate (design notes, "Lane stop at ff_cold").
 
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1031 bits without an error, with a 446 mV, 0.87 UI eye, the CDR settled at bit 67 and 15.27 pJ a bit (`make lane-short` on the committed netlist, `doc/eye_package_tt.png`, schematic, 2466 CPU s). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 

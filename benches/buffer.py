@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.ac import ResponseError, bandwidth, gain_db  # noqa: E402
-from model.spice_raw import RawError, read_raw  # noqa: E402
+from measure.ac import ResponseError, bandwidth, gain_db  # noqa: E402
+from measure.spice_raw import RawError, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BUFFER = ROOT / "spice" / "buffer.sp"

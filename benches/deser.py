@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.deser import DeserError, compare_words, decide_words, supply_power, word_edges  # noqa: E402
-from model.spice_raw import RawError, read_raw  # noqa: E402
+from measure.deser import DeserError, compare_words, decide_words, supply_power, word_edges  # noqa: E402
+from measure.spice_raw import RawError, read_raw  # noqa: E402
 from model.transmitter import nrz, prbs7  # noqa: E402
 
 UNIT_INTERVAL = 250e-12

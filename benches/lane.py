@@ -13,11 +13,11 @@ from lane_run import ROOT, UI, LaneError
 
 sys.path.insert(0, str(ROOT))
 
-from model import bits as bitcheck  # noqa: E402
-from model import cdr  # noqa: E402
-from model import eye as eyemeasure  # noqa: E402
+from measure import bits as bitcheck  # noqa: E402
+from measure import cdr  # noqa: E402
+from measure import eye as eyemeasure  # noqa: E402
 from model import transmitter  # noqa: E402
-from model.spice_raw import RawError  # noqa: E402
+from measure.spice_raw import RawError  # noqa: E402
 
 PREAMBLE = 400
 COMPARED = 1000

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.spice_raw import read_raw  # noqa: E402
+from measure.spice_raw import read_raw  # noqa: E402
 
 UI = 62.5e-12
 CHANNELS = ("board", "package")

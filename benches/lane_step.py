@@ -12,8 +12,8 @@ from lane_run import ROOT, UI, LaneError
 
 sys.path.insert(0, str(ROOT))
 
-from model import bits as bitcheck  # noqa: E402
-from model import eye as eyemeasure  # noqa: E402
+from measure import bits as bitcheck  # noqa: E402
+from measure import eye as eyemeasure  # noqa: E402
 from model import transmitter  # noqa: E402
 
 DATA_START = 8e-9

@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.bits import BitsError, clock_edges  # noqa: E402
-from model.spice_raw import RawError, read_raw  # noqa: E402
+from measure.bits import BitsError, clock_edges  # noqa: E402
+from measure.spice_raw import RawError, read_raw  # noqa: E402
 
 BANDS = 32
 FINE_POINTS = (0, 32, 63)

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.ac import bandwidth  # noqa: E402
+from measure.ac import bandwidth  # noqa: E402
 from benches.buffer import ENHANCEMENT_CORNERS, response  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]

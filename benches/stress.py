@@ -8,10 +8,10 @@ from lane_run import ROOT, UI, LaneError
 
 sys.path.insert(0, str(ROOT))
 
-from model import netlist as flattening  # noqa: E402
-from model import stress as stressmeasure  # noqa: E402
+from measure import netlist as flattening  # noqa: E402
+from measure import stress as stressmeasure  # noqa: E402
 from model import transmitter  # noqa: E402
-from model.spice_raw import RawError  # noqa: E402
+from measure.spice_raw import RawError  # noqa: E402
 
 DATA_START = 8e-9
 CHANNEL_DELAY = 1.5e-9

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.ac import ResponseError, bandwidth, boost_db, gain_db
+from measure.ac import ResponseError, bandwidth, boost_db, gain_db
 
 
 def single_pole(freq, pole_hz, gain=4.0):

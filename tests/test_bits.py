@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import bits as lane_bits
-from model.bits import BitsError, NoAlignmentError
+from measure import bits as lane_bits
+from measure.bits import BitsError, NoAlignmentError
 from model.transmitter import prbs7
 
 UI = 62.5e-12

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.cdr import UI, CdrError, frequency, settled_ui
+from measure.cdr import UI, CdrError, frequency, settled_ui
 
 
 def ring_edges(phase_ui, start=1e-9):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import channel
-from model.spice_raw import read_raw
+from measure.spice_raw import read_raw
 
 NAMES = ["package", "board"]
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.deser import BenchError, branch_power, corner_supplies, deck, main, pattern, simulate
-from model.deser import DeserError, compare_periodic, compare_words, decide_words, supply_power
+from measure.deser import DeserError, compare_periodic, compare_words, decide_words, supply_power
 from model.transmitter import prbs7
 
 PERIOD = 4e-9

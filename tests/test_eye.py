@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import transmitter as tx
-from model.eye import EyeError, measure_eye
+from measure.eye import EyeError, measure_eye
 
 UI = 62.5e-12
 

@@ -52,7 +52,7 @@ def streams_from(serial, offset):
 
 def test_lock_one_bit_over_in_the_lane_order_is_a_shift():
     import lane
-    from model import bits as bitcheck
+    from measure import bits as bitcheck
 
     # A CDR that locks one UI over moves every bit to the neighbouring stream.
     one = bitcheck.interleave(streams_from(BITS, 0), lane.STREAM_ORDER)

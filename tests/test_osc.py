@@ -399,7 +399,7 @@ def test_settled_ignores_what_came_before_the_segment(start_ghz):
 
 
 def test_look_keeps_the_settled_time(tmp_path):
-    from model.spice_raw import read_raw
+    from measure.spice_raw import read_raw
 
     time, signal = chirp(8.0, 8.0, 6.02e-9)
     write_ring_raw(tmp_path / "osc_part.raw", time, signal)
@@ -409,7 +409,7 @@ def test_look_keeps_the_settled_time(tmp_path):
 
 
 def test_look_waits_on_a_moving_ring_and_fails_at_its_limit(tmp_path):
-    from model.spice_raw import read_raw
+    from measure.spice_raw import read_raw
 
     time, signal = chirp(7.0, 8.0, 6.02e-9, settle=6.02e-9)
     write_ring_raw(tmp_path / "osc_part.raw", time, signal)
@@ -444,7 +444,7 @@ def test_timed_durations_from_settled_times():
 
 
 def test_pick_raw_reads_back(tmp_path):
-    from model.spice_raw import read_raw
+    from measure.spice_raw import read_raw
 
     segment = osc.check_schedule([(1, 9, 40)])[0]
     osc.pick_raw(tmp_path / "pick.raw", 1, segment)

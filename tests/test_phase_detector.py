@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from model.netlist import parse_subckts, top_devices
+from measure.netlist import parse_subckts, top_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "phase_detector.sp"

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model.spice_raw import RawError, read_raw, read_raw_plots
+from measure.spice_raw import RawError, read_raw, read_raw_plots
 
 DECK = """rc low-pass for the raw reader
 v1 in 0 dc 0 pulse(0 1 0 1p 1p 10u 20u) ac 1

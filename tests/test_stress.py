@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.netlist import NetlistError, top_devices
-from model.stress import StressError, stress
+from measure.netlist import NetlistError, top_devices
+from measure.stress import StressError, stress
 
 CELLS = """
 .subckt pair inp inn outp outn tail vcc vss

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import transmitter as tx
-from model.spice_raw import read_raw
+from measure.spice_raw import read_raw
 
 
 def windows(bits, width):

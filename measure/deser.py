@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.bits import BitsError, clock_edges
+from measure.bits import BitsError, clock_edges
 
 WORD_BITS = 16
 MAX_ERROR_RATE = 0.2

@@ -1,0 +1,217 @@
+`timescale 1ns / 1ps
+
+// Frequency acquisition of the ring against the 125 MHz reference. We count clk_250
+// edges over windows of reference cycles (2 edges a cycle on target), first at range 0's
+// top band to choose the range, then in a binary search of the band, then once more to
+// pick the nearer of the two bands around the target, and last in a binary search of
+// the fine code. A reference outside every band, or a fine code ending in the 8 codes
+// at either end, raises cal_fail.
+module freq_acq #(
+    parameter int BAND_WINDOW = 200,
+    parameter int FINE_WINDOW_FIRST = 250,
+    parameter int FINE_WINDOW_STEP = 50,
+    parameter int GAP = 8,
+    parameter int FINE_MARGIN = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       clk_250,
+    input  logic       rst_250_n,
+    input  logic       start,
+    input  logic       abort,
+    output logic       active,
+    output logic       ring_range,
+    output logic [4:0] band,
+    output logic [5:0] fine,
+    output logic       done,
+    output logic       cal_fail
+);
+
+    localparam int COUNT_WIDTH = 14;
+
+    typedef enum logic [2:0] {IDLE, WAIT, OPEN, COUNT, DECIDE, FINISH} state_t;
+    typedef enum logic [1:0] {PICK_RANGE, SEARCH_BAND, NEAREST_BAND, SEARCH_FINE} phase_t;
+
+    state_t state;
+    phase_t phase;
+
+    // edge count
+    logic [COUNT_WIDTH-1:0] edges;
+
+    gray_crossing #(.WIDTH(COUNT_WIDTH)) edge_crossing (
+        .clk_source        (clk_250),
+        .rst_source_n      (rst_250_n),
+        .increment         (1'b1),
+        .clk_destination   (clk),
+        .rst_destination_n (rst_n),
+        .count             (edges)
+    );
+
+    // window
+    logic [9:0]             timer;
+    logic [9:0]             window;
+    logic [COUNT_WIDTH-1:0] edges_at_open;
+    logic [COUNT_WIDTH-1:0] measured;
+    logic [COUNT_WIDTH-1:0] target;
+    logic [2:0]             bit_index;
+    logic [4:0]             band_kept;
+    logic [5:0]             fine_kept;
+    logic [COUNT_WIDTH-1:0] count_above;
+
+    assign target = COUNT_WIDTH'({window, 1'b0});
+
+    // decision helpers
+    logic                   slow_enough;
+    logic [4:0]             band_next;
+    logic [5:0]             fine_next;
+    logic [COUNT_WIDTH-1:0] below_gap;
+    logic [COUNT_WIDTH-1:0] above_gap;
+
+    assign slow_enough = measured <= target;
+    assign band_next   = slow_enough ? band : band_kept;
+    assign fine_next   = slow_enough ? fine : fine_kept;
+    assign below_gap   = target - measured;
+    assign above_gap   = count_above - target;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            phase         <= PICK_RANGE;
+            active        <= 1'b0;
+            ring_range    <= 1'b0;
+            band          <= '0;
+            fine          <= '0;
+            done          <= 1'b0;
+            cal_fail      <= 1'b0;
+            timer         <= '0;
+            window        <= '0;
+            edges_at_open <= '0;
+            measured      <= '0;
+            bit_index     <= '0;
+            band_kept     <= '0;
+            fine_kept     <= '0;
+            count_above   <= '0;
+        end else begin
+            done     <= 1'b0;
+            cal_fail <= 1'b0;
+
+            if (abort) begin
+                state  <= IDLE;
+                active <= 1'b0;
+            end else if (start) begin
+                state      <= WAIT;
+                phase      <= PICK_RANGE;
+                active     <= 1'b1;
+                ring_range <= 1'b0;
+                band       <= 5'd31;
+                fine       <= 6'd32;
+                window     <= 10'(BAND_WINDOW);
+                timer      <= 10'(GAP);
+            end else begin
+                case (state)
+                    IDLE: ;
+
+                    // ring and counter settle after a code change
+                    WAIT: begin
+                        if (timer == 10'd1) begin
+                            state <= OPEN;
+                        end
+                        timer <= timer - 1'b1;
+                    end
+
+                    OPEN: begin
+                        edges_at_open <= edges;
+                        timer         <= window;
+                        state         <= COUNT;
+                    end
+
+                    COUNT: begin
+                        if (timer == 10'd1) begin
+                            measured <= edges - edges_at_open;
+                            state    <= DECIDE;
+                        end
+                        timer <= timer - 1'b1;
+                    end
+
+                    DECIDE: begin
+                        state <= WAIT;
+                        timer <= 10'(GAP);
+
+                        case (phase)
+                            // range 1 only when range 0's top band is still slow
+                            PICK_RANGE: begin
+                                ring_range <= measured < target;
+                                band       <= 5'd16;
+                                band_kept  <= 5'd0;
+                                bit_index  <= 3'd4;
+                                phase      <= SEARCH_BAND;
+                            end
+
+                            SEARCH_BAND: begin
+                                band_kept <= band_next;
+                                if (!slow_enough) begin
+                                    count_above <= measured;
+                                end
+                                if (bit_index == 3'd0) begin
+                                    band  <= band_next;
+                                    phase <= NEAREST_BAND;
+                                end else begin
+                                    band      <= band_next | (5'd1 << (bit_index - 3'd1));
+                                    bit_index <= bit_index - 1'b1;
+                                end
+                            end
+
+                            // The last rejected trial is always the band just above the
+                            // one kept, so its count is already in count_above.
+                            NEAREST_BAND: begin
+                                if ((!ring_range && band == 5'd0 && measured > target)
+                                    || (ring_range && band == 5'd31 && measured < target)) begin
+                                    state    <= IDLE;
+                                    active   <= 1'b0;
+                                    cal_fail <= 1'b1;
+                                end else begin
+                                    if (band != 5'd31 && slow_enough && below_gap > above_gap) begin
+                                        band <= band + 1'b1;
+                                    end
+                                    fine      <= 6'd32;
+                                    fine_kept <= 6'd0;
+                                    bit_index <= 3'd5;
+                                    window    <= 10'(FINE_WINDOW_FIRST);
+                                    phase     <= SEARCH_FINE;
+                                end
+                            end
+
+                            SEARCH_FINE: begin
+                                fine_kept <= fine_next;
+                                if (bit_index == 3'd0) begin
+                                    fine  <= fine_next;
+                                    state <= FINISH;
+                                end else begin
+                                    fine      <= fine_next | (6'd1 << (bit_index - 3'd1));
+                                    bit_index <= bit_index - 1'b1;
+                                    window    <= window + 10'(FINE_WINDOW_STEP);
+                                end
+                            end
+
+                            default: ;
+                        endcase
+                    end
+
+                    // active for one more cycle, so the final fine code reaches the codes register
+                    FINISH: begin
+                        state  <= IDLE;
+                        active <= 1'b0;
+                        if (fine < 6'(FINE_MARGIN) || fine > 6'(63 - FINE_MARGIN)) begin
+                            cal_fail <= 1'b1;
+                        end else begin
+                            done <= 1'b1;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup check test signoff lane lane-short lane-step clean
+.PHONY: setup check test signoff lane lane-short lane-step powerup clean
 
 setup: $(VENV)/ready
 
@@ -44,6 +44,11 @@ STEP_CORNER ?= tt
 
 lane-step: setup
 	signoff sim benches/lane.toml lane_step --corner $(STEP_CORNER) --out build/lane_step_$(STEP_CORNER)
+
+POWERUP_CORNER ?= tt
+
+powerup: setup
+	signoff sim benches/lane.toml powerup --corner $(POWERUP_CORNER) --out build/powerup_$(POWERUP_CORNER)
 
 clean:
 	rm -rf build

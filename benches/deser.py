@@ -28,8 +28,21 @@ CLOCK_EDGE = 25e-12
 CLOCK_SOURCE_RESISTANCE = 50.0
 DATA_DELAY = 30e-12
 DATA_EDGE = 20e-12
-DATA_SWING = 0.28
 DATA_SOURCE_RESISTANCE = 280.0
+
+# The data swing is the lane's own, taken at the corner from a short run of its rate-8
+# demultiplexer on bias_gen's output 17, as in the lane. The data input is held at 1 and
+# then at 0, and each output's level is the median over the last half nanosecond of each
+# hold. The median leaves out the 15 to 30 mV kick that every clock edge puts on the
+# outputs. bias_gen drifts by about 5 % until 12 ns at ss_hot, so the holds end later.
+SWING_BIAS_OUTPUT = 17
+SWING_INPUT = 0.3
+SWING_FLIP = 14e-9
+SWING_STOP = 18e-9
+SWING_WINDOW = 0.5e-9
+SWING_RANGE = (0.1, 0.5)
+# The branch's 8 ps step with trtol=7 met a NaN in a VBIC thermal node of this run at tt.
+SWING_MAX_STEP = 4e-12
 
 # Power-up as in the lane: supplies ramp from zero in 1 ns with every node at zero.
 # The clock, data and held sources are referred to vcc and the references ramp too,
@@ -65,6 +78,9 @@ SOLVER = "klu"
 
 # A word period once the bias has settled. The branch's PMOS splitter gate overshoots on the
 # supply ramp and settles by 4 ns.
+# The power run takes 4 ps steps, because at 8 ps it met a NaN in a VBIC thermal node of a
+# level converter at 1.75 ns (tt, inside lane_long). It is short, so the cost is small.
+POWER_MAX_STEP = 4e-12
 POWER_START = 4e-9
 POWER_STOP = POWER_START + WORD_PERIOD
 # The run ends a little after the window, whose end must lie inside the last time point.
@@ -118,18 +134,22 @@ def pwl_lines(name, plus, minus, time, values):
     return [f"{name} {plus} {minus} pwl("] + points + ["+ )"]
 
 
-def deck(header, netlist, stop, max_step=MAX_STEP, method=METHOD, trtol=TRTOL, solver=SOLVER, reset=True,
+def clock_timing():
+    clock_start = CLOCK_RISE - CLOCK_EDGE / 2
+    return f"{clock_start * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p " \
+           f"{(UNIT_INTERVAL / 2 - CLOCK_EDGE) * 1e12:g}p {UNIT_INTERVAL * 1e12:g}p"
+
+
+def deck(header, netlist, stop, swing, max_step=MAX_STEP, method=METHOD, trtol=TRTOL, solver=SOLVER, reset=True,
          loads=True, raw="deser.raw"):
-    """The bench deck; without reset the chain counts from power-up, without loads the clocks drive one branch."""
+    """The bench deck with the data at swing V; without reset the chain counts from power-up,
+    without loads the clocks drive one branch."""
     corner_supplies(header)
     bit_count = int(np.ceil(stop / UNIT_INTERVAL)) + 2
     sent = np.resize(pattern(), bit_count)
-    data = nrz(sent, ui=UNIT_INTERVAL, edge=DATA_EDGE, swing=DATA_SWING, common_mode=-DATA_SWING / 2,
+    data = nrz(sent, ui=UNIT_INTERVAL, edge=DATA_EDGE, swing=swing, common_mode=-swing / 2,
                jitter_rms=0.0, delay=DATA_START)
 
-    clock_start = CLOCK_RISE - CLOCK_EDGE / 2
-    clock_timing = f"{clock_start * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p " \
-                   f"{(UNIT_INTERVAL / 2 - CLOCK_EDGE) * 1e12:g}p {UNIT_INTERVAL * 1e12:g}p"
     ramp = f"{SUPPLY_RAMP * 1e9:g}n"
     if reset:
         reset_wave = f"pwl(0 0 {ramp} {{vdd}} {RESET_END * 1e9:g}n {{vdd}} {(RESET_END + RESET_EDGE) * 1e9:g}n 0)"
@@ -154,8 +174,8 @@ def deck(header, netlist, stop, max_step=MAX_STEP, method=METHOD, trtol=TRTOL, s
         f"ib_chain vcc_aux ibias_chain {REFERENCE}",
         "",
         "* 4 GHz low-level clock from div2",
-        f"vck4p ck4p_source vcc_aux pulse(-1.14 -0.86 {clock_timing})",
-        f"vck4n ck4n_source vcc_aux pulse(-0.86 -1.14 {clock_timing})",
+        f"vck4p ck4p_source vcc_aux pulse(-1.14 -0.86 {clock_timing()})",
+        f"vck4n ck4n_source vcc_aux pulse(-0.86 -1.14 {clock_timing()})",
         f"rck4p ck4p_source ck4p {CLOCK_SOURCE_RESISTANCE:g}",
         f"rck4n ck4n_source ck4n {CLOCK_SOURCE_RESISTANCE:g}",
         "",
@@ -225,6 +245,94 @@ def clock_loads():
     return lines
 
 
+def defines(netlist, cell):
+    path = Path(netlist)
+    return path.is_file() and re.search(rf"(?im)^\.subckt\s+{cell}\s", path.read_text()) is not None
+
+
+def swing_deck(header, netlist, raw="swing.raw"):
+    """The lane's rate-8 demultiplexer on bias_gen, its data held at 1 and then at 0."""
+    outputs = ["vcc"] * 24
+    outputs[SWING_BIAS_OUTPUT] = "ibias"
+    ramp = f"{SUPPLY_RAMP * 1e9:g}n"
+    flip, flipped = f"{SWING_FLIP * 1e9:g}n", f"{(SWING_FLIP + DATA_EDGE) * 1e9:g}n"
+    low = f"{-SWING_INPUT:g}"
+    # The bench's own cell list may leave bias_gen out, so its schematic is read directly then.
+    extra = [] if defines(netlist, "bias_gen") else [f".include {ROOT / 'spice' / 'bias_gen.sp'}"]
+    return "\n".join([
+        "stream swing of the lane's demultiplexer",
+        f".include {header}",
+        f".include {netlist}",
+        *extra,
+        "",
+        f"vcc vcc 0 pwl(0 0 {ramp} {{vcc}})",
+        f"vdd vdd 0 pwl(0 0 {ramp} {{vdd}})",
+        "xbias " + " ".join(outputs) + " vcm vcc vdd 0 bias_gen",
+        "",
+        "* 4 GHz low-level clock and held high-level data, as in the lane",
+        f"vck4p ck4p_source vcc pulse(-1.14 -0.86 {clock_timing()})",
+        f"vck4n ck4n_source vcc pulse(-0.86 -1.14 {clock_timing()})",
+        f"rck4p ck4p_source ck4p {CLOCK_SOURCE_RESISTANCE:g}",
+        f"rck4n ck4n_source ck4n {CLOCK_SOURCE_RESISTANCE:g}",
+        f"vdatap dp_source vcc pwl(0 0 {flip} 0 {flipped} {low})",
+        f"vdatan dn_source vcc pwl(0 {low} {flip} {low} {flipped} 0)",
+        f"rdatap dp_source dp {DATA_SOURCE_RESISTANCE:g}",
+        f"rdatan dn_source dn {DATA_SOURCE_RESISTANCE:g}",
+        "xdemux dp dn ck4p ck4n q0p q0n q1p q1n ibias vcc 0 demux_1to2 rate=8",
+        "",
+        f".options method={METHOD} maxord=2 klu",
+        ".control",
+        "set num_threads=1",
+        "save v(q0p) v(q0n) v(q1p) v(q1n)",
+        f"tran {SWING_MAX_STEP * 1e12:g}p {SWING_STOP * 1e9:g}n 0 {SWING_MAX_STEP * 1e12:g}p uic",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settled_swing(time, outputs, flip=SWING_FLIP, stop=SWING_STOP, window=SWING_WINDOW):
+    """Smallest single-ended swing in V of the differential outputs, from their settled levels.
+
+    Each output's level is its median over the last `window` before `flip` (data 1) and
+    before `stop` (data 0). Its swing is half the difference, so ±280 mV differential gives 0.28.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise BenchError("the swing run has no usable time axis")
+    if time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the swing run stopped at {time[-1]:g} s of {stop:g} s")
+    if not outputs:
+        raise BenchError("no demultiplexer output to measure")
+    if np.count_nonzero((time >= flip - window) & (time <= flip)) < 2 \
+            or np.count_nonzero((time >= stop - window) & (time <= stop)) < 2:
+        raise BenchError("the swing windows hold too few time points")
+    # ngspice crowds its points into the kicks, so the median is taken over an even grid
+    high = np.linspace(flip - window, flip, 501)
+    low = np.linspace(stop - window, stop, 501)
+    swings = []
+    for name, output in outputs.items():
+        output = np.asarray(output, dtype=float)
+        if output.shape != time.shape or not np.all(np.isfinite(output)):
+            raise BenchError(f"demultiplexer output {name} is missing points or holds NaN")
+        swings.append((np.median(np.interp(high, time, output)) - np.median(np.interp(low, time, output))) / 2)
+    swing = min(swings)
+    if not SWING_RANGE[0] <= swing <= SWING_RANGE[1]:
+        raise BenchError(f"stream swing {swing * 1e3:.1f} mV lies outside {SWING_RANGE[0] * 1e3:g} "
+                         f"to {SWING_RANGE[1] * 1e3:g} mV")
+    return swing
+
+
+def stream_swing(header, netlist, folder):
+    """The lane's stream swing in V at the corner of header, from a short run in folder."""
+    plot = simulate(folder, "swing", swing_deck(header, netlist), SWING_STOP)
+    try:
+        outputs = {name: plot[f"v({name}p)"].real - plot[f"v({name}n)"].real for name in ("q0", "q1")}
+    except RawError as error:
+        raise BenchError(str(error)) from None
+    return settled_swing(plot["time"].real, outputs)
+
+
 # Running
 
 FAILURES = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|non-existent node|could not be simulated"
@@ -276,14 +384,16 @@ def branch_power(header, netlist, folder):
     """
     vcc, vdd = corner_supplies(header)
     stop = POWER_STOP + POWER_MARGIN
-    text = deck(header, netlist, stop, reset=False, loads=False, raw="branch_power.raw")
+    text = deck(header, netlist, stop, stream_swing(header, netlist, folder), max_step=POWER_MAX_STEP,
+                reset=False, loads=False, raw="branch_power.raw")
     plot = simulate(folder, "branch_power", text, stop)
     return powers(plot, vcc, vdd, POWER_START, POWER_STOP).branch
 
 
 def run(header, netlist, folder):
     vcc, vdd = corner_supplies(header)
-    plot = simulate(folder, "deser", deck(header, netlist, STOP), STOP)
+    swing = stream_swing(header, netlist, folder)
+    plot = simulate(folder, "deser", deck(header, netlist, STOP, swing), STOP)
 
     time = plot["time"].real
     try:
@@ -297,7 +407,7 @@ def run(header, netlist, folder):
     if len(words) < WORDS:
         raise BenchError(f"only {len(words)} words were decided, need {WORDS}")
     power = powers(plot, vcc, vdd, edges[0], edges[WORDS - 1])
-    return comparison, power
+    return comparison, power, swing
 
 
 def main():
@@ -306,12 +416,13 @@ def main():
     except KeyError as missing:
         sys.exit(f"deser: {missing} is not set; run through signoff")
     try:
-        comparison, power = run(header, netlist, folder)
+        comparison, power, swing = run(header, netlist, folder)
     except BenchError as error:
         sys.exit(f"deser: {error}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"errors = {comparison.errors}")
     print(f"bits = {comparison.bits}")
+    print(f"stream_swing_mv = {swing * 1e3:.1f}")
     print(f"branch_power_mw = {power.branch * 1e3:.3f}")
     print(f"chain_mw = {power.chain * 1e3:.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -50,6 +50,18 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def data_edges(edges, arrival, driven_end):
+    """Ring edges while data drives the loop.
+
+    After the transmitter stops the ring drifts with no transitions to hold it, so
+    the edges after the driven span say nothing about the lock.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not arrival < driven_end:
+        raise LaneError(f"the data arrive at {arrival:g} s, after they end at {driven_end:g} s")
+    return edges[(edges > arrival) & (edges <= driven_end)]
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -81,8 +93,9 @@ def run(channel, corner_name, header, netlist, folder):
     edges = bitcheck.clock_edges(time, ring)
     free_running = (edges > arrival - FREE_RUN_WINDOW) & (edges < arrival)
     figure("ring_start_error_pct", (cdr.frequency(edges[free_running]) / RING_NOMINAL - 1) * 100)
-    figure("ring_frequency_error_pct", (cdr.frequency(edges[edges > settle]) / RING_NOMINAL - 1) * 100)
-    settled = cdr.settled_ui(edges[edges > arrival], arrival)
+    tracking = data_edges(edges, arrival, waveform.stop_time + CHANNEL_DELAY[channel])
+    figure("ring_frequency_error_pct", (cdr.frequency(tracking[tracking > settle]) / RING_NOMINAL - 1) * 100)
+    settled = cdr.settled_ui(tracking, arrival)
     if settled is None:
         raise LaneError("the ring's phase is still moving at the end of the run")
     figure("cdr_settled_bit", settled)

@@ -167,11 +167,21 @@ def transient(folder, header, netlist, channel, transmitter_file, codes, stop, s
     extra holds more top-level lines, such as loads on the lane's outputs.
     """
     control = ["save " + " ".join(saved),
-               f"tran {max_step} {stop:.6g} {start:.6g} {max_step} uic",
+               f"tran {max_step} {exact(stop)} {exact(start)} {max_step} uic",
                f"write {name}.raw"]
     lines = [*extra, RING_KICK, f".option {options}"]
     plot = ngspice(folder, name, deck(header, netlist, channel, transmitter_file, codes, control, lines))
-    time = plot["time"].real
-    if time[-1] < stop * (1 - 1e-6):
-        raise LaneError(f"{name}: the run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    check_end(plot["time"].real, stop, name)
     return plot
+
+
+def exact(value):
+    """A time as ngspice should read it back, to the last bit of the float."""
+    return repr(float(value))
+
+
+def check_end(time, stop, what):
+    """Raise unless the run reached stop, which the deck carries exactly."""
+    if len(time) == 0 or time[-1] < stop * (1 - 1e-6):
+        reached = time[-1] if len(time) else 0.0
+        raise LaneError(f"{what}: the run stopped at {exact(reached)} s of {exact(stop)} s")

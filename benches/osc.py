@@ -59,6 +59,7 @@ LOAD_CELLS = ("bias_gen", "sampler", "offset_dac", "ring_osc", "osc_dac", "clk_b
 DAC_CELLS = ("bias_gen", "osc_dac")
 BLOCK_SUPPLIES = {"ring_osc": {"vcc": "vccring"}, "osc_dac": {"vdd": "vdddac"}, "clk_buf": {"vcc": "vccclk"}}
 EARLY_LATE = ("epb", "enb", "lpb", "lnb")
+KIT_DEVICES = ("npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic")
 RANGE_SWITCHES = ("xring.rng1", "xring.rng2")
 
 
@@ -120,7 +121,39 @@ def clock_instances(lane_text, netlist, cells=LOAD_CELLS):
     missing = set(cells) - {cell for _, _, cell, _ in chosen}
     if missing:
         raise OscError(f"spice/lane.sp has no instance of {sorted(missing)}")
-    return park_bias_outputs(chosen, netlist)
+    return park_bias_outputs(chosen + lane_devices(lane_text, chosen), netlist)
+
+
+def lane_devices(lane_text, chosen):
+    """Kit devices placed in the lane itself, such as the clock buffers' dummy loads.
+
+    Devices joined by nets that no block touches form one group, and a group comes along
+    only if every block net that it touches belongs to the chosen instances.
+    """
+    instances = lane_instances(lane_text)
+    devices = [entry for entry in instances if entry[2].lower() in KIT_DEVICES]
+    block_nets = {net for _, nets, cell, _ in instances if cell.lower() not in KIT_DEVICES for net in nets}
+    chosen_nets = {net for _, nets, _, _ in chosen for net in nets}
+    group = list(range(len(devices)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    owner = {}
+    for index, (_, nets, _, _) in enumerate(devices):
+        for net in nets:
+            if net in block_nets:
+                continue
+            if net in owner:
+                group[root(index)] = root(owner[net])
+            else:
+                owner[net] = index
+    outside = {}
+    for index, (_, nets, _, _) in enumerate(devices):
+        outside.setdefault(root(index), set()).update(net for net in nets if net in block_nets)
+    return [device for index, device in enumerate(devices) if outside[root(index)] <= chosen_nets]
 
 
 def park_bias_outputs(chosen, netlist):

@@ -13,6 +13,58 @@ xoscdac iin ilat band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fin
 xclki ringip ringin ckip ckin ib12 vcc vss clk_buf
 xclkq ringqp ringqn ckqp ckqn ib13 vcc vss clk_buf
 
+* each buffer's copy of the other one's load, as in the lane
+* detector clock pairs on Q, Nx=1 with m=6 lv tails as in alexander_pd
+* The reference copies the detector's own npn and lv stack on ib14, so the tails carry the
+* same current as the detector's. Its collector is on the dummy's follower to keep Vce under 1.6 V.
+xqdummy_ref qdummy_top ib14 qdummy_ref vss npn13G2 Nx=1
+xmqdummy_ref qdummy_ref qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* about 1.75 mA, Nx=4 for about the VBE of the detector latches above their clock pairs
+xqdummy_top vcc vcc qdummy_top vss npn13G2 Nx=4
+xqdummy0p qdummy_top ckqp qdummy_tail0 vss npn13G2 Nx=1
+xqdummy0n qdummy_top ckqn qdummy_tail0 vss npn13G2 Nx=1
+xmqdummy0 qdummy_tail0 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy1p qdummy_top ckqp qdummy_tail1 vss npn13G2 Nx=1
+xqdummy1n qdummy_top ckqn qdummy_tail1 vss npn13G2 Nx=1
+xmqdummy1 qdummy_tail1 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy2p qdummy_top ckqp qdummy_tail2 vss npn13G2 Nx=1
+xqdummy2n qdummy_top ckqn qdummy_tail2 vss npn13G2 Nx=1
+xmqdummy2 qdummy_tail2 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy3p qdummy_top ckqp qdummy_tail3 vss npn13G2 Nx=1
+xqdummy3n qdummy_top ckqn qdummy_tail3 vss npn13G2 Nx=1
+xmqdummy3 qdummy_tail3 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy4p qdummy_top ckqp qdummy_tail4 vss npn13G2 Nx=1
+xqdummy4n qdummy_top ckqn qdummy_tail4 vss npn13G2 Nx=1
+xmqdummy4 qdummy_tail4 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy5p qdummy_top ckqp qdummy_tail5 vss npn13G2 Nx=1
+xqdummy5n qdummy_top ckqn qdummy_tail5 vss npn13G2 Nx=1
+xmqdummy5 qdummy_tail5 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy6p qdummy_top ckqp qdummy_tail6 vss npn13G2 Nx=1
+xqdummy6n qdummy_top ckqn qdummy_tail6 vss npn13G2 Nx=1
+xmqdummy6 qdummy_tail6 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy7p qdummy_top ckqp qdummy_tail7 vss npn13G2 Nx=1
+xqdummy7n qdummy_top ckqn qdummy_tail7 vss npn13G2 Nx=1
+xmqdummy7 qdummy_tail7 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy8p qdummy_top ckqp qdummy_tail8 vss npn13G2 Nx=1
+xqdummy8n qdummy_top ckqn qdummy_tail8 vss npn13G2 Nx=1
+xmqdummy8 qdummy_tail8 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy9p qdummy_top ckqp qdummy_tail9 vss npn13G2 Nx=1
+xqdummy9n qdummy_top ckqn qdummy_tail9 vss npn13G2 Nx=1
+xmqdummy9 qdummy_tail9 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* div2's clock pairs on I, 1 mA each, 100 ohm and an lv tail of 40 units as in div2
+* Their gates share the detector dummy's reference, whose units match div2's ref_lv.
+* 2 mA, Nx=4 as above
+xidummy_top vcc vcc idummy_top vss npn13G2 Nx=4
+xidummy0p idummy_top ckip idummy_tail0 vss npn13G2 Nx=1
+xidummy0n idummy_top ckin idummy_tail0 vss npn13G2 Nx=1
+xridummy0t idummy_tail0 idummy_drain0 vss rppd w=4u l=1.3u
+xmidummy0t idummy_drain0 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=40 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xidummy1p idummy_top ckip idummy_tail1 vss npn13G2 Nx=1
+xidummy1n idummy_top ckin idummy_tail1 vss npn13G2 Nx=1
+xridummy1t idummy_tail1 idummy_drain1 vss rppd w=4u l=1.3u
+xmidummy1t idummy_drain1 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=40 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * samplers, every one with an offset DAC at code zero, the phase detector and the divider
 xsd0 samplep samplen ckip ckin d0p d0n offip offin ib4 vcc vss sampler
 xsd1 samplep samplen ckin ckip d1p d1n offbp offbn ib5 vcc vss sampler
@@ -43,7 +95,7 @@ xrdp datap samplep vss rppd w=2u l=1.8u
 xrdn datan samplen vss rppd w=2u l=1.8u
 
 * 8 GHz code at tt from the osc bench on the schematic
-.param slow=0 band=22 fine=19
+.param slow=0 band=21 fine=35
 vrange range 0 {vdd*slow}
 vb0 band0 0 {vdd*floor(band/1)-2*vdd*floor(band/2)}
 vb1 band1 0 {vdd*floor(band/2)-2*vdd*floor(band/4)}

@@ -29,6 +29,11 @@ rckn ckn0 ckn 50
 xs dp dn ckp ckn qp qn offp offn ibs vcc 0 sampler
 xd offp offn s0 s1 s2 s3 s4 sign ibd vcc vdd 0 offset_dac
 
+* The mirror inputs start near their operating point. From 0 V the 100 uA
+* sources sent the first iteration to NaN, and one mismatch sample found no
+* operating point at all.
+.nodeset v(ibs)=0.48 v(ibd)=0.43
+
 * demux_1to2 input pair
 xqm1 dmx1 qp dmt 0 npn13G2 Nx=1
 xqm2 dmx2 qn dmt 0 npn13G2 Nx=1
@@ -79,11 +84,13 @@ let age = vector(16)*0 + 99
 * sample's own tests give can end the search.
 let k = 0
 while k < 2
-  let slope[8*k] = 0.75
-  let slope[8*k + 1] = 0.8
-  let slope[8*k + 2] = 6
-  let slope[8*k + 3] = 50
-  let slope[8*k + 4] = 250
+  let slope[8*k] = 0.5
+  let slope[8*k + 1] = 0.6
+  let slope[8*k + 2] = 3
+  let slope[8*k + 3] = 15
+  let slope[8*k + 4] = 60
+  let slope[8*k + 5] = 270
+  let slope[8*k + 6] = 1150
   let k = k + 1
 end
 let mlast = vector(16)*0
@@ -212,16 +219,23 @@ while (done[0] eq 0) or (done[1] eq 0)
         end
       end
 
-* secant slopes where this test and the last are both linear
+* Secant slopes where this test and the last are both linear. A secant
+* where they are only within 60 mV replaces a typical slope but only steers,
+* because a sample's slope can be half the typical one and the Newton steps
+* would then creep up on the threshold.
       if count[j] gt 1
         let step = xnow[j] - xlast[j]
         if abs(step) gt 1e-6
           let k = 0
           while k < 8
-            if (abs(m[k]) lt linear) and (abs(mlast[8*j + k]) lt linear)
-              if (m[k] - mlast[8*j + k])/step gt 0
+            if (m[k] - mlast[8*j + k])/step gt 0
+              if (abs(m[k]) lt linear) and (abs(mlast[8*j + k]) lt linear)
                 let slope[8*j + k] = (m[k] - mlast[8*j + k])/step
                 let age[8*j + k] = 0
+              else
+                if (abs(m[k]) lt steer) and (abs(mlast[8*j + k]) lt steer) and (age[8*j + k] gt 0)
+                  let slope[8*j + k] = (m[k] - mlast[8*j + k])/step
+                end
               end
             end
             let k = k + 1
@@ -292,8 +306,11 @@ while (done[0] eq 0) or (done[1] eq 0)
             let step = longest*(2*(step gt 0) - 1)
           end
 * A probe beside a weak estimate, small enough that the next secant also
-* reaches the next depth, where the slope is about eight times larger.
+* reaches the next depth, where the slope is four to five times larger.
           let probe = linear/(16*slope[8*j + kbest])
+          if probe gt longest
+            let probe = longest
+          end
           if abs(step) lt probe
             let step = -probe*(2*(m[kbest] gt 0) - 1)
           end
@@ -307,7 +324,9 @@ while (done[0] eq 0) or (done[1] eq 0)
 * next test comes from false position on the deepest depth still unsaturated
 * at both ends, where that depth lies deeper than the Newton step's or the
 * step would land near an end. Beyond the only end known so far, the next
-* test moves out twice as far each time.
+* test moves out twice as far each time. A depth counts as unsaturated while
+* it spans less than 0.7 of what the decision spans between the ends, so the
+* test follows the master's own swing.
       if accept
         if loset[j] and (z lt lo[j] - 2e-5)
           let accept = 0
@@ -322,7 +341,7 @@ while (done[0] eq 0) or (done[1] eq 0)
           let k = 7
           let kfalse = -1
           while k ge 0
-            if (kfalse lt 0) and (mlo[8*j + k] lt 0) and (mhi[8*j + k] gt 0) and (mhi[8*j + k] - mlo[8*j + k] lt 0.4)
+            if (kfalse lt 0) and (mlo[8*j + k] lt 0) and (mhi[8*j + k] gt 0) and (mhi[8*j + k] - mlo[8*j + k] lt 0.7*(mhi[8*j + 7] - mlo[8*j + 7]))
               let kfalse = k
             end
             let k = k - 1
@@ -341,13 +360,24 @@ while (done[0] eq 0) or (done[1] eq 0)
             end
           end
         else
-          let expand[j] = 2*expand[j]
           if loset[j] and (z le lo[j])
             let z = lo[j] + expand[j]
+            let expand[j] = 2*expand[j]
           end
           if hiset[j] and (z ge hi[j])
             let z = hi[j] - expand[j]
+            let expand[j] = 2*expand[j]
           end
+        end
+      end
+
+* A bracket narrower than 0.02 mV ends the search at the next test's point.
+* The zeros of the depths short of a slope of 200 lie up to 0.1 mV from the
+* decision's, so without this end their Newton steps could keep stepping
+* over it.
+      if (accept eq 0) and loset[j] and hiset[j]
+        if hi[j] - lo[j] lt 2e-5
+          let accept = 1
         end
       end
 

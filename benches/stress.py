@@ -17,6 +17,8 @@ DATA_START = 8e-9
 CHANNEL_DELAY = 1.5e-9
 BITS = 48
 TAIL = 1e-9
+# devices listed on stderr for each figure, worst first
+RANKED = 8
 
 BRANCH = [
     "xbranch d4g0p d4g0n ck2p ck2n ck1p ck1n ck1_cmos ck250 "
@@ -35,6 +37,23 @@ def devices(netlist_path):
     return found
 
 
+def judge(found, waves):
+    """Print the worst of each figure, six decimals, with the worst devices on stderr."""
+    vce, lv, vbc = stressmeasure.device_figures(found, waves)
+    worst = {"vce_max_v": stressmeasure.worst(vce), "lv_max_v": stressmeasure.worst(lv),
+             "vbc_max_v": stressmeasure.worst(vbc)}
+
+    print(f"worst collector-emitter: {worst['vce_max_v'].device}", file=sys.stderr)
+    print(f"worst lv terminal pair: {worst['lv_max_v'].device}", file=sys.stderr)
+    print(f"worst forward base-collector: {worst['vbc_max_v'].device}", file=sys.stderr)
+    for label, figures in (("collector-emitter", vce), ("lv terminal pair", lv), ("forward base-collector", vbc)):
+        for figure in stressmeasure.ranked(figures, RANKED):
+            print(f"  {label} {figure.value:.6f} V {figure.device}", file=sys.stderr)
+
+    for name, figure in worst.items():
+        print(f"{name} = {figure.value:.6f}")
+
+
 def main():
     corner_name, header, netlist, folder = lane_run.corner()
     codes = lane_run.codes_for(corner_name)
@@ -51,12 +70,7 @@ def main():
     time = plot["time"].real
     window = time >= start
     waves = {node: plot[f"v({node})"].real[window] for node in nodes}
-    result = stressmeasure.stress(found, waves)
-
-    print(f"worst collector-emitter: {result.vce_device}", file=sys.stderr)
-    print(f"worst lv terminal pair: {result.lv_device}", file=sys.stderr)
-    print(f"vce_max_v = {result.vce_max_v:.4f}")
-    print(f"lv_max_v = {result.lv_max_v:.4f}")
+    judge(found, waves)
     print(f"devices_checked = {len(found)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -54,12 +54,13 @@ xq6_3 pcas g b vss npn13G2 Nx=1
 
 * Core mirror
 * The core units are small so that the core loop settles in about a nanosecond after power-up.
-* They run close to triode at 0.21 V source-drain, which costs 1.3% of Vbg at ss_hot but leaves Q6 0.2 V of Vce.
-xpa pa_s pg vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
+* They are W/L = 50 at the kit's shortest hv length. At W/L = 20 their gate sat so low that pcas, Q6's collector,
+* was 0.41 to 0.44 V below Q6's base. Now it is 0.14 to 0.17 V below, and the 1 ns start is no slower.
+xpa pa_s pg vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
 * core unit, 100 uA
-xpac g pcas pa_s pa_s sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
-xpb pb_s pg vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
-xpbc pg pcas pb_s pb_s sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
+xpac g pcas pa_s pa_s sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
+xpb pb_s pg vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
+xpbc pg pcas pb_s pb_s sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
 xrc pg pcas vss rppd w=1u l=8u
 * 2.1 kohm, 0.21 V between pg and pcas
 * Cascode bulks are tied to their own sources to remove the body effect, so every unit source sees exactly I * Rc.
@@ -67,8 +68,8 @@ xwpg pg vss cparasitic c=10f
 xwpcas pcas vss cparasitic c=10f
 
 * Common-mode reference
-xpv pv_s pg vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
-xpvc vcm pcas pv_s pv_s sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
+xpv pv_s pg vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
+xpvc vcm pcas pv_s pv_s sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
 xra vcm vbg vss rppd w=1u l=11.8u
 * 3.1 kohm lifts vcm from Vbg to 1.4 V
 xr1c1 vbg r1c1 vss rppd w=1u l=10.35u
@@ -77,8 +78,8 @@ xr1c3 r1c2 r1c3 vss rppd w=1u l=10.35u
 xr1c4 r1c3 vss vss rppd w=1u l=10.35u
 
 * Copy into the output line
-xpd pd_s pg vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
-xpdc mref pcas pd_s pd_s sg13_hv_pmos w=10u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.02u ps=16.02u
+xpd pd_s pg vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
+xpdc mref pcas pd_s pd_s sg13_hv_pmos w=20u l=0.4u ng=4 ad=5.10p as=5.10p pd=32.04u ps=32.04u
 xqm mref mref mref_e vss npn13G2 Nx=1
 xrm mref_e vss vss rppd w=1u l=9.4u
 * 2.5 kohm degeneration, 0.25 V, swamps the 10% Is spread of single devices
@@ -106,9 +107,9 @@ xwpcaso pcaso vss cparasitic c=20f
 
 * Core start-up
 * kick is lifted by xck when vcc ramps fast and by xrt when it ramps slowly. It drops once the sense copy passes about a quarter of its 50 uA.
-xps sense_s pg vcc vcc sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.70p as=1.70p pd=10.68u ps=10.68u
+xps sense_s pg vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2 ad=3.40p as=3.40p pd=21.36u ps=21.36u
 * half a core unit
-xpsc sense pcas sense_s sense_s sg13_hv_pmos w=5u l=0.5u ng=1 ad=1.70p as=1.70p pd=10.68u ps=10.68u
+xpsc sense pcas sense_s sense_s sg13_hv_pmos w=10u l=0.4u ng=2 ad=3.40p as=3.40p pd=21.36u ps=21.36u
 xrs sense vss vss rhigh w=0.5u l=15u
 * 48 kohm, trips near 12 uA
 xminv kick sense vss vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -4,8 +4,13 @@
 xq1 outn inp ep vss npn13G2 Nx=4
 xq2 outp inn en vss npn13G2 Nx=4
 
-* CM-shifted load, 6 mA through one VBE then 80 ohm gives 1.4 V CM
-xqshift vcc vcc top vss npn13G2 Nx=8
+* CM-shifted load, 6.4 mA through 108 ohm then 80 ohm
+* The shift is an rppd, so with the bias current set by the bandgap over rppd
+* it drops 0.65 V at every corner. The output CM is 1.5 V at ss_hot and 1.74 V
+* at ff_cold. A diode in its place left the CM 0.15 V lower at ss_hot, and the
+* input pair then saw 0.41 V of forward base-collector bias with the board
+* trace's pad swing.
+xrshift vcc top vss rppd w=12u l=4.75u
 xrlp top outp vss rppd w=4u l=0.95u
 xrln top outn vss rppd w=4u l=0.95u
 xcwop outp vss cparasitic c=4f

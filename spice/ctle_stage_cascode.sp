@@ -4,15 +4,19 @@
 xq1 cn inp ep vss npn13G2 Nx=4
 xq2 cp inn en vss npn13G2 Nx=4
 
-* Cascodes hold the pair's Vce near 0.7 V, because the pair alone would see 2.1 V at ff_cold.
+* Cascodes hold the pair's Vce near 0.9 V, because the pair alone would see 2.1 V at ff_cold.
 xq3 outn vcas cn vss npn13G2 Nx=4
 xq4 outp vcas cp vss npn13G2 Nx=4
 xcwcp cp vss cparasitic c=2f
 xcwcn cn vss cparasitic c=2f
 
-* cascode base at 0.84 vcc, 100 uA divider
-xrc1 vcc vcas vss rppd w=1u l=15.2u
-xrc2 vcas vss vss rppd w=1u l=80u
+* cascode base at 0.96 vcc, 300 uA divider
+* The cascodes draw up to 30 uA of base current. The first 100 uA divider let
+* the base sag to 0.80 vcc, and the input pair, whose bases follow the first
+* stage's output CM, then saw up to 0.42 V of forward base-collector bias.
+* At 0.96 vcc the pair stays under 0.23 V and the cascodes under 0.12 V.
+xrc1 vcc vcas vss rppd w=1u l=0.96u
+xrc2 vcas vss vss rppd w=1u l=30.9u
 xccas vcas vss cap_cmim w=20u l=20u
 
 * high-level load, 3 mA on 50 ohm

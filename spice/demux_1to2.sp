@@ -1,8 +1,10 @@
 * CML 1:2 demultiplexer, HL data over LL clock, output rate = rate/2
 .subckt demux_1to2 dp dn ckp ckn q0p q0n q1p q1n ibias vcc vss rate=8
 * rate is the input rate in GBd, each latch tail is rate * 125 uA
-.param lload = {(2240/rate-70)/257*1u}
-* load rate * 125 uA * 2240 / rate = 280 mV swing
+.param lload = {(1920/rate-70)/257*1u}
+* load rate * 125 uA * 1920 / rate = 240 mV swing
+* At 280 mV the data and hold pairs reached 0.32 V of forward base-collector
+* bias at ff_cold, from the swing and the 35 mV dip after each clock edge.
 .param ltail = {(2020/rate-70)/257*1u}
 * 125 mV on the tail resistor, emitter area rate/2 against the reference's 1
 

@@ -34,6 +34,26 @@ xconvert1 stream1p stream1n stream1 bias_convert1 vcc vdd vss level_conv
 xconvert2 stream2p stream2n stream2 bias_convert2 vcc vdd vss level_conv
 xconvert3 stream3p stream3n stream3 bias_convert3 vcc vdd vss level_conv
 
+* Wires between the stages
+* 3 fF where the first demultiplexer's outputs run to both second ones, 2 fF from each
+* second demultiplexer to its converter and from each converter to its shift register.
+xceven_p evenp vss cparasitic c=3f
+xceven_n evenn vss cparasitic c=3f
+xcodd_p oddp vss cparasitic c=3f
+xcodd_n oddn vss cparasitic c=3f
+xcstream0p stream0p vss cparasitic c=2f
+xcstream0n stream0n vss cparasitic c=2f
+xcstream1p stream1p vss cparasitic c=2f
+xcstream1n stream1n vss cparasitic c=2f
+xcstream2p stream2p vss cparasitic c=2f
+xcstream2n stream2n vss cparasitic c=2f
+xcstream3p stream3p vss cparasitic c=2f
+xcstream3n stream3n vss cparasitic c=2f
+xcstream0 stream0 vss cparasitic c=2f
+xcstream1 stream1 vss cparasitic c=2f
+xcstream2 stream2 vss cparasitic c=2f
+xcstream3 stream3 vss cparasitic c=2f
+
 * Local clock buffers
 xbufshift shift_clock ck1_cmos vdd vss sg13g2_buf_4
 xbufword word_clock ck250 vdd vss sg13g2_buf_4

@@ -109,9 +109,39 @@ xinvck1 ck1_inverted ck1_local vdd vss sg13g2_inv_1
 xcck1_cmos ck1_cmos vss cparasitic c=10f
 
 * Divide by 4, Johnson counter with synchronous reset
-* Clocked on the falling edge of ck1_local, so ck250 rises halfway between two shifts in the branches.
-xffa next_a ck1_inverted count_a vdd vss flip_flop
-xffb next_b ck1_inverted count_b vdd vss flip_flop
+* Its two flip-flops are flip_flop's circuit and sizes, clocked on the falling edge of
+* ck1_local from the two phases already here, so they need no clock inverter of their
+* own. That inverter was the worst lv pair at ff_cold (1.31998 V), because it took the
+* fast edge of xinvck1 into a light load. ck250 rises halfway between two shifts in
+* the branches.
+* counter flip-flop a, master open while ck1_local is high, slave while it is low
+xmainputn next_a ck1_local a_master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmainputp next_a ck1_inverted a_master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmamasterp a_master_inverted a_master vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xmamastern a_master_inverted a_master vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+xmakeepp a_master a_master_inverted vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmakeepn a_master a_master_inverted vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmapassn a_master_inverted ck1_inverted a_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmapassp a_master_inverted ck1_local a_slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmaoutp count_a a_slave vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xmaoutn count_a a_slave vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+xmalatchp a_slave count_a vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmalatchn a_slave count_a vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* counter flip-flop b, master open while ck1_local is high, slave while it is low
+xmbinputn next_b ck1_local b_master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmbinputp next_b ck1_inverted b_master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmbmasterp b_master_inverted b_master vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xmbmastern b_master_inverted b_master vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+xmbkeepp b_master b_master_inverted vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmbkeepn b_master b_master_inverted vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmbpassn b_master_inverted ck1_inverted b_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmbpassp b_master_inverted ck1_local b_slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmboutp count_b b_slave vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xmboutn count_b b_slave vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+xmblatchp b_slave count_b vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmblatchn b_slave count_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 xinva count_a_inverted count_a vdd vss sg13g2_inv_1
 xnora next_a rst count_b vdd vss sg13g2_nor2_1
 xnorb next_b rst count_a_inverted vdd vss sg13g2_nor2_1
@@ -124,6 +154,26 @@ xmslowan vss count_b vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=
 xmslowap vdd count_b vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmslowbn vss count_a_inverted vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmslowbp vdd count_a_inverted vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Counter wires
+* About 0.2 fF/um over each net's estimated run: 0.5 fF inside a flip-flop, 1 to 2 fF
+* between the counter's gates, 3 fF for ck1_local and rst, which cross the converter
+* and the counter.
+xcck1_local ck1_local vss cparasitic c=3f
+xcck1_inverted ck1_inverted vss cparasitic c=2f
+xcrst rst vss cparasitic c=3f
+xca_master a_master vss cparasitic c=0.5f
+xca_master_inverted a_master_inverted vss cparasitic c=0.5f
+xca_slave a_slave vss cparasitic c=0.5f
+xcb_master b_master vss cparasitic c=0.5f
+xcb_master_inverted b_master_inverted vss cparasitic c=0.5f
+xcb_slave b_slave vss cparasitic c=0.5f
+xccount_a count_a vss cparasitic c=2f
+xccount_b count_b vss cparasitic c=2f
+xccount_a_inverted count_a_inverted vss cparasitic c=1f
+xcnext_a next_a vss cparasitic c=1f
+xcnext_b next_b vss cparasitic c=1f
+
 xbufck250 ck250 count_b vdd vss sg13g2_buf_4
 xcck250 ck250 vss cparasitic c=10f
 

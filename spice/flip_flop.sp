@@ -21,6 +21,15 @@ xmoutn q slave vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p p
 xmlatchp slave q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmlatchn slave q vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
+* Wires
+* Inside the cell about 2.5 um of Metal1 a net (0.5 fF), clock_inverted 1 fF because
+* it reaches all four transmission gates, and q 1 fF for the run to the next cell.
+xcclock_inverted clock_inverted vss cparasitic c=1f
+xcmaster master vss cparasitic c=0.5f
+xcmaster_inverted master_inverted vss cparasitic c=0.5f
+xcslave slave vss cparasitic c=0.5f
+xcq q vss cparasitic c=1f
+
 * Sizes are set by the 1.32 V terminal limit at ff_cold, where vdd is 1.26 V.
 * The transmission gates are narrow because each leaves its channel charge on master or slave
 * as it opens, and the weak keepers let that kick stay. At 0.15 and 0.3 um it stays under 56 mV at ff_cold.

@@ -47,6 +47,64 @@ xoscdac iin ilat band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fin
 xclki ringip ringin ckip ckin ib12 vcc vss clk_buf
 xclkq ringqp ringqn ckqp ckqn ib13 vcc vss clk_buf
 
+* clock loads balanced between I and Q
+* The detector's ten latch clock pairs load ckip and div2's two load ckqp, which put the
+* samplers' I and Q 4 degrees apart at tt. Each buffer therefore also carries a copy of
+* the other one's load: the detector's clock pairs on Q and div2's on I. Their collectors
+* go to a follower with its base at vcc, which holds them at 1.67 V at tt, where the real
+* ones average 1.68 to 1.75 V.
+
+* detector clock pairs on Q, Nx=1 with m=6 lv tails as in alexander_pd
+* The reference copies the detector's own npn and lv stack on ib14, so the tails carry the
+* same current as the detector's. Its collector is on the dummy's follower to keep Vce under 1.6 V.
+xqdummy_ref qdummy_top ib14 qdummy_ref vss npn13G2 Nx=1
+xmqdummy_ref qdummy_ref qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* about 1.75 mA, Nx=4 for about the VBE of the detector latches above their clock pairs
+xqdummy_top vcc vcc qdummy_top vss npn13G2 Nx=4
+xqdummy0p qdummy_top ckqp qdummy_tail0 vss npn13G2 Nx=1
+xqdummy0n qdummy_top ckqn qdummy_tail0 vss npn13G2 Nx=1
+xmqdummy0 qdummy_tail0 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy1p qdummy_top ckqp qdummy_tail1 vss npn13G2 Nx=1
+xqdummy1n qdummy_top ckqn qdummy_tail1 vss npn13G2 Nx=1
+xmqdummy1 qdummy_tail1 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy2p qdummy_top ckqp qdummy_tail2 vss npn13G2 Nx=1
+xqdummy2n qdummy_top ckqn qdummy_tail2 vss npn13G2 Nx=1
+xmqdummy2 qdummy_tail2 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy3p qdummy_top ckqp qdummy_tail3 vss npn13G2 Nx=1
+xqdummy3n qdummy_top ckqn qdummy_tail3 vss npn13G2 Nx=1
+xmqdummy3 qdummy_tail3 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy4p qdummy_top ckqp qdummy_tail4 vss npn13G2 Nx=1
+xqdummy4n qdummy_top ckqn qdummy_tail4 vss npn13G2 Nx=1
+xmqdummy4 qdummy_tail4 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy5p qdummy_top ckqp qdummy_tail5 vss npn13G2 Nx=1
+xqdummy5n qdummy_top ckqn qdummy_tail5 vss npn13G2 Nx=1
+xmqdummy5 qdummy_tail5 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy6p qdummy_top ckqp qdummy_tail6 vss npn13G2 Nx=1
+xqdummy6n qdummy_top ckqn qdummy_tail6 vss npn13G2 Nx=1
+xmqdummy6 qdummy_tail6 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy7p qdummy_top ckqp qdummy_tail7 vss npn13G2 Nx=1
+xqdummy7n qdummy_top ckqn qdummy_tail7 vss npn13G2 Nx=1
+xmqdummy7 qdummy_tail7 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy8p qdummy_top ckqp qdummy_tail8 vss npn13G2 Nx=1
+xqdummy8n qdummy_top ckqn qdummy_tail8 vss npn13G2 Nx=1
+xmqdummy8 qdummy_tail8 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqdummy9p qdummy_top ckqp qdummy_tail9 vss npn13G2 Nx=1
+xqdummy9n qdummy_top ckqn qdummy_tail9 vss npn13G2 Nx=1
+xmqdummy9 qdummy_tail9 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* div2's clock pairs on I, 1 mA each, 100 ohm and an lv tail of 40 units as in div2
+* Their gates share the detector dummy's reference, whose units match div2's ref_lv.
+* 2 mA, Nx=4 as above
+xidummy_top vcc vcc idummy_top vss npn13G2 Nx=4
+xidummy0p idummy_top ckip idummy_tail0 vss npn13G2 Nx=1
+xidummy0n idummy_top ckin idummy_tail0 vss npn13G2 Nx=1
+xridummy0t idummy_tail0 idummy_drain0 vss rppd w=4u l=1.3u
+xmidummy0t idummy_drain0 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=40 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xidummy1p idummy_top ckip idummy_tail1 vss npn13G2 Nx=1
+xidummy1n idummy_top ckin idummy_tail1 vss npn13G2 Nx=1
+xridummy1t idummy_tail1 idummy_drain1 vss rppd w=4u l=1.3u
+xmidummy1t idummy_drain1 qdummy_ref vss vss sg13_lv_nmos w=2u l=0.5u m=40 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * clock recovery
 xpd d0p d0n e0p e0n d1p d1n e1p e1n ckip ckin earlyp earlyn latep laten ib14 vcc vss alexander_pd
 * prop_path takes its reference from the ring, so the step follows the band

@@ -2,20 +2,28 @@
 .subckt prop_path earlyp earlyn latep laten upp upn ibias vcc vss
 
 * input followers, about 115 uA each into 13 kohm
+* The pair's bases take a tap at 0.85 of each follower load, so the tail drains
+* sit 0.25 V lower, under the 1.0 V allowed for an lv drain below an HBT. From the
+* follower emitters they reached 1.04 V at ss_hot. The pair still sees 0.17 V of
+* the detector's 0.2 V swing, which steers 99 % of its tail at ss_hot.
 xqf1 vcc earlyp ep vss npn13G2 Nx=1
 xqf2 vcc earlyn en vss npn13G2 Nx=1
 xqf3 vcc latep lp vss npn13G2 Nx=1
 xqf4 vcc laten ln vss npn13G2 Nx=1
-xrf1 ep vss vss rppd w=1u l=50u
-xrf2 en vss vss rppd w=1u l=50u
-xrf3 lp vss vss rppd w=1u l=50u
-xrf4 ln vss vss rppd w=1u l=50u
+xrf1 ep ept vss rppd w=1u l=7.5u
+xrf2 en ent vss rppd w=1u l=7.5u
+xrf3 lp lpt vss rppd w=1u l=7.5u
+xrf4 ln lnt vss rppd w=1u l=7.5u
+xrt1 ept vss vss rppd w=1u l=42.5u
+xrt2 ent vss vss rppd w=1u l=42.5u
+xrt3 lpt vss vss rppd w=1u l=42.5u
+xrt4 lnt vss vss rppd w=1u l=42.5u
 
 * early sends its current to upn (slower), late to upp (faster)
-xq1 upn ep te vss npn13G2 Nx=1
-xq2 upp en te vss npn13G2 Nx=1
-xq3 upp lp tl vss npn13G2 Nx=1
-xq4 upn ln tl vss npn13G2 Nx=1
+xq1 upn ept te vss npn13G2 Nx=1
+xq2 upp ent te vss npn13G2 Nx=1
+xq3 upp lpt tl vss npn13G2 Nx=1
+xq4 upn lnt tl vss npn13G2 Nx=1
 
 * wires
 xw1 ep vss cparasitic c=2f
@@ -24,6 +32,10 @@ xw3 lp vss cparasitic c=2f
 xw4 ln vss cparasitic c=2f
 xw5 upp vss cparasitic c=3f
 xw6 upn vss cparasitic c=3f
+xw7 ept vss cparasitic c=1f
+xw8 ent vss cparasitic c=1f
+xw9 lpt vss cparasitic c=1f
+xw10 lnt vss cparasitic c=1f
 
 * tails, a tenth of the reference each, so the step tracks the band current
 * Half-micron devices, because the neutral share that upp feeds into the ring's

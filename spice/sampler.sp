@@ -1,11 +1,15 @@
 * HBT master-slave data and edge sampler
 .subckt sampler dp dn ckp ckn qp qn offp offn ibias vcc vss
 
-* master loads, 158 ohm for about 280 mV at 1.8 mA
-* 4 um wide, because 10% on one load moves the threshold 20 mV and the
-* narrow resistor's spread was the second largest term of the offset.
-xrlm1 vcc mn vss rppd w=4u l=2.16u
-xrlm2 vcc mp vss rppd w=4u l=2.16u
+* master loads, 105 ohm
+* A load carries the 1.8 mA tail and both 100 uA DAC bleeds, so 158 ohm
+* swung 0.32 V static and 0.43 V after each clock edge, and the latch and
+* input devices saw that as forward base-collector bias. At 105 ohm they stay
+* under 0.28 V in the stress run at every corner.
+* 6 um wide, because 10% on one load moves the threshold and the narrow
+* resistor's spread was the second largest term of the offset.
+xrlm1 vcc mn vss rppd w=6u l=2.16u
+xrlm2 vcc mp vss rppd w=6u l=2.16u
 
 * master input pair, emitters are the offset ports
 * The offset current is sunk at the emitters, not at the tail, because a
@@ -44,9 +48,10 @@ xq4d mp mn lm vss npn13G2 Nx=1
 xq5 tm ckn ta vss npn13G2 Nx=2
 xq6 lm ckp ta vss npn13G2 Nx=2
 
-* slave loads, 170 ohm for 275 mV at 1.6 mA
-xrls1 vcc qn vss rppd w=2u l=1.09u
-xrls2 vcc qp vss rppd w=2u l=1.09u
+* slave loads, 120 ohm for 190 mV at 1.6 mA
+* At 170 ohm the slave latch reached 0.39 V of forward base-collector bias.
+xrls1 vcc qn vss rppd w=2u l=0.66u
+xrls2 vcc qp vss rppd w=2u l=0.66u
 
 * slave input pair and latch
 xq9 qn mp es vss npn13G2 Nx=1
@@ -66,8 +71,16 @@ xq14 ls ckn ts vss npn13G2 Nx=2
 
 * tails from 25 uA units, 1.8 mA for the master and 1.6 mA for the slave
 xmbias ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmta ta ibias vss vss sg13_lv_nmos w=2u l=0.5u m=72 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmts ts ibias vss vss sg13_lv_nmos w=2u l=0.5u m=64 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmta tad ibias vss vss sg13_lv_nmos w=2u l=0.5u m=72 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmts tsd ibias vss vss sg13_lv_nmos w=2u l=0.5u m=64 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* 100 ohm between each clock pair and its tail drains
+* The mirror drains carry about 100 fF. Straight on the clock-pair emitters,
+* that charge was drawn back through the latch after every clock crossing,
+* 2 mA on top of the tail for about 10 ps, and it set the worst dip of the
+* master and slave nodes. The drains keep at least 0.47 V.
+xrta ta tad vss rppd w=6u l=2.05u
+xrts ts tsd vss rppd w=6u l=2.05u
 
 * wiring
 xcp1 mn vss cparasitic c=3f
@@ -82,4 +95,6 @@ xcp9 ls vss cparasitic c=2f
 xcp10 ta vss cparasitic c=2f
 xcp11 tm vss cparasitic c=2f
 xcp12 ts vss cparasitic c=2f
+xcp13 tad vss cparasitic c=1f
+xcp14 tsd vss cparasitic c=1f
 .ends sampler

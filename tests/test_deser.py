@@ -4,7 +4,9 @@ import stat
 import numpy as np
 import pytest
 
-from benches.deser import BenchError, branch_power, corner_supplies, deck, main, pattern, simulate
+import benches.deser as bench
+from benches.deser import (BenchError, branch_power, corner_supplies, deck, main, pattern, settled_swing, simulate,
+                           stream_swing, swing_deck)
 from measure.deser import DeserError, compare_periodic, compare_words, decide_words, supply_power
 from model.transmitter import prbs7
 
@@ -160,13 +162,87 @@ def test_idle_line_agrees_with_the_pattern():
 
 def test_deck_powers_up_like_the_lane(tmp_path):
     header = write_header(tmp_path)
-    text = deck(header, tmp_path / "cells.spice", 10e-9)
+    text = deck(header, tmp_path / "cells.spice", 10e-9, 0.25)
     assert "vcc_branch vcc_branch 0 pwl(0 0 1n {vcc})" in text
     assert "tran 8p 10.0000n 0 8p uic" in text
     assert ".nodeset" not in text
     assert "method=gear" in text
     assert text.count("demux_1to2 rate=4") == 3 and text.count("demux_1to2 rate=2") == 6
-    assert "demux_1to2" not in deck(header, tmp_path / "cells.spice", 10e-9, loads=False)
+    assert "demux_1to2" not in deck(header, tmp_path / "cells.spice", 10e-9, 0.25, loads=False)
+
+
+@pytest.mark.parametrize("swing", [0.2, 0.28])
+def test_data_takes_the_given_swing(tmp_path, swing):
+    text = deck(write_header(tmp_path), tmp_path / "cells.spice", 10e-9, swing)
+    levels = [float(line.split()[2]) for line in text.splitlines()
+              if line.startswith("+ ") and line.split()[1].endswith("p") and len(line.split()) == 3]
+    assert max(levels) == pytest.approx(0.0)
+    assert min(levels) == pytest.approx(-swing)
+
+
+def test_swing_deck_runs_the_lane_demultiplexer_on_its_bias(tmp_path):
+    text = swing_deck(write_header(tmp_path), tmp_path / "cells.spice")
+    bias = next(line for line in text.splitlines() if line.startswith("xbias")).split()
+    assert bias[1 + 17] == "ibias" and bias[1:25].count("ibias") == 1
+    assert "demux_1to2 rate=8" in text
+    assert "bias_gen.sp" in text
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias_gen a b\n.ends\n")
+    assert "bias_gen.sp" not in swing_deck(write_header(tmp_path), netlist)
+
+
+# stream swing
+
+def held_outputs(high, low, ripple=0.0, stop=bench.SWING_STOP):
+    """Differential outputs at +high before the flip and -low after it, with short kicks."""
+    time = np.arange(0.0, stop + 1e-15, 4e-12)
+    level = np.where(time <= bench.SWING_FLIP, high, -low)
+    kick = ((time % 125e-12) < 20e-12) * ripple
+    return time, level - kick
+
+
+def test_swing_of_known_levels():
+    time, wave = held_outputs(0.25, 0.25, ripple=0.03)
+    assert settled_swing(time, {"q0": wave}) == pytest.approx(0.25, abs=1e-9)
+
+
+def test_swing_is_half_the_differential_step():
+    time, wave = held_outputs(0.20, 0.24)
+    assert settled_swing(time, {"q0": wave}) == pytest.approx(0.22)
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.28), (0.28, 0.2)])
+def test_swing_takes_the_smaller_output_in_either_order(order):
+    time, first = held_outputs(order[0], order[0])
+    _, second = held_outputs(order[1], order[1])
+    assert settled_swing(time, {"q0": first, "q1": second}) == pytest.approx(0.2)
+
+
+def test_swing_with_the_outputs_reversed_fails():
+    time, wave = held_outputs(0.25, 0.25)
+    with pytest.raises(BenchError, match="outside"):
+        settled_swing(time, {"q0": -wave})
+
+
+def test_swing_of_a_short_or_broken_run_fails():
+    time, wave = held_outputs(0.25, 0.25, stop=bench.SWING_FLIP + 1e-9)
+    with pytest.raises(BenchError, match="stopped"):
+        settled_swing(time, {"q0": wave})
+    time, wave = held_outputs(0.25, 0.25)
+    broken = wave.copy()
+    broken[100] = np.nan
+    with pytest.raises(BenchError, match="NaN"):
+        settled_swing(time, {"q0": broken})
+    with pytest.raises(BenchError, match="missing"):
+        settled_swing(time, {"q0": wave[:-5]})
+    with pytest.raises(BenchError, match="no demultiplexer"):
+        settled_swing(time, {})
+
+
+def test_stream_swing_fails_with_its_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
+    with pytest.raises(BenchError):
+        stream_swing(write_header(tmp_path), tmp_path / "cells.spice", tmp_path)
 
 
 def test_corner_supplies_read_from_the_header(tmp_path):
@@ -235,6 +311,7 @@ def test_branch_power_of_a_known_current(tmp_path, monkeypatch):
     raw = tmp_path / "known.raw"
     raw.write_text(raw_text(columns))
     header = write_header(tmp_path, vcc=2.375, vdd=1.14)
+    monkeypatch.setattr(bench, "stream_swing", lambda *arguments: 0.25)
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Note: Simulation executed from .control section", raw))
     assert branch_power(header, tmp_path / "cells.spice", tmp_path) == pytest.approx(2.375 * 4e-3 + 1.14 * 2e-3)
 
@@ -253,6 +330,7 @@ def test_branch_power_fails_on_a_short_run(tmp_path, monkeypatch):
     raw = tmp_path / "short.raw"
     raw.write_text(raw_text(columns))
     header = write_header(tmp_path)
+    monkeypatch.setattr(bench, "stream_swing", lambda *arguments: 0.25)
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Note: Simulation executed from .control section", raw))
     with pytest.raises(BenchError, match="stopped"):
         branch_power(header, tmp_path / "cells.spice", tmp_path)

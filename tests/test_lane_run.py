@@ -105,3 +105,30 @@ def test_long_run_step_is_finer_only_at_ff_cold():
     assert lane_run.long_run_max_step("ff_cold") == "2.5p"
     assert lane_run.long_run_max_step("tt") == lane_run.MAX_STEP == "3p"
     assert lane_run.long_run_max_step("ss_hot") == "3p"
+
+
+def rc_deck(header, netlist, channel, transmitter_file, codes, control, extra=()):
+    return "\n".join(["rc stand-in for the lane", "v1 a 0 pulse(0 1 0 10p 10p 1n 2n)",
+                      "r1 a b 1k", "c1 b 0 10f",
+                      ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
+
+
+def test_stop_time_that_is_not_round_is_reached(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_run, "deck", rc_deck)
+    monkeypatch.setattr(lane_run, "RING_KICK", "")
+    # six digits would write 3.21234e-09, 1.5 ppm short of this stop
+    stop = 3.2123449e-9
+    assert float(f"{stop:.6g}") < stop * (1 - 1e-6)
+    plot = lane_run.transient(tmp_path, "h", "n", "board", "tx", {}, stop, ["v(b)"], max_step="10p",
+                              options="method=trap")
+    assert plot["time"].real[-1] == pytest.approx(stop, rel=1e-12)
+    assert f"tran 10p {stop!r} 0.0 10p uic" in (tmp_path / "lane.sp").read_text()
+
+
+def test_run_short_of_its_stop_fails():
+    stop = 3.2123456789012345e-9
+    lane_run.check_end([0.0, stop], stop, "lane")
+    with pytest.raises(LaneError, match="stopped at"):
+        lane_run.check_end([0.0, stop * (1 - 2e-6)], stop, "lane")
+    with pytest.raises(LaneError, match="stopped at"):
+        lane_run.check_end([], stop, "lane")

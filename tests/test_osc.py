@@ -335,6 +335,28 @@ def test_clock_instances_fail_on_a_missing_cell():
         osc.clock_instances(LANE, NETLIST, ("ring_osc", "div2"))
 
 
+LANE_WITH_DUMMIES = LANE.replace(".ends lane", """xdummy_top vcc vcc dummy_top vss npn13G2 Nx=4
+xdummy_pair dummy_top upp dummy_tail vss npn13G2 Nx=1
+xdummy_tail dummy_tail ib1 vss vss sg13_lv_nmos w=2u l=0.5u m=6
+xfront_load c vss cparasitic c=2f
+.ends lane""")
+
+
+def test_lane_devices_come_with_the_blocks_they_load():
+    chosen = osc.clock_instances(LANE_WITH_DUMMIES, NETLIST, ("bias_gen", "prop_path"))
+    names = [name for name, _, _, _ in chosen]
+    assert names == ["xbias", "xprop", "xdummy_top", "xdummy_pair", "xdummy_tail"]
+    nets = dict((name, nets) for name, nets, _, _ in chosen)
+    assert nets["xbias"][:2] == ["vcc", "ib1"]
+
+
+def test_lane_devices_stay_out_when_one_net_is_missing():
+    # the dummy's group touches upp, which neither block brings
+    chosen = osc.clock_instances(LANE_WITH_DUMMIES, NETLIST, ("bias_gen", "osc_dac"))
+    names = [name for name, _, _, _ in chosen]
+    assert names == ["xbias", "xoscdac"]
+
+
 def test_junctions_name_base_and_collector():
     chosen = osc.clock_instances(LANE, NETLIST, ("ring_osc", "osc_dac"))
     found = osc.junctions(NETLIST, chosen, ("ring_osc", "osc_dac"))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.netlist import NetlistError, top_devices
-from measure.stress import StressError, stress
+from measure.stress import StressError, device_figures, ranked, stress
 
 CELLS = """
 .subckt pair inp inn outp outn tail vcc vss
@@ -30,10 +30,10 @@ def test_flatten_names_nodes_as_ngspice():
     assert found["xdut.xsink.xm1"].nodes == ["xdut.mid", "bias", "0", "0"]
 
 
-def waves(collector_p=2.4, collector_n=2.2, mid=0.8, bias=0.6):
+def waves(collector_p=2.4, collector_n=2.2, mid=0.8, bias=0.6, base_p=1.6, base_n=1.6):
     samples = 5
     return {
-        "a": np.full(samples, 1.6), "b": np.full(samples, 1.6),
+        "a": np.array([1.6, 1.6, 1.6, base_p, 1.6]), "b": np.array([1.6, 1.6, 1.6, 1.6, base_n]),
         "c": np.array([2.0, collector_p, 2.0, 2.0, 2.0]),
         "d": np.array([2.0, 2.0, collector_n, 2.0, 2.0]),
         "xdut.mid": np.full(samples, mid), "bias": np.full(samples, bias),
@@ -72,3 +72,41 @@ def test_empty_waves_fail():
 def test_unknown_model_fails():
     with pytest.raises(NetlistError):
         top_devices(CELLS, ["xdut a b c d bias vcc 0 nosuchcell"])
+
+
+def test_forward_vbc_known_answer_either_side():
+    # Bases at 1.6 V under collectors at 2.0 V are 0.4 V reverse. A base lifted
+    # to 2.25 V is 0.25 V forward, and the other device stays reverse.
+    first = stress(devices(), waves(base_p=2.25, base_n=1.9))
+    assert first.vbc_max_v == pytest.approx(0.25)
+    assert first.vbc_device == "xdut.xpair.xq1"
+    second = stress(devices(), waves(base_p=1.9, base_n=2.25))
+    assert second.vbc_max_v == pytest.approx(0.25)
+    assert second.vbc_device == "xdut.xpair.xq2"
+
+
+def test_reverse_vbc_stays_negative():
+    # Collectors at least 0.4 V above their bases: a swapped sign would read +0.8.
+    result = stress(devices(), waves())
+    assert result.vbc_max_v == pytest.approx(-0.4)
+
+
+def test_ranked_lists_worst_first():
+    vce, lv, vbc = device_figures(devices(), waves(base_p=2.1, base_n=2.3))
+    assert [figure.device for figure in ranked(vbc, 2)] == ["xdut.xpair.xq2", "xdut.xpair.xq1"]
+    assert ranked(vbc, 1)[0].value == pytest.approx(0.3)
+    assert len(lv) == 1 and len(vce) == 2
+
+
+def test_nan_waveform_fails():
+    garbled = waves()
+    garbled["c"][3] = np.nan
+    with pytest.raises(StressError, match="not finite"):
+        stress(devices(), garbled)
+
+
+def test_short_waveform_fails():
+    garbled = waves()
+    garbled["xdut.mid"] = garbled["xdut.mid"][:3]
+    with pytest.raises(StressError, match="xdut.mid"):
+        stress(devices(), garbled)

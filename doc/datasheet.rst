@@ -216,6 +216,15 @@ Lane
 
 ``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 8 ns. It counts a 400-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The ring's codes come from the ``osc`` bench at each corner (``benches/lane_codes.toml``), because the logic that will find them is not built yet.
 
+The lane figures below are schematic and come from codes found by block sweeps. The specification binds the lane rows to the extracted buffer and to codes that the logic found on the model, so these rows are met on schematic with block-sweep codes only.
+
+The figures are defined as follows:
+
+- The transmitter's 25 ps edge runs from 0 to 100 % of the swing, as a straight ramp centred on the UI boundary.
+- The eye height is the inner eye at the best sampling phase. The differential sampler input is folded on the UI boundaries after the preamble, each UI is classed by the bit that was sent, and the height is the smallest one less the largest zero at the phase where that difference is largest.
+- The eye width is the span, in UI, over which every one stays above 0 V and every zero below it.
+- Errors and bits are counted at the four streams after the preamble, in the lane's stream order.
+
 .. list-table::
    :header-rows: 1
 
@@ -376,9 +385,247 @@ Codes
 Control logic
 -------------
 
-The control logic is not built yet. Its sequence must keep these rules, which came out of reviewing the plan:
+The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with ``rx_ctrl`` at its top. After a start the sequencer holds the divider chain in reset for 256 ``clk_ref`` cycles (2 µs) of bias settling, then runs frequency acquisition, lock, the vertical search and done. Every step has its own watchdog (acquisition and lock 8192 cycles, search 65536), and a step that overruns raises ``timeout`` and records itself in the status register.
 
-- The lock step moves to the next CTLE code after each settled attempt that shows errors, and raises its time-out only after every code has failed, within the 50 µs acquisition limit.
-- Each data sampler has its own offset code. The vertical search scans one sampler at a time with the other held, centres each on its own span, and ranks CTLE codes by the narrower of the two spans.
-- After every offset step, including the return to zero, words are discarded for the DAC settling time plus the sampler-to-checker and clock-crossing latency, and the error count is cleared before 1024 bits are counted.
-- Frequency acquisition chooses ``range`` as well as the band, because the ``osc`` bench puts 8 GHz in the fast range at ss_hot and in the slow range at tt and ff_cold.
+Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. One 200-cycle window at range 0, band 31 and fine 32 picks the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3760 cycles (30 µs) in all. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
+
+The PRBS checker is self-synchronising on the 128-bit word, for PRBS7 or PRBS31. It is in sync after 8 clean words and drops out on a constant word or more than 16 mismatches in a word. A flipped bit reads as three mismatches, and a constant word as 128. Lock needs sync, 64 clean words in a row with 32 to 96 ones each, and early or late on at least 13 of 128 samples, within a 128-cycle settled attempt. An attempt with errors moves the CTLE code on, and the lock time-out is raised only after all 16 codes have failed.
+
+The vertical search settles 8 cycles (1000 UI) with the integral path live after each CTLE code, then scans each data sampler's offset outward from zero with the other held. After every offset step it discards 16 cycles, then counts 8 words (1024 bits) with the integral path frozen. A point costs about 29 cycles. Codes are ranked by the narrower of the two error-free spans, the middle of a run of codes saturated at ±20 is taken on a tie, and each offset is centred on its own span. Where even offset 0 gives errors at every code the search still ends in done on the middle code, with spans of zero in register 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - clock
+     - function
+   * - ``clk_ref``
+     - in
+     - 1
+     -
+     - 125 MHz reference
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous
+     - reset, asserted at once and released through two flip-flops in each domain
+   * - ``clk_250``
+     - in
+     - 1
+     -
+     - word clock from the divider chain, the ring divided by 32
+   * - ``data_250``
+     - in
+     - 64
+     - ``clk_250``
+     - branch k in bits 16k+15 to 16k, its ``q0`` in bit 16k
+   * - ``early``, ``late``
+     - in
+     - 1 each
+     - asynchronous
+     - ``el_latch`` outputs after level conversion, two-flop synchronisers
+   * - ``reg_write``, ``reg_address``, ``reg_write_data``
+     - in
+     - 1, 4, 32
+     - ``clk_ref``
+     - register write
+   * - ``reg_read_data``
+     - out
+     - 32
+     - ``clk_ref``
+     - register read of ``reg_address``
+   * - ``ring_range``, ``ring_band``, ``ring_fine``
+     - out
+     - 1, 5, 6
+     - ``clk_ref``
+     - ring codes
+   * - ``ctle_code``
+     - out
+     - 4
+     - ``clk_ref``
+     - CTLE code of both stages
+   * - ``offset_i``, ``offset_ib``
+     - out
+     - 6 each
+     - ``clk_ref``
+     - data-sampler offsets, bit 5 the sign
+   * - ``deser_reset``
+     - out
+     - 1
+     - ``clk_ref``
+     - divider chain reset, high in reset and during bias settling
+   * - ``word``, ``word_valid``
+     - out
+     - 128, 1
+     - ``clk_250``
+     - 128-bit word in time order, bit 0 the earliest, valid one cycle in two
+   * - ``done``, ``timeout``, ``cal_fail``, ``locked``
+     - out
+     - 1 each
+     - ``clk_ref``
+     - status
+
+The final demultiplexer puts the four branches' bits back in time order. In slots 4m to 4m+3 of the 64 bits it takes bit m of branches 1, 0, 3 and 2, the lane's stream order. The 128-bit word runs on ``clk_250`` with ``word_valid`` as its enable, so the logic has no generated clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - access
+     - fields
+   * - 0
+     - control
+     - RW
+     - [0] start (reads 0), [1] channel (0 board trace, 1 package route), [2] PRBS31, [3] use_profile (start from the channel's stored codes, skip training)
+   * - 1
+     - status
+     - R
+     - [0] done, [1] timeout, [2] cal_fail, [3] locked, [4] checker in sync, [7:5] step (0 idle, 1 bias settle, 2 acquisition, 3 lock, 4 search, 5 done, 6 failed), [15:8] the step that timed out
+   * - 2
+     - codes
+     - RW
+     - [0] range, [5:1] band, [11:6] fine, [15:12] CTLE, [21:16] offset_i, [27:22] offset_ib. Reset value range 0, band 16, fine 32, CTLE 8, offsets 0. Written while idle, they are the codes the ring starts from.
+   * - 3
+     - error_count
+     - R
+     - checker mismatches since the last start or clear, saturating
+   * - 4
+     - word_count
+     - R
+     - words checked since the last start or clear, saturating
+   * - 5, 6
+     - profile_board, profile_package
+     - RW
+     - each channel's codes, laid out as register 2, written by training at done
+   * - 7
+     - clear
+     - W
+     - [0] clears registers 3 and 4
+   * - 8
+     - search_span
+     - R
+     - [7:0] I span, [15:8] IB span of the chosen code, in offset steps (41 when both sides reach ±20)
+   * - 9
+     - span_select
+     - RW
+     - [3:0] the CTLE code shown in register 10
+   * - 10
+     - span_table
+     - R
+     - for that code [7:0] I span, [15:8] IB span, [21:16] I centre, [27:22] IB centre
+   * - 11
+     - acquisition
+     - R
+     - [15:0] ``clk_ref`` cycles from the start of acquisition to lock, [20:16] lock attempts
+
+yosys synthesises ``rx_ctrl`` to 8121 generic cells, 1782 of them flip-flops (development run). The module tests (``tests/test_rtl_modules.py``) run each module in Icarus with cocotb, lint the design in Verilator and synthesise it in yosys.
+
+Logic bench
+-----------
+
+The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around the lane model, with the committed tt parameter set (``tests/cases/model_parameters_tt.json``, written by ``benches/model_blocks.py``). Each ``clk_ref`` cycle the model advances 8 ns on the codes at the logic's pins, and its ``clk_250`` edges, ``data_250`` words and early and late drive the logic. For the search cases the testbench maps CTLE codes onto chosen real codes and sets each sampler's pass window, so every chosen code, span and centre has a known answer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what must hold
+   * - reset
+     - no X or Z on any output in reset and for 16 cycles after it
+   * - cold start, board trace
+     - done and locked, ``deser_reset`` high only in bias settling, the channel's profile equal to the live codes and the other untouched, no errors over 96 words, the ring within 0.2 % of 8 GHz
+   * - cold start, package route, every span saturated
+     - as above, code 7 or 8 chosen, both spans at least 40
+   * - PRBS31
+     - trained, checker in sync, the expected code
+   * - stored profile
+     - locked on the profile without acquisition or search
+   * - no data (noise only, offsets of +10 and -10 mV)
+     - ``timeout`` in the lock step, never locked or done
+   * - ring too slow, ring too fast
+     - ``cal_fail`` and the failed step, never locked
+   * - best code after a closed-eye code
+     - the open code after the most closed one is chosen
+   * - lock retry
+     - lock moves on from two closed codes without a time-out
+   * - samplers offset +10 and -10 mV
+     - each offset centred on its own span
+   * - errors in the pipeline after an offset step
+     - the span is that of the pass window, with errors reaching the checker 8 words late
+
+The bench ran 14 tests with 0 failures and 0 unknown outputs in 410 CPU s (development run). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail.
+
+Lane model
+----------
+
+The model in ``model/`` decides the lane bit by bit. The sampler input is a sum of pulse responses, one a bit, with each edge shifted to first order by the transmitter's random jitter, plus noise. The pulse comes from an inverse FFT of the transmitter's 800 mVppd bit with 25 ps edges through the front end (channel ladder, pads, termination and both CTLE stages) and the buffer, as AC runs give them at the corner. It is kept at 32 points a UI from 4 UI before its peak to 20 UI after, plus 480 UI of tail at one point a UI, because the board trace keeps 8.6 % of its DC response beyond 20 UI. The buffer's DC transfer limits the sum, and each sampler averages its input over its measured aperture. The data samplers' thresholds are the offset DAC's measured thresholds plus their own offsets. The ring runs at the frequency interpolated from its band table, plus the measured proportional step on the Alexander detector's early and late after the measured loop latency. ``el_latch`` samples early and late every 8 ring cycles, and the words come out in the lane's physical order, 2 ``clk_250`` periods after their last bit.
+
+The noise is 1 mV rms at the transmitter's open-circuit voltage, white to 32 GHz and shaped by the same responses, and the transmitter's random jitter is 0.6 ps rms, both seeded. Jitter tolerance is an estimate at 1e-12. The fine code is held, since the integral path's bandwidth lies far below 10 MHz, the sampling phase against each bit's eye is collected over a run, and gaussian tails of the random jitter and noise are extrapolated to 1e-12. The model does not include ring phase noise, supply noise, DAC settling, sampler metastability, edge-sampler offsets or I/Q error at the samplers.
+
+Every parameter comes from block simulations at the corner inside the ``model`` bench's own run (``benches/model_blocks.py``): AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model, development runs)
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - acquisition and lock, worst of 14 starts on both channels (µs)
+     - 32.33
+     - not run
+     - not run
+     - < 50
+   * - no data ends in the time-out flag
+     - 1
+     - not run
+     - not run
+     - 1
+   * - jitter tolerance at 10 MHz, board trace (UIpp)
+     - 2.93
+     -
+     -
+     - ≥ 0.3
+   * - jitter tolerance at 40 MHz, board trace (UIpp)
+     - 0.977
+     -
+     -
+     - ≥ 0.3 (stretch)
+   * - codes the logic found, board (range, band, fine, CTLE)
+     - 0, 21, 37, 9
+     -
+     -
+     -
+   * - codes the logic found, package (range, band, fine, CTLE)
+     - 0, 21, 37, 7
+     -
+     -
+     -
+   * - ring at the found codes against 8 GHz (%)
+     - -0.0073
+     -
+     -
+     - ±0.15
+   * - proportional step, early / late (%)
+     - -0.641 / +0.625
+     - -0.540 / +0.520
+     -
+     -
+   * - loop latency (UI)
+     - 6.78
+     - 7.91
+     -
+     -
+   * - sampler aperture (ps)
+     - 12.0
+     - 17.4
+     -
+     -
+
+The model runs about 0.8 million bits a CPU second when called once a ``clk_ref`` cycle. The figures above come from the ``model`` bench at tt and from the block simulations at ss_hot, both development runs before CI.
+
+``doc/training_trace.png`` shows a training from cold on both channels, and ``doc/margin_scan.png`` each CTLE code's error-free offset span (``model`` bench at tt, development run, model).

@@ -15,6 +15,10 @@ Termination common mode at ss_hot
 Operating point at ff_cold, CTLE codes 12 to 15
    One 50 x 50 µm cap_cmim on the common-mode node made gmin stepping fail. Two 35 x 35 µm capacitors converge without stepping at every corner.
 
+CTLE output common mode
+   The first stage's diode level shift put its output common mode lowest at ss_hot, where the pad swing is largest, and its input pair ran 0.41 V of forward base-collector bias there. A 108 Ω rppd shift gives a constant 0.65 V drop instead. The output common mode is now 1.52, 1.63 and 1.74 V at ss_hot, tt and ff_cold, above the plan's 1.3 to 1.5 V for low-level nets at tt and ff_cold, and both boost rows still hold (``ctle``, development runs, schematic). The second stage's cascode base came from a 100 µA divider that sagged to 0.80 of vcc under the cascodes' base current, so its input pair saw 0.34 to 0.42 V of forward bias. A 300 µA divider at 0.96 of vcc holds it, and the pair now sees at most 0.22 V.
+
+
 Buffer
 ------
 
@@ -41,6 +45,10 @@ Second stage over corners
 
 Buffer bench cost
    The ``buffer`` bench took 290 CPU s at tt, because each of its three Co and CL decks needed gmin and source stepping twice, once for ``op`` and again for the AC analysis. Only the enhanced deck now takes a separate operating point. The reference search, and Co and CL beside it, run at ss_hot only, where the bandwidth, ripple and enhancement-ratio rows hold. The reference sweeps stop near 30 GHz on the same frequency grid. The bench takes 4.4, 58.0 and 7.7 CPU s at tt, ss_hot and ff_cold, with every figure unchanged except ``bwer`` at 3.9692, which was 3.9691 (development runs, schematic).
+
+Buffer stage 2 forward bias
+   The second stage's input pair reaches 0.341 V of forward base-collector bias at ff_cold (0.273 V at tt), because its collectors ring 0.43 V pp behind the bridge inductors while its base sits 20 mV below vcc. Three attempts failed. A tail cut in stage 2 alone cannot be measured, because the ``buffer`` bench builds both stages from the same length and side capacitance. A 1.0 µm load length gave 0.236 V at tt but 1.714 dB of ripple at ss_hot, and 1.982 dB with a 1.0 nH bridge. Both tails at 0.95 or 1.0 mA gave 0.251 and 0.263 V at tt, but the bench's operating point failed at ss_hot with a NaN in a VBIC thermal node, and 1.04 mA runs but takes off only about 6 %. The row stays pending with its figure (``stress``, development runs, schematic).
+
 
 Samplers and phase detection
 ----------------------------
@@ -90,6 +98,13 @@ Base-collector forward bias in the detector
 Detector bench start-up
    The ``phase_detector`` bench's operating point needed about 2400 iterations of dynamic gmin stepping and failed at ff_cold, so the bench ramps its supplies from zero with ``uic``. Its lv mirror gate lines, which took about 4 ns to charge from 100 µA alone, get a short extra current during the ramp. The bench takes its references from the bandgap voltage over an rppd like ``bias_gen``'s R1, because ``bias_gen`` more than doubled its CPU time.
 
+Sampler latch forward bias
+   About 100 fF of mirror drain on the clock pairs' emitters was drawn back through the latch after each clock crossing, 2 mA for about 10 ps, and with the offset DAC's bleeds on top of the tail the master swung 0.43 V, so its devices ran 0.43 to 0.48 V of forward base-collector bias. Master loads of 105 Ω, slave loads of 120 Ω and 100 Ω between each clock pair and its mirror drain bring the worst sampler device to 0.267, 0.245 and 0.279 V at tt, ss_hot and ff_cold, with every DAC row still met (``stress`` and ``sampler``, development runs, schematic).
+
+Sampler offset search with the 105 Ω master
+   With the new master loads the ``sampler_offset`` bench found no threshold in any of its 10 samples. The master regenerates 3 to 4 times slower at every read depth, so the starting slopes that steer the first tests were too high, each Newton step covered a third of the distance, and the outward step, doubled on every test, sent later tests 1 to 4 V out. The fixed 0.4 V saturation test no longer excluded anything, because the whole swing now spans about 0.38 V. The bench now starts from the new sampler's slopes, doubles the outward step only when it is used, scales the saturation test with the swing and gives the bias mirrors a ``.nodeset``. All 10 samples converge, with 3σ -17.0 to +22.2 mV. On the old sampler every offset agrees with the old search within 0.016 mV (development runs, schematic).
+
+
 Clocking
 --------
 
@@ -138,6 +153,19 @@ Samples read while the ring moved
 Clock buffer limiting pair
    ``clk_buf``'s limiting pair had 0.37 V of forward base-collector bias at ss_hot, because the saturated ring drove its bases up to vcc. The ring's 75 Ω common-mode resistor now holds its outputs 0.1 to 0.35 V below vcc, and with ``clk_buf`` unchanged its worst device has 0.186, 0.138 and 0.203 V at tt, ss_hot and ff_cold (``osc``, schematic).
 
+Quadrature at the samplers
+   The phase detector's ten clock pairs loaded the I buffer only, so I to Q at the samplers was -4.1° off at tt. Each buffer now carries a copy of the other's load, and the nominal error is +0.07°. Over 10 mismatch samples the error still had σ 2.31° (3σ -7.4 to +6.5°), and runs with one group of devices mismatched at a time put about 2° rms of it in ``clk_buf``'s HBTs. Six follower devices and three sink devices a side bring σ to 0.81° and 3σ to -2.67 to +2.20° (``osc_quadrature``, tt, development runs, schematic) for 3.85 mA more. Eight pair devices a side were also tried, and they dropped the ring from 8.0 to 6.9 GHz at tt, so the pair stays at four.
+
+Dummy tail after the divider change
+   The I-side copy of ``div2``'s clock pairs kept the old npn tail after ``div2`` moved to lv mirror tails, and it became the worst forward bias of the lane at 0.416 V (``stress``, ff_cold). The copy now follows ``div2``'s own tail.
+
+Loads that the osc bench missed
+   The ``osc`` bench copied the lane's block instances only, so the new lane-level dummy loads on the clock buffers were missing from the ring table. It now also takes the lane-level kit devices whose nets all belong to the copied blocks.
+
+Proportional step speed
+   About half of the settled ±0.64 % arrives within 0.3 ns of a step on early or late, and the rest creeps in over several nanoseconds, so the settled fraction that the lane model uses overstates the fast bang-bang step about two times. The loop latency from the sampler's clock edge to the ring is 6.8 UI at tt and 7.9 UI at ss_hot, against the 3 UI of the plan's dither estimate (``model`` block simulations, development runs, schematic).
+
+
 Bias
 ----
 
@@ -152,6 +180,13 @@ Core device near saturation at ss_hot
 
 Bias start-up in a fast power-up
    With a 1 ns supply ramp the first ``bias_gen`` never started within 20 ns. Its 28 mirror gates sat on one line that settled with a time constant of about 12 ns whatever its decoupling, the start-up device was weak and charged through 240 kΩ, and a 30 x 30 µm cap held the cascode line above the gate line. The core now has its own small mirror, a 1:4 npn mirror drives a separate output line, each line has a cap-coupled start-up kick with a cascoded sense, and the big decoupling capacitors are gone. Every output is within 2% by 7 ns at each corner (``bias`` bench). Vbg fell by 0.7 to 1.3% and the supply current rose by 0.55 mA, which is not yet recovered.
+
+Q6 forward bias
+   ``bias_gen``'s Q6 sat with its collector an hv PMOS source-gate voltage (1.24 V at W/L 20) and 0.21 V below vcc, so it ran 0.41 to 0.44 V of forward base-collector bias. Core PMOS units of 20/0.4 µm raise its collector by about 0.27 V, and Q6 now sees 0.14 to 0.17 V. Twice the width at 0.5 µm gave 0.24 V but slowed the start at ss_hot to 9.85 ns. Vbg moves from 1.083 to 1.092 V and every output by 0.6 % (``stress`` and ``bias``, development runs, schematic).
+
+npn tails under a low-level clock
+   ``div2``'s latch tails were npn devices whose bases sat two VBE plus the degeneration drop above ground, under clock pairs whose emitters follow a low-level clock, so they ran 0.36 to 0.49 V of forward bias. lv mirror tails behind 100 Ω, fed by an npn copy and an hv PMOS turnaround, leave the ``ibias`` node where it was and bring ``div2`` to 0.27 V at ff_cold.
+
 
 Lane
 ----
@@ -227,6 +262,19 @@ Splitter PMOS
 CMOS clock at ss_hot
    At ss_hot the chain's 1 GHz CMOS clock never toggled, so ``ck250`` stayed high and the ``deser`` bench decided no word. ``level_conv``'s comparator was an NMOS pair with no tail on a PMOS mirror, and its gates sat two VBE below the CML levels (0.73 to 1.0 V), so the off device still conducted. At ss_hot the compare node reached only 0.74 V of 1.14 V in half a period. The converter now has one emitter follower a side, a resistor divider that sets the comparator's input as a ratio of the follower output (vcc less one VBE, 1.67 to 1.70 V over the corners), and an NMOS pair with a 100 µA tail mirrored from ``ibias``. A level shift by a sink under a resistor was rejected, because it moves with the sheet resistance and its sink saturates at ss_hot or ff_cold. The ``deser`` bench now gives 0 errors in 256 bits at tt, ss_hot and ff_cold (development runs of the committed netlist, schematic).
 
+Settled bit after the data
+   The lane at ff_cold decided 1033 bits without an error but the bench stopped with "the ring's phase is still moving", because the settling check took the ring edges of the 2 ns after the transmitter stopped, where the ring drifts 0.007 UI an edge with no transitions to hold it, and the last edge lay 0.105 UI off. The check now takes the edges of the driven span only, as the eye does, and the same raw file gives bit 53.
+
+Branch power step
+   The short branch run for the energy figure stopped at 1.75 ns with a NaN in a VBIC thermal node of a level converter's follower at its 8 ps limit, after the wire loads and the demultiplexer's 240 mV swing went in. It now takes 4 ps and gives 15.894 mW a branch at tt (development run, schematic).
+
+Deserialiser drive swing
+   A mean over each held level read the demultiplexer's swing low (247 against about 276 mV at tt), because each clock edge kicks the output by 15 to 30 mV. The bench takes the median over an even grid instead. Its first run at 8 ps stopped on a thermal NaN at 8.2 ns, so the swing run takes 4 ps.
+
+Power-up at a realistic ramp
+   With a 1 µs ramp on both supplies (``make powerup``, tt) the ring starts by itself near 0.74 µs, at about 1.85 V of vcc, and the run stops at 0.750 µs with a step too small in the divider chain's level converter. The first version left vss floating. With Gear at 200 ps steps the ring stayed balanced to the end of the ramp, and with the ring held still the worst figures were 1.3286 V collector-emitter and 1.2456 V across an lv pair. Up to the stop, npn tails of the chain and ``bias_gen``'s Q6 reach 0.81 and 0.73 V of forward bias at part supply.
+
+
 Measurements and tools
 ----------------------
 
@@ -250,3 +298,21 @@ Transmitter source
 
 ngspice control sections
    ngspice has no CPU-time vector, so the decks read their own CPU time from /proc through ``shell``. Vectors made with ``let`` are lost when ``reset`` makes a new plot, so code loops keep their results in set variables. ``ac lin 2`` returns a single point, so two-point sweeps use ``ac lin 3``. A paused ``tran`` followed by a ``stop when`` earlier than the pause warns "breakpoint in the past", and an ``op`` in between clears the pause. The control language has no ``sgn``, a nested index on the left of ``let`` does not parse, and a node named like a control vector (``code``) shadows that vector while a transient plot is current.
+
+Control logic and lane model
+----------------------------
+
+Acquisition's last fine code
+   The fine code that frequency acquisition found reached the codes register one cycle after acquisition reported done, so a top-level training test saw the old code. Acquisition now stays active one more cycle.
+
+Checker timing
+   A 128-input population count and a 32-bit carry in the PRBS checker missed the 250 MHz period by up to 4.5 ns in a placement check. Adder trees with a stage a level and counters split into 8, 12 and 12 bits, whose upper parts are computed a cycle ahead, close it. The split relies on ``word_valid`` being high at most one cycle in two. ``checker`` is a SystemVerilog keyword, so no instance carries that name.
+
+Pulse tail
+   The board trace keeps 8.6 % of its DC response beyond 20 UI after the pulse's peak (``model/channel.py``, model), so a 24 UI window left a baseline error. The lane model sums 480 further UI of the pulse at one point a UI, within 0.2 mV of a closed-form sum.
+
+Swapped proportional path in the model
+   With the measured fractions swapped, the model's loop does not run away in frequency. A bang-bang loop of the wrong sign has a stable point half a UI from the eye's centre, so it holds the data samplers on the crossings, and 18 % (board) or 23 % (package) of the decisions are wrong (tt set, development run, model). The checker then never syncs.
+
+Block simulations at ff_cold
+   The buffer's DC sweep for the model's limiter found no operating point at ff_cold at zero input (rshunt, a 50 Ω source, gmin, Gear, KLU and more stepping all failed), while the front-end deck converges there.

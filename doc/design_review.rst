@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, and a review of the first built lane added L1 to L8. The last column names the test or run that covers each fault, or says that it is still pending and why.
+The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, and a review of the lane at every corner added M1 to M9. The last column names the test or run that covers each fault, or says that it is still pending and why.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - lv current sinks sit on high-level HBT nodes (2.1 to 2.6 V on the sampler load, 1.5 to 1.7 V on ring tails at ff_cold).
      - serious
      - Every lv current reaches an HBT node only through an npn cascode with its drain at most 1.0 V. Explicit injection ports on sampler and ring.
-     - ``stress`` rows over a short lane transient at every corner, pending until the lane transient runs.
+     - ``stress`` rows over a short lane transient with one deserialiser branch at every corner, met on schematic (worst Vce 1.480656 V and worst lv pair 1.315876 V, both at ff_cold, development runs).
    * - R3
      - CTLE switches between emitters have about 0.1 V of overdrive at ss_hot, so no single switch size gives both 3 dB and 14 dB.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - Four branches that each divide their own clock power up in independent states, so the words start at independent offsets and training fails on a good link.
      - serious
      - One ``div_chain`` with one synchronous reset feeds every branch, and ``final_demux`` restores stream order.
-     - ``deser`` rows (one branch with the shared chain), pending because the branch transient does not finish yet. The logic bench case with physical stream order is pending with the logic.
+     - ``deser`` rows (one branch with the shared chain, 0 errors in 256 bits at every corner, schematic). The ``final_demux`` module test and every closed-loop case of the ``logic`` bench, where the lane model hands over the four streams in their physical order.
    * - R5
      - A ring band plan of 6 to 11 GHz at tt misses 7.2 GHz at ff_cold and 8.8 GHz at ss_hot, and 16 bands with a 0.1% fine step cannot overlap.
      - serious
@@ -41,17 +41,17 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - A 50-cycle count window resolves 1%, coarser than the fine range, so a good channel can end in the lock time-out.
      - serious
      - 200-cycle band windows, a final nearest-band decision, a fine range of two band steps, and a calibration flag near either end of the fine code.
-     - ``acquisition_time`` in the model from all 32 start bands. Pending with the model and logic.
+     - ``acquisition_time`` in the ``model`` bench at every corner, from start codes at both ends and the middle of each range on both channels (32.33 µs at tt, development run, model). The ``freq_acq`` module test with a band just above the target that reads 0.4 % fast, and with targets outside every band.
    * - R7
      - With no data, noise balances early and late, and a sampler offset gives all-zero words that a PRBS7 checker accepts, so the sequence ends in done.
      - serious
      - Lock needs 64 error-free words in sync, 25 to 75% ones per word and early plus late on a tenth of the UIs. All-zero and all-one words are out of sync.
-     - ``no_data_timeout`` in the model and the logic bench. Pending with the model and logic.
+     - ``no_data_timeout`` in the ``model`` bench at every corner (noise only, and sampler offsets of +10 and -10 mV), and the same three cases in the ``logic`` bench.
    * - R8
      - An AC-coupled source leaves 70 to 80 mV of baseline offset after the preamble, and a 0.5 UI start phase takes 500 UI at ±0.4%.
      - serious
      - DC-coupled transmitter at the termination's 1.4 V, ring started from an initial condition, ±0.6% proportional step, 400-bit preamble, ring table taken with the lane's loads.
-     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, pending. The lane bench prints the ring's frequency error and the UI at which the CDR settled.
+     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, met on schematic at every corner with block-sweep codes. The lane bench prints the ring's frequency error and the bit at which the CDR settled.
    * - R9
      - At 6 mA a stage the reference buffer already reaches 20 GHz, so a ratio of 2.0 is out of reach.
      - serious
@@ -71,17 +71,17 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - The vertical search runs closed-eye codes with the integral path frozen, so the next good code starts up to 0.5 UI off.
      - moderate
      - 1000 UI of settling with the integral path live after each code change.
-     - Logic bench case, pending with the logic.
+     - ``logic`` bench case ``best_code_after_closed_eye``, and the ``vertical_search`` module test that holds the integral path live for the 8 settling cycles after each code change.
    * - R13
      - Every open code saturates the ±100 mV DAC, so the choice of boost is arbitrary.
      - moderate
      - Take the middle of the run of saturated codes.
-     - Logic bench case, pending with the logic.
+     - ``logic`` bench case ``cold_start_package_saturated`` and the ``vertical_search`` module test of a saturated run.
    * - R14
      - A ±0.4% proportional step gives 2.0e-3 UI/UI of slew against the 2.36e-3 that 0.3 UIpp at 40 MHz needs.
      - moderate
      - ±0.6% proportional step.
-     - ``jitter_tolerance_40mhz_stretch``, printed. Pending with the model.
+     - ``jitter_tolerance_40mhz_stretch``, printed by the ``model`` bench at tt (0.977 UIpp, development run, model).
    * - R15
      - The rsil termination spans 34 to 71 Ω over the corners.
      - moderate
@@ -91,17 +91,17 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - Lock needs error-free data before the search that opens the eye may start, so a part whose starting code leaves a small eye and a large sampler offset never trains.
      - serious
      - The lock step moves to the next CTLE code after each settled attempt with errors, and raises the time-out only after every code has failed, within 50 µs.
-     - Pending with the logic (``rtl`` on the pending list).
+     - ``logic`` bench case ``lock_retry`` and the ``vertical_search`` module tests of a lock that moves on and fails only after all 16 codes.
    * - S2
      - One searched offset cannot correct two data samplers with independent offsets (+35 and -35 mV leave ±15 mV of common span).
      - serious
      - Each data sampler has its own offset code. The search scans one sampler at a time and ranks CTLE codes by the narrower span.
-     - The lane has one ``offset_dac`` a data sampler. The search is pending with the logic.
+     - The lane has one ``offset_dac`` a data sampler. ``logic`` bench case ``opposite_sampler_offsets`` (+10 and -10 mV, each centred on its own span).
    * - S3
      - Words sampled at the last failing offset are still in the pipeline when the scan reverses, so the second side ends at once and the centre moves.
      - serious
      - After every offset step, words are discarded for the DAC settling time plus the sampler-to-checker latency before 1024 bits are counted.
-     - Pending with the logic.
+     - ``logic`` bench case ``offset_step_pipeline``, whose errors reach the checker 8 words late. With the discard cut to 2 cycles in a copy of ``vertical_search``, that case fails.
    * - S4
      - The signed offset code had no stated encoding, so a two's-complement -1 would reach a sign-magnitude DAC as -31.
      - serious
@@ -147,3 +147,48 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - moderate
      - Each edge sampler carries an ``offset_dac`` held at code zero. A branch's input is 5.5 fF (AC at 4 GHz, tt, development run), a 1.6 ps time constant on the 280 Ω stream loads, so ``lane_long`` leaves the streams unloaded while ``stress`` carries one real branch on the first stream. The range switch sits under the extra units' emitter resistors with a 2.5 kΩ gate resistor, so an off drain floats at 0.38 to 0.45 V. The ring's common-mode resistor keeps ``clk_buf``'s bases 0.1 to 0.35 V below vcc.
      - ``osc`` figures ``range_switch_min_v`` (0.014 V at worst) and ``clkbuf_vbc_forward_max_v`` (0.186, 0.138 and 0.203 V), the lane's eye, and ``stress``.
+   * - M1
+     - A clean-clone CI run on a busier machine stopped ``osc`` at ff_cold at its 10-minute limit, so the run ended SIGNOFF FAIL.
+     - serious
+     - Every bench's ``minutes`` is at least three times its quiet wall time (``osc`` 20, ``stress`` 40, ``deser`` 60, ``model`` 100, ``logic`` 25), and ``lane_long`` takes 105 of CI's 120 minutes.
+     - CI.
+   * - M2
+     - The phase detector's clock pairs loaded the I clock buffer only, so I to Q at the samplers was 85.8, 83.6 and 87.5° and ``clock_error_deg`` over mismatch had 3σ -11.7 to +2.3°.
+     - serious
+     - Each clock buffer carries a copy of the other's load (the detector's ten clock pairs on Q, ``div2``'s clock pairs on I). Balanced loads still left σ 2.31° from the buffers' own HBTs, so ``clk_buf`` has 6 follower and 3 sink devices a side.
+     - Own row ``sampler_clock_quadrature_mismatch``, 3σ -2.67 to +2.20° at tt over 10 samples (development run, schematic).
+   * - M3
+     - Forward base-collector bias above 0.3 V in the samplers (0.43 to 0.48 V), ``div2``'s tails, ``bias_gen`` Q6, both CTLE stages, the demultiplexers and buffer stage 2, judged by no bench.
+     - serious
+     - The ``stress`` bench prints ``vbc_max_v`` and names the device. Sampler loads sized for the real current with 100 Ω behind the clock pairs, lv mirror tails in ``div2``, a wider core in ``bias_gen``, a stiff cascode base and a resistive shift in the CTLE, 240 mV demultiplexer swing. Buffer stage 2 still reaches 0.341 V at ff_cold after three attempts.
+     - Own row ``hbt_base_collector_forward`` at every corner, pending at 0.340556 V (ff_cold, development run, schematic).
+   * - M4
+     - ``flip_flop`` and the chain's counter had no wire loads, and the lv row passed at 1.3199835 V inside the bench's own error.
+     - moderate
+     - ``cparasitic`` on every CMOS net of ``flip_flop``, the counter and the branch, the chain's flip-flops clocked from its two phases without a local inverter, stress figures printed to six decimals.
+     - ``stress`` at every corner, lv 1.315163 V at ff_cold, 4.8 mV inside the limit (development run, schematic).
+   * - M5
+     - The stress window starts at 9.5 ns, and during the ideal 1 ns ramp 85 devices exceed a limit.
+     - moderate
+     - The datasheet states the judged window. ``benches/powerup.py`` ramps both supplies over 1 µs on the bias, ring, DACs, clock buffers, proportional path, ``div2`` and divider chain, and stops with a step too small in the chain's converter once the ring starts.
+     - ``make powerup``, pending (``powerup_stress``).
+   * - M6
+     - ``prop_path``'s lv tail drains reached 1.04 V at ss_hot.
+     - minor
+     - The pair's bases take a tap at 0.85 of each follower load.
+     - ``stress``, 0.784 V at ss_hot, proportional step ±0.63 % at tt (development runs, schematic).
+   * - M7
+     - The kit's flip-flops were replaced by our own without a pending row.
+     - moderate
+     - Pending row ``kit_flip_flops`` with the reason and the attempt recorded so far.
+     - The pending list.
+   * - M8
+     - The eye, width and edge definitions were not stated, the README marked the lane rows met although they bind trained codes and the extracted buffer, and the deser bench drove ±280 mV at every corner.
+     - minor
+     - Definitions in the datasheet's lane section, the rows marked as met on schematic with block-sweep codes, and the deser bench drives the branch with the swing of the lane's own demultiplexer measured at the corner (±223.6, 180.6 and 249.7 mV).
+     - The datasheet, and the ``deser`` rows at every corner.
+   * - M9
+     - ``benches/lane_run.py`` wrote the stop time to six digits and checked the end against the unrounded time, so a stop time that is not round failed a good run.
+     - moderate
+     - The stop time is written exactly and checked against the written value.
+     - ``tests/test_lane_run.py``, with a real ngspice run stopping at 3.2123449 ns.

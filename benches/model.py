@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations give the lane model, and the real logic trains against it."""
+
+import importlib.util
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tb.checks import CheckError, read_results, unpack_codes, worst  # noqa: E402
+from tb.simulation import SimulationError, cpu_seconds, run  # noqa: E402
+
+TARGET_HZ = 8e9
+CHANNELS = ("board", "package")
+START_RANGES = (0, 1)
+START_BANDS = (0, 16, 31)
+
+# An acquisition run stops at this limit, and a loop that never locks reports it as its time.
+ACQUISITION_LIMIT_US = 100.0
+TRAIN_LIMIT_US = 500.0
+NO_DATA_LIMIT_US = 300.0
+NO_DATA_OFFSETS_MV = ((0.0, 0.0), (10.0, 10.0), (-10.0, -10.0))
+JITTER_FREQUENCIES = ((10e6, "jtol_10mhz_uipp"), (40e6, "jtol_40mhz_uipp"))
+SPEED_CHUNKS = 400
+TIMEOUT_FLAG, DONE_FLAG = 2, 1
+
+CODE_NAMES = ("range", "band", "fine", "ctle", "offset_i", "offset_ib")
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def model_blocks():
+    path = ROOT / "benches" / "model_blocks.py"
+    if not path.is_file():
+        raise CheckError("benches/model_blocks.py is missing, so the corner has no lane model")
+    spec = importlib.util.spec_from_file_location("model_blocks", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def plan_runs():
+    """Training runs of one corner: two whole trainings, acquisitions from six start codes a channel, no data."""
+    runs = []
+    for channel in CHANNELS:
+        runs.append({"name": f"{channel}_training", "channel": channel, "pattern": "prbs7", "stop": "done",
+                     "limit_us": TRAIN_LIMIT_US, "trace": True})
+        for range_bit in START_RANGES:
+            for band in START_BANDS:
+                runs.append({"name": f"{channel}_range{range_bit}_band{band}", "channel": channel,
+                             "pattern": "prbs7", "stop": "locked", "limit_us": ACQUISITION_LIMIT_US,
+                             "start": {"range": range_bit, "band": band}})
+    for offsets in NO_DATA_OFFSETS_MV:
+        runs.append({"name": f"no_data_{offsets[0]:+.0f}mv", "channel": "board", "pattern": "none", "stop": "done",
+                     "limit_us": NO_DATA_LIMIT_US, "sampler_offsets_mv": list(offsets)})
+    for seed, entry in enumerate(runs, start=1):
+        entry["seed"] = seed
+    return runs
+
+
+def read_training(path, names):
+    """Records of the training runs by name; a missing, garbled or unfinished file fails."""
+    try:
+        records = json.loads(Path(path).read_text())["runs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CheckError(f"cannot read the training results {path} ({error})") from None
+    if not isinstance(records, list):
+        raise CheckError(f"the training results {path} hold no list of runs")
+    by_name = {}
+    for record in records:
+        if not isinstance(record, dict) or not isinstance(record.get("name"), str):
+            raise CheckError(f"a training record is garbled: {record!r}")
+        for key, kind in (("flags", int), ("ended_us", (int, float)), ("codes", int), ("status", int)):
+            if not isinstance(record.get(key), kind) or isinstance(record.get(key), bool):
+                raise CheckError(f"{record['name']} has no {key}")
+        acquisition = record.get("acquisition_us")
+        if acquisition is not None and not (isinstance(acquisition, (int, float)) and math.isfinite(acquisition)
+                                            and acquisition > 0):
+            raise CheckError(f"{record['name']} has an acquisition time of {acquisition!r}")
+        by_name[record["name"]] = record
+    missing = [name for name in names if name not in by_name]
+    if missing:
+        raise CheckError(f"training runs without a result: {', '.join(missing)}")
+    return by_name
+
+
+def acquisition_figures(records, limit_us=ACQUISITION_LIMIT_US):
+    """Acquisition time of each cold start; a run that never locked counts as the limit."""
+    times = {}
+    for name, record in records.items():
+        if name.startswith("no_data"):
+            continue
+        value = record["acquisition_us"]
+        times[name] = limit_us if value is None else float(value)
+    return times
+
+
+def no_data_flag(records):
+    """1 when every run with no data ended in the time-out flag and never in done."""
+    runs = [record for name, record in records.items() if name.startswith("no_data")]
+    if not runs:
+        raise CheckError("no run without data")
+    return int(all(record["flags"] & TIMEOUT_FLAG and not record["flags"] & DONE_FLAG
+                   and not record.get("ever_done")
+                   for record in runs))
+
+
+def tolerance_figure(result):
+    """Amplitude and assumptions of a jitter tolerance estimate; anything malformed fails."""
+    amplitude = getattr(result, "amplitude_uipp", None)
+    assumptions = getattr(result, "assumptions", None)
+    if not isinstance(amplitude, (int, float)) or isinstance(amplitude, bool) or not math.isfinite(amplitude) \
+            or amplitude < 0:
+        raise CheckError(f"the jitter estimate gave an amplitude of {amplitude!r}")
+    if not isinstance(assumptions, str) or not assumptions.strip():
+        raise CheckError("the jitter estimate does not say what it assumes")
+    return float(amplitude), " ".join(assumptions.split())
+
+
+def ring_error_pct(frequency_hz, target_hz=TARGET_HZ):
+    if not (isinstance(frequency_hz, (int, float)) and math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise CheckError(f"the ring check gave {frequency_hz!r}")
+    return (frequency_hz / target_hz - 1) * 100
+
+
+def largest_magnitude(values):
+    """The signed value of largest magnitude, by name."""
+    if not values:
+        raise CheckError("no values")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+def model_speed(parameters, codes):
+    """Bits a CPU second of the lane model alone, once compiled."""
+    from model.lane import Lane
+
+    lane = Lane(parameters, channel="board", pattern="prbs7", seed=1)
+    for _ in range(20):
+        lane.advance(codes, 8e-9)
+    start_s, cpu = lane.time_s, time.process_time()
+    for _ in range(SPEED_CHUNKS):
+        lane.advance(codes, 8e-9)
+    return (lane.time_s - start_s) * 16e9 / (time.process_time() - cpu)
+
+
+def main():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        return f"model: run through signoff ({missing} is not set)"
+    problems = []
+
+    # block simulations
+    try:
+        blocks = model_blocks()
+        from model.lane import Codes
+        from model.parameters import save
+        parameters = blocks.simulate(corner, header, netlist, folder / "blocks")
+        lines = blocks.summary(parameters)
+    except Exception as error:  # noqa: BLE001 (any failure of the block simulations voids the bench)
+        return f"model: the block simulations failed: {type(error).__name__}: {error}"
+    for name, value in lines:
+        figure(name, float(value), 6)
+    parameter_file = folder / "parameters.json"
+    save(parameters, parameter_file)
+
+    # training runs of the logic in Icarus
+    runs = plan_runs()
+    plan_file = folder / "training_plan.json"
+    results_file = folder / "training.json"
+    plan_file.write_text(json.dumps({"parameters": str(parameter_file), "corner": corner, "runs": runs}))
+    results_file.unlink(missing_ok=True)
+    try:
+        outcome = run("tb.test_training", folder / "training",
+                      {"TRAINING_PLAN": str(plan_file), "TRAINING_RESULTS": str(results_file)})
+        if read_results(outcome, ["training_runs"]).failed:
+            raise CheckError(f"the training runs stopped with an error; see {folder / 'training' / 'sim.log'}")
+        records = read_training(results_file, [entry["name"] for entry in runs])
+    except (SimulationError, CheckError) as error:
+        return f"model: {error}"
+
+    times = acquisition_figures(records)
+    for name, value in times.items():
+        if value >= ACQUISITION_LIMIT_US:
+            print(f"{name} did not lock within {ACQUISITION_LIMIT_US:g} us")
+    slowest, acquisition = worst(times)
+    print(f"slowest acquisition: {slowest}")
+    for channel in CHANNELS:
+        figure(f"{channel}_acq_time_us", worst({name: value for name, value in times.items()
+                                                if name.startswith(channel)})[1])
+    figure("acq_time_us", acquisition)
+    for name, record in records.items():
+        if name.startswith("no_data"):
+            ending = "time-out" if record["flags"] & TIMEOUT_FLAG else f"flags {record['flags']:#x}"
+            print(f"{name}: {ending} at {record['ended_us']:.1f} us")
+    figure("no_data_timeout", no_data_flag(records))
+
+    # codes the logic found
+    found = {}
+    for channel in CHANNELS:
+        record = records[f"{channel}_training"]
+        codes = unpack_codes(record["codes"])
+        if not record["flags"] & DONE_FLAG:
+            print(f"the {channel} training ended without done (flags {record['flags']:#x})")
+            continue
+        found[channel] = Codes(**codes)
+        for name in CODE_NAMES:
+            figure(f"{channel}_{name}", codes[name])
+
+    # jitter tolerance on the board trace
+    if corner == "tt" and "board" in found:
+        for frequency, name in JITTER_FREQUENCIES:
+            try:
+                from model.jitter import tolerance
+                amplitude, assumptions = tolerance_figure(
+                    tolerance(parameters, found["board"], frequency, channel="board", seed=1))
+            except (ImportError, CheckError) as error:
+                problems.append(f"no {name}: {error}")
+                continue
+            print(f"{name} assumes: {assumptions}")
+            figure(name, amplitude)
+    elif corner == "tt":
+        # A lane that does not train tolerates no jitter, so the rows fail on a figure.
+        print("the board trace did not train, so its jitter tolerance is reported as 0")
+        for _, name in JITTER_FREQUENCIES:
+            figure(name, 0.0)
+
+    # ring transient at the codes found
+    errors = {}
+    for channel, codes in found.items():
+        try:
+            frequency = blocks.ring_check(codes, corner, header, netlist, folder / f"ring_check_{channel}")
+            errors[channel] = ring_error_pct(frequency)
+        except Exception as error:  # noqa: BLE001 (a failed ring transient fails the bench)
+            problems.append(f"ring check of the {channel} codes failed: {type(error).__name__}: {error}")
+            continue
+        figure(f"{channel}_ring_check_error_pct", errors[channel])
+    if errors:
+        figure("ring_check_error_pct", largest_magnitude(errors)[1])
+
+    figure("model_bits_per_cpu_s", float(model_speed(parameters, found.get("board", Codes()))), 3)
+    figure("cpu_s", cpu_seconds(), 5)
+    if problems:
+        return "model: " + "; ".join(problems)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

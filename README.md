@@ -14,37 +14,46 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-All figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. Each row names its bench. The figures come from `signoff run signoff/cavpeak_rx.toml` in CI (`.ci/run` from a clean clone), which runs every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
+The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters the `model` bench takes from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. Each row names its bench. The lane rows are met on schematic with codes from block sweeps (`benches/lane_codes.toml`), while the specification binds them to the extracted buffer and to codes that the logic found on the model. Unless a row says otherwise, the figures come from development runs of `signoff sim` on the committed netlists. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
-| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1033 bits | lane_long | 0 in ≥ 1000 | met |
-| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1031 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met |
-| sampler-input eye height, ss_hot | 354 mV | lane_long | ≥ 100 mV | met |
-| sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met |
-| energy a bit, tt | 15.27 pJ | lane_long | ≤ 20 pJ | met |
-| eye height against the lane model | none | lane_long | ≤ 20 % | pending with the model |
-| CTLE boost, lowest code, ss_hot | 1.09 dB | ctle | ≤ 3 dB | met |
-| CTLE boost, highest code, ss_hot | 19.08 dB | ctle | ≥ 14 dB | met |
+| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met on schematic, block-sweep codes |
+| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met on schematic, block-sweep codes |
+| sampler-input eye height, ss_hot | 379.9 mV | lane_long | ≥ 100 mV | met on schematic, block-sweep codes |
+| sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met on schematic, block-sweep codes |
+| energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met on schematic |
+| eye height against the lane model | none | lane_long | ≤ 20 % | pending: lane_long does not yet run the model on the logic's codes |
+| acquisition and lock from any start code, both channels | 32.33 µs (tt) | model | < 50 µs | met at tt (model) |
+| no data ends in the time-out flag | 1 (tt) | model | 1 | met at tt (model) |
+| jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.93 UIpp | model | ≥ 0.3 UIpp | met (model) |
+| jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.977 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
+| logic bench failures and tests | 0 of 14 | logic | 0, ≥ 6 | met |
+| unknown outputs after reset | 0 | logic | 0 | met |
+| CTLE boost, lowest code, ss_hot | 1.20 dB | ctle | ≤ 3 dB | met |
+| CTLE boost, highest code, ss_hot | 19.28 dB | ctle | ≥ 14 dB | met |
 | buffer DC gain, worst corner | 13.97 dB (ss_hot) | buffer | ≥ 10 dB | met |
 | buffer bandwidth, ss_hot | 29.75 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
 | buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
 | bandwidth-enhancement ratio, ss_hot | 3.97 | buffer | ≥ 2.0 | met on schematic, extraction pending |
-| ring low end, worst corner | 6.93 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
-| ring high end, worst corner | 9.64 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
-| smallest band overlap | 76.9 MHz (ss_hot) | osc | ≥ 0 | met |
-| I/Q error under mismatch, 3σ | −1.24 to +1.70° | osc_quadrature | ±5° | met |
-| offset DAC span, worst | 88.49 mV (ff_cold) | sampler | ≥ 80 mV | met |
-| offset DAC steps, largest / smallest | 5.37 / 4.12 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
-| threshold at the offset code's -1 and -20 patterns (own rows) | -4.97 / -93.0 mV (tt) | sampler | -7.5 to -2.5 / ≤ -80 mV | met |
-| sampler offset under mismatch, 3σ | −12.5 to +17.8 mV | sampler_offset | ±40 mV | met |
+| ring low end, worst corner | 6.97 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
+| ring high end, worst corner | 9.80 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
+| smallest band overlap | 77.5 MHz (ss_hot) | osc | ≥ 0 | met |
+| ring I/Q error under mismatch, 3σ | −1.17 to +1.49° | osc_quadrature | ±5° | met |
+| I/Q error at the samplers under mismatch, 3σ (own row) | −2.67 to +2.20° | osc_quadrature | ±5° | met |
+| offset DAC span, worst | 88.78 mV | sampler | ≥ 80 mV | met |
+| offset DAC steps, largest / smallest | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| sampler offset under mismatch, 3σ | −17.0 to +22.2 mV | sampler_offset | ±40 mV | met |
 | deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met |
-| largest HBT collector-emitter voltage | 1.484 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.320 V (ff_cold, 1.31998 V) | stress | ≤ 1.32 V | met, no margin at ff_cold |
+| largest HBT collector-emitter voltage | 1.480615 V (ff_cold) | stress | ≤ 1.6 V | met |
+| largest lv terminal voltage | 1.315163 V (ff_cold) | stress | ≤ 1.32 V | met, 4.8 mV of margin |
+| largest forward base-collector bias (own row) | 0.340556 V (ff_cold, buffer stage 2) | stress | ≤ 0.3 V | pending after three attempts |
 
-The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`. Its step limit is 3 ps, checked against a 1 ps run at every corner (`make lane-step`, development runs, schematic: no decision differs, eye within 2.3 %, the ss_hot and ff_cold decisions read again from the runs' raw files after the bench's stream order was mended), and 2.5 ps at ff_cold, where a 3 ps run meets a NaN in a Newton iterate (design notes, "Lane stop at ff_cold").
+The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). `doc/eye_board_tt.png` and `doc/eye_board_ss_hot.png` show the sampler-input eye after the preamble. `make lane-short` (the package route at tt, with the board trace's CTLE code) carries 1031 bits without an error, with a 446 mV, 0.87 UI eye, the CDR settled at bit 67 and 15.27 pJ a bit (`make lane-short` on the committed netlist, `doc/eye_package_tt.png`, schematic, 2466 CPU s). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). On the model at tt it found range 0, band 21, fine 37 and CTLE 9 on the board trace, and CTLE 7 on the package route, with offsets of zero (`model` bench, development run, model). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span. The lane runs do not take these codes yet.
+
+The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -54,9 +63,10 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 |---|---|
 | `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot (`make lane-short` for the package route) |
 | `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt (`STEP_CORNER=ss_hot` or `ff_cold` for another corner) |
+| `make powerup` | the bias, ring, DACs, clock buffers, proportional path and divider chain powered up by a 1 µs supply ramp, judged for stress (`POWERUP_CORNER` for another corner; it stops before the end of the ramp, see `signoff/pending`) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Verilator and yosys (for the logic's module tests), the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## CI
 

@@ -72,15 +72,15 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - limit
    * - CTLE boost at 8 GHz, lowest code (dB)
      - ctle
-     - 1.01
-     - 1.09
-     - 0.97
+     - 1.10
+     - 1.20
+     - 1.05
      - ≤ 3 at ss_hot
    * - CTLE boost at 8 GHz, highest code (dB)
      - ctle
-     - 17.87
-     - 19.08
-     - 16.21
+     - 18.12
+     - 19.28
+     - 16.43
      - ≥ 14 at ss_hot
    * - termination per side (Ω)
      - ctle
@@ -96,15 +96,15 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - ≥ 10
    * - buffer bandwidth (GHz)
      - buffer
-     - 44.57
-     - 29.75
-     - 48.98
+     - 44.31
+     - 30.09
+     - 48.76
      - ≥ 12 at ss_hot
    * - buffer ripple (dB)
      - buffer
-     - 1.34
+     - 1.25
      - 0.65
-     - 1.59
+     - 1.63
      - < 1.5 at ss_hot
    * - bandwidth-enhancement ratio
      - buffer
@@ -114,75 +114,75 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - ≥ 2.0 at ss_hot
    * - ring, lowest frequency (GHz)
      - osc
-     - 5.25
-     - 3.89
-     - 6.93
+     - 5.27
+     - 3.91
+     - 6.97
      - ≤ 7.2
    * - ring, highest frequency (GHz)
      - osc
-     - 14.70
-     - 9.64
-     - 22.29
+     - 15.16
+     - 9.80
+     - 23.66
      - ≥ 8.8
    * - smallest band overlap (MHz)
      - osc
-     - 119.3
-     - 76.9
-     - 184.0
+     - 120.2
+     - 77.5
+     - 184.9
      - ≥ 0
    * - 8 GHz code, range / band / fine
      - osc
-     - 0 / 22 / 19
-     - 1 / 17 / 26
-     - 0 / 5 / 34
+     - 0 / 21 / 35
+     - 1 / 16 / 33
+     - 0 / 5 / 25
      -
    * - frequency error at that code (%)
      - osc
-     - −0.069
-     - +0.045
-     - −0.077
+     - −0.048
+     - +0.035
+     - −0.026
      - ±0.15
    * - ring settled after the supply ramp (ns)
      - osc
-     - 5.92
-     - 10.13
-     - 5.45
+     - 5.87
+     - 10.11
+     - 5.83
      -
    * - worst forward base-collector bias, ring / clk_buf (V)
      - osc
-     - 0.213 / 0.187
-     - 0.172 / 0.138
-     - 0.270 / 0.205
+     - 0.214 / 0.187
+     - 0.174 / 0.139
+     - 0.268 / 0.198
      - ≤ 0.3
    * - offset DAC span, positive (mV)
      - sampler
-     - 92.98
-     - 97.04
-     - 88.49
+     - 93.54
+     - 98.03
+     - 88.77
      - ≥ 80
    * - offset DAC span, negative (mV)
      - sampler
-     - 93.02
-     - 97.06
-     - 88.53
+     - 93.58
+     - 98.06
+     - 88.81
      - ≥ 80
    * - offset DAC largest step (mV)
      - sampler
-     - 5.14
-     - 5.37
-     - 5.02
+     - 5.17
+     - 5.43
+     - 5.04
      - ≤ 7.5
    * - offset DAC smallest step (mV)
      - sampler
-     - 4.34
-     - 4.54
-     - 4.12
+     - 4.36
+     - 4.57
+     - 4.14
      - ≥ 2.5
    * - threshold at the -1 and -20 patterns (mV)
      - sampler
-     - −4.97 / −93.0
-     - −4.93 / −97.0
-     - −4.99 / −88.5
+     - −5.04 / −93.5
+     - −5.08 / −98.0
+     - −5.00 / −88.8
      - −7.5 to −2.5 / ≤ −80
    * - deserialiser branch, errors in bits
      - deser
@@ -192,24 +192,33 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - 0 in ≥ 256
    * - one branch / divider chain (mW)
      - deser
-     - 15.89 / 9.17
-     - 14.01 / 7.98
-     - 17.59 / 10.15
+     - 15.97 / 9.17
+     - 14.09 / 7.98
+     - 17.67 / 10.15
      -
    * - largest HBT collector-emitter (V)
      - stress
-     - 1.431
-     - 1.404
-     - 1.484
+     - 1.423708
+     - 1.408125
+     - 1.480530
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.264
-     - 1.200
-     - 1.320
+     - 1.255556
+     - 1.192926
+     - 1.315915
      - ≤ 1.32
 
-The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.24 to +1.70°, and ``sampler_offset`` an offset of 3σ −12.5 to +17.8 mV. The worst lv terminal pair at ff_cold is the clock inverter of a flip-flop in the divider chain, at 1.31998 V, so that row holds with no margin to speak of.
+   * - largest forward base-collector bias (V)
+     - stress
+     - 0.281692
+     - 0.260468
+     - 0.332115
+     - ≤ 0.3 (own row, pending)
+
+The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
+
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.315915 V, which leaves 4.1 mV to the limit. The worst forward base-collector bias is buffer stage 2's input pair at ff_cold, 0.332 V, over the plan's 0.3 V (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp is judged by ``make powerup`` outside the sign-off, and it does not yet run to the end of the ramp (``signoff/pending``).
 
 Lane
 ----
@@ -234,9 +243,9 @@ The figures are defined as follows:
      - ff_cold
      - limit
    * - bits compared after the preamble
+     - 1035
      - 1033
      - 1033
-     - 1031
      - ≥ 1000
    * - errors
      - 0
@@ -244,42 +253,42 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 444
-     - 354
-     - 532
+     - 450.7
+     - 379.9
+     - 535.8
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
-     - 0.892
+     - 0.893
      - 0.873
-     - 0.884
+     - 0.891
      - ≥ 0.45 at ss_hot
    * - ring frequency error before the data (%)
-     - +0.23
-     - −0.11
-     - −0.21
+     - +0.26
+     - +0.01
+     - −0.18
      -
    * - ring frequency error after the preamble (%)
-     - 0.000
-     - +0.003
-     - −0.005
+     - +0.002
+     - −0.003
+     - −0.000
      -
    * - bit at which the CDR settled
-     - 97
-     - 69
-     - 49
+     - 59
+     - 41
+     - 53
      -
    * - lane power (mW)
-     - 181.1
-     - 144.1
-     - 221.7
+     - 194.1
+     - 155.8
+     - 236.5
      -
    * - one deserialiser branch (mW)
-     - 15.8
+     - 15.89
      -
      -
      -
    * - energy a bit (pJ)
-     - 15.27
+     - 16.10
      -
      -
      - ≤ 20 at tt
@@ -556,7 +565,7 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - errors in the pipeline after an offset step
      - the span is that of the pass window, with errors reaching the checker 8 words late
 
-The bench ran 14 tests with 0 failures and 0 unknown outputs in 410 CPU s (development run). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail.
+The bench ran 14 tests with 0 failures and 0 unknown outputs in 415 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail (development run).
 
 Lane model
 ----------
@@ -570,20 +579,20 @@ Every parameter comes from block simulations at the corner inside the ``model`` 
 .. list-table::
    :header-rows: 1
 
-   * - figure (model, development runs)
+   * - figure (model, ``model`` bench in CI)
      - tt
      - ss_hot
      - ff_cold
      - limit
    * - acquisition and lock, worst of 14 starts on both channels (µs)
      - 32.33
-     - not run
-     - not run
+     - 32.33
+     - 32.33
      - < 50
    * - no data ends in the time-out flag
      - 1
-     - not run
-     - not run
+     - 1
+     - 1
      - 1
    * - jitter tolerance at 10 MHz, board trace (UIpp)
      - 2.93
@@ -597,35 +606,42 @@ Every parameter comes from block simulations at the corner inside the ``model`` 
      - ≥ 0.3 (stretch)
    * - codes the logic found, board (range, band, fine, CTLE)
      - 0, 21, 37, 9
-     -
-     -
+     - 1, 16, 31, 10
+     - 0, 5, 23, 9
      -
    * - codes the logic found, package (range, band, fine, CTLE)
      - 0, 21, 37, 7
+     - 1, 16, 32, 7
+     - 0, 5, 23, 7
      -
-     -
-     -
-   * - ring at the found codes against 8 GHz (%)
-     - -0.0073
-     -
-     -
+   * - ring at the board's codes against 8 GHz (%)
+     - −0.007
+     - −0.042
+     - +0.006
      - ±0.15
    * - proportional step, early / late (%)
-     - -0.641 / +0.625
-     - -0.540 / +0.520
-     -
+     - −0.641 / +0.625
+     - −0.525 / +0.536
+     - −0.884 / +0.870
      -
    * - loop latency (UI)
      - 6.78
      - 7.91
-     -
+     - 5.96
      -
    * - sampler aperture (ps)
      - 12.0
      - 17.4
+     - 9.2
      -
+   * - CPU s
+     - 1006
+     - 873
+     - 1661
      -
 
-The model runs about 0.8 million bits a CPU second when called once a ``clk_ref`` cycle. The figures above come from the ``model`` bench at tt and from the block simulations at ss_hot, both development runs before CI.
+Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±100 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench's own block simulations and trainings in CI.
+
+The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 
 ``doc/training_trace.png`` shows a training from cold on both channels, and ``doc/margin_scan.png`` each CTLE code's error-free offset span (``model`` bench at tt, development run, model).

@@ -315,4 +315,7 @@ Swapped proportional path in the model
    With the measured fractions swapped, the model's loop does not run away in frequency. A bang-bang loop of the wrong sign has a stable point half a UI from the eye's centre, so it holds the data samplers on the crossings, and 18 % (board) or 23 % (package) of the decisions are wrong (tt set, development run, model). The checker then never syncs.
 
 Block simulations at ff_cold
-   The buffer's DC sweep for the model's limiter found no operating point at ff_cold at zero input (rshunt, a 50 Ω source, gmin, Gear, KLU and more stepping all failed), while the front-end deck converges there.
+   The buffer's DC sweep for the model's limiter found no operating point at ff_cold at zero input (rshunt, a 50 Ω source, gmin, Gear, KLU and more stepping all failed), while the front-end deck converges there. The buffer deck now starts from the front deck's operating point at code 8 by ``.nodeset`` on every node of the buffer, the samplers and the DACs, HBT thermal nodes included, and its figures at tt agree within 1.4e-13 V. Setting only the buffer's own nodes made the point fail at ss_hot, so every block's nodes are set. No ring deck found an operating point at ff_cold either (singular matrices in the detector and in ``bias_gen``, then NaN), and neither KLU nor a ``.nodeset`` from the front deck helped. A ring deck whose operating point fails is now run again from a 1 ns supply ramp with ``uic``, as the ``osc`` bench starts, and read from 6.5 ns on, once ``bias_gen`` has settled. tt and ss_hot still start from their operating points. At ff_cold the block simulations then cost 1196 CPU s, against about 490 at tt (development runs).
+
+Failed training voided the model bench
+   The first planted fault in the proportional path stopped the trainings, and the bench then exited with an error, so signoff counted its rows as not measured, which is no catch. A loop that does not train now gives figures that fail their rows (an acquisition time at the 100 µs run limit and a jitter tolerance of 0), with a line saying why, and only a failed simulation ends the bench with an error.

@@ -21,7 +21,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - lv current sinks sit on high-level HBT nodes (2.1 to 2.6 V on the sampler load, 1.5 to 1.7 V on ring tails at ff_cold).
      - serious
      - Every lv current reaches an HBT node only through an npn cascode with its drain at most 1.0 V. Explicit injection ports on sampler and ring.
-     - ``stress`` rows over a short lane transient with one deserialiser branch at every corner, met on schematic (worst Vce 1.480656 V and worst lv pair 1.315876 V, both at ff_cold, development runs).
+     - ``stress`` rows over a short lane transient with one deserialiser branch at every corner, met on schematic (worst Vce 1.480530 V and worst lv pair 1.315915 V, both at ff_cold, CI).
    * - R3
      - CTLE switches between emitters have about 0.1 V of overdrive at ss_hot, so no single switch size gives both 3 dB and 14 dB.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - A 50-cycle count window resolves 1%, coarser than the fine range, so a good channel can end in the lock time-out.
      - serious
      - 200-cycle band windows, a final nearest-band decision, a fine range of two band steps, and a calibration flag near either end of the fine code.
-     - ``acquisition_time`` in the ``model`` bench at every corner, from start codes at both ends and the middle of each range on both channels (32.33 µs at tt, development run, model). The ``freq_acq`` module test with a band just above the target that reads 0.4 % fast, and with targets outside every band.
+     - ``acquisition_time`` in the ``model`` bench at every corner, from start codes at both ends and the middle of each range on both channels (32.33 µs at every corner, CI, model). The ``freq_acq`` module test with a band just above the target that reads 0.4 % fast, with a target in each range and with targets outside every band. At ss_hot 8 GHz lies in the fast range, and the logic picks range 1 there on the model (``model`` bench, CI).
    * - R7
      - With no data, noise balances early and late, and a sampler offset gives all-zero words that a PRBS7 checker accepts, so the sequence ends in done.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - A ±0.4% proportional step gives 2.0e-3 UI/UI of slew against the 2.36e-3 that 0.3 UIpp at 40 MHz needs.
      - moderate
      - ±0.6% proportional step.
-     - ``jitter_tolerance_40mhz_stretch``, printed by the ``model`` bench at tt (0.977 UIpp, development run, model).
+     - ``jitter_tolerance_40mhz_stretch``, printed by the ``model`` bench at tt (0.977 UIpp, CI, model).
    * - R15
      - The rsil termination spans 34 to 71 Ω over the corners.
      - moderate
@@ -156,17 +156,17 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - The phase detector's clock pairs loaded the I clock buffer only, so I to Q at the samplers was 85.8, 83.6 and 87.5° and ``clock_error_deg`` over mismatch had 3σ -11.7 to +2.3°.
      - serious
      - Each clock buffer carries a copy of the other's load (the detector's ten clock pairs on Q, ``div2``'s clock pairs on I). Balanced loads still left σ 2.31° from the buffers' own HBTs, so ``clk_buf`` has 6 follower and 3 sink devices a side.
-     - Own row ``sampler_clock_quadrature_mismatch``, 3σ -2.67 to +2.20° at tt over 10 samples (development run, schematic).
+     - Own row ``sampler_clock_quadrature_mismatch``, 3σ -2.67 to +2.20° at tt over 10 samples (CI, schematic).
    * - M3
      - Forward base-collector bias above 0.3 V in the samplers (0.43 to 0.48 V), ``div2``'s tails, ``bias_gen`` Q6, both CTLE stages, the demultiplexers and buffer stage 2, judged by no bench.
      - serious
      - The ``stress`` bench prints ``vbc_max_v`` and names the device. Sampler loads sized for the real current with 100 Ω behind the clock pairs, lv mirror tails in ``div2``, a wider core in ``bias_gen``, a stiff cascode base and a resistive shift in the CTLE, 240 mV demultiplexer swing. Buffer stage 2 still reaches 0.341 V at ff_cold after three attempts.
-     - Own row ``hbt_base_collector_forward`` at every corner, pending at 0.340556 V (ff_cold, development run, schematic).
+     - Own row ``hbt_base_collector_forward`` at every corner, pending at 0.332115 V (ff_cold, CI, schematic).
    * - M4
      - ``flip_flop`` and the chain's counter had no wire loads, and the lv row passed at 1.3199835 V inside the bench's own error.
      - moderate
      - ``cparasitic`` on every CMOS net of ``flip_flop``, the counter and the branch, the chain's flip-flops clocked from its two phases without a local inverter, stress figures printed to six decimals.
-     - ``stress`` at every corner, lv 1.315163 V at ff_cold, 4.8 mV inside the limit (development run, schematic).
+     - ``stress`` at every corner, lv 1.315915 V at ff_cold, 4.1 mV inside the limit (CI, schematic).
    * - M5
      - The stress window starts at 9.5 ns, and during the ideal 1 ns ramp 85 devices exceed a limit.
      - moderate

@@ -14,7 +14,7 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters the `model` bench takes from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. Each row names its bench. The lane rows are met on schematic with codes from block sweeps (`benches/lane_codes.toml`), while the specification binds them to the extracted buffer and to codes that the logic found on the model. Unless a row says otherwise, the figures come from development runs of `signoff sim` on the committed netlists. `doc/datasheet.rst` has the full tables with every corner.
+The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters the `model` bench takes from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. Each row names its bench. The lane rows are met on schematic with codes from block sweeps (`benches/lane_codes.toml`), while the specification binds them to the extracted buffer and to codes that the logic found on the model. Every figure below comes from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
@@ -24,8 +24,8 @@ The circuit figures are schematic: the hand-written transistor subcircuits in `s
 | sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met on schematic, block-sweep codes |
 | energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met on schematic |
 | eye height against the lane model | none | lane_long | ≤ 20 % | pending: lane_long does not yet run the model on the logic's codes |
-| acquisition and lock from any start code, both channels | 32.33 µs (tt) | model | < 50 µs | met at tt (model) |
-| no data ends in the time-out flag | 1 (tt) | model | 1 | met at tt (model) |
+| acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
+| no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
 | jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.93 UIpp | model | ≥ 0.3 UIpp | met (model) |
 | jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.977 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
 | logic bench failures and tests | 0 of 14 | logic | 0, ≥ 6 | met |
@@ -33,25 +33,25 @@ The circuit figures are schematic: the hand-written transistor subcircuits in `s
 | CTLE boost, lowest code, ss_hot | 1.20 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.28 dB | ctle | ≥ 14 dB | met |
 | buffer DC gain, worst corner | 13.97 dB (ss_hot) | buffer | ≥ 10 dB | met |
-| buffer bandwidth, ss_hot | 29.75 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
+| buffer bandwidth, ss_hot | 30.09 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
 | buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
-| bandwidth-enhancement ratio, ss_hot | 3.97 | buffer | ≥ 2.0 | met on schematic, extraction pending |
+| bandwidth-enhancement ratio, ss_hot | 3.89 | buffer | ≥ 2.0 | met on schematic, extraction pending |
 | ring low end, worst corner | 6.97 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
 | ring high end, worst corner | 9.80 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
 | smallest band overlap | 77.5 MHz (ss_hot) | osc | ≥ 0 | met |
 | ring I/Q error under mismatch, 3σ | −1.17 to +1.49° | osc_quadrature | ±5° | met |
 | I/Q error at the samplers under mismatch, 3σ (own row) | −2.67 to +2.20° | osc_quadrature | ±5° | met |
-| offset DAC span, worst | 88.78 mV | sampler | ≥ 80 mV | met |
+| offset DAC span, worst | 88.77 mV (ff_cold) | sampler | ≥ 80 mV | met |
 | offset DAC steps, largest / smallest | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
 | sampler offset under mismatch, 3σ | −17.0 to +22.2 mV | sampler_offset | ±40 mV | met |
 | deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met |
-| largest HBT collector-emitter voltage | 1.480615 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.315163 V (ff_cold) | stress | ≤ 1.32 V | met, 4.8 mV of margin |
-| largest forward base-collector bias (own row) | 0.340556 V (ff_cold, buffer stage 2) | stress | ≤ 0.3 V | pending after three attempts |
+| largest HBT collector-emitter voltage | 1.480530 V (ff_cold) | stress | ≤ 1.6 V | met |
+| largest lv terminal voltage | 1.315915 V (ff_cold) | stress | ≤ 1.32 V | met, 4.1 mV of margin |
+| largest forward base-collector bias (own row) | 0.332115 V (ff_cold, buffer stage 2) | stress | ≤ 0.3 V | pending after three attempts |
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). On the model at tt it found range 0, band 21, fine 37 and CTLE 9 on the board trace, and CTLE 7 on the package route, with offsets of zero (`model` bench, development run, model). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span. The lane runs do not take these codes yet.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). The codes it found on the model (range, band, fine, CTLE, with both offsets at zero) are 0, 21, 37, 9 on the board trace and 0, 21, 37, 7 on the package route at tt, 1, 16, 31, 10 and 1, 16, 32, 7 at ss_hot, and 0, 5, 23, 9 and 0, 5, 23, 7 at ff_cold (`model` bench in CI, model). A short ring transient puts each within 0.042 % of 8 GHz. `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span. The lane runs do not take these codes yet.
 
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
@@ -70,20 +70,22 @@ The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Ver
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone with an empty `HOME` on this 8-core machine took 2881 s (48.0 minutes, 194.9 CPU minutes of user time), of which `make check` took 2877 s, and it ended in SIGNOFF OPEN.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone of the commit that added the lane model, with an empty `HOME`, on this 8-core machine took 3340 s (55.7 minutes, 258.1 CPU minutes of user time), of which `make check` took 3335 s. The pytest suite passed its 473 tests, and the sign-off ended in SIGNOFF OPEN: 35 of 41 spec items passed, every miss is on the pending list, and both planted faults were caught.
 
-The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes: its benches printed 11612 CPU s (194 CPU minutes). The lane takes 2.00, 1.68, 2.71 CPU s a compared bit at tt, ss_hot and ff_cold.
+The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes: its benches printed 14522 CPU s (242 CPU minutes), and the two planted faults rerun the logic bench and the model bench at tt on top. The lane takes 1.91, 1.57 and 2.44 CPU s a compared bit at tt, ss_hot and ff_cold.
 
 | bench | CPU s (tt, ss_hot, ff_cold) |
 |---|---|
-| lane_long | 2069, 1732, 2794 |
-| deser | 600, 572, 713 |
-| stress | 410, 375, 550 |
-| sampler | 60, 70, 102 |
-| osc_quadrature | 690 over 10 samples at tt |
-| osc | 203, 244, 264 |
-| buffer | 5, 55, 7 |
-| sampler_offset | 85 over 10 samples at tt |
-| ctle | 12 at ss_hot |
+| lane_long | 1975, 1621, 2518 |
+| model | 1006, 873, 1661 |
+| deser | 562, 535, 670 |
+| stress | 377, 325, 468 |
+| osc_quadrature | 604 over 10 samples at tt |
+| osc | 171, 203, 216 |
+| logic | 415, once |
+| sampler | 50, 64, 111 |
+| sampler_offset | 52 over 10 samples at tt |
+| buffer | 4, 34, 5 |
+| ctle | 5 at ss_hot |
 
-The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"); at ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The deserialiser uses a 14-transistor flip-flop of our own in place of the kit's 34-transistor one, and it still takes 570 to 710 CPU s a corner. CPU times vary with the machine's load: the same benches took 11323 CPU s in an earlier CI run on a busier machine, without the lane at ff_cold. The budget stays open in `signoff/pending` (`cpu_budget`).
+The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"). At ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The model bench at ff_cold spends most of its time in ring decks that start from a supply ramp, because no operating point is found there (design notes, "Block simulations at ff_cold"), and Icarus needs 0.7 to 2 ms a `clk_ref` cycle on `rx_ctrl`. The budget stays open in `signoff/pending` (`cpu_budget`).

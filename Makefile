@@ -30,11 +30,12 @@ check: test signoff
 
 LANE_RUN := build/lane/spec/lane_long/tt
 
-# signoff sim exits with 1 while a row of lane_long has no figure yet, so the
-# eye is copied before its status is returned.
+# signoff sim exits with 1 when a row of lane_long misses, so the plots are
+# copied before its status is returned.
 lane: setup
 	LANE_CHANNEL=board signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane; \
-	status=$$?; cp $(LANE_RUN)/eye.png doc/eye_board_tt.png || status=1; exit $$status
+	status=$$?; cp $(LANE_RUN)/eye.png doc/eye_board_tt.png && cp $(LANE_RUN)/margin.png doc/margin_board_tt.png \
+		|| status=1; exit $$status
 
 lane-short: setup
 	LANE_CHANNEL=package signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane; \
@@ -52,3 +53,9 @@ powerup: setup
 
 clean:
 	rm -rf build
+
+# Block benches at the crossings between the locked corners, outside CI
+.PHONY: crossings
+
+crossings: setup
+	$(PYTHON) benches/crossings.py

@@ -144,6 +144,10 @@ let swing_ref_mv = v(emit0) * 1e3
 let icc_ma = -i(vvcc) * 1e3
 print vbg_v iout_ua iout_lo_ua iout_hi_ua vcm_v swing_ref_mv icc_ma
 
+* Both transients take Gear integration. The fast copy's 1 ns ramp runs inside the slow
+* transient too, and under the trapezoidal rule it stopped at ss with bcs passives and 105 C.
+option method=gear maxord=2 itl4=100
+
 * Start-up from the supply ramp
 tran 10n 10u
 meas tran vbg_ramp_v find v(xdut.vbg) at=9.9u
@@ -157,8 +161,7 @@ let vbg_settled = 0.99 * $vbg_op
 meas tran startup_time_s when v(xdut.vbg)=$&vbg_settled rise=1
 
 * Start-up from a 1 ns ramp
-* The lane has no DC operating point, so it starts from 0 V on every node with Gear integration.
-option method=gear maxord=2 itl4=100
+* The lane has no DC operating point, so it starts from 0 V on every node.
 tran 10p 30n 0 20p uic
 meas tran fast_final_a find i(vf0) at=30n
 let fast_outside = abs(i(vf0) / fast_final_a - 1) gt 0.02

@@ -16,10 +16,16 @@ sys.path.insert(0, str(ROOT))
 from measure import bits as bitcheck  # noqa: E402
 from measure import cdr  # noqa: E402
 from measure import eye as eyemeasure  # noqa: E402
+from model import eye as model_eye  # noqa: E402
 from model import transmitter  # noqa: E402
 from measure.spice_raw import RawError  # noqa: E402
 
-PREAMBLE = 400
+# Twice the latest bit at which the CDR settled at any corner (67, trained codes)
+PREAMBLE = 200
+# The settled bit takes the ring's phase averaged over 16 edges (32 UI), so the
+# bang-bang dither around the lock point, up to 0.12 UI at ff_cold, is not read as
+# settling. The last excursion of a single edge beyond 0.1 UI is printed beside it.
+SETTLE_AVERAGE_EDGES = 16
 COMPARED = 1000
 SPARE_BITS = 30
 DATA_START = 8e-9
@@ -68,7 +74,9 @@ def cpu_seconds():
 
 
 def run(channel, corner_name, header, netlist, folder):
-    codes = lane_run.codes_for(corner_name)
+    parameters, codes = lane_run.trained(corner_name, header, netlist, folder, channel)
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
     sent_count = PREAMBLE + COMPARED + SPARE_BITS
     waveform = transmitter.transmitter(sent_count, pattern="prbs7", jitter_seed=7, delay=DATA_START)
     transmitter_file = folder / "transmitter.sp"
@@ -88,6 +96,13 @@ def run(channel, corner_name, header, netlist, folder):
     figure("eye_height_mv", measured.height_mv)
     figure("eye_width_ui", measured.width_ui)
 
+    # the model's eye on the same stimulus and codes
+    modelled = model_eye.sampler_eye(parameters, channel, codes["ctle"], waveform, settle,
+                                     waveform.stop_time + CHANNEL_DELAY[channel])
+    figure("model_eye_height_mv", modelled.height_mv)
+    figure("model_eye_width_ui", modelled.width_ui)
+    figure("eye_height_error_pct", eyemeasure.height_error_pct(modelled.height_mv, measured.height_mv))
+
     # ring against the data
     ring = plot["v(xlane.ringip)"].real - plot["v(xlane.ringin)"].real
     edges = bitcheck.clock_edges(time, ring)
@@ -95,10 +110,12 @@ def run(channel, corner_name, header, netlist, folder):
     figure("ring_start_error_pct", (cdr.frequency(edges[free_running]) / RING_NOMINAL - 1) * 100)
     tracking = data_edges(edges, arrival, waveform.stop_time + CHANNEL_DELAY[channel])
     figure("ring_frequency_error_pct", (cdr.frequency(tracking[tracking > settle]) / RING_NOMINAL - 1) * 100)
-    settled = cdr.settled_ui(tracking, arrival)
-    if settled is None:
+    settled = cdr.settled_ui(tracking, arrival, average_edges=SETTLE_AVERAGE_EDGES)
+    excursion = cdr.settled_ui(tracking, arrival)
+    if settled is None or excursion is None:
         raise LaneError("the ring's phase is still moving at the end of the run")
     figure("cdr_settled_bit", settled)
+    figure("cdr_last_excursion_bit", excursion)
 
     # bits at the four streams, the preamble counted from the data's arrival at the pad
     streams = [plot[f"v(d4g{index}p)"].real - plot[f"v(d4g{index}n)"].real for index in range(4)]
@@ -129,8 +146,14 @@ def run(channel, corner_name, header, netlist, folder):
         figure("branch_power_mw", branch * 1e3)
         figure("energy_pj_per_bit", (power + BRANCHES * branch) / BIT_RATE * 1e12)
 
-    plot_eye(time[driven], sample[driven], settle, measured, folder / "eye.png",
-             f"{channel} channel, {corner_name}")
+    title = f"{channel} channel, {corner_name}, CTLE {codes['ctle']}"
+    plot_eye(time[driven], sample[driven], settle, measured, folder / "eye.png", title)
+    model_time, model_sample = model_eye.sampler_waveform(parameters, channel, codes["ctle"], waveform)
+    model_driven = model_time <= waveform.stop_time + CHANNEL_DELAY[channel]
+    plot_margin([eyemeasure.height_by_phase(time[driven], sample[driven], UI, measured, waveform.bits, settle),
+                 eyemeasure.height_by_phase(model_time[model_driven], model_sample[model_driven], UI, modelled,
+                                            waveform.bits, settle)],
+                folder / "margin.png", title)
     figure("cpu_s", cpu_seconds())
     figure("cpu_s_per_bit", cpu_seconds() / comparison.bits)
 
@@ -147,6 +170,23 @@ def plot_eye(time, sample, settle, measured, path, title):
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("sampler input (mV)")
     axes.set_title(f"{title}: {measured.height_mv:.0f} mV, {measured.width_ui:.2f} UI (schematic)")
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=100)
+
+
+def plot_margin(scans, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(5, 3.2))
+    for (phases, heights), label in zip(scans, ("transistors (schematic)", "model")):
+        axes.plot(phases, heights * 1e3, label=label)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("sampling phase from the UI boundary (UI)")
+    axes.set_ylabel("inner eye height (mV)")
+    axes.set_title(f"Margin scan: {title}")
+    axes.legend()
     figure_.tight_layout()
     figure_.savefig(path, dpi=100)
 

@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,15 +61,22 @@ def corner():
     return name, Path(header), Path(netlist), Path(folder)
 
 
-def codes_for(corner_name, table_path=ROOT / "benches" / "lane_codes.toml"):
-    table = tomllib.loads(Path(table_path).read_text())
-    if corner_name not in table:
-        raise LaneError(f"{table_path.name} has no codes for {corner_name}")
-    codes = table[corner_name]
-    missing = {"ctle", "range", "band", "fine", "offset_i", "offset_ib"} - set(codes)
-    if missing:
-        raise LaneError(f"codes for {corner_name} lack {sorted(missing)}")
-    return codes
+def trained(corner_name, header, netlist, folder, channel="board"):
+    """Lane parameters and the codes that the logic found on the model at this corner and channel.
+
+    Both come from benches/trained_codes.py, which runs the block simulations and the
+    training once for every bench of the corner that needs them.
+    """
+    import trained_codes
+
+    try:
+        parameters, found, origin = trained_codes.corner_codes(corner_name, header, netlist, folder, channel)
+    except Exception as error:  # noqa: BLE001 (a corner without trained codes cannot run the lane)
+        raise LaneError(f"no trained codes at {corner_name}: {type(error).__name__}: {error}") from None
+    codes = {name: found[name] for name in trained_codes.CODE_NAMES}
+    print(f"block simulations: {origin}")
+    print(f"{channel} training: {found['run']}, done at {found['trained_us']:.2f} us")
+    return parameters, codes
 
 
 def bit_sources(prefix, value, width, signed=False):

@@ -70,7 +70,7 @@ def differing(reference, candidate, max_lag=MAX_LAG):
 
 def main():
     corner_name, header, netlist, folder = lane_run.corner()
-    codes = lane_run.codes_for(corner_name)
+    _, codes = lane_run.trained(corner_name, header, netlist, folder)
     waveform = transmitter.transmitter(SETTLE_UI + COMPARED_UI + 16, pattern="prbs7", jitter_seed=7,
                                        delay=DATA_START)
     transmitter_file = folder / "transmitter.sp"

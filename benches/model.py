@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block simulations give the lane model, and the real logic trains against it."""
 
-import importlib.util
 import json
 import math
 import os
@@ -34,16 +33,6 @@ CODE_NAMES = ("range", "band", "fine", "ctle", "offset_i", "offset_ib")
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def model_blocks():
-    path = ROOT / "benches" / "model_blocks.py"
-    if not path.is_file():
-        raise CheckError("benches/model_blocks.py is missing, so the corner has no lane model")
-    spec = importlib.util.spec_from_file_location("model_blocks", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def plan_runs():
@@ -161,12 +150,14 @@ def main():
         return f"model: run through signoff ({missing} is not set)"
     problems = []
 
-    # block simulations
+    # block simulations, or the ones another bench ran at this corner on the same sources
     try:
-        blocks = model_blocks()
+        import trained_codes
         from model.lane import Codes
         from model.parameters import save
-        parameters = blocks.simulate(corner, header, netlist, folder / "blocks")
+        blocks = trained_codes.model_blocks()
+        parameters, origin = trained_codes.parameters(corner, header, netlist, folder)
+        print(f"block simulations: {origin}")
         lines = blocks.summary(parameters)
     except Exception as error:  # noqa: BLE001 (any failure of the block simulations voids the bench)
         return f"model: the block simulations failed: {type(error).__name__}: {error}"

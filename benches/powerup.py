@@ -130,7 +130,7 @@ def ring_frequency(time, wave, start):
 
 def main():
     corner_name, header, netlist, folder = lane_run.corner()
-    codes = lane_run.codes_for(corner_name)
+    _, codes = lane_run.trained(corner_name, header, netlist, folder)
     blocks = lane_lines()
     found = devices(netlist, blocks)
     nodes = sorted({node for device in found for node in device.nodes if node != "0"})

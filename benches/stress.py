@@ -56,7 +56,7 @@ def judge(found, waves):
 
 def main():
     corner_name, header, netlist, folder = lane_run.corner()
-    codes = lane_run.codes_for(corner_name)
+    _, codes = lane_run.trained(corner_name, header, netlist, folder)
     waveform = transmitter.transmitter(BITS, pattern="prbs7", jitter_seed=7, delay=DATA_START)
     transmitter_file = folder / "transmitter.sp"
     transmitter_file.write_text(transmitter.spice_snippet(waveform, outp="txp", outn="txn"))

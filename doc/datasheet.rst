@@ -220,12 +220,67 @@ The figures come from the CI run of a clean clone described in the README (schem
 
 The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.315915 V, which leaves 4.1 mV to the limit. The worst forward base-collector bias is buffer stage 2's input pair at ff_cold, 0.332 V, over the plan's 0.3 V (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp is judged by ``make powerup`` outside the sign-off, and it does not yet run to the end of the ramp (``signoff/pending``).
 
+Crossed corners
+---------------
+
+Every block bench also ran once at the crossings between the locked corners that the specification's ranges allow (``make crossings``, which runs ``benches/crossings.py`` on ``benches/crossings.toml``, schematic, 90 runs and 7649 CPU s). The passive crossings keep the temperature and supplies of their devices' own locked corner, so that only the passives move. Rows that the specification binds to one locked corner (CTLE boost, buffer bandwidth and ripple) are held to the same limits there. The mismatch rows ran at their nominal sample only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - devices, passives
+     - temperature, vdd, vcc
+     - result
+   * - ss_cold
+     - ss, wcs, lscale 1.15
+     - −40 °C, 1.14 V, 2.375 V
+     - ``deser`` fails: the word clock runs at 200 MHz. Every other bench meets its rows.
+   * - ss_cold_high
+     - ss, wcs, lscale 1.15
+     - −40 °C, 1.26 V, 2.625 V
+     - every bench meets its rows
+   * - ff_hot_low
+     - ff, bcs, lscale 0.85
+     - 105 °C, 1.14 V, 2.375 V
+     - ``deser`` stops at 0.97 ns on its 8 ps step, ``osc`` stops on its settling test after a band step. The rest meet their rows.
+   * - ff_hot_high
+     - ff, bcs, lscale 0.85
+     - 105 °C, 1.26 V, 2.625 V
+     - as ff_hot_low
+   * - ff_passive_slow
+     - ff, wcs, lscale 1.15
+     - −40 °C, 1.26 V, 2.625 V
+     - every bench meets its rows
+   * - ss_passive_fast
+     - ss, bcs, lscale 0.85
+     - 105 °C, 1.14 V, 2.375 V
+     - every row met, with the least margins of the run (buffer gain 10.57 dB, DAC span 83.0 mV, boost 15.46 dB). The ``bias`` bench stopped under the trapezoidal rule and now runs with Gear.
+   * - tt_vdd_low_vcc_high
+     - tt
+     - 27 °C, 1.14 V, 2.625 V
+     - ``osc`` stops on its settling test after a band step, the rest meet their rows
+   * - tt_vdd_high_vcc_low
+     - tt
+     - 27 °C, 1.26 V, 2.375 V
+     - as tt_vdd_low_vcc_high
+   * - tt_cold
+     - tt
+     - −40 °C, 1.2 V, 2.5 V
+     - ``osc`` as above, and ``deser`` decides 15 of its 16 words because the word clock starts 2.61 ns after reset, past the bench's fixed stop. The 240 bits decided are right.
+   * - tt_hot
+     - tt
+     - 105 °C, 1.2 V, 2.5 V
+     - every bench meets its rows
+
+The one circuit failure is the divider chain's counter at ss_cold (design notes, "Word clock at ss_cold"). The other stops are the benches' own: the ``osc`` bench's check segment after a band step is shorter than the ring's settling there, and the ring covers 5.2 to 17.8 GHz at each of those corners, read from the runs' raw files. The ``deser`` bench's 8 ps step is too long at ff and 105 °C, where a 4 ps rerun decides all 256 bits, and its fixed stop is too short at tt_cold. Each open case is on the pending list.
+
 Lane
 ----
 
-``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 8 ns. It counts a 400-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The ring's codes come from the ``osc`` bench at each corner (``benches/lane_codes.toml``), because the logic that will find them is not built yet.
+``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench first takes the lane model's parameters from the block simulations at its corner and trains the real logic against the model in Icarus from cold, PRBS7 on the board trace. It then runs the transistor lane on the codes that the logic chose (range, band, fine, CTLE and both offsets). It sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 8 ns. It counts a 200-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The block simulations and the training run once a corner for ``model``, ``lane_long`` and ``stress`` together (``benches/trained_codes.py``).
 
-The lane figures below are schematic and come from codes found by block sweeps. The specification binds the lane rows to the extracted buffer and to codes that the logic found on the model, so these rows are met on schematic with block-sweep codes only.
+The model's eye comes from the same transmitter waveform, jitter included, through the model's linear transfer from the transmitter to the sampler input at the trained CTLE code and the buffer's static limiting, measured exactly as the transistor eye. ``eye_height_error_pct`` is the difference of the two heights over the transistor height.
 
 The figures are defined as follows:
 
@@ -233,6 +288,7 @@ The figures are defined as follows:
 - The eye height is the inner eye at the best sampling phase. The differential sampler input is folded on the UI boundaries after the preamble, each UI is classed by the bit that was sent, and the height is the smallest one less the largest zero at the phase where that difference is largest.
 - The eye width is the span, in UI, over which every one stays above 0 V and every zero below it.
 - Errors and bits are counted at the four streams after the preamble, in the lane's stream order.
+- The CDR has settled at the bit after which the ring's phase against the data, averaged over 16 ring edges (32 UI), stays within 0.1 UI of its value over the last 100 edges. The average keeps the bang-bang dither around the lock point out of the figure. The last bit at which a single edge lies more than 0.1 UI off is printed beside it.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +298,11 @@ The figures are defined as follows:
      - ss_hot
      - ff_cold
      - limit
+   * - codes used (range, band, fine, CTLE, offsets)
+     - 0, 21, 37, 9, 0, 0
+     - 1, 16, 31, 10, 0, 0
+     - 0, 5, 23, 9, 0, 0
+     -
    * - bits compared after the preamble
      - 1035
      - 1033
@@ -253,34 +314,49 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 450.7
-     - 379.9
-     - 535.8
+     - 460.6
+     - 373.7
+     - 509.3
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
-     - 0.893
-     - 0.873
-     - 0.891
+     - 0.820
+     - 0.874
+     - 0.770
      - ≥ 0.45 at ss_hot
+   * - model eye height (mV)
+     - 495.0
+     - 397.4
+     - 545.6
+     -
+   * - model against transistors, eye height (%)
+     - 7.47
+     - 6.34
+     - 7.13
+     - ≤ 20
    * - ring frequency error before the data (%)
-     - +0.26
-     - +0.01
-     - −0.18
+     - +0.38
+     - −0.07
+     - −0.38
      -
    * - ring frequency error after the preamble (%)
-     - +0.002
-     - −0.003
-     - −0.000
+     - −0.001
+     - −0.001
+     - +0.006
      -
-   * - bit at which the CDR settled
-     - 59
-     - 41
+   * - bit at which the CDR settled (16-edge average)
+     - 0
+     - 67
+     - 65
+     -
+   * - last single-edge excursion beyond 0.1 UI (bit)
+     - 5
      - 53
+     - 523
      -
    * - lane power (mW)
      - 194.1
      - 155.8
-     - 236.5
+     - 236.4
      -
    * - one deserialiser branch (mW)
      - 15.89
@@ -293,7 +369,25 @@ The figures are defined as follows:
      -
      - ≤ 20 at tt
 
-At ff_cold the trapezoidal rule at a 3 ps limit meets a NaN in a Newton iterate, so the bench takes 2.5 ps there (design notes, "Lane stop at ff_cold"). The figures are from ``lane_long`` in CI (``.ci/run`` from a clean clone, schematic), and agree with development runs of the same netlist.
+The transistor figures are schematic, from development runs of ``lane_long`` with ``signoff sim`` at each corner on the codes in the table, which are those the logic found on the model at that corner (``model`` bench in CI and the bench's own training at tt). The model figures come from the same runs' transmitter waveforms and the ``model`` bench's block simulations at each corner (model). The settled bits were read from the same runs' raw files with ``measure/cdr.py``. At ff_cold the ring's phase wanders up to 0.12 UI around its lock point once it has settled (design notes, "Settled bit at ff_cold").
+
+.. figure:: eye_board_tt.png
+
+   Sampler-input eye over the board trace at tt on the trained codes (development run of ``lane_long`` with ``signoff sim``, the run that ``make lane`` makes, schematic).
+
+.. figure:: eye_board_ss_hot.png
+
+   The same at ss_hot (development run of ``lane_long`` with ``signoff sim``, schematic).
+
+.. figure:: eye_board_ff_cold.png
+
+   The same at ff_cold (development run of ``lane_long`` with ``signoff sim``, schematic).
+
+.. figure:: margin_board_tt.png
+
+   Margin scan: inner eye height against sampling phase at tt, transistors and model on the same stimulus (the same run, schematic and model).
+
+At ff_cold the trapezoidal rule at a 3 ps limit meets a NaN in a Newton iterate, so the bench takes 2.5 ps there (design notes, "Lane stop at ff_cold").
 
 The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step STEP_CORNER=tt``, and likewise ``ss_hot`` and ``ff_cold``) compares the KLU solver and the trapezoidal rule at 3 ps and 2.5 ps limits with a 1 ps Gear run over 268 decisions. No decision differs at any corner, and the eye height is within 2.3 % at 3 ps and within 1.2 % at 2.5 ps (development runs, schematic; the decisions at ss_hot and ff_cold were read again from the runs' raw files after the bench's stream order was mended, design notes, "Lock point and stream order"). ``lane_long`` takes 3 ps at tt and ss_hot and 2.5 ps at ff_cold, where a 3 ps run stops on a NaN.
 
@@ -564,8 +658,33 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
      - each offset centred on its own span
    * - errors in the pipeline after an offset step
      - the span is that of the pass window, with errors reaching the checker 8 words late
+   * - both channels in one power-up
+     - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to lock
 
-The bench ran 14 tests with 0 failures and 0 unknown outputs in 415 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail (development run).
+The bench ran 15 tests with 0 failures and 0 unknown outputs in 633.5 CPU s (development run with ``signoff sim``). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail (development run).
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project, and each must fail the row it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - slip
+     - row that catches it
+   * - ``cdr_integral_swapped_early_late.patch``
+     - early and late swapped in the integral path
+     - ``logic_bench_failures``
+   * - ``prop_path_polarity.patch``
+     - the proportional path steers the ring the wrong way
+     - ``jitter_tolerance_10mhz`` (model bench at tt)
+   * - ``offset_dac_bit2_weight.patch``
+     - bit 2 of the threshold DAC's positive side drawn with two units, the weight of bit 1
+     - ``sampler_dac_step_smallest`` (the step from code 3 to 4 reads −4.65 mV at ss_hot, development run, schematic)
+
+A CTLE slip was tried first and is not caught by any row. With the first stage's largest capacitor drawn at the smallest one's size, the boost falls from 9.2 dB at code 7 to 7.3 dB at code 8, but the ``ctle`` rows judge only the smallest and largest boost over the codes (1.1 and 16.2 dB at ss_hot, both met). With its resistor switches driven straight from the code bits, the boost range reads 2.2 to 19.3 dB, again met (development runs, schematic). The vertical search picks codes by their error-free span on the lane, so a boost that is not monotonic is only seen there.
 
 Lane model
 ----------

@@ -256,6 +256,15 @@ Deserialiser cost
 Flip-flop internal nodes
    Inside ``sg13g2_dfrbp_1`` the nodes between stacked clocked transistors float whenever both are off, and gate coupling on clock and data edges drives them about 0.22 V above vdd or below ground, so an off device saw up to 1.44 V at tt and 1.52 V at ff_cold, over the 1.32 V lv limit (short deserialiser runs, schematic). At ff_cold (vdd 1.26 V) even the kit's buffers reached 1.31 to 1.32 V and a NOR2 stack 1.46 V. The branch and the chain's counter now use ``flip_flop``, a static master-slave flip-flop of our own with transmission gates and weak keepers and no stacked clocked devices (14 transistors against 34). The chain's NOR gates take the reset on the upper PMOS, which stays on while the counter runs, and small MOS capacitors slow the counter's internal clock and next-state nodes. The worst lv terminal pair is now 1.264 V at tt, 1.200 V at ss_hot and 1.320 V at ff_cold (1.31998 V, the chain flip-flop's clock inverter, ``stress``, development runs of the committed netlist, schematic), so ff_cold meets the limit with no margin to speak of. Fast edges into lightly loaded gates also overshot the rails through their gate-drain overlap, the counter's NOR outputs by 127 mV at ff_cold, so the chain's clock buffers are now sized to their loads and the NOR inputs carry MOS capacitors. Capacitors on the NOR outputs, tried first, made the counter divide by 5 at tt and 6 at ss_hot, because the slowed NOR could not write the master past its keeper; the keepers went to L = 1 µm at the same time.
 
+Kit flip-flop sg13g2_dfrbpq_1
+   We put the kit's ``sg13g2_dfrbpq_1`` in all 32 places of the branch, with its reset tied high, 1 fF on each output and the branch's ``sg13g2_buf_4`` clock buffers. The worst lv pair was the master feedback's ``xn5`` at 1.519893 V at ff_cold, with the master node at 1.294 V and the stack node ``net9`` at -0.226 V. It read 1.416767 V at tt and 1.334388 V at ss_hot, where the slave feedback's ``xp11`` was worst (``stress``, development runs, schematic). The cell is ``sg13g2_dfrbp_1`` without its ``Q_N`` inverter and has the same four clocked stacks. When the data device of a stack turns off, its channel charge lands on the middle node, which the clocked device has already cut off, so the node stays about 0.22 V past the rail for nanoseconds. At ff_cold 23 of the cell's 32 devices were over the limit, because the input node ``Db`` reached 1.379 V after a fast D edge and the slave node 1.361 V after the cell's clock edges. The ``deser`` bench decided all 256 bits at tt in 685.3 CPU s, against 489.1 CPU s for ``flip_flop`` on the same day (development runs, schematic). The branch keeps ``flip_flop``.
+
+Kit latches as master and slave
+   A ``sg13g2_dllrq_1`` master with its reset tied high and a ``sg13g2_dlhq_1`` slave in each of the 32 places put 1.491180 V at ff_cold across the slave's feedback device ``xp6``, whose stack node ``net8`` rose to 1.493 V while its drain sat at 0 V. The same device read 1.420182 V at tt and 1.340232 V at ss_hot (``stress``, development runs, schematic). Each latch has a clocked inverter at its input and another in its feedback, so a pair has eight floating stack nodes where the flip-flop has four. The ``deser`` bench decided all 256 bits at tt in 856.2 CPU s and read 16.661 mW a branch against 15.968 mW (development runs, schematic). The branch keeps ``flip_flop``.
+
+Slower clock into the kit flip-flop
+   With ``sg13g2_buf_1`` as the branch's two clock buffers, ``sg13g2_dfrbpq_1`` still put 1.495847 V at ff_cold across ``xn5``, with ``net9`` at -0.237 V (``stress``, development run, schematic). The slower edge brought the slave's clocked stack down from 1.449 V to 1.317 V and the slave node to 1.317 V, so 10 of the 32 devices stayed over the limit instead of 23. The other three stacks and ``Db`` did not move, because the cell's own inverters drive the data devices of those stacks and no edge or load at the pins reaches them. Capacitors of 4 fF on all four stack nodes of a copy of the cell, tried in a development deck of the branch's register alone, still left 1.378 V on the stacks and 1.395 V on ``Db`` at ff_cold. Such a copy is no longer the kit's cell.
+
 Splitter PMOS
    The 4/1 µm hv PMOS of the branch's and the chain's bias splitters dropped 2.2 V at 100 µA, which saturated ``xqmirror`` at ss_hot with 0.64 V of forward base-collector bias. At 8/0.5 µm they drop 1.3 V and the bias settles by about 4 ns instead of about 6, so ``branch_power`` now averages from 4 ns. Its old 2 ns window read 13.3 mW against a settled 15.6 mW at tt (deserialiser development runs, schematic).
 
@@ -319,3 +328,31 @@ Block simulations at ff_cold
 
 Failed training voided the model bench
    The first planted fault in the proportional path stopped the trainings, and the bench then exited with an error, so signoff counted its rows as not measured, which is no catch. A loop that does not train now gives figures that fail their rows (an acquisition time at the 100 µs run limit and a jitter tolerance of 0), with a line saying why, and only a failed simulation ends the bench with an error.
+
+Second training after done
+   A logic test that trained the board trace and then the package route in one power-up saw the second training end at once, with the status still in bias settle and 3536 checker errors. The testbench's stop condition read the done flag left from the first training before the sequencer had cleared it. The testbench now waits, after each start, until the flags it stops on have dropped (at most 16 ``clk_ref`` cycles), and the test passes (development run, model).
+
+Shared block simulations
+   Running the block simulations and a training inside ``lane_long`` as well as ``model`` would have added about 500 to 1200 CPU s a corner. ``benches/trained_codes.py`` runs them once a corner for ``model``, ``lane_long`` and ``stress``, under a lock, and keeps the parameters and the trained codes under ``build/cache`` keyed by a digest of the corner's header, the netlist and every source the simulations read. An edit of any of them starts afresh.
+
+Settled bit at ff_cold
+   On the trained codes the lane at ff_cold compared every bit without an error, but the bench printed the CDR as settled at bit 523, over the 200-bit preamble. The ring's phase had come within 0.01 UI of its lock point by bit 100. After that the bang-bang dither, with a proportional step of ±0.88 % and a loop latency of 6 UI at ff_cold, carried single edges up to 0.12 UI off. The old figure took the last single edge outside 0.1 UI, so it read the dither as settling. The settled bit now takes the phase averaged over 16 ring edges (32 UI), which gives 0, 67 and 65 at tt, ss_hot and ff_cold, and the last single-edge excursion is printed beside it (development runs, schematic).
+
+
+Crossed corners
+---------------
+
+Word clock at ss_cold
+   At ss, −40 °C and 1.14 V the word clock ``ck250`` ran at 200 MHz, and the ``deser`` bench found no alignment. The Johnson counter in ``div_chain`` misses one write of flip-flop a in every count. ``count_b`` falls 0.44 ns after ``ck1_local`` falls, and ``next_a`` reaches mid-rail 0.17 ns later through the NOR's series PMOS and the capacitors that slow its inputs. The 0.39 ns left before the master closes is too short for the 0.15/0.3 µm input gate to overwrite the master past its keeper, while writes that get 0.42 ns succeed. At 1.26 V, with the corner otherwise the same, the branch has no error in 256 bits (crossings run and a rerun with the counter's nodes saved, schematic).
+
+Word clock start at tt_cold
+   At tt and −40 °C ``ck250`` first rose 2.61 ns after the reset was released, 0.11 ns later than the ``deser`` bench's fixed stop allows, so the bench decided 15 words and stopped. The chain divides correctly from then on, and the 240 bits decided have no error (crossings run, schematic).
+
+Deserialiser step at ff and 105 °C
+   At ff and 105 °C, at either supply end, the ``deser`` bench stopped 0.97 ns into the supply ramp with "timestep too small" in ``el_latch``'s ``xql12``, a VBIC thermal node, because its 8 ps step limit is too long there. At 4 ps the same deck decides 16 words with no error in 256 bits (ff_hot_low, 724 CPU s, development run, schematic), so the stop is numerical.
+
+Osc bench check after a band step
+   At ff_hot_low, ff_hot_high, tt_cold and both split-supply corners at tt, the ``osc`` bench stopped on its own settling test in its second check. There the check moves the band down by one and the fine code up, and the ring's frequency jumps by 3 to 10 % and is still settling when the 1.4 ns segment ends. Where the check keeps the band, the ring settles within about 1 ns. The ring covers the range at every one of these corners, with samples from 5.2 to 17.8 GHz (the runs' raw files, schematic).
+
+Bias bench ramp at ss_passive_fast
+   With ss devices, bcs passives, 105 °C and low supplies, the ``bias`` bench's 1 µs ramp transient stopped at 0.49 ns in its fast-start copy of ``bias_gen``, whose supplies ramp in 1 ns inside the slow transient under the trapezoidal rule. Both transients now take Gear integration. The slow start then settles in 0.90 µs and the fast start in 5.73 ns there, and ``startup_ok`` and ``fast_start_ok`` are 1 at tt, ss_hot and ff_cold (``bias``, development runs, schematic).

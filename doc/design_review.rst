@@ -51,7 +51,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - An AC-coupled source leaves 70 to 80 mV of baseline offset after the preamble, and a 0.5 UI start phase takes 500 UI at ±0.4%.
      - serious
      - DC-coupled transmitter at the termination's 1.4 V, ring started from an initial condition, ±0.6% proportional step, 400-bit preamble, ring table taken with the lane's loads.
-     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, met on schematic at every corner with block-sweep codes. The lane bench prints the ring's frequency error and the bit at which the CDR settled.
+     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, met on schematic at every corner on the codes that the logic found on the model at that corner. The preamble is 200 bits, twice the latest settled bit of 67, and the lane bench prints the ring's frequency error, the settled bit and the last single-edge excursion.
    * - R9
      - At 6 mA a stage the reference buffer already reaches 20 GHz, so a ratio of 2.0 is out of reach.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - The energy table summed to 304 mW and left out the DAC fix, the flip-flops and a 4 GHz clock buffer, for 316 to 322 mW against 320.
      - serious
      - The buffer fix frees 24 mW and the dividers are shared.
-     - ``energy_per_bit_tt`` from the lane bench, pending.
+     - ``energy_per_bit_tt`` from the lane bench, 16.10 pJ at tt on the trained codes (development run, schematic).
    * - R11
      - A ring table over all codes is 1024 transients, so a lane bench overruns CI.
      - serious
@@ -180,7 +180,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
    * - M7
      - The kit's flip-flops were replaced by our own without a pending row.
      - moderate
-     - Pending row ``kit_flip_flops`` with the reason and the attempt recorded so far.
+     - Pending row ``kit_flip_flops`` with the analysis and four attempts: ``sg13g2_dfrbp_1``, ``sg13g2_dfrbpq_1``, a pair of kit latches and ``sg13g2_dfrbpq_1`` behind slower clock buffers, all over 1.32 V at ff_cold.
      - The pending list.
    * - M8
      - The eye, width and edge definitions were not stated, the README marked the lane rows met although they bind trained codes and the extracted buffer, and the deser bench drove ±280 mV at every corner.

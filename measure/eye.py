@@ -1,5 +1,6 @@
 """Inner eye height and width of a differential NRZ waveform."""
 from dataclasses import dataclass
+from numbers import Real
 
 import numpy as np
 
@@ -190,3 +191,38 @@ def _open_width(margin):
         right_edge = float(last)
 
     return float(right_edge - left_edge) / last
+
+
+def height_error_pct(model_mv, transistor_mv):
+    """Magnitude of the model's eye height error, in percent of the transistor lane's figure.
+
+    A closed model eye (0 mV or below) is a valid figure, a transistor eye that is not
+    open is not.
+    """
+    for name, value in (("model", model_mv), ("transistor", transistor_mv)):
+        if not isinstance(value, Real) or isinstance(value, bool) or not np.isfinite(value):
+            raise EyeError(f"{name} eye height {value!r} is not a finite number")
+    if not transistor_mv > 0:
+        raise EyeError(f"transistor eye height {transistor_mv!r} mV leaves no figure to compare with")
+    return float(abs(model_mv - transistor_mv) / transistor_mv * 100)
+
+
+def height_by_phase(time, voltage, ui, eye, bits, settle, samples_per_ui=64):
+    """Inner eye height (V) at each sampling phase across one UI, for a margin scan.
+
+    The waveform is folded as measure_eye folded it (its clock phase and bit
+    alignment in eye), so the scan's peak is that eye's height. Phases are in UI
+    from the UI boundary.
+    """
+    time, voltage = checked_waveform(time, voltage)
+    if eye.bit_shift is None:
+        raise EyeError("the eye was measured without sent bits, so its UIs have no classes")
+    start = settle + (eye.clock_phase - settle) % ui
+    rows = eye.unit_intervals
+    phases = np.arange(samples_per_ui + 1) / samples_per_ui
+    samples = _sample(time, voltage, start, rows, phases * ui, ui)
+    sent = np.asarray(bits).astype(bool)
+    if sent.size < eye.bit_shift + rows:
+        raise EyeError(f"{sent.size} sent bits cannot cover {rows} unit intervals from bit {eye.bit_shift}")
+    ones_min, zeros_max = _limits(samples, sent[eye.bit_shift:eye.bit_shift + rows])
+    return phases, ones_min - zeros_max

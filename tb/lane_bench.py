@@ -18,6 +18,7 @@ TARGET_HZ = 8e9
 
 CONTROL, STATUS, CODES, ERROR_COUNT, WORD_COUNT, PROFILE_BOARD, PROFILE_PACKAGE, CLEAR, SEARCH_SPAN = range(9)
 START, PACKAGE, PRBS31, USE_PROFILE = 1, 2, 4, 8
+START_CYCLES = 16
 DONE, TIMEOUT, CAL_FAIL, LOCKED, DESER_RESET = 1, 2, 4, 8, 16
 
 OUTPUTS = ("reg_read_data", "ring_range", "ring_band", "ring_fine", "ctle_code", "offset_i", "offset_ib",
@@ -273,6 +274,8 @@ async def train(bench, control, limit_us, start_codes=None, stop=DONE | TIMEOUT 
         await bench.write(CODES, start_codes)
     mark = len(bench.trace.samples)
     await bench.write(CONTROL, control | START)
+    # flags left from the run before drop once the sequencer takes the start
+    await bench.until(lambda sample: not sample.flags & stop, START_CYCLES)
     cycles = int(round(limit_us * 1e6 / CLOCK_REF_PS))
     end = await bench.until(lambda sample: sample.flags & stop, cycles)
     return Run(bench.trace.since(mark), end, cycles)

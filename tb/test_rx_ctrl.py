@@ -319,6 +319,36 @@ async def profile_recall(dut):
     problems.finish()
 
 
+@cocotb.test()
+async def both_channels_keep_profiles(dut):
+    """Board, then package, trained from cold in one power-up: each profile keeps its own codes."""
+    problems = Problems()
+    bench = await started(dut, make_lane("board"))
+    cold = await bench.read(CODES)
+
+    board_run = await train(bench, 0, TRAIN_LIMIT_US)
+    board = await check_trained(bench, board_run, "board", "prbs7", problems)
+    board_profile = await bench.read(PROFILE_BOARD)
+
+    bench.use(make_lane("package", seed=2))
+    package_run = await train(bench, PACKAGE, TRAIN_LIMIT_US, start_codes=cold)
+    package = await check_trained(bench, package_run, "package", "prbs7", problems)
+    problems.expect(await bench.read(PROFILE_BOARD) == board_profile, "the board profile changed while the "
+                                                                      "package trained")
+    if board is not None and package is not None:
+        problems.expect(board["ctle"] != package["ctle"], f"both channels trained to CTLE {board['ctle']}, "
+                                                          "the board trace has more loss")
+
+    # back to the board on its stored codes
+    bench.use(make_lane("board", seed=3))
+    recall = await train(bench, USE_PROFILE, LOCK_LIMIT_US, stop=LOCKED | TIMEOUT | CAL_FAIL)
+    problems.expect(recall.end.flags & LOCKED, f"not locked on the board profile (flags {recall.end.flags:#x})")
+    live = await bench.read(CODES)
+    problems.expect(live & ~0xFC0 == board_profile & ~0xFC0, f"codes {live:#x} after recall, board profile "
+                                                             f"{board_profile:#x} (fine aside)")
+    problems.finish()
+
+
 # No data
 
 async def no_data(dut, offsets_mv):

@@ -37,6 +37,33 @@ def test_still_moving_at_the_end():
     assert settled_ui(ring_edges(phase), 1e-9) is None
 
 
+def dithered(count, seed=1):
+    """Pull-in over 100 edges, then a bang-bang dither of +-0.06 UI with rare 0.13 UI excursions."""
+    generator = np.random.default_rng(seed)
+    phase = 0.3 + 0.06 * np.sign(np.sin(np.arange(count) * np.pi / 3))
+    phase[:100] = np.linspace(0.8, 0.3, 100)
+    for middle in (260, 420):
+        phase[middle:middle + 3] = 0.3 - 0.13
+    return phase + 0.002 * generator.standard_normal(count)
+
+
+def test_dither_counts_only_without_averaging():
+    phase = dithered(700)
+    raw = settled_ui(ring_edges(phase), 1e-9)
+    averaged = settled_ui(ring_edges(phase), 1e-9, average_edges=16)
+    assert raw == pytest.approx(2 * 423, abs=4)
+    # the running average of 16 edges leaves the 0.1 UI band at edge 80 of the ramp, plus 15
+    assert 2 * 80 <= averaged <= 2 * 100
+
+
+def test_averaging_keeps_a_late_phase_step():
+    phase = np.full(800, 0.3)
+    phase[500:] = 0.7
+    # the average reaches the new phase within its 16 edges
+    assert 2 * 500 <= settled_ui(ring_edges(phase), 1e-9, average_edges=16) <= 2 * 516
+    assert settled_ui(ring_edges(phase), 1e-9) == pytest.approx(2 * 500, abs=4)
+
+
 def test_frequency_of_half_rate_ring():
     edges = ring_edges(np.zeros(100))
     assert frequency(edges) == pytest.approx(8e9, rel=1e-9)
@@ -47,3 +74,9 @@ def test_frequency_of_half_rate_ring():
 def test_garbled_edges_fail(edges):
     with pytest.raises(CdrError):
         settled_ui(edges, 0.0)
+
+
+@pytest.mark.parametrize("average", [0, 2.5, -16])
+def test_bad_average_fails(average):
+    with pytest.raises(CdrError):
+        settled_ui(ring_edges(np.zeros(400)), 1e-9, average_edges=average)

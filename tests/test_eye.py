@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import transmitter as tx
-from measure.eye import EyeError, measure_eye
+from measure.eye import EyeError, height_by_phase, measure_eye
 
 UI = 62.5e-12
 
@@ -147,3 +147,31 @@ def test_garbled_input_fails(case):
         ui = -UI
     with pytest.raises(EyeError):
         measure_eye(time, voltage, ui, **options)
+
+
+def test_height_by_phase_peaks_at_the_eye_height():
+    bits = tx.prbs7(300)
+    time, voltage = ideal_nrz(bits)
+    eye = measure_eye(time, voltage, UI, settle=5 * UI, bits=bits)
+    phases, heights = height_by_phase(time, voltage, UI, eye, bits, settle=5 * UI)
+    assert heights.max() * 1e3 == pytest.approx(eye.height_mv, abs=0.1)
+
+    # the 25 ps edges leave it fully open from 0.2 to 0.8 UI and closed at the boundary
+    open_span = (phases >= 0.2) & (phases <= 0.8)
+    assert np.allclose(heights[open_span], 0.4, atol=1e-3)
+    assert heights[0] <= 1e-3 and heights[-1] <= 1e-3
+    assert phases[8] == 0.125 and heights[8] == pytest.approx(0.25, abs=0.005)
+    assert phases[0] == 0 and phases[-1] == 1
+
+
+def test_height_by_phase_needs_sent_bits():
+    bits = tx.prbs7(300)
+    time, voltage = ideal_nrz(bits)
+    eye = measure_eye(time, voltage, UI, settle=5 * UI)
+    with pytest.raises(EyeError):
+        height_by_phase(time, voltage, UI, eye, bits, settle=5 * UI)
+    eye = measure_eye(time, voltage, UI, settle=5 * UI, bits=bits)
+    with pytest.raises(EyeError):
+        height_by_phase(time, voltage, UI, eye, bits[:50], settle=5 * UI)
+    with pytest.raises(EyeError):
+        height_by_phase(time, voltage * np.nan, UI, eye, bits, settle=5 * UI)

@@ -59,15 +59,6 @@ def test_code_out_of_range_fails():
         lane_run.bit_sources("offi", -32, 5, signed=True)
 
 
-def test_missing_codes_fail(tmp_path):
-    table = tmp_path / "codes.toml"
-    table.write_text("[tt]\nctle = 12\nband = 3\n")
-    with pytest.raises(LaneError, match="lack"):
-        lane_run.codes_for("tt", table)
-    with pytest.raises(LaneError, match="no codes"):
-        lane_run.codes_for("ss_hot", table)
-
-
 def test_unknown_channel_fails(tmp_path):
     with pytest.raises(LaneError):
         lane_run.deck("h", "n", "nokit", tmp_path / "tx.sp", {"ctle": 0, "offset_i": 0, "offset_ib": 0,

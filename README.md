@@ -14,21 +14,21 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters the `model` bench takes from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. Each row names its bench. The lane rows are met on schematic with codes from block sweeps (`benches/lane_codes.toml`), while the specification binds them to the extracted buffer and to codes that the logic found on the model. Every figure below comes from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
+The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. The specification binds the lane rows to the extracted buffer as well, so they are met on schematic only. Each row names its bench. The block rows come from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, and the lane rows from development runs of `lane_long` at each corner with `signoff sim`, the same decks that CI runs. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
-| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met on schematic, block-sweep codes |
-| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met on schematic, block-sweep codes |
-| sampler-input eye height, ss_hot | 379.9 mV | lane_long | ≥ 100 mV | met on schematic, block-sweep codes |
-| sampler-input eye width, ss_hot | 0.873 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met on schematic, block-sweep codes |
+| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met on schematic, trained codes |
+| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met on schematic, trained codes |
+| sampler-input eye height, ss_hot | 373.7 mV | lane_long | ≥ 100 mV | met on schematic, trained codes |
+| sampler-input eye width, ss_hot | 0.874 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met on schematic, trained codes |
 | energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met on schematic |
-| eye height against the lane model | none | lane_long | ≤ 20 % | pending: lane_long does not yet run the model on the logic's codes |
+| eye height, model against transistors, worst corner | 7.47 % (tt), 6.34 % (ss_hot), 7.13 % (ff_cold) | lane_long | ≤ 20 % | met (model against schematic) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
 | no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
 | jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.93 UIpp | model | ≥ 0.3 UIpp | met (model) |
 | jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.977 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
-| logic bench failures and tests | 0 of 14 | logic | 0, ≥ 6 | met |
+| logic bench failures and tests | 0 of 15 | logic | 0, ≥ 6 | met |
 | unknown outputs after reset | 0 | logic | 0 | met |
 | CTLE boost, lowest code, ss_hot | 1.20 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.28 dB | ctle | ≥ 14 dB | met |
@@ -51,7 +51,15 @@ The circuit figures are schematic: the hand-written transistor subcircuits in `s
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). The codes it found on the model (range, band, fine, CTLE, with both offsets at zero) are 0, 21, 37, 9 on the board trace and 0, 21, 37, 7 on the package route at tt, 1, 16, 31, 10 and 1, 16, 32, 7 at ss_hot, and 0, 5, 23, 9 and 0, 5, 23, 7 at ff_cold (`model` bench in CI, model). A short ring transient puts each within 0.042 % of 8 GHz. `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span. The lane runs do not take these codes yet.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls without training (`both_channels_keep_profiles` in the logic bench). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts each within 0.042 % of 8 GHz. `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
+
+| corner | board trace: range, band, fine, CTLE, offsets | package route: range, band, fine, CTLE, offsets |
+|---|---|---|
+| tt | 0, 21, 37, 9, 0, 0 | 0, 21, 37, 7, 0, 0 |
+| ss_hot | 1, 16, 31, 10, 0, 0 | 1, 16, 32, 7, 0, 0 |
+| ff_cold | 0, 5, 23, 9, 0, 0 | 0, 5, 23, 7, 0, 0 |
+
+`lane_long` trains the board trace again inside its own run and takes those codes (at tt it found 0, 21, 37, 9, 0, 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found again (0, 21, 37, 7, 0, 0). It compared 1033 bits without an error, with a sampler-input eye of 504.5 mV and 0.906 UI, against 516.4 mV from the model (2.35 %), and the CDR settled at bit 55 by the 16-edge average, read from the run's raw file (`make lane-short`, development run, schematic; `doc/eye_package_tt.png`).
 
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
@@ -61,7 +69,7 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 
 | command | what it does |
 |---|---|
-| `make lane` | the transistor lane at tt over the board trace, printing its figures and writing an eye plot (`make lane-short` for the package route) |
+| `make lane` | the transistor lane at tt over the board trace on the codes that the logic finds on the model, printing its figures and writing an eye plot and a margin scan (`make lane-short` for the package route on its own codes) |
 | `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt (`STEP_CORNER=ss_hot` or `ff_cold` for another corner) |
 | `make powerup` | the bias, ring, DACs, clock buffers, proportional path and divider chain powered up by a 1 µs supply ramp, judged for stress (`POWERUP_CORNER` for another corner; it stops before the end of the ramp, see `signoff/pending`) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |

@@ -55,8 +55,9 @@ REFERENCE = f"pwl(0 0 {SUPPLY_RAMP * 1e9:g}n 100u)"
 PATTERN_START = 6
 DATA_START = CLOCK_RISE + DATA_DELAY + 12 * UNIT_INTERVAL
 
-# The counter holds ck250 low during the reset, and ck250 first rises 1.4 to 2.4 ns after
-# the reset falls, depending on the phase the dividers power up in. Released at 6.5 ns, the
+# The counter holds ck250 low during the reset, and ck250 first rises 1.4 to 2.6 ns after
+# the reset falls, depending on the phase the dividers power up in and the corner (2.61 ns
+# at tt and -40 C). Released at 6.5 ns, the
 # first word starts a few idle bits before the pattern, and no compared bit was taken in
 # during the ramp. FIRST_WORD lies between the release and the earliest first edge.
 RESET_END = 6.5e-9
@@ -64,8 +65,8 @@ RESET_EDGE = 50e-12
 RESET_SOURCE_RESISTANCE = 1e3
 FIRST_WORD = 7e-9
 SAMPLE_DELAY = 0.5e-9
-# The sixteenth word comes at most 2.5 ns plus fifteen word periods after the release.
-STOP = RESET_END + 2.5e-9 + (WORDS - 1) * WORD_PERIOD + SAMPLE_DELAY + 0.1e-9
+# The sixteenth word comes at most 3 ns plus fifteen word periods after the release.
+STOP = RESET_END + 3e-9 + (WORDS - 1) * WORD_PERIOD + SAMPLE_DELAY + 0.1e-9
 
 # Integration, chosen against a 1 ps Gear run at tt over the same words: the same 256 bits
 # decided and the branch and chain power within 0.1 %, with a sixth of its time points.

@@ -198,27 +198,26 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      -
    * - largest HBT collector-emitter (V)
      - stress
-     - 1.423708
-     - 1.408125
-     - 1.480530
+     - 1.424316
+     - 1.408033
+     - 1.480669
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.255556
-     - 1.192926
-     - 1.315915
+     - 1.255565
+     - 1.192769
+     - 1.314944
      - ≤ 1.32
-
    * - largest forward base-collector bias (V)
      - stress
-     - 0.281692
-     - 0.260468
-     - 0.332115
-     - ≤ 0.3 (own row, pending)
+     - 0.268030
+     - 0.260495
+     - 0.287430
+     - ≤ 0.3 (own row)
 
-The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
+The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only, and the ``deser`` and ``stress`` figures, which come from development runs with ``signoff sim`` on the codes that the logic found on the model and the divider chain's 2 µm master keepers. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
 
-The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.315915 V, which leaves 4.1 mV to the limit. The worst forward base-collector bias is buffer stage 2's input pair at ff_cold, 0.332 V, over the plan's 0.3 V (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp is judged by ``make powerup`` outside the sign-off, and it does not yet run to the end of the ramp (``signoff/pending``).
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.314944 V, which leaves 5.1 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.282 V there on the trained CTLE code 9, but it saw 0.332 V on code 13, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp is judged by ``make powerup`` outside the sign-off, and it does not yet run to the end of the ramp (``signoff/pending``).
 
 Crossed corners
 ---------------
@@ -235,7 +234,7 @@ Every block bench also ran once at the crossings between the locked corners that
    * - ss_cold
      - ss, wcs, lscale 1.15
      - −40 °C, 1.14 V, 2.375 V
-     - ``deser`` fails: the word clock runs at 200 MHz. Every other bench meets its rows.
+     - ``deser`` failed with the word clock at 200 MHz. With the counter mended the clock runs at 250 MHz, but 68 of 256 bits are still wrong. Every other bench meets its rows.
    * - ss_cold_high
      - ss, wcs, lscale 1.15
      - −40 °C, 1.26 V, 2.625 V
@@ -267,13 +266,13 @@ Every block bench also ran once at the crossings between the locked corners that
    * - tt_cold
      - tt
      - −40 °C, 1.2 V, 2.5 V
-     - ``osc`` as above, and ``deser`` decides 15 of its 16 words because the word clock starts 2.61 ns after reset, past the bench's fixed stop. The 240 bits decided are right.
+     - ``osc`` as above. ``deser`` decided 15 of its 16 words, because the word clock started 2.61 ns after reset, past the bench's fixed stop. With the stop at 3 ns it decides all 256 bits without an error.
    * - tt_hot
      - tt
      - 105 °C, 1.2 V, 2.5 V
      - every bench meets its rows
 
-The one circuit failure is the divider chain's counter at ss_cold (design notes, "Word clock at ss_cold"). The other stops are the benches' own: the ``osc`` bench's check segment after a band step is shorter than the ring's settling there, and the ring covers 5.2 to 17.8 GHz at each of those corners, read from the runs' raw files. The ``deser`` bench's 8 ps step is too long at ff and 105 °C, where a 4 ps rerun decides all 256 bits, and its fixed stop is too short at tt_cold. Each open case is on the pending list.
+The circuit failures are at ss_cold, in the divider chain's counter, which is mended, and in the deserialiser branch's capture, which is not (design notes, "Word clock at ss_cold"). The other stops are the benches' own: the ``osc`` bench's check segment after a band step is shorter than the ring's settling there, and the ring covers 5.2 to 17.8 GHz at each of those corners, read from the runs' raw files. The ``deser`` bench's 8 ps step is too long at ff and 105 °C, where a 4 ps rerun decides all 256 bits, and its fixed stop was too short at tt_cold, which is mended. Each open case is on the pending list.
 
 Lane
 ----
@@ -693,7 +692,7 @@ The model in ``model/`` decides the lane bit by bit. The sampler input is a sum 
 
 The noise is 1 mV rms at the transmitter's open-circuit voltage, white to 32 GHz and shaped by the same responses, and the transmitter's random jitter is 0.6 ps rms, both seeded. Jitter tolerance is an estimate at 1e-12. The fine code is held, since the integral path's bandwidth lies far below 10 MHz, the sampling phase against each bit's eye is collected over a run, and gaussian tails of the random jitter and noise are extrapolated to 1e-12. The model does not include ring phase noise, supply noise, DAC settling, sampler metastability, edge-sampler offsets or I/Q error at the samplers.
 
-Every parameter comes from block simulations at the corner inside the ``model`` bench's own run (``benches/model_blocks.py``): AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
+Every parameter comes from block simulations at the corner (``benches/model_blocks.py``), which run once a corner for the ``model``, ``lane_long`` and ``stress`` benches, inside whichever of them starts first: AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -759,7 +758,7 @@ Every parameter comes from block simulations at the corner inside the ``model`` 
      - 1661
      -
 
-Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±100 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench's own block simulations and trainings in CI.
+Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±100 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench's trainings on the shared block simulations of its corner in CI.
 
 The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 

@@ -47,7 +47,7 @@ Buffer bench cost
    The ``buffer`` bench took 290 CPU s at tt, because each of its three Co and CL decks needed gmin and source stepping twice, once for ``op`` and again for the AC analysis. Only the enhanced deck now takes a separate operating point. The reference search, and Co and CL beside it, run at ss_hot only, where the bandwidth, ripple and enhancement-ratio rows hold. The reference sweeps stop near 30 GHz on the same frequency grid. The bench takes 4.4, 58.0 and 7.7 CPU s at tt, ss_hot and ff_cold, with every figure unchanged except ``bwer`` at 3.9692, which was 3.9691 (development runs, schematic).
 
 Buffer stage 2 forward bias
-   The second stage's input pair reaches 0.341 V of forward base-collector bias at ff_cold (0.273 V at tt), because its collectors ring 0.43 V pp behind the bridge inductors while its base sits 20 mV below vcc. Three attempts failed. A tail cut in stage 2 alone cannot be measured, because the ``buffer`` bench builds both stages from the same length and side capacitance. A 1.0 µm load length gave 0.236 V at tt but 1.714 dB of ripple at ss_hot, and 1.982 dB with a 1.0 nH bridge. Both tails at 0.95 or 1.0 mA gave 0.251 and 0.263 V at tt, but the bench's operating point failed at ss_hot with a NaN in a VBIC thermal node, and 1.04 mA runs but takes off only about 6 %. The row stays pending with its figure (``stress``, development runs, schematic).
+   The second stage's input pair reaches 0.341 V of forward base-collector bias at ff_cold (0.273 V at tt), because its collectors ring 0.43 V pp behind the bridge inductors while its base sits 20 mV below vcc. Three attempts failed. A tail cut in stage 2 alone cannot be measured, because the ``buffer`` bench builds both stages from the same length and side capacitance. A 1.0 µm load length gave 0.236 V at tt but 1.714 dB of ripple at ss_hot, and 1.982 dB with a 1.0 nH bridge. Both tails at 0.95 or 1.0 mA gave 0.251 and 0.263 V at tt, but the bench's operating point failed at ss_hot with a NaN in a VBIC thermal node, and 1.04 mA runs but takes off only about 6 %. The row stays pending with its figure (``stress``, development runs, schematic). On the codes that the logic finds on the model the lane runs CTLE 9 at ff_cold, and the pair sees 0.282 V, under the 0.3 V row, while the worst forward bias is 0.287 V in the divider chain (``stress``, development runs, schematic). The stage still sees 0.332 V on CTLE 13, so a channel that trains to a high code would put it back over the row.
 
 
 Samplers and phase detection
@@ -343,10 +343,10 @@ Crossed corners
 ---------------
 
 Word clock at ss_cold
-   At ss, −40 °C and 1.14 V the word clock ``ck250`` ran at 200 MHz, and the ``deser`` bench found no alignment. The Johnson counter in ``div_chain`` misses one write of flip-flop a in every count. ``count_b`` falls 0.44 ns after ``ck1_local`` falls, and ``next_a`` reaches mid-rail 0.17 ns later through the NOR's series PMOS and the capacitors that slow its inputs. The 0.39 ns left before the master closes is too short for the 0.15/0.3 µm input gate to overwrite the master past its keeper, while writes that get 0.42 ns succeed. At 1.26 V, with the corner otherwise the same, the branch has no error in 256 bits (crossings run and a rerun with the counter's nodes saved, schematic).
+   At ss, −40 °C and 1.14 V the word clock ``ck250`` ran at 200 MHz, and the ``deser`` bench found no alignment. The Johnson counter in ``div_chain`` misses one write of flip-flop a in every count. ``count_b`` falls 0.44 ns after ``ck1_local`` falls, and ``next_a`` reaches mid-rail 0.17 ns later through the NOR's series PMOS and the capacitors that slow its inputs. The 0.39 ns left before the master closes is too short for the 0.15/0.3 µm input gate to overwrite the master past its keeper, while writes that get 0.42 ns succeed. At 1.26 V, with the corner otherwise the same, the branch has no error in 256 bits (crossings run and a rerun with the counter's nodes saved, schematic). Two mends were tried: input transmission gates of twice the width, and master keepers 2 µm long in place of 1 µm. Each brought the word clock back to 4.00 ns periods at ss_cold. The keepers were kept, because they add no charge to the master node. The bench still finds 68 of 256 bits wrong there, spread over all 16 outputs, so a second fault lies in the branch's capture at that corner and is not found yet (``deser``, development runs, schematic).
 
 Word clock start at tt_cold
-   At tt and −40 °C ``ck250`` first rose 2.61 ns after the reset was released, 0.11 ns later than the ``deser`` bench's fixed stop allows, so the bench decided 15 words and stopped. The chain divides correctly from then on, and the 240 bits decided have no error (crossings run, schematic).
+   At tt and −40 °C ``ck250`` first rose 2.61 ns after the reset was released, 0.11 ns later than the ``deser`` bench's fixed stop allows, so the bench decided 15 words and stopped. The chain divides correctly from then on, and the 240 bits decided have no error (crossings run, schematic). The stop now allows 3 ns, and the bench decides all 256 bits there without an error (development run, schematic).
 
 Deserialiser step at ff and 105 °C
    At ff and 105 °C, at either supply end, the ``deser`` bench stopped 0.97 ns into the supply ramp with "timestep too small" in ``el_latch``'s ``xql12``, a VBIC thermal node, because its 8 ps step limit is too long there. At 4 ps the same deck decides 16 words with no error in 256 bits (ff_hot_low, 724 CPU s, development run, schematic), so the stop is numerical.

@@ -109,18 +109,21 @@ xinvck1 ck1_inverted ck1_local vdd vss sg13g2_inv_1
 xcck1_cmos ck1_cmos vss cparasitic c=10f
 
 * Divide by 4, Johnson counter with synchronous reset
-* Its two flip-flops are flip_flop's circuit and sizes, clocked on the falling edge of
-* ck1_local from the two phases already here, so they need no clock inverter of their
-* own. That inverter was the worst lv pair at ff_cold (1.31998 V), because it took the
+* Its two flip-flops are flip_flop's circuit and sizes but for the master keepers, clocked
+* on the falling edge of ck1_local from the two phases already here, so they need no clock
+* inverter of their own. That inverter was the worst lv pair at ff_cold (1.31998 V), because it took the
 * fast edge of xinvck1 into a light load. ck250 rises halfway between two shifts in
 * the branches.
 * counter flip-flop a, master open while ck1_local is high, slave while it is low
+* The master keepers are 2 um long, half as strong as flip_flop's, because at ss and -40 C
+* on a 1.14 V supply next_a arrives 0.39 ns before the master closes and could not
+* overwrite a 1 um keeper in that time.
 xmainputn next_a ck1_local a_master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmainputp next_a ck1_inverted a_master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmamasterp a_master_inverted a_master vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
 xmamastern a_master_inverted a_master vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
-xmakeepp a_master a_master_inverted vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmakeepn a_master a_master_inverted vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmakeepp a_master a_master_inverted vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmakeepn a_master a_master_inverted vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmapassn a_master_inverted ck1_inverted a_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmapassp a_master_inverted ck1_local a_slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmaoutp count_a a_slave vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
@@ -133,8 +136,8 @@ xmbinputn next_b ck1_local b_master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0
 xmbinputp next_b ck1_inverted b_master vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmbmasterp b_master_inverted b_master vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
 xmbmastern b_master_inverted b_master vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
-xmbkeepp b_master b_master_inverted vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmbkeepn b_master b_master_inverted vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmbkeepp b_master b_master_inverted vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmbkeepn b_master b_master_inverted vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmbpassn b_master_inverted ck1_inverted b_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmbpassp b_master_inverted ck1_local b_slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmboutp count_b b_slave vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u

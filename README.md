@@ -14,7 +14,7 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. The specification binds the lane rows to the extracted buffer as well, so they are met on schematic only. Each row names its bench. The block rows come from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, and the lane rows from development runs of `lane_long` at each corner with `signoff sim`, the same decks that CI runs. `doc/datasheet.rst` has the full tables with every corner.
+The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. The specification binds the lane rows to the extracted buffer as well, so they are met on schematic only. Each row names its bench. The block rows come from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, and the lane, `deser` and `stress` rows from development runs with `signoff sim` at each corner, the same decks that CI runs. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
@@ -44,10 +44,10 @@ The circuit figures are schematic: the hand-written transistor subcircuits in `s
 | offset DAC span, worst | 88.77 mV (ff_cold) | sampler | ≥ 80 mV | met |
 | offset DAC steps, largest / smallest | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
 | sampler offset under mismatch, 3σ | −17.0 to +22.2 mV | sampler_offset | ±40 mV | met |
-| deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met |
-| largest HBT collector-emitter voltage | 1.480530 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.315915 V (ff_cold) | stress | ≤ 1.32 V | met, 4.1 mV of margin |
-| largest forward base-collector bias (own row) | 0.332115 V (ff_cold, buffer stage 2) | stress | ≤ 0.3 V | pending after three attempts |
+| deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met (fails at ss, −40 °C and 1.14 V, see crossed corners) |
+| largest HBT collector-emitter voltage | 1.480669 V (ff_cold) | stress | ≤ 1.6 V | met |
+| largest lv terminal voltage | 1.314944 V (ff_cold) | stress | ≤ 1.32 V | met, 5.1 mV of margin |
+| largest forward base-collector bias (own row) | 0.287430 V (ff_cold, divider chain) | stress | ≤ 0.3 V | met on the trained codes; buffer stage 2 sees 0.332 V on CTLE 13 |
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
@@ -61,6 +61,8 @@ The logic trains itself from cold on the model: frequency acquisition over both 
 
 `lane_long` trains the board trace again inside its own run and takes those codes (at tt it found 0, 21, 37, 9, 0, 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found again (0, 21, 37, 7, 0, 0). It compared 1033 bits without an error, with a sampler-input eye of 504.5 mV and 0.906 UI, against 516.4 mV from the model (2.35 %), and the CDR settled at bit 55 by the 16-edge average, read from the run's raw file (`make lane-short`, development run, schematic; `doc/eye_package_tt.png`).
 
+The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. At that corner the deserialiser branch still misses 68 of 256 bits, and the `osc` and `deser` benches stop on their own settle time and step at five and two crossings. These cases are on the pending list.
+
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Use
@@ -72,6 +74,7 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 | `make lane` | the transistor lane at tt over the board trace on the codes that the logic finds on the model, printing its figures and writing an eye plot and a margin scan (`make lane-short` for the package route on its own codes) |
 | `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt (`STEP_CORNER=ss_hot` or `ff_cold` for another corner) |
 | `make powerup` | the bias, ring, DACs, clock buffers, proportional path and divider chain powered up by a 1 µs supply ramp, judged for stress (`POWERUP_CORNER` for another corner; it stops before the end of the ramp, see `signoff/pending`) |
+| `make crossings` | every block bench once at the ten crossings between the locked corners, with a table under `build/crossings` (about 130 CPU minutes) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Verilator and yosys (for the logic's module tests), the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.

@@ -356,3 +356,6 @@ Osc bench check after a band step
 
 Bias bench ramp at ss_passive_fast
    With ss devices, bcs passives, 105 °C and low supplies, the ``bias`` bench's 1 µs ramp transient stopped at 0.49 ns in its fast-start copy of ``bias_gen``, whose supplies ramp in 1 ns inside the slow transient under the trapezoidal rule. Both transients now take Gear integration. The slow start then settles in 0.90 µs and the fast start in 5.73 ns there, and ``startup_ok`` and ``fast_start_ok`` are 1 at tt, ss_hot and ff_cold (``bias``, development runs, schematic).
+
+Simulator path after in-process block simulations
+   In the CI run the planted proportional-path fault voided the ``model`` bench instead of failing its jitter row. With the fault the bench ran its own block simulations, because no other bench shared its netlist, and ``model_blocks`` put ``benches/`` at the head of ``sys.path``. cocotb's runner hands the caller's ``sys.path`` to the simulator as ``PYTHONPATH``, so the training's ``import model.lane`` found ``benches/model.py`` and the simulation left no results. The runner now works with the project's root at the head of the path, and a training after in-process block simulations runs (development run).

@@ -3,6 +3,8 @@
 import ast
 import os
 import resource
+import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,6 +41,22 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+@contextmanager
+def project_first():
+    """The project's root at the head of sys.path while the runner works.
+
+    cocotb's runner hands this process's sys.path to the simulator as PYTHONPATH. A bench
+    that put benches/ first (model_blocks does) would then shadow the model package with
+    benches/model.py in the simulator.
+    """
+    saved = list(sys.path)
+    sys.path[:] = [str(ROOT)] + [entry for entry in saved if Path(entry or ".").resolve() != ROOT]
+    try:
+        yield
+    finally:
+        sys.path[:] = saved
+
+
 def run(test_module, folder, environment, sources=None):
     """Build the RTL under folder and run test_module (a dotted name under the project's root).
 
@@ -51,6 +69,11 @@ def run(test_module, folder, environment, sources=None):
     sources = sources if sources is not None else rtl_sources()
     runner = get_runner("icarus")
     python_path = os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]).rstrip(os.pathsep)
+    with project_first():
+        return _build_and_test(runner, test_module, folder, sources, python_path, environment)
+
+
+def _build_and_test(runner, test_module, folder, sources, python_path, environment):
     try:
         runner.build(sources=[str(source) for source in sources], hdl_toplevel=TOPLEVEL, build_args=["-g2012"],
                      always=True, build_dir=folder / "sim_build", timescale=("1ns", "1ps"),

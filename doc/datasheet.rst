@@ -198,14 +198,14 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      -
    * - largest HBT collector-emitter (V)
      - stress
-     - 1.424316
-     - 1.408033
+     - 1.424284
+     - 1.408031
      - 1.480669
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.255565
-     - 1.192769
+     - 1.255484
+     - 1.192763
      - 1.314944
      - ≤ 1.32
    * - largest forward base-collector bias (V)
@@ -215,7 +215,7 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - 0.287430
      - ≤ 0.3 (own row)
 
-The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only, and the ``deser`` and ``stress`` figures, which come from development runs with ``signoff sim`` on the codes that the logic found on the model and the divider chain's 2 µm master keepers. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
+The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The ``stress`` bench runs the lane on the codes that the logic found on the model at each corner. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
 
 The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.314944 V, which leaves 5.1 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.282 V there on the trained CTLE code 9, but it saw 0.332 V on code 13, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp is judged by ``make powerup`` outside the sign-off, and it does not yet run to the end of the ramp (``signoff/pending``).
 
@@ -313,12 +313,12 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 460.6
+     - 460.4
      - 373.7
-     - 509.3
+     - 515.0
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
-     - 0.820
+     - 0.821
      - 0.874
      - 0.770
      - ≥ 0.45 at ss_hot
@@ -328,9 +328,9 @@ The figures are defined as follows:
      - 545.6
      -
    * - model against transistors, eye height (%)
-     - 7.47
-     - 6.34
-     - 7.13
+     - 7.53
+     - 6.35
+     - 5.94
      - ≤ 20
    * - ring frequency error before the data (%)
      - +0.38
@@ -338,8 +338,8 @@ The figures are defined as follows:
      - −0.38
      -
    * - ring frequency error after the preamble (%)
-     - −0.001
-     - −0.001
+     - −0.002
+     - −0.002
      - +0.006
      -
    * - bit at which the CDR settled (16-edge average)
@@ -348,9 +348,9 @@ The figures are defined as follows:
      - 65
      -
    * - last single-edge excursion beyond 0.1 UI (bit)
-     - 5
+     - 3
      - 53
-     - 523
+     - 521
      -
    * - lane power (mW)
      - 194.1
@@ -368,23 +368,23 @@ The figures are defined as follows:
      -
      - ≤ 20 at tt
 
-The transistor figures are schematic, from development runs of ``lane_long`` with ``signoff sim`` at each corner on the codes in the table, which are those the logic found on the model at that corner (``model`` bench in CI and the bench's own training at tt). The model figures come from the same runs' transmitter waveforms and the ``model`` bench's block simulations at each corner (model). The settled bits were read from the same runs' raw files with ``measure/cdr.py``. At ff_cold the ring's phase wanders up to 0.12 UI around its lock point once it has settled (design notes, "Settled bit at ff_cold").
+The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point once it has settled (design notes, "Settled bit at ff_cold").
 
 .. figure:: eye_board_tt.png
 
-   Sampler-input eye over the board trace at tt on the trained codes (development run of ``lane_long`` with ``signoff sim``, the run that ``make lane`` makes, schematic).
+   Sampler-input eye over the board trace at tt on the trained codes (``lane_long`` in CI, schematic).
 
 .. figure:: eye_board_ss_hot.png
 
-   The same at ss_hot (development run of ``lane_long`` with ``signoff sim``, schematic).
+   The same at ss_hot (``lane_long`` in CI, schematic).
 
 .. figure:: eye_board_ff_cold.png
 
-   The same at ff_cold (development run of ``lane_long`` with ``signoff sim``, schematic).
+   The same at ff_cold (``lane_long`` in CI, schematic).
 
 .. figure:: margin_board_tt.png
 
-   Margin scan: inner eye height against sampling phase at tt, transistors and model on the same stimulus (the same run, schematic and model).
+   Margin scan: inner eye height against sampling phase at tt, transistors and model on the same stimulus (``lane_long`` in CI, schematic and model).
 
 At ff_cold the trapezoidal rule at a 3 ps limit meets a NaN in a Newton iterate, so the bench takes 2.5 ps there (design notes, "Lane stop at ff_cold").
 
@@ -660,7 +660,7 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - both channels in one power-up
      - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to lock
 
-The bench ran 15 tests with 0 failures and 0 unknown outputs in 633.5 CPU s (development run with ``signoff sim``). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail (development run).
+The bench ran 15 tests with 0 failures and 0 unknown outputs in 458.5 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail (development run).
 
 Planted faults
 --------------
@@ -682,6 +682,8 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
    * - ``offset_dac_bit2_weight.patch``
      - bit 2 of the threshold DAC's positive side drawn with two units, the weight of bit 1
      - ``sampler_dac_step_smallest`` (the step from code 3 to 4 reads −4.65 mV at ss_hot, development run, schematic)
+
+All three were caught in the CI run of a clean clone described in the README.
 
 A CTLE slip was tried first and is not caught by any row. With the first stage's largest capacitor drawn at the smallest one's size, the boost falls from 9.2 dB at code 7 to 7.3 dB at code 8, but the ``ctle`` rows judge only the smallest and largest boost over the codes (1.1 and 16.2 dB at ss_hot, both met). With its resistor switches driven straight from the code bits, the boost range reads 2.2 to 19.3 dB, again met (development runs, schematic). The vertical search picks codes by their error-free span on the lane, so a boost that is not monotonic is only seen there.
 

@@ -14,7 +14,7 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. The specification binds the lane rows to the extracted buffer as well, so they are met on schematic only. Each row names its bench. The block rows come from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, and the lane, `deser` and `stress` rows from development runs with `signoff sim` at each corner, the same decks that CI runs. `doc/datasheet.rst` has the full tables with every corner.
+The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. The specification binds the lane rows to the extracted buffer as well, so they are met on schematic only. Each row names its bench. Every figure in the table comes from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ The circuit figures are schematic: the hand-written transistor subcircuits in `s
 | sampler-input eye height, ss_hot | 373.7 mV | lane_long | ≥ 100 mV | met on schematic, trained codes |
 | sampler-input eye width, ss_hot | 0.874 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met on schematic, trained codes |
 | energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met on schematic |
-| eye height, model against transistors, worst corner | 7.47 % (tt), 6.34 % (ss_hot), 7.13 % (ff_cold) | lane_long | ≤ 20 % | met (model against schematic) |
+| eye height, model against transistors, every corner | 7.53 % (tt), 6.35 % (ss_hot), 5.94 % (ff_cold) | lane_long | ≤ 20 % | met (model against schematic) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
 | no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
 | jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.93 UIpp | model | ≥ 0.3 UIpp | met (model) |
@@ -81,22 +81,22 @@ The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Ver
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone of the commit that added the lane model, with an empty `HOME`, on this 8-core machine took 3340 s (55.7 minutes, 258.1 CPU minutes of user time), of which `make check` took 3335 s. The pytest suite passed its 473 tests, and the sign-off ended in SIGNOFF OPEN: 35 of 41 spec items passed, every miss is on the pending list, and both planted faults were caught.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone of the commit that put the lane on trained codes (with the path fix after it), with an empty `HOME`, on this 8-core machine took 3218 s (53.6 minutes, 191.9 CPU minutes of user time), of which `make check` took 3216 s. The pytest suite passed its 508 tests, and the sign-off ended in SIGNOFF OPEN: 37 of 41 spec items passed, the four open ones are the flow rows on the pending list, and all three planted faults were caught.
 
-The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes: its benches printed 14522 CPU s (242 CPU minutes), and the two planted faults rerun the logic bench and the model bench at tt on top. The lane takes 1.91, 1.57 and 2.44 CPU s a compared bit at tt, ss_hot and ff_cold.
+The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes: its benches printed 10508 CPU s (175 CPU minutes), and the three planted faults rerun the logic bench, the model bench at tt and the sampler bench on top. `lane_long`, `model` and `stress` share one block simulation and one training a corner, and the first of them to start at a corner pays for it, about 1000 CPU s at ff_cold and 400 to 500 elsewhere. The lane's own transient takes about 1.2 to 1.7 CPU s a compared bit.
 
 | bench | CPU s (tt, ss_hot, ff_cold) |
 |---|---|
-| lane_long | 1975, 1621, 2518 |
-| model | 1006, 873, 1661 |
-| deser | 562, 535, 670 |
-| stress | 377, 325, 468 |
-| osc_quadrature | 604 over 10 samples at tt |
-| osc | 171, 203, 216 |
-| logic | 415, once |
-| sampler | 50, 64, 111 |
-| sampler_offset | 52 over 10 samples at tt |
-| buffer | 4, 34, 5 |
+| lane_long | 1683, 1422, 2561 |
+| deser | 424, 386, 499 |
+| model | 349, 328, 415 |
+| stress | 255, 234, 316 |
+| logic | 459, once |
+| osc_quadrature | 455 over 10 samples at tt |
+| osc | 126, 147, 171 |
+| sampler | 43, 58, 92 |
+| sampler_offset | 50 over 10 samples at tt |
+| buffer | 3, 24, 4 |
 | ctle | 5 at ss_hot |
 
-The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"). At ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The model bench at ff_cold spends most of its time in ring decks that start from a supply ramp, because no operating point is found there (design notes, "Block simulations at ff_cold"), and Icarus needs 0.7 to 2 ms a `clk_ref` cycle on `rx_ctrl`. The budget stays open in `signoff/pending` (`cpu_budget`).
+The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"). At ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The block simulations at ff_cold spend most of their time in ring decks that start from a supply ramp, because no operating point is found there (design notes, "Block simulations at ff_cold"), and Icarus needs 0.7 to 2 ms a `clk_ref` cycle on `rx_ctrl`. The budget stays open in `signoff/pending` (`cpu_budget`).

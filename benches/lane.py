@@ -20,7 +20,7 @@ from model import eye as model_eye  # noqa: E402
 from model import transmitter  # noqa: E402
 from measure.spice_raw import RawError  # noqa: E402
 
-# Twice the latest bit at which the CDR settled at any corner (67, trained codes)
+# Over twice the latest bit at which the CDR settled at any corner (67, trained codes)
 PREAMBLE = 200
 # The settled bit takes the ring's phase averaged over 16 edges (32 UI), so the
 # bang-bang dither around the lock point, up to 0.12 UI at ff_cold, is not read as

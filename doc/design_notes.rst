@@ -354,6 +354,9 @@ Deserialiser step at ff and 105 °C
 Osc bench check after a band step
    At ff_hot_low, ff_hot_high, tt_cold and both split-supply corners at tt, the ``osc`` bench stopped on its own settling test in its second check. There the check moves the band down by one and the fine code up, and the ring's frequency jumps by 3 to 10 % and is still settling when the 1.4 ns segment ends. Where the check keeps the band, the ring settles within about 1 ns. The ring covers the range at every one of these corners, with samples from 5.2 to 17.8 GHz (the runs' raw files, schematic).
 
+Osc bench check that looks again
+   To let the ``osc`` bench's checks run until the ring settles, as its start-up does, a check was given the start-up's look interval and 2 ns more. Its transient then stopped at tt with "&ready: no such variable", because the look command that writes that variable is set up for the start-up segment alone. The change was reverted, and the five crossings stay on the pending list (development run).
+
 Bias bench ramp at ss_passive_fast
    With ss devices, bcs passives, 105 °C and low supplies, the ``bias`` bench's 1 µs ramp transient stopped at 0.49 ns in its fast-start copy of ``bias_gen``, whose supplies ramp in 1 ns inside the slow transient under the trapezoidal rule. Both transients now take Gear integration. The slow start then settles in 0.90 µs and the fast start in 5.73 ns there, and ``startup_ok`` and ``fast_start_ok`` are 1 at tt, ss_hot and ff_cold (``bias``, development runs, schematic).
 

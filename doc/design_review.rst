@@ -50,8 +50,8 @@ The plan was reviewed before design work started, by reading and hand calculatio
    * - R8
      - An AC-coupled source leaves 70 to 80 mV of baseline offset after the preamble, and a 0.5 UI start phase takes 500 UI at ±0.4%.
      - serious
-     - DC-coupled transmitter at the termination's 1.4 V, ring started from an initial condition, ±0.6% proportional step, 400-bit preamble, ring table taken with the lane's loads.
-     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, met on schematic at every corner on the codes that the logic found on the model at that corner. The preamble is 200 bits, twice the latest settled bit of 67, and the lane bench prints the ring's frequency error, the settled bit and the last single-edge excursion.
+     - DC-coupled transmitter at the termination's 1.4 V, ring started from an initial condition, ±0.6% proportional step, 200-bit preamble, ring table taken with the lane's loads.
+     - ``prbs7_long_channel_tt`` and ``prbs7_long_channel`` with their bit counts, met on schematic at every corner on the codes that the logic found on the model at that corner. The preamble is 200 bits, over twice the latest settled bit of 67, and the lane bench prints the ring's frequency error, the settled bit and the last single-edge excursion.
    * - R9
      - At 6 mA a stage the reference buffer already reaches 20 GHz, so a ratio of 2.0 is out of reach.
      - serious

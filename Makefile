@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup check test signoff lane lane-short lane-step powerup clean
+.PHONY: setup check test signoff layout lane lane-short lane-step powerup clean
 
 setup: $(VENV)/ready
 
@@ -18,7 +18,11 @@ $(VENV)/ready: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# The drawn buffer core, whose extraction every configuration simulates
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer.py
+
+signoff: setup layout
 	@echo "== pending rows (signoff/pending)"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
@@ -32,23 +36,23 @@ LANE_RUN := build/lane/spec/lane_long/tt
 
 # signoff sim exits with 1 when a row of lane_long misses, so the plots are
 # copied before its status is returned.
-lane: setup
+lane: setup layout
 	LANE_CHANNEL=board signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane; \
 	status=$$?; cp $(LANE_RUN)/eye.png doc/eye_board_tt.png && cp $(LANE_RUN)/margin.png doc/margin_board_tt.png \
 		|| status=1; exit $$status
 
-lane-short: setup
+lane-short: setup layout
 	LANE_CHANNEL=package signoff sim signoff/cavpeak_rx.toml lane_long --corner tt --out build/lane; \
 	status=$$?; cp $(LANE_RUN)/eye.png doc/eye_package_tt.png || status=1; exit $$status
 
 STEP_CORNER ?= tt
 
-lane-step: setup
+lane-step: setup layout
 	signoff sim benches/lane.toml lane_step --corner $(STEP_CORNER) --out build/lane_step_$(STEP_CORNER)
 
 POWERUP_CORNER ?= tt
 
-powerup: setup
+powerup: setup layout
 	signoff sim benches/lane.toml powerup --corner $(POWERUP_CORNER) --out build/powerup_$(POWERUP_CORNER)
 
 clean:
@@ -57,5 +61,6 @@ clean:
 # Block benches at the crossings between the locked corners, outside CI
 .PHONY: crossings
 
-crossings: setup
+crossings: setup layout
 	$(PYTHON) benches/crossings.py
+

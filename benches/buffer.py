@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Buffer bench: the lane's buffer subckt against the same stages with plain resistor loads."""
+"""Buffer bench: the lane's buffer subckt against the same core with plain resistor loads."""
 import os
 import re
 import resource
@@ -16,6 +16,7 @@ from measure.spice_raw import RawError, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BUFFER = ROOT / "spice" / "buffer.sp"
+CORE = ROOT / "spice" / "buffer_core.sp"
 
 # nets of each stage inside the buffer subckt: input, output, collectors, loads, bias
 STAGE_NETS = [
@@ -46,19 +47,55 @@ class BenchError(Exception):
     pass
 
 
-def network(path=BUFFER):
-    """Load length, bridge cmim side and inductors of each stage, as the buffer subckt sets them."""
-    text = Path(path).read_text()
+def network(path=BUFFER, core=CORE):
+    """Load length and bridge cmim side of each stage, as the core's schematic draws them, and the
+    inductors that the buffer subckt hangs on the core."""
+    text, core_text = Path(path).read_text(), Path(core).read_text()
     stages = []
     for index in (1, 2):
-        core = re.search(rf"(?im)^xbw{index}\s.*\sbw_stage\s+rlength=(\S+)\s+cside=(\S+)\s*$", text)
+        load = re.search(rf"(?im)^xrl{index}1\s+\S+\s+load{index}p\s+\S+\s+rppd\s.*\bl=(\S+)", core_text)
+        side = re.search(rf"(?im)^xcb{index}1\s+col{index}p\s+\S+\s+cap_cmim\s+w=(\S+)", core_text)
         bridge = re.search(rf"(?im)^xlb{index}p\s+col{index}p\s+\S+\s+ind_q6\s+l=(\S+)\s*$", text)
         shunt = re.search(rf"(?im)^xls{index}p\s+load{index}p\s+vcc\s+ind_q6\s+l=(\S+)\s*$", text)
-        if not (core and bridge and shunt):
-            raise BenchError(f"stage {index} of the buffer subckt not found in {path}")
-        stages.append({"rlength": core.group(1), "cside": core.group(2),
+        if not (load and side and bridge and shunt):
+            raise BenchError(f"stage {index} of the buffer not found in {path} and {core}")
+        stages.append({"rlength": load.group(1), "cside": side.group(1),
                        "bridge": bridge.group(1), "shunt": shunt.group(1)})
     return stages
+
+
+def subcircuit(text, name):
+    """Lines of one subckt in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", joined)
+    if not found:
+        raise BenchError(f"no subckt {name} in the netlist")
+    return found.group(0).splitlines()
+
+
+# load resistors of the core, by the nets they join
+LOADS = [{"midp", "load1p"}, {"midn", "load1n"}, {"outp", "load2p"}, {"outn", "load2n"}]
+
+
+def reference_core(text):
+    """The core as simulated (schematic or extracted), renamed, with its four load rppd lengths set by rref."""
+    lines = subcircuit(text, "buffer_core")
+    lines[0] = re.sub(r"(?i)^\.subckt\s+buffer_core\b", ".subckt buffer_core_reference", lines[0])
+    found = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 5 or words[4].lower() != "rppd" or not words[0].lower().startswith("x"):
+            continue
+        ends = {words[1].lower(), words[2].lower()}
+        if ends not in LOADS:
+            continue
+        if not re.search(r"(?i)\bl\s*=\s*\S+", line):
+            raise BenchError(f"load resistor without a length: {line}")
+        lines[number] = re.sub(r"(?i)\bl\s*=\s*\S+", "l={rref}", line)
+        found.append(frozenset(ends))
+    if sorted(map(sorted, found)) != sorted(map(sorted, LOADS)):
+        raise BenchError(f"expected one rppd load on each of {LOADS}, found {[sorted(ends) for ends in found]}")
+    return "\n".join(lines) + "\n"
 
 
 # Each sampler-input net carries what the lane hangs on it: four samplers, the
@@ -108,17 +145,15 @@ ib2 vcc ib2 dc 100u
 WIRES = "xwires midp midn outp outn 0 buffer_wires"
 
 
-def stage_core(index, stage, col, load, rlength):
-    (ip, im), (op, om), _, _, bias = STAGE_NETS[index - 1]
-    return (f"x{index} {ip} {im} {op} {om} {col[0]} {col[1]} {load[0]} {load[1]} {bias} vccb 0 bw_stage"
-            f" rlength={rlength} cside={stage['cside']}")
+def core(col, load, name="buffer_core"):
+    """The core with each stage's collector and load nets on the given nets."""
+    return (f"xcore inp inn midp midn outp outn {col[0][0]} {col[0][1]} {load[0][0]} {load[0][1]}"
+            f" {col[1][0]} {col[1][1]} {load[1][0]} {load[1][1]} ib1 ib2 0 {name}")
 
 
-def enhanced_stage(index, stage):
-    """One stage written out flat from the buffer subckt's values."""
+def inductors(index, stage):
     _, (op, om), col, load, _ = STAGE_NETS[index - 1]
     return "\n".join([
-        stage_core(index, stage, col, load, stage["rlength"]),
         f"xlb{index}p {col[0]} {op} ind_q6 l={stage['bridge']}",
         f"xlb{index}n {col[1]} {om} ind_q6 l={stage['bridge']}",
         f"xls{index}p {load[0]} vccb ind_q6 l={stage['shunt']}",
@@ -126,10 +161,10 @@ def enhanced_stage(index, stage):
     ])
 
 
-def reference_stage(index, stage):
+def reference_core_instance():
     """Inductor ports shorted, which shorts the bridge cmim too and leaves the rppd load alone."""
-    _, (op, om), _, _, _ = STAGE_NETS[index - 1]
-    return stage_core(index, stage, (op, om), ("vccb", "vccb"), "{rref}")
+    outputs = [STAGE_NETS[index][1] for index in (0, 1)]
+    return core(outputs, [("vccb", "vccb"), ("vccb", "vccb")], "buffer_core_reference")
 
 
 def forced_stage(index, stage, mode, levels):
@@ -139,7 +174,7 @@ def forced_stage(index, stage, mode, levels):
     bridge size is driven beside it, so that the bridge can be taken off the driven net.
     """
     _, (op, om), col, load, _ = STAGE_NETS[index - 1]
-    lines = [stage_core(index, stage, col, load, stage["rlength"])]
+    lines = []
     driven = col if mode == "col" else (op, om)
     for net in (*col, *load, op, om):
         ac = {driven[0]: " ac 1", driven[1]: " ac 1 180"}.get(net, "")
@@ -190,14 +225,13 @@ def sweep(raw, levels=False, points=SWEEP_POINTS):
 
 
 def operating_point(path):
-    """Node voltages of the enhanced deck's operating point, renamed as the flat stages' nets."""
+    """Node voltages of the enhanced deck's operating point, named as in a deck with the core at top level."""
     found = {}
     for line in Path(path).read_text().splitlines():
         name, equals, value = line.partition("=")
         name = name.strip()
         if not equals or "#" in name or "(" in name:
             continue
-        name = re.sub(r"^xbuf\.xbw(\d)\.", r"x\1.", name)
         try:
             found[name.removeprefix("xbuf.")] = float(value)
         except ValueError:
@@ -257,10 +291,10 @@ def capacitances(folder, stages, levels, voltages):
     """
     found = {}
     for name, modes in (("caps_a", ("col", "out")), ("caps_b", ("live", "col")), ("caps_c", ("out", "live"))):
-        body, sources = [WIRES], []
+        body, sources = [WIRES, core([STAGE_NETS[0][2], STAGE_NETS[1][2]], [STAGE_NETS[0][3], STAGE_NETS[1][3]])], []
         for index, (stage, mode) in enumerate(zip(stages, modes), start=1):
             if mode == "live":
-                body.append(enhanced_stage(index, stage))
+                body.append(inductors(index, stage))
                 continue
             body.append(forced_stage(index, stage, mode, levels))
             net = STAGE_NETS[index - 1][2][0] if mode == "col" else STAGE_NETS[index - 1][1][0]
@@ -320,7 +354,8 @@ def reference_figures(folder, stages, enhanced, output):
         print(f"cl_over_co{index} = {found[f'cl{index}'] / found[f'co{index}']:.3f}")
 
     # reference, load length found by secant on the average gain
-    body = "\n".join([WIRES, *(reference_stage(index, stage) for index, stage in enumerate(stages, start=1))])
+    (folder / "reference_core.sp").write_text(reference_core(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    body = "\n".join([".include reference_core.sp", WIRES, reference_core_instance()])
     lengths, errors = [], []
     length = FIRST_LENGTH
     for attempt in range(8):

@@ -31,15 +31,20 @@ xterm linp linn vcm vccterm 0 rx_term
 xone linp linn midp midn c0 c1 c2 c3 ibone vccone 0 ctle_stage
 xtwo midp midn outp outn c0 c1 c2 c3 ibtwo vcctwo 0 ctle_stage_cascode
 
-* first buffer stage as load, with its network as the buffer bench sizes it
-ibbuf vcc ibbuf dc 100u
-xbuf outp outn bop bon bcp bcn blp bln ibbuf vcc 0 bw_stage rlength=1.5u cside=1.5u
-xlbp bcp bop ind_q6 l=0.8n
-xlbn bcn bon ind_q6 l=0.8n
-xlsp blp vcc ind_q6 l=0.9n
-xlsn bln vcc ind_q6 l=0.9n
-xcwbp bop 0 cparasitic c=20f
-xcwbn bon 0 cparasitic c=20f
+* buffer core as load, with the inductors and routes of spice/buffer.sp
+ibb1 vcc ibb1 dc 100u
+ibb2 vcc ibb2 dc 100u
+xbuf outp outn bmp bmn bop bon b1cp b1cn b1lp b1ln b2cp b2cn b2lp b2ln ibb1 ibb2 0 buffer_core
+xlb1p b1cp bmp ind_q6 l=0.75n
+xlb1n b1cn bmn ind_q6 l=0.75n
+xls1p b1lp vcc ind_q6 l=1.1n
+xls1n b1ln vcc ind_q6 l=1.1n
+xlb2p b2cp bop ind_q6 l=1.05n
+xlb2n b2cn bon ind_q6 l=1.05n
+xls2p b2lp vcc ind_q6 l=1.5n
+xls2n b2ln vcc ind_q6 l=1.5n
+xcwop bop 0 cparasitic c=20f
+xcwon bon 0 cparasitic c=20f
 
 * cap switch replicas at gate vdd, 10 mV across
 vrd rd 0 dc 0.01

@@ -36,20 +36,26 @@ RAMP = 1e-9
 START_FIRST = 6.5e-9
 START_STEP = 0.5e-9
 START_LIMIT = 13e-9
-# Every later segment runs for a fixed time, long enough at ss_hot, where the DAC
-# is slowest, for the ring to come within 0.05 % and give two windows. The first
-# check may turn the range bit off, the second may change the band. The second
-# comes from the table bent through the first, a third would cost 15 CPU
-# seconds at ff_cold.
+# The samples run for fixed times, long enough at ss_hot, where the DAC is
+# slowest, for the ring to come within 0.05 % and give two windows.
 SAMPLE_SETTLE = (2.5e-9, 1.1e-9, 2.6e-9)
+# A check is looked at after CHECK_SETTLE and then every CHECK_STEP, CHECK_LOOKS
+# times in all. The first check may turn the range bit off and the second may
+# change the band, after which the ring can undershoot by 12 % and still move by
+# 1.1 % in two periods 1.4 ns later (band 16 to 15 at ff_hot_low). The second
+# check comes from the table bent through the first, a third would cost 15 CPU
+# seconds at ff_cold.
 CHECK_SETTLE = (2.1e-9, 1.4e-9)
+CHECK_STEP = 0.25e-9
+CHECK_LOOKS = 9
 CHECKS = len(CHECK_SETTLE)
 # Frequency over the last WINDOW of a segment, and at least PERIODS periods.
 WINDOW = 0.2e-9
 PERIODS = 2
-# The window before must agree within SETTLED, and the start-up has settled
-# once its frequency moves less than that over START_STEP. It starts where the
-# ring stays within the codes' own tolerance of its settled frequency.
+# The window before must agree within SETTLED, and a looked-at segment has
+# settled once its frequency moves less than that over its look interval. The
+# ring starts where it stays within the codes' own tolerance of its settled
+# frequency.
 SETTLED = 1e-3
 START_TOLERANCE = 1.5e-3
 # Trapezoidal steps of 4 ps read the ring 0.03 % above 3 ps steps (tt, 5.2 GHz).
@@ -210,15 +216,20 @@ def segment_frequency(time, signal, start, stop, periods, window=WINDOW):
     return last
 
 
+def drift(time, signal, begin, now, gap):
+    """Change of the frequency at `now` against the frequency `gap` before, relative
+    to the later one, each read as a segment's is from `begin` on."""
+    latest = segment_frequency(time, signal, begin, now, PERIODS)
+    earlier = segment_frequency(time, signal, begin, now - gap, PERIODS)
+    return 1 - earlier / latest
+
+
 def settled(time, signal, begin, now, gap):
-    """Whether the frequency at `now` is within SETTLED of the frequency `gap`
-    before, each read as a segment's is from `begin` on."""
+    """Whether the frequency at `now` is within SETTLED of the frequency `gap` before."""
     try:
-        latest = segment_frequency(time, signal, begin, now, PERIODS)
-        earlier = segment_frequency(time, signal, begin, now - gap, PERIODS)
+        return abs(drift(time, signal, begin, now, gap)) <= SETTLED
     except OscError:
         return False
-    return abs(earlier / latest - 1) <= SETTLED
 
 
 def start_time(time, signal, stop, final, tolerance=START_TOLERANCE):
@@ -395,7 +406,18 @@ def sample_schedule():
 
 def check_schedule(codes):
     """Checks at the given codes, the first from the table, each later one from the last."""
-    return [Segment("check", code, 0, 0, first=settle, limit=settle) for code, settle in zip(codes, CHECK_SETTLE)]
+    return [Segment("check", code, 0, 0, first=settle, step=CHECK_STEP, limit=settle + (CHECK_LOOKS - 1) * CHECK_STEP)
+            for code, settle in zip(codes, CHECK_SETTLE)]
+
+
+def schedule():
+    """Every segment of the run, the checks with placeholder codes."""
+    return sample_schedule() + check_schedule([(0, 0, 0)] * CHECKS)
+
+
+def looked_at(segment):
+    """Whether a segment runs until the look command finds it settled, not for a fixed time."""
+    return segment.limit > segment.first
 
 
 def timed(segments, ends, begin=0.0):
@@ -465,13 +487,13 @@ def pick_vector(index, name):
 def look_lines(vectors, command, segment):
     """Resume every `step` until the look command finds the ring settled. A segment
     whose limit is its first look runs for that time without looking."""
-    if segment.limit <= segment.first:
+    if not looked_at(segment):
         return []
     looks = int(round((segment.limit - segment.first) / segment.step)) + 1
     lines = ["let settled = 0"]
     for _ in range(looks):
         lines += ["if settled = 0",
-                  f"write osc_part.raw {vectors}", command, "load osc_look.raw",
+                  f"write osc_part.raw {vectors}", command, "let settled = -1", "unset ready", "load osc_look.raw",
                   'set ready = "$&ready"', "setplot $mainplot", "let settled = $ready",
                   "if settled = 0", f"let now = now + {segment.step:.6g}", "delete all",
                   "stop when time > $&now", "resume", "end", "end"]
@@ -481,12 +503,18 @@ def look_lines(vectors, command, segment):
 def control_lines(samples, checks, vectors, pick_command, look_command):
     """One transient, in which every segment runs until the ring has settled.
     Before each check the pick command, given the check's index, writes its code."""
+
+    # a look that fails or writes no answer leaves settled at -1 and ends the run
+    def looks(index, segment):
+        lines = look_lines(vectors, f"{look_command} {index}", segment)
+        return lines + ["if settled < 0", "quit 1", "end"] if lines else []
+
     segments = samples + checks
     stop = sum(segment.limit for segment in segments) + START_STEP
     lines = ["set num_threads=1", f"stop when time > {samples[0].first:.6g}",
              f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP} uic", "set mainplot = $curplot",
              f"let now = {samples[0].first:.6g}"]
-    lines += look_lines(vectors, f"{look_command} 0", samples[0])
+    lines += looks(0, samples[0])
     previous = selectors(samples[0])
     for index, segment in enumerate(segments[1:], start=1):
         lines.append("delete all")
@@ -501,7 +529,7 @@ def control_lines(samples, checks, vectors, pick_command, look_command):
             lines.append("setplot $mainplot")
             lines += [f"alter vs_{name} dc = ${pick_vector(check, name)}" for name in selectors(segment)]
         lines += [f"let now = now + {segment.first:.6g}", "stop when time > $&now", "resume"]
-        lines += look_lines(vectors, f"{look_command} {index}", segment)
+        lines += looks(index, segment)
     lines.append(f"write osc_run.raw {vectors}")
     return lines
 
@@ -594,7 +622,8 @@ def simulate(folder, name, lines):
     text = log.read_text(errors="replace")
     trouble = [line for line in text.splitlines()
                if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                            r"no such vector|no such variable|not available|can't open|^osc pick:", line, re.I)]
+                            r"no such vector|no such variable|not available|can't open|^osc (pick|look):", line, re.I)]
+    trouble = [line for line in trouble if line.startswith("osc ")] or trouble
     if result.returncode != 0 or trouble:
         raise OscError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
                        f"{trouble[0].strip() if trouble else 'no message'}; see {log}")
@@ -671,15 +700,17 @@ def read(path):
 
 
 def segment_ends(folder, count):
-    """End times of the first `count` segments: the start-up's as the look command
-    found it, the others after their fixed times."""
+    """End times of the first `count` segments: where the look command found the
+    ring settled, or after the fixed time of a segment that is not looked at."""
     recorded = settled_ends(folder)
-    if not recorded:
-        raise OscError(f"no settled start-up in {folder / 'osc_ends.txt'}")
-    segments = sample_schedule() + check_schedule([(0, 0, 0)] * CHECKS)
-    ends = [recorded[0]]
-    for segment in segments[1:count]:
-        ends.append(ends[-1] + segment.first)
+    ends = []
+    for index, segment in enumerate(schedule()[:count]):
+        if not looked_at(segment):
+            ends.append((ends[-1] if ends else 0.0) + segment.first)
+        elif recorded:
+            ends.append(recorded.pop(0))
+        else:
+            raise OscError(f"segment {index} ({segment.name}) has not settled in {folder / 'osc_ends.txt'}")
     return ends
 
 
@@ -708,26 +739,45 @@ def check_codes(plot, current, count, ends):
     return codes
 
 
+def picked_code(folder, check):
+    try:
+        return tuple(int(word) for word in (folder / f"osc_pick{check}.txt").read_text().split())
+    except (OSError, ValueError) as error:
+        raise OscError(f"check {check} has no code on record ({error})") from None
+
+
 def look(index, folder):
     """After a segment's first settling time and every step after: whether the
     ring has settled, as a one-point raw file. The settled time is kept."""
     (folder / "osc_look.raw").unlink(missing_ok=True)
     plot = read(folder / "osc_part.raw")
     time = plot["time"].real
-    ends = settled_ends(folder)
-    if len(ends) != index:
-        raise OscError(f"segment {index} looked at with {len(ends)} segments settled")
-    segments = sample_schedule() + check_schedule([(0, 0, 0)] * CHECKS)
+    segments = schedule()
+    if not 0 <= index < len(segments) or not looked_at(segments[index]):
+        raise OscError(f"segment {index} is not looked at")
+    recorded = settled_ends(folder)
+    before = sum(looked_at(segment) for segment in segments[:index])
+    if len(recorded) != before:
+        raise OscError(f"segment {index} looked at with {len(recorded)} of {before} segments before it settled")
     segment = segments[index]
-    begin = ends[-1] if ends else 0.0
+    begin = segment_ends(folder, index)[-1] if index else 0.0
+
     # the deck counts in nominal steps, the run stops just after them
     count = round((time[-1] - begin - segment.first) / segment.step)
     now = begin + segment.first + count * segment.step
-    ready = settled(time, plot["v(ringip)"].real - plot["v(ringin)"].real, begin, now, segment.step)
+    ring = plot["v(ringip)"].real - plot["v(ringin)"].real
+    ready = settled(time, ring, begin, now, segment.step)
     if ready:
-        (folder / "osc_ends.txt").write_text("".join(f"{end:.9g}\n" for end in [*ends, now]))
+        (folder / "osc_ends.txt").write_text("".join(f"{end:.9g}\n" for end in [*recorded, now]))
     elif now >= begin + segment.limit - segment.step / 2:
-        raise OscError(f"the ring has not settled at {segment.code} by {now * 1e9:.2f} ns")
+        samples = len(sample_schedule())
+        code = segment.code if index < samples else picked_code(folder, index - samples)
+        try:
+            moved = drift(time, ring, begin, now, segment.step)
+            reason = f"{moved * 100:+.3f} % over the last {segment.step * 1e9:.2f} ns"
+        except OscError as error:
+            reason = str(error)
+        raise OscError(f"the ring has not settled in the {segment.name} at {code} by {now * 1e9:.2f} ns ({reason})")
     text = ["Title: osc look", "Date: none", "Plotname: look", "Flags: real", "No. Variables: 1",
             "No. Points: 1", "Variables:", "\t0\tready\tvoltage", "Values:", f" 0\t{int(ready)}"]
     (folder / "osc_look.raw").write_text("\n".join(text) + "\n")
@@ -768,10 +818,7 @@ def run(header, netlist, folder):
     offset = ends[len(samples) - 1]
     codes = check_codes(plot, current, CHECKS, ends)
     for index, code in enumerate(codes):
-        try:
-            picked = tuple(int(word) for word in (folder / f"osc_pick{index}.txt").read_text().split())
-        except (OSError, ValueError) as error:
-            raise OscError(f"check {index} has no code on record ({error})") from None
+        picked = picked_code(folder, index)
         if picked != code:
             raise OscError(f"check {index} ran at {picked}, the table gives {code}")
     checks = timed(check_schedule(codes), ends[len(samples):], offset)

@@ -10,7 +10,7 @@ Signal path
 
 The line enters through ``rx_pad`` (kit ESD diodes and about 200 fF a side) into ``rx_term``, two rsil 50 Ω resistors to a buffered 1.4 V common mode. Two emitter-degenerated CTLE stages follow. The first gives a low-level output through a shifted load, and the second a high-level output through an npn cascode. Both take the same 4-bit code, which switches cap_cmim banks to vss through lv NMOS and removes rppd branches through sg13_hv_nmos driven to VCC.
 
-The buffer is two load-limited ``bw_stage`` at 1.1 mA, whose loads are a two-port bandwidth-enhancing network after Pi, Chun and Heydari ("A Synthesis-Based Bandwidth Enhancement Technique for CMOS Amplifiers: Theory and Design", sections V and VI). A low-pass section (rppd in series with a shunt inductor to VCC) and a band-pass section (a bridge inductor across a cap_cmim) make up each load. The inductors are ``ind_q6`` instances at the stage's ports (Q = 6 at 8 GHz, value scaled by ``lscale``), so the core can be drawn and extracted without them.
+The buffer is two load-limited HBT stages at 1.1 mA, drawn together as one cell (``buffer_core``), whose loads are a two-port bandwidth-enhancing network after Pi, Chun and Heydari ("A Synthesis-Based Bandwidth Enhancement Technique for CMOS Amplifiers: Theory and Design", sections V and VI). A low-pass section (rppd in series with a shunt inductor to VCC) and a band-pass section (a bridge inductor across a cap_cmim) make up each load. The inductors are ``ind_q6`` instances at the stage's ports (Q = 6 at 8 GHz, value scaled by ``lscale``), so the core is drawn and extracted without them.
 
 The buffer drives four HBT master-slave samplers. Data samplers take I and IB, edge samplers Q and QB. Each data sampler has its own ``offset_dac``, a sign-magnitude current DAC injected at the master's input emitters. The Alexander phase detector retimes early and late to the 8 GHz clock, ``prop_path`` steers ±0.6% of the ring's frequency from them, and ``el_latch`` holds them at 1 GHz for the logic. Two CML 1:2 demultiplexers clocked at 4 GHz from ``div2`` give the four 4 GBd streams.
 
@@ -46,13 +46,13 @@ Output capacitance Co and load capacitance CL of each stage, from the ``buffer``
    * - 1
      - l = 1.5 µm
      - 1.5 x 1.5 µm
-     - 0.9 nH
-     - 0.8 nH
+     - 1.1 nH
+     - 0.75 nH
    * - 2
      - l = 1.5 µm
      - 1.8 x 1.8 µm
-     - 1.0 nH
-     - 1.14 nH
+     - 1.5 nH
+     - 1.05 nH
 
 Bandwidth is measured against the average passband gain. The passband runs to the last peak or dip before the final roll-off, the average is the mean gain over it on a linear frequency axis, and the bandwidth is where the gain first falls 3 dB under that average. Ripple is the peak-to-peak gain over the passband. The reference is the same two stages with the inductor ports shorted and the load resistors resized to the same average gain.
 
@@ -242,7 +242,7 @@ Every block bench also ran once at the crossings between the locked corners that
    * - ff_hot_low
      - ff, bcs, lscale 0.85
      - 105 °C, 1.14 V, 2.375 V
-     - ``deser`` stops at 0.97 ns on its 8 ps step, ``osc`` stops on its settling test after a band step. The rest meet their rows.
+     - ``deser`` stops at 0.97 ns on its 8 ps step. ``osc`` first stopped on its settling test after a band step and now meets its rows, with the check settled in 2.15 ns. The rest meet their rows.
    * - ff_hot_high
      - ff, bcs, lscale 0.85
      - 105 °C, 1.26 V, 2.625 V
@@ -258,7 +258,7 @@ Every block bench also ran once at the crossings between the locked corners that
    * - tt_vdd_low_vcc_high
      - tt
      - 27 °C, 1.14 V, 2.625 V
-     - ``osc`` stops on its settling test after a band step, the rest meet their rows
+     - ``osc`` first stopped on its settling test after a band step and now meets its rows. The rest meet theirs.
    * - tt_vdd_high_vcc_low
      - tt
      - 27 °C, 1.26 V, 2.375 V
@@ -266,13 +266,13 @@ Every block bench also ran once at the crossings between the locked corners that
    * - tt_cold
      - tt
      - −40 °C, 1.2 V, 2.5 V
-     - ``osc`` as above. ``deser`` decided 15 of its 16 words, because the word clock started 2.61 ns after reset, past the bench's fixed stop. With the stop at 3 ns it decides all 256 bits without an error.
+     - ``osc`` as at tt_vdd_low_vcc_high. ``deser`` decided 15 of its 16 words, because the word clock started 2.61 ns after reset, past the bench's fixed stop. With the stop at 3 ns it decides all 256 bits without an error.
    * - tt_hot
      - tt
      - 105 °C, 1.2 V, 2.5 V
      - every bench meets its rows
 
-The circuit failures are at ss_cold, in the divider chain's counter, which is mended, and in the deserialiser branch's capture, which is not (design notes, "Word clock at ss_cold"). The other stops are the benches' own: the ``osc`` bench's check segment after a band step is shorter than the ring's settling there, and the ring covers 5.2 to 17.8 GHz at each of those corners, read from the runs' raw files. The ``deser`` bench's 8 ps step is too long at ff and 105 °C, where a 4 ps rerun decides all 256 bits, and its fixed stop was too short at tt_cold, which is mended. Each open case is on the pending list.
+The circuit failures are at ss_cold, in the divider chain's counter, which is mended, and in the deserialiser branch's capture, which is not (design notes, "Word clock at ss_cold"). The other stops were the benches' own. The ``osc`` bench's check segment after a band step was shorter than the ring's settling at five crossings, and each check is now looked at until the ring settles, so every ``osc`` row is met at all ten crossings (development runs, schematic; design notes, "Osc bench checks that look until settled"). The ``deser`` bench's 8 ps step is too long at ff and 105 °C, where a 4 ps rerun decides all 256 bits, and its fixed stop was too short at tt_cold, which is mended. Each open case is on the pending list.
 
 Lane
 ----
@@ -408,11 +408,11 @@ Ports
    * - ``ctle_stage``, ``ctle_stage_cascode``
      - ``inp inn outp outn c0 c1 c2 c3 ibias vcc vss``
      - 6.0 mA, 6.1 mA
-   * - ``bw_stage``
-     - ``inp inn outp outn colp coln loadp loadn ibias vcc vss`` (parameters ``rlength``, ``cside``)
-     - 1.1 mA
+   * - ``buffer_core``
+     - ``inp inn midp midn outp outn col1p col1n load1p load1n col2p col2n load2p load2n ib1 ib2 vss``
+     - 1.1 mA a stage
    * - ``buffer``
-     - ``inp inn outp outn ib1 ib2 vcc vss``, both ``bw_stage`` with their network and wire loads
+     - ``inp inn outp outn ib1 ib2 vcc vss``, ``buffer_core`` with its inductors and the routes outside it
      - 2.2 mA
    * - ``ind_q6``
      - ``a b`` (parameter ``l``)

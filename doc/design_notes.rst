@@ -49,6 +49,14 @@ Buffer bench cost
 Buffer stage 2 forward bias
    The second stage's input pair reaches 0.341 V of forward base-collector bias at ff_cold (0.273 V at tt), because its collectors ring 0.43 V pp behind the bridge inductors while its base sits 20 mV below vcc. Three attempts failed. A tail cut in stage 2 alone cannot be measured, because the ``buffer`` bench builds both stages from the same length and side capacitance. A 1.0 µm load length gave 0.236 V at tt but 1.714 dB of ripple at ss_hot, and 1.982 dB with a 1.0 nH bridge. Both tails at 0.95 or 1.0 mA gave 0.251 and 0.263 V at tt, but the bench's operating point failed at ss_hot with a NaN in a VBIC thermal node, and 1.04 mA runs but takes off only about 6 %. The row stays pending with its figure (``stress``, development runs, schematic). On the codes that the logic finds on the model the lane runs CTLE 9 at ff_cold, and the pair sees 0.282 V, under the 0.3 V row, while the worst forward bias is 0.287 V in the divider chain (``stress``, development runs, schematic). The stage still sees 0.332 V on CTLE 13, so a channel that trains to a high code would put it back over the row.
 
+Network after the core was drawn
+   Drawing the two stage cores as one cell (``buffer_core``) took away their estimated wire loads, 2 to 3 fF on each net, and the stage joint's 4 fF moved inside the drawn cell, so ``buffer_wires`` no longer carries it. On the schematic without those estimates the buffer peaked to 1.83 dB of ripple at ss_hot, and on the extracted core with the old inductors to 1.78 dB, because the extraction gives 3.6 fF on each first-stage collector and 4.4 fF on the joint but little on the load nets. The response sagged by 1.7 dB between 1 and 20 GHz and rose again near 30 GHz. The four inductors were searched again on the extracted core at ss_hot, tt and ff_cold together, weighing the ss_hot flatness most, and are now 0.75 nH (bridge 1), 1.1 nH (shunt 1), 1.05 nH (bridge 2) and 1.5 nH (shunt 2). The ss_hot response stays within 0.8 dB from 1 to 30 GHz, and the ripple is 0.769 dB with 42.0 GHz of bandwidth. A bridge 2 of 0.95 nH brings a peak back (1.92 dB), so the value sits 0.1 nH above that edge. At ff_cold the response rises by 2.5 dB from 1 to 35 GHz on top of the 1.2 dB self-heating step, 3.77 dB in all, where the ripple row does not bind (``buffer``, development runs, extracted core).
+
+Via1 spacing on the vss rail
+   The first drawn core had 64 V1.b markers, because the vss strap's via stack started at Metal1 on a rail that already had its own Via1 array. The strap now starts at Metal2.
+
+Buffer core row counted on the schematic
+   The drawn core's own configuration first listed the CTLE stage, the samplers, the offset DACs and ``ind_q6`` as schematic cells, and its row then read "met on the schematic", because a row counts as met on the layout only when every cell its bench uses is drawn. Those subcircuits are now given as models of the configuration, and the row is met on the extracted core.
 
 Samplers and phase detection
 ----------------------------
@@ -354,8 +362,9 @@ Deserialiser step at ff and 105 °C
 Osc bench check after a band step
    At ff_hot_low, ff_hot_high, tt_cold and both split-supply corners at tt, the ``osc`` bench stopped on its own settling test in its second check. There the check moves the band down by one and the fine code up, and the ring's frequency jumps by 3 to 10 % and is still settling when the 1.4 ns segment ends. Where the check keeps the band, the ring settles within about 1 ns. The ring covers the range at every one of these corners, with samples from 5.2 to 17.8 GHz (the runs' raw files, schematic).
 
-Osc bench check that looks again
-   To let the ``osc`` bench's checks run until the ring settles, as its start-up does, a check was given the start-up's look interval and 2 ns more. Its transient then stopped at tt with "&ready: no such variable", because the look command that writes that variable is set up for the start-up segment alone. The change was reverted, and the five crossings stay on the pending list (development run).
+Osc bench checks that look until settled
+   At ff_hot_low, ff_hot_high, tt_cold, tt_vdd_low_vcc_high and tt_vdd_high_vcc_low the ``osc`` bench stopped on its settling test in the second check, which steps the band down by one and the fine code up (16 to 15 and 26 to 41 at ff_hot_low). The ring undershoots by 12 % there and was still moving by 1.1 % in two periods at the end of the fixed 1.4 ns segment. A first attempt gave a check the start-up's look interval, and its transient stopped at tt with "&ready: no such variable". The look command keeps a list of settled segments and found only the start-up on it, because the fixed-length samples never record their ends, so it wrote no answer and the deck read a variable that no file had set.
+   The look command now takes the end of a looked-at segment from its list and the end of a sample from its fixed time. Each check is looked at after its old fixed time (2.1 and 1.4 ns) and then every 0.25 ns, nine times in all, with the start-up's test (0.1 % between the frequency at the look and one interval before). A look that fails or writes no answer leaves the deck's ``settled`` at -1, and the run quits there with exit 1 and the look's own message. At ss_hot and ff_cold both checks end at their first look and every figure is unchanged. At tt the second check ends 0.25 ns later, which moves the 8 GHz code's frequency from 7.9961 to 7.9979 GHz. At the five crossings the second check settles after 1.90 to 2.15 ns and every row is met (``osc``, development runs, schematic).
 
 Bias bench ramp at ss_passive_fast
    With ss devices, bcs passives, 105 °C and low supplies, the ``bias`` bench's 1 µs ramp transient stopped at 0.49 ns in its fast-start copy of ``bias_gen``, whose supplies ramp in 1 ns inside the slow transient under the trapezoidal rule. Both transients now take Gear integration. The slow start then settles in 0.90 µs and the fast start in 5.73 ns there, and ``startup_ok`` and ``fast_start_ok`` are 1 at tt, ss_hot and ff_cold (``bias``, development runs, schematic).

@@ -322,7 +322,7 @@ class OperatingPoint:
 
 
 def test_node_voltages_keep_nets_and_drop_device_nodes():
-    plot = OperatingPoint({"v(xbuf.midp)": 2.487, "v(q.xbuf.xbw1.xq1.qnpn13g2#collci)": 2.1, "i(vsense_ib2)": 1e-4,
+    plot = OperatingPoint({"v(xbuf.midp)": 2.487, "v(q.xbuf.xcore.xq11.qnpn13g2#collci)": 2.1, "i(vsense_ib2)": 1e-4,
                            "v(samplep)": 2.486})
     assert blocks.node_voltages(plot) == {"xbuf.midp": 2.487, "samplep": 2.486}
     with pytest.raises(blocks.BlockError):
@@ -333,7 +333,7 @@ LANE_LINES = ["xbuf c2p c2n samplep samplen ib2 ib3 vcc vss buffer",
               "xsd0 samplep samplen ckip ckin d0p d0n offip offin ib4 vcc vss sampler",
               "xsd1 samplep samplen ckin ckip d1p d1n offbp offbn ib5 vcc vss sampler"]
 DECK_LINES = [line.replace("ckip ckin", "cktrack ckhold").replace("ckin ckip", "cktrack ckhold") for line in LANE_LINES]
-FRONT_VALUES = {"xbuf.midp": 2.49, "xbuf.xbw1.xq1.t": 0.01, "xsd0.mp": 2.30, "xsd1.mp": 2.05, "d0p": 2.52,
+FRONT_VALUES = {"xbuf.midp": 2.49, "xbuf.xcore.xq11.t": 0.01, "xsd0.mp": 2.30, "xsd1.mp": 2.05, "d0p": 2.52,
                 "d1p": 2.11, "ckip": 1.25, "ckin": 1.55, "ib2_in": 1.24, "ib2": 1.3, "ib4_in": 0.45, "ib5_in": 0.47,
                 "vcc": 2.625, "samplep": 2.486}
 
@@ -342,7 +342,7 @@ def test_start_values_take_a_tracking_sampler_for_a_holding_one():
     start = blocks.start_values(LANE_LINES, DECK_LINES, FRONT_VALUES)
     assert start["xsd0.mp"] == 2.30 and start["xsd1.mp"] == 2.30
     assert start["d1p"] == 2.52 and start["ib5"] == 0.45
-    assert start["xbuf.xbw1.xq1.t"] == 0.01 and start["xbuf.midp"] == 2.49
+    assert start["xbuf.xcore.xq11.t"] == 0.01 and start["xbuf.midp"] == 2.49
     assert start["ib2"] == 1.24 and start["cktrack"] == 1.25 and start["ckhold"] == 1.55
     assert "vcc" not in start and "ckip" not in start
 

@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -457,6 +458,117 @@ def test_settled_ends_fail_when_garbled(tmp_path):
         osc.settled_ends(tmp_path)
 
 
+# checks that look until settled
+
+CHECK_BEGIN = 7e-9 + sum(osc.SAMPLE_SETTLE)
+
+
+def stepped_ring(stop, begin, start_ghz, settle):
+    """A ring at 8 GHz that jumps to start_ghz at `begin` and ramps back to 8 GHz over `settle`."""
+    time = np.arange(0.0, stop, STEP)
+    ramp = np.clip((time - begin) / settle, 0.0, 1.0)
+    frequency = np.where(time < begin, 8.0, start_ghz + (8.0 - start_ghz) * ramp) * 1e9
+    return time, np.sin(2 * np.pi * np.cumsum(frequency) * STEP)
+
+
+def run_looks(folder, index, begin, time, signal):
+    """Looks at segment `index` as the deck does, on the ring up to just past each look,
+    and gives the number of looks up to the first that finds it settled."""
+    from measure.spice_raw import read_raw
+
+    segment = osc.schedule()[index]
+    for count in range(osc.CHECK_LOOKS):
+        inside = time <= begin + segment.first + count * segment.step + 0.02e-9
+        write_ring_raw(folder / "osc_part.raw", time[inside], signal[inside])
+        osc.look(index, folder)
+        if read_raw(folder / "osc_look.raw")["ready"].real[0] == 1:
+            return count + 1
+    return None
+
+
+@pytest.mark.parametrize("start_ghz", [6.0, 10.0])
+def test_look_ends_a_check_once_the_ring_has_settled(tmp_path, start_ghz):
+    # The ramp ends 2.5 ns into the check. The read at 2.85 ns still holds part of
+    # it in the periods before its window, and the looks at 2.85 and 3.1 ns both
+    # take that read, so 3.35 ns is the first look that finds the ring settled.
+    (tmp_path / "osc_ends.txt").write_text("7e-9\n")
+    time, signal = stepped_ring(CHECK_BEGIN + 5e-9, CHECK_BEGIN, start_ghz, 2.5e-9)
+    assert run_looks(tmp_path, 4, CHECK_BEGIN, time, signal) == 6
+    assert osc.settled_ends(tmp_path) == [pytest.approx(7e-9), pytest.approx(CHECK_BEGIN + 3.35e-9)]
+
+
+def test_look_ends_a_settled_check_at_its_first_look(tmp_path):
+    (tmp_path / "osc_ends.txt").write_text("7e-9\n")
+    time, signal = stepped_ring(CHECK_BEGIN + 3e-9, CHECK_BEGIN, 7.6, 0.5e-9)
+    assert run_looks(tmp_path, 4, CHECK_BEGIN, time, signal) == 1
+    assert osc.settled_ends(tmp_path)[-1] == pytest.approx(CHECK_BEGIN + osc.CHECK_SETTLE[0])
+
+
+def test_look_fails_a_check_that_never_settles(tmp_path):
+    check_end = CHECK_BEGIN + 2.35e-9
+    (tmp_path / "osc_ends.txt").write_text(f"7e-9\n{check_end:.9g}\n")
+    (tmp_path / "osc_pick1.txt").write_text("0 15 41\n")
+    limit = check_end + osc.CHECK_SETTLE[1] + (osc.CHECK_LOOKS - 1) * osc.CHECK_STEP
+    time, signal = stepped_ring(limit + 1e-9, check_end, 7.0, 10e-9)
+    with pytest.raises(osc.OscError, match=r"not settled in the check at \(0, 15, 41\)") as failure:
+        run_looks(tmp_path, 5, check_end, time, signal)
+    assert f"by {limit * 1e9:.2f} ns" in str(failure.value)
+    assert len(osc.settled_ends(tmp_path)) == 2
+
+
+def test_look_refuses_a_fixed_segment(tmp_path):
+    (tmp_path / "osc_ends.txt").write_text("7e-9\n")
+    time, signal = chirp(8.0, 8.0, 9e-9)
+    write_ring_raw(tmp_path / "osc_part.raw", time, signal)
+    with pytest.raises(osc.OscError, match="not looked at"):
+        osc.look(1, tmp_path)
+
+
+def test_check_schedule_looks_a_fixed_number_of_times():
+    for check in osc.check_schedule([(0, 16, 26), (0, 15, 41)]):
+        lines = osc.look_lines("v(a)", "shell look", check)
+        assert lines.count("shell look") == osc.CHECK_LOOKS
+        assert f"let now = now + {osc.CHECK_STEP:.6g}" in lines
+
+
+LOOK_RAW = ["Title: osc look", "Date: none", "Plotname: look", "Flags: real", "No. Variables: 1",
+            "No. Points: 1", "Variables:", "\t0\tready\tvoltage", "Values:", " 0\t{ready}"]
+
+
+def look_loop(folder, script):
+    """The deck's look loop on a steady sine, with a shell script as the look command."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / "look.sh").write_text(script)
+    for ready in (0, 1):
+        (folder / f"ready{ready}.raw").write_text("\n".join(LOOK_RAW).format(ready=ready) + "\n")
+    segment = osc.Segment("start", (0, 0, 0), 0, 0, first=1e-9, step=0.5e-9, limit=2e-9)
+    lines = ["osc look loop", "vringp ringip 0 sin(0 0.1 8g)", "vringn ringin 0 sin(0 -0.1 8g)", ".control",
+             *osc.control_lines([segment], [], "v(ringip) v(ringin)", "shell true", "shell sh look.sh"),
+             ".endc", ".end"]
+    return osc.simulate(folder, "osc_run", lines)
+
+
+def test_look_loop_stops_at_the_first_settled_look(tmp_path):
+    plot = look_loop(tmp_path, "echo $1 >> looks.txt\ncp ready1.raw osc_look.raw\n")
+    assert (tmp_path / "looks.txt").read_text().split() == ["0"]
+    assert plot["time"].real[-1] == pytest.approx(1e-9, abs=0.05e-9)
+
+
+def test_look_loop_looks_up_to_its_limit(tmp_path):
+    plot = look_loop(tmp_path, "echo $1 >> looks.txt\ncp ready0.raw osc_look.raw\n")
+    assert (tmp_path / "looks.txt").read_text().split() == ["0", "0", "0"]
+    assert plot["time"].real[-1] > 2e-9
+
+
+def test_look_loop_ends_the_run_when_a_look_fails(tmp_path):
+    script = "echo $1 >> looks.txt\necho 'osc look: the ring has not settled' >&2\nexit 1\n"
+    with pytest.raises(osc.OscError, match=r"exit 1\): osc look: the ring has not settled"):
+        look_loop(tmp_path, script)
+    assert (tmp_path / "looks.txt").read_text().split() == ["0"]
+    assert not (tmp_path / "osc_run.raw").exists()
+
+
 def test_timed_durations_from_settled_times():
     segments = osc.check_schedule([(0, 1, 2), (0, 1, 3)])
     timed = osc.timed(segments, [12e-9, 13e-9], begin=10e-9)
@@ -492,9 +604,16 @@ def test_sample_schedule_covers_both_ranges_with_one_range_change():
 def test_segment_ends_count_fixed_times_from_the_start_up(tmp_path):
     (tmp_path / "osc_ends.txt").write_text("7e-9\n")
     samples = osc.sample_schedule()
-    ends = osc.segment_ends(tmp_path, len(samples) + 1)
-    expected = 7e-9 + np.cumsum([0.0] + [segment.first for segment in samples[1:]] + [osc.CHECK_SETTLE[0]])
+    ends = osc.segment_ends(tmp_path, len(samples))
+    expected = 7e-9 + np.cumsum([0.0] + [segment.first for segment in samples[1:]])
     assert ends == pytest.approx(list(expected))
+
+    # a check ends where its look found it settled
+    check_end = expected[-1] + osc.CHECK_SETTLE[0] + 3 * osc.CHECK_STEP
+    (tmp_path / "osc_ends.txt").write_text(f"7e-9\n{check_end:.9g}\n")
+    assert osc.segment_ends(tmp_path, len(samples) + 1) == pytest.approx([*expected, check_end])
+    with pytest.raises(osc.OscError, match="segment 5"):
+        osc.segment_ends(tmp_path, len(samples) + 2)
 
 
 def test_segment_ends_fail_without_a_start_up(tmp_path):

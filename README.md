@@ -5,7 +5,7 @@ cavpeak-rx is the receive slice of a 16 GBd NRZ host link in IHP SG13G2. It take
 Its buffer sets it apart: the loads of its two CML stages are a synthesised two-port bandwidth-enhancing network after Pi, Chun and Heydari ("A Synthesis-Based Bandwidth Enhancement Technique for CMOS Amplifiers: Theory and Design", sections IV to VI), moved from CMOS to HBT stages.
 
 ```
- bench TX -> channel -> rx_pad -> rx_term -> ctle_stage x2 -> bw_stage x2 -> sampler x4 -> demux_1to2 x2 -> 4 streams at 4 GBd
+ bench TX -> channel -> rx_pad -> rx_term -> ctle_stage x2 -> buffer_core (two stages) -> sampler x4 -> demux_1to2 x2 -> 4 streams at 4 GBd
                                                                                ^     |                          |
                                            ring_osc -> clk_buf x2 -------------+     v                          v
                                               ^                           alexander_pd -> el_latch     deser_branch x4 -> 64 b at 250 MHz

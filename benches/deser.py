@@ -5,7 +5,7 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.deser import DeserError, compare_words, decide_words, supply_power, word_edges  # noqa: E402
+from measure.deser import (DeserError, WordComparison, compare_words, decide_words, supply_power,  # noqa: E402
+                           word_edges)
 from measure.spice_raw import RawError, read_raw  # noqa: E402
 from model.transmitter import nrz, prbs7  # noqa: E402
 
@@ -64,9 +65,15 @@ RESET_END = 6.5e-9
 RESET_EDGE = 50e-12
 RESET_SOURCE_RESISTANCE = 1e3
 FIRST_WORD = 7e-9
-SAMPLE_DELAY = 0.5e-9
-# The sixteenth word comes at most 3 ns plus fifteen word periods after the release.
-STOP = RESET_END + 3e-9 + (WORDS - 1) * WORD_PERIOD + SAMPLE_DELAY + 0.1e-9
+
+# The logic takes the word on clk_250 with at most 1.6 ns and at least 0.1 ns of input delay
+# (rx_ctrl constraints for the stock flow, "deserialiser data and word on clk_250"). So each
+# word is read 1.6 ns after its ck250 edge, and a bit also counts as wrong if it has moved
+# 0.1 ns after the next edge.
+DECISION_DELAY = 1.6e-9
+HOLD_DELAY = 0.1e-9
+# The edge after the sixteenth word comes at most 3 ns plus sixteen word periods after the release.
+STOP = RESET_END + 3e-9 + WORDS * WORD_PERIOD + HOLD_DELAY + 0.1e-9
 
 # Integration, chosen against a 1 ps Gear run at tt over the same words: the same 256 bits
 # decided and the branch and chain power within 0.1 %, with a sixth of its time points.
@@ -76,6 +83,10 @@ METHOD = "gear"
 MAX_STEP = 8e-12
 TRTOL = 7
 SOLVER = "klu"
+# At ff and 105 C the same NaN stops the 8 ps run in the supply ramp, in the early/late latch.
+# A run that stops with "timestep too small" is taken once more at 4 ps, and the bench prints
+# the step that its figures come from.
+RETRY_MAX_STEP = 4e-12
 
 # A word period once the bias has settled. The branch's PMOS splitter gate overshoots on the
 # supply ramp and settles by 4 ns.
@@ -95,6 +106,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class StepError(BenchError):
+    pass
+
+
 @dataclass
 class SupplyPower:
     """Mean power in W drawn from each supply of the branch and the chain."""
@@ -110,6 +125,16 @@ class SupplyPower:
     @property
     def chain(self):
         return self.chain_vcc + self.chain_vdd
+
+
+@dataclass
+class Result:
+    """Bench figures: bits compared, power, stream swing in V, word settling time in s, the step taken."""
+    comparison: WordComparison
+    power: SupplyPower
+    swing: float
+    settle: float
+    max_step: float
 
 
 def corner_supplies(header):
@@ -354,7 +379,8 @@ def simulate(folder, name, text, stop):
     failure = FAILURES.search(log_text)
     if done.returncode != 0 or failure:
         reason = failure[0].strip() if failure else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed ({reason}), see {log_path}")
+        error = StepError if re.search(r"(?i)timestep too small", reason) else BenchError
+        raise error(f"ngspice failed ({reason}), see {log_path}")
     try:
         plot = read_raw(raw_path)
         time = plot["time"].real
@@ -391,24 +417,80 @@ def branch_power(header, netlist, folder):
     return powers(plot, vcc, vdd, POWER_START, POWER_STOP).branch
 
 
+def checked_words(time, clock, outputs, threshold, start=FIRST_WORD, count=WORDS):
+    """The first count words from start, read DECISION_DELAY after their ck250 edges, and a mask of
+    the bits that had moved HOLD_DELAY after the next edge."""
+    try:
+        words = decide_words(time, clock, outputs, DECISION_DELAY, threshold, start=start)
+        held = decide_words(time, clock, outputs, HOLD_DELAY, threshold, start=start)
+    except DeserError as error:
+        raise BenchError(str(error)) from None
+    if len(words) < count or len(held) < count + 1:
+        raise BenchError(f"only {min(len(words), len(held) - 1)} words were decided and held, need {count}")
+    words = words[:count]
+    return words, held[1:count + 1] != words
+
+
+def word_errors(words, moved, sent):
+    """Bits wrong at the best shift of the pattern, together with those that did not hold."""
+    try:
+        comparison = compare_words(words, sent)
+    except DeserError as error:
+        raise BenchError(str(error)) from None
+    wrong = np.asarray(moved, dtype=bool).ravel().copy()
+    wrong[comparison.error_positions] = True
+    return replace(comparison, errors=int(np.count_nonzero(wrong)), error_positions=np.nonzero(wrong)[0])
+
+
+def settle_time(time, clock, outputs, threshold, start=FIRST_WORD, count=WORDS):
+    """Latest time in s from a rising ck250 edge to a crossing of threshold by any output,
+    over count word periods from the first edge at or after start."""
+    time = np.asarray(time, dtype=float)
+    try:
+        edges = word_edges(time, clock, threshold, start=start)
+    except DeserError as error:
+        raise BenchError(str(error)) from None
+    if len(edges) < count + 1:
+        raise BenchError(f"{len(edges)} word clock edges, need {count + 1}")
+    latest = None
+    for index, output in enumerate(outputs):
+        output = np.asarray(output, dtype=float)
+        if output.shape != time.shape or not np.all(np.isfinite(output)):
+            raise BenchError(f"q{index} is missing points or holds NaN")
+        above = output > threshold
+        step = np.nonzero(above[:-1] != above[1:])[0]
+        fraction = (threshold - output[step]) / (output[step + 1] - output[step])
+        moments = time[step] + fraction * (time[step + 1] - time[step])
+        moments = moments[(moments >= edges[0]) & (moments < edges[count])]
+        if moments.size:
+            after = np.max(moments - edges[np.searchsorted(edges, moments, side="right") - 1])
+            latest = after if latest is None else max(latest, after)
+    if latest is None:
+        raise BenchError("no word output moved")
+    return latest
+
+
 def run(header, netlist, folder):
     vcc, vdd = corner_supplies(header)
     swing = stream_swing(header, netlist, folder)
-    plot = simulate(folder, "deser", deck(header, netlist, STOP, swing), STOP)
+    max_step = MAX_STEP
+    try:
+        plot = simulate(folder, "deser", deck(header, netlist, STOP, swing), STOP)
+    except StepError:
+        max_step = RETRY_MAX_STEP
+        plot = simulate(folder, "deser_retry", deck(header, netlist, STOP, swing, max_step=max_step,
+                                                    raw="deser_retry.raw"), STOP)
 
     time = plot["time"].real
     try:
         clock = plot["v(ck250)"].real
         outputs = [plot[f"v({name})"].real for name in OUTPUTS]
-        words = decide_words(time, clock, outputs, SAMPLE_DELAY, vdd / 2, start=FIRST_WORD)
-        comparison = compare_words(words, pattern())
-        edges = word_edges(time, clock, vdd / 2, start=FIRST_WORD)[:len(words)]
+        edges = word_edges(time, clock, vdd / 2, start=FIRST_WORD)
     except (DeserError, RawError) as error:
         raise BenchError(str(error)) from None
-    if len(words) < WORDS:
-        raise BenchError(f"only {len(words)} words were decided, need {WORDS}")
-    power = powers(plot, vcc, vdd, edges[0], edges[WORDS - 1])
-    return comparison, power, swing
+    words, moved = checked_words(time, clock, outputs, vdd / 2)
+    return Result(word_errors(words, moved, pattern()), powers(plot, vcc, vdd, edges[0], edges[WORDS - 1]), swing,
+                  settle_time(time, clock, outputs, vdd / 2), max_step)
 
 
 def main():
@@ -417,15 +499,17 @@ def main():
     except KeyError as missing:
         sys.exit(f"deser: {missing} is not set; run through signoff")
     try:
-        comparison, power, swing = run(header, netlist, folder)
+        result = run(header, netlist, folder)
     except BenchError as error:
         sys.exit(f"deser: {error}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"errors = {comparison.errors}")
-    print(f"bits = {comparison.bits}")
-    print(f"stream_swing_mv = {swing * 1e3:.1f}")
-    print(f"branch_power_mw = {power.branch * 1e3:.3f}")
-    print(f"chain_mw = {power.chain * 1e3:.3f}")
+    print(f"errors = {result.comparison.errors}")
+    print(f"bits = {result.comparison.bits}")
+    print(f"word_settle_ns = {result.settle * 1e9:.3f}")
+    print(f"stream_swing_mv = {result.swing * 1e3:.1f}")
+    print(f"branch_power_mw = {result.power.branch * 1e3:.3f}")
+    print(f"chain_mw = {result.power.chain * 1e3:.3f}")
+    print(f"max_step_ps = {result.max_step * 1e12:g}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

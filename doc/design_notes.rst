@@ -351,13 +351,67 @@ Crossed corners
 ---------------
 
 Word clock at ss_cold
-   At ss, −40 °C and 1.14 V the word clock ``ck250`` ran at 200 MHz, and the ``deser`` bench found no alignment. The Johnson counter in ``div_chain`` misses one write of flip-flop a in every count. ``count_b`` falls 0.44 ns after ``ck1_local`` falls, and ``next_a`` reaches mid-rail 0.17 ns later through the NOR's series PMOS and the capacitors that slow its inputs. The 0.39 ns left before the master closes is too short for the 0.15/0.3 µm input gate to overwrite the master past its keeper, while writes that get 0.42 ns succeed. At 1.26 V, with the corner otherwise the same, the branch has no error in 256 bits (crossings run and a rerun with the counter's nodes saved, schematic). Two mends were tried: input transmission gates of twice the width, and master keepers 2 µm long in place of 1 µm. Each brought the word clock back to 4.00 ns periods at ss_cold. The keepers were kept, because they add no charge to the master node. The bench still finds 68 of 256 bits wrong there, spread over all 16 outputs, so a second fault lies in the branch's capture at that corner and is not found yet (``deser``, development runs, schematic).
+   At ss, −40 °C and 1.14 V the word clock ``ck250`` ran at 200 MHz, and the ``deser`` bench found no alignment. The Johnson counter in ``div_chain`` misses one write of flip-flop a in every count. ``count_b`` falls 0.44 ns after ``ck1_local`` falls, and ``next_a`` reaches mid-rail 0.17 ns later through the NOR's series PMOS and the capacitors that slow its inputs. The 0.39 ns left before the master closes is too short for the 0.15/0.3 µm input gate to overwrite the master past its keeper, while writes that get 0.42 ns succeed. At 1.26 V, with the corner otherwise the same, the branch has no error in 256 bits (crossings run and a rerun with the counter's nodes saved, schematic). Two mends were tried: input transmission gates of twice the width, and master keepers 2 µm long in place of 1 µm. Each brought the word clock back to 4.00 ns periods at ss_cold. The keepers were kept, because they add no charge to the master node. The bench then still found 68 of 256 bits wrong there (``deser``, development runs, schematic; see "Word read at ss_cold").
 
 Word clock start at tt_cold
    At tt and −40 °C ``ck250`` first rose 2.61 ns after the reset was released, 0.11 ns later than the ``deser`` bench's fixed stop allows, so the bench decided 15 words and stopped. The chain divides correctly from then on, and the 240 bits decided have no error (crossings run, schematic). The stop now allows 3 ns, and the bench decides all 256 bits there without an error (development run, schematic).
 
 Deserialiser step at ff and 105 °C
-   At ff and 105 °C, at either supply end, the ``deser`` bench stopped 0.97 ns into the supply ramp with "timestep too small" in ``el_latch``'s ``xql12``, a VBIC thermal node, because its 8 ps step limit is too long there. At 4 ps the same deck decides 16 words with no error in 256 bits (ff_hot_low, 724 CPU s, development run, schematic), so the stop is numerical.
+   At ff and 105 °C, at either supply end, the ``deser`` bench stopped 0.97 ns into the supply ramp with "timestep too small" in ``el_latch``'s ``xql12``, a VBIC thermal node, at its 8 ps step limit. At 4 ps the same deck decides 256 bits with no error (724 CPU s at ff_hot_low, 709 at ff_hot_high, development runs, schematic), so the stop is numerical. A 4 ps limit everywhere would cost about 1.5 times the CPU of the 8 ps runs at the locked corners, so we keep 8 ps and take a run that stops with "timestep too small" once more at 4 ps. The first log stays beside the retry's, the bench prints the step as ``max_step_ps``, and a second stop fails the bench. Both ff_hot corners now take the retry and have no error in 256 bits (584 to 608 CPU s, development runs, schematic). At tt, ss_hot and ff_cold no retry is taken. A run that goes through at 4 ps does not prove that the NaN cannot return there.
+
+Word read at ss_cold
+   With the word clock back at 250 MHz, the ``deser`` bench still found 68 of 256 bits wrong at ss, −40 °C and 1.14 V / 2.375 V, spread over every output. We reran the deck with the branch's nodes saved and checked every stage at its own clock edge. The converters follow the CML streams, the shift registers pass every bit on, and the word register loads the right bits, with no wrong bit anywhere. The branch was right and the bench read the word too early. It decided ``q0`` to ``q15`` 0.5 ns after each rising ``ck250`` edge, and at this corner the outputs cross mid-rail up to 0.537 ns after that edge, because the word register's slave passes a rising level slowly through its 0.3 µm gate at 1.14 V and −40 °C, and ``xbufword`` adds its own delay. Read at 0.6 ns or later, the same run has no error (development run, schematic).
+
+   The logic takes ``data_250`` on ``clk_250`` with at most 1.6 ns and at least 0.1 ns of input delay (the control logic's timing constraints), so the bench now reads each word 1.6 ns after its edge, and a bit that has already moved 0.1 ns after the next edge also counts as wrong. The bench prints the latest output crossing after an edge as ``word_settle_ns``. The run is 3.6 ns longer, to take the sixteenth word's hold read. The circuit is unchanged. Note that ss_hot settles within 5 ps of the old read instant (development runs, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - errors in bits
+        - word_settle_ns
+        - max_step_ps
+        - CPU s
+      * - tt
+        - 0 in 256
+        - 0.356
+        - 8
+        - 420.5
+      * - ss_hot
+        - 0 in 256
+        - 0.495
+        - 8
+        - 367.6
+      * - ff_cold
+        - 0 in 256
+        - 0.252
+        - 8
+        - 458.4
+      * - ss_cold
+        - 0 in 256
+        - 0.538
+        - 8
+        - 511
+      * - ss_cold_high
+        - 0 in 256
+        - 0.397
+        - 8
+        - 428.4
+      * - tt_cold
+        - 0 in 256
+        - 0.365
+        - 8
+        - 414.9
+      * - ff_hot_low
+        - 0 in 256
+        - 0.298
+        - 4
+        - 608
+      * - ff_hot_high
+        - 0 in 256
+        - 0.25
+        - 4
+        - 584.4
 
 Osc bench check after a band step
    At ff_hot_low, ff_hot_high, tt_cold and both split-supply corners at tt, the ``osc`` bench stopped on its own settling test in its second check. There the check moves the band down by one and the fine code up, and the ring's frequency jumps by 3 to 10 % and is still settling when the 1.4 ns segment ends. Where the check keeps the band, the ring settles within about 1 ns. The ring covers the range at every one of these corners, with samples from 5.2 to 17.8 GHz (the runs' raw files, schematic).

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 import benches.deser as bench
-from benches.deser import (BenchError, branch_power, corner_supplies, deck, main, pattern, settled_swing, simulate,
-                           stream_swing, swing_deck)
+from benches.deser import (BenchError, StepError, branch_power, checked_words, corner_supplies, deck, main, pattern,
+                           run, settle_time, settled_swing, simulate, stream_swing, swing_deck, word_errors)
 from measure.deser import DeserError, compare_periodic, compare_words, decide_words, supply_power
 from model.transmitter import prbs7
 
@@ -115,6 +115,109 @@ def test_missing_or_broken_waves_fail():
         decide_words(time, clock, outputs, delay=5e-9, threshold=VDD / 2)
     with pytest.raises(DeserError):
         compare_periodic(np.ones(50, dtype=np.uint8), prbs7(127))
+
+
+# reading the words as the logic does
+
+def delayed_waves(words, delays, clock_start=1e-9):
+    """ck250 and q0..q15 as in waves, q k moving delays[k] s after each rising edge."""
+    # whole steps, so that every edge falls exactly between two points
+    count = len(words)
+    period, start = round(PERIOD / STEP), round(clock_start / STEP)
+    index = np.arange(start + (count + 1) * period)
+    time = index * STEP
+    clock = np.where((index >= start) & ((index - start) % period < period // 2), VDD, 0.0)
+    outputs = []
+    for bit, delay in enumerate(delays):
+        slot = np.floor_divide(index - start - round(delay / STEP), period)
+        valid = (slot >= 0) & (slot < count)
+        column = np.zeros_like(time)
+        column[valid] = VDD * np.asarray(words)[slot[valid], bit]
+        outputs.append(column)
+    return time, clock, outputs
+
+
+def test_words_settled_before_the_decision_hold_clean():
+    # q2 settles 1.5 ns after its edge, inside the logic's 1.6 ns input delay
+    pattern, words = sent_words(12, offset=40)
+    delays = [0.3e-9] * 16
+    delays[2] = 1.5e-9
+    time, clock, outputs = delayed_waves(words, delays)
+    decided, moved = checked_words(time, clock, outputs, VDD / 2, start=0.0, count=10)
+    assert np.array_equal(decided, words[:10])
+    assert not moved.any()
+    assert word_errors(decided, moved, pattern).errors == 0
+
+
+def test_an_output_later_than_the_decision_is_read_a_word_behind():
+    pattern, words = sent_words(12, offset=40)
+    delays = [0.3e-9] * 16
+    delays[5] = 1.8e-9
+    time, clock, outputs = delayed_waves(words, delays)
+    decided, moved = checked_words(time, clock, outputs, VDD / 2, start=0.0, count=10)
+    assert np.array_equal(decided[1:, 5], words[:9, 5])
+    assert np.array_equal(np.delete(decided, 5, axis=1), np.delete(words[:10], 5, axis=1))
+    assert word_errors(decided, moved, pattern).errors == np.count_nonzero(decided[:, 5] != words[:10, 5]) > 0
+
+
+def test_an_output_that_moves_inside_the_hold_time_counts_as_wrong():
+    pattern, words = sent_words(12, offset=40)
+    delays = [0.3e-9] * 16
+    delays[9] = 0.05e-9
+    time, clock, outputs = delayed_waves(words, delays)
+    decided, moved = checked_words(time, clock, outputs, VDD / 2, start=0.0, count=10)
+    assert np.array_equal(decided, words[:10])
+    changes = words[1:11, 9] != words[:10, 9]
+    assert np.array_equal(moved[:, 9], changes) and not np.delete(moved, 9, axis=1).any()
+    assert word_errors(decided, moved, pattern).errors == np.count_nonzero(changes) > 0
+
+
+def test_a_bit_both_wrong_and_moved_counts_once():
+    pattern, words = sent_words(20, offset=5)
+    words = words.copy()
+    words[3, 0] ^= 1
+    words[9, 15] ^= 1
+    moved = np.zeros(words.shape, dtype=bool)
+    moved[3, 0] = moved[12, 4] = True
+    result = word_errors(words, moved, pattern)
+    assert result.errors == 3
+    assert list(result.error_positions) == [3 * 16, 9 * 16 + 15, 12 * 16 + 4]
+
+
+def test_too_few_words_to_hold_fail():
+    _, words = sent_words(6, offset=0)
+    time, clock, outputs = delayed_waves(words, [0.3e-9] * 16)
+    with pytest.raises(BenchError, match="only"):
+        checked_words(time, clock, outputs, VDD / 2, start=0.0, count=7)
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 0.6e-9])
+def test_settle_time_of_known_outputs(delay):
+    _, words = sent_words(12, offset=40)
+    time, clock, outputs = delayed_waves(words, [delay] * 16)
+    assert settle_time(time, clock, outputs, VDD / 2, start=0.0, count=10) == pytest.approx(delay, abs=1e-12)
+
+
+@pytest.mark.parametrize("late", [3, 12])
+def test_settle_time_takes_the_latest_output_in_either_order(late):
+    _, words = sent_words(12, offset=40)
+    delays = [0.3e-9] * 16
+    delays[3], delays[12] = (0.7e-9, 0.4e-9) if late == 3 else (0.4e-9, 0.7e-9)
+    time, clock, outputs = delayed_waves(words, delays)
+    assert settle_time(time, clock, outputs, VDD / 2, start=0.0, count=10) == pytest.approx(0.7e-9, abs=1e-12)
+
+
+def test_settle_time_of_still_or_broken_outputs_fails():
+    _, words = sent_words(12, offset=40)
+    time, clock, outputs = delayed_waves(words, [0.3e-9] * 16)
+    with pytest.raises(BenchError, match="moved"):
+        settle_time(time, clock, [np.zeros_like(time)] * 16, VDD / 2, start=0.0, count=10)
+    broken = [column.copy() for column in outputs]
+    broken[7][300] = np.nan
+    with pytest.raises(BenchError, match="NaN"):
+        settle_time(time, clock, broken, VDD / 2, start=0.0, count=10)
+    with pytest.raises(BenchError, match="edges"):
+        settle_time(time, clock, outputs, VDD / 2, start=0.0, count=13)
 
 
 # supply power
@@ -348,3 +451,66 @@ def test_the_bench_needs_its_corner(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         main()
     assert stop.value.code != 0
+
+
+# step retry
+
+def stepping_ngspice(folder, raw, stops):
+    """An ngspice on PATH that stops with a too small step on the decks named in stops
+    and writes raw for every other deck."""
+    script = folder / "ngspice"
+    cases = "".join(f"{name}) echo 'doAnalyses: TRAN:  Timestep too small; time = 9.745e-10'; exit 1;;\n"
+                    for name in stops)
+    script.write_text(f"#!/bin/sh\ncase \"$2\" in\n{cases}"
+                      f"*) echo 'Note: Simulation executed from .control section'; "
+                      f"cp {raw} \"$(basename \"$2\" .sp).raw\";;\nesac\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return f"{folder}:{os.environ['PATH']}"
+
+
+@pytest.fixture
+def bench_raw(tmp_path, monkeypatch):
+    """A raw file of clean words over the whole bench run, and the bench's swing run left out."""
+    _, words = sent_words(19, offset=60)
+    time, clock, outputs = delayed_waves(words, [0.3e-9] * 16)
+    assert time[-1] > bench.STOP
+    columns = {"time": time, "v(ck250)": clock, **{f"v(q{index})": column for index, column in enumerate(outputs)},
+               **{f"i({name})": np.full(time.size, -1e-3) for name in bench.SUPPLIES}}
+    raw = tmp_path / "clean.raw"
+    raw.write_text(raw_text(columns))
+    monkeypatch.setattr(bench, "stream_swing", lambda *arguments: 0.25)
+    return raw
+
+
+def test_a_run_that_goes_through_keeps_its_step(tmp_path, monkeypatch, bench_raw):
+    monkeypatch.setenv("PATH", stepping_ngspice(tmp_path, bench_raw, []))
+    result = run(write_header(tmp_path), tmp_path / "cells.spice", tmp_path)
+    assert result.max_step == bench.MAX_STEP
+    assert (result.comparison.errors, result.comparison.bits) == (0, 256)
+    assert result.settle == pytest.approx(0.3e-9, abs=1e-12)
+    assert not (tmp_path / "deser_retry.sp").exists()
+
+
+def test_a_step_stop_is_taken_again_at_the_shorter_step(tmp_path, monkeypatch, bench_raw):
+    monkeypatch.setenv("PATH", stepping_ngspice(tmp_path, bench_raw, ["deser.sp"]))
+    result = run(write_header(tmp_path), tmp_path / "cells.spice", tmp_path)
+    assert result.max_step == bench.RETRY_MAX_STEP == 4e-12
+    assert "tran 4p " in (tmp_path / "deser_retry.sp").read_text()
+    assert "Timestep too small" in (tmp_path / "deser.log").read_text()
+    assert (result.comparison.errors, result.comparison.bits) == (0, 256)
+
+
+def test_a_second_step_stop_fails(tmp_path, monkeypatch, bench_raw):
+    monkeypatch.setenv("PATH", stepping_ngspice(tmp_path, bench_raw, ["deser.sp", "deser_retry.sp"]))
+    with pytest.raises(StepError):
+        run(write_header(tmp_path), tmp_path / "cells.spice", tmp_path)
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "stream_swing", lambda *arguments: 0.25)
+    log = "Error: The operating point could not be simulated successfully."
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log))
+    with pytest.raises(BenchError) as failure:
+        run(write_header(tmp_path), tmp_path / "cells.spice", tmp_path)
+    assert not isinstance(failure.value, StepError)
+    assert not (tmp_path / "deser_retry.sp").exists()

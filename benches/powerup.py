@@ -21,8 +21,10 @@ RESET_END = RAMP + 5e-9
 STOP = RAMP + 25e-9
 # Gear damps the ring's start at longer steps, and with 200 ps it stayed balanced
 # to the end of the ramp. At 20 ps it starts by itself near 0.74 us at tt.
+# Second-order Gear stopped with a step too small as the ring started, with or
+# without rshunt, so the run takes first order and 1 Gohm from every node to ground.
 MAX_STEP = "20p"
-OPTIONS = "method=gear maxord=2 reltol=1e-3 klu"
+OPTIONS = "method=gear maxord=1 reltol=1e-3 klu rshunt=1e9"
 
 # Instances of the lane that power up first: the bias, the ring with its DACs,
 # clock buffers and proportional path, and the divider chain behind div2.

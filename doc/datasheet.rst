@@ -244,7 +244,7 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
 
 The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The ``stress`` bench runs the lane on the codes that the logic found on the model at each corner. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
 
-The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.314944 V, which leaves 5.1 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.282 V there on the trained CTLE code 9, but it saw 0.332 V on code 13, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp is judged by ``make powerup`` outside the sign-off, and it does not yet run to the end of the ramp (``signoff/pending``).
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.314944 V, which leaves 5.1 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.282 V there on the trained CTLE code 9, but it saw 0.332 V on code 13, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
 
 Crossed corners
 ---------------

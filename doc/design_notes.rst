@@ -290,6 +290,7 @@ Deserialiser drive swing
 
 Power-up at a realistic ramp
    With a 1 µs ramp on both supplies (``make powerup``, tt) the ring starts by itself near 0.74 µs, at about 1.85 V of vcc, and the run stops at 0.750 µs with a step too small in the divider chain's level converter. The first version left vss floating. With Gear at 200 ps steps the ring stayed balanced to the end of the ramp, and with the ring held still the worst figures were 1.3286 V collector-emitter and 1.2456 V across an lv pair. Up to the stop, npn tails of the chain and ``bias_gen``'s Q6 reach 0.81 and 0.73 V of forward bias at part supply.
+   Second-order Gear with 1 GΩ from every node to ground (``rshunt``) ran 0.4 ns further and stopped in ``bias_gen``'s ``xq1_0`` as the ring started. First-order Gear with the same ``rshunt`` runs through to 25 ns after the ramp at every corner. The largest collector-emitter voltage is 1.3134, 1.2929 and 1.4495 V at tt, ss_hot and ff_cold (``prop_path``'s ``xq2``, and ``div2``'s sink at ss_hot), and the largest lv terminal pair 1.2427, 1.1906 and 1.2968 V (the chain's ``xmbinputp``), all inside their limits. The chain's ``xqhalf2t`` tail saturates while vcc is too low for its stack, with 0.81, 0.70 and 0.89 V of forward base-collector bias. That bias carries little current and stresses no junction, and the forward-bias row judges the operating lane (``make powerup``, 350 to 962 CPU s, development runs, schematic).
 
 
 Measurements and tools

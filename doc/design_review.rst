@@ -170,8 +170,8 @@ The plan was reviewed before design work started, by reading and hand calculatio
    * - M5
      - The stress window starts at 9.5 ns, and during the ideal 1 ns ramp 85 devices exceed a limit.
      - moderate
-     - The datasheet states the judged window. ``benches/powerup.py`` ramps both supplies over 1 µs on the bias, ring, DACs, clock buffers, proportional path, ``div2`` and divider chain, and stops with a step too small in the chain's converter once the ring starts.
-     - ``make powerup``, pending (``powerup_stress``).
+     - The datasheet states the judged window. ``benches/powerup.py`` ramps both supplies over 1 µs on the bias, ring, DACs, clock buffers, proportional path, ``div2`` and divider chain, with first-order Gear, since second-order Gear stopped as the ring started.
+     - ``make powerup`` at tt, ss_hot and ff_cold: collector-emitter at most 1.4495 V and lv at most 1.2968 V (development runs, schematic). The chain's tails saturate at part supply (0.89 V forward bias at ff_cold).
    * - M6
      - ``prop_path``'s lv tail drains reached 1.04 V at ss_hot.
      - minor

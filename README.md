@@ -73,7 +73,7 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 |---|---|
 | `make lane` | the transistor lane at tt over the board trace on the codes that the logic finds on the model, printing its figures and writing an eye plot and a margin scan (`make lane-short` for the package route on its own codes) |
 | `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt (`STEP_CORNER=ss_hot` or `ff_cold` for another corner) |
-| `make powerup` | the bias, ring, DACs, clock buffers, proportional path and divider chain powered up by a 1 µs supply ramp, judged for stress (`POWERUP_CORNER` for another corner; it stops before the end of the ramp, see `signoff/pending`) |
+| `make powerup` | the bias, ring, DACs, clock buffers, proportional path and divider chain powered up by a 1 µs supply ramp, judged for stress (`POWERUP_CORNER` for another corner) |
 | `make crossings` | every block bench once at the ten crossings between the locked corners, with a table under `build/crossings` (about 130 CPU minutes) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 

@@ -39,10 +39,10 @@ xlb1p b1cp bmp ind_q6 l=0.75n
 xlb1n b1cn bmn ind_q6 l=0.75n
 xls1p b1lp vcc ind_q6 l=1.1n
 xls1n b1ln vcc ind_q6 l=1.1n
-xlb2p b2cp bop ind_q6 l=1.05n
-xlb2n b2cn bon ind_q6 l=1.05n
-xls2p b2lp vcc ind_q6 l=1.5n
-xls2n b2ln vcc ind_q6 l=1.5n
+xlb2p b2cp bop ind_q6 l=1.1n
+xlb2n b2cn bon ind_q6 l=1.1n
+xls2p b2lp vcc ind_q6 l=1.3n
+xls2n b2ln vcc ind_q6 l=1.3n
 xcwop bop 0 cparasitic c=20f
 xcwon bon 0 cparasitic c=20f
 

@@ -51,8 +51,8 @@ Output capacitance Co and load capacitance CL of each stage, from the ``buffer``
    * - 2
      - l = 1.5 µm
      - 1.8 x 1.8 µm
-     - 1.5 nH
-     - 1.05 nH
+     - 1.3 nH
+     - 1.1 nH
 
 Bandwidth is measured against the average passband gain. The passband runs to the last peak or dip before the final roll-off, the average is the mean gain over it on a linear frequency axis, and the bandwidth is where the gain first falls 3 dB under that average. Ripple is the peak-to-peak gain over the passband. The reference is the same two stages with the inductor ports shorted and the load resistors resized to the same average gain.
 

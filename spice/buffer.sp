@@ -15,10 +15,10 @@ xls1p load1p vcc ind_q6 l=1.1n
 xls1n load1n vcc ind_q6 l=1.1n
 
 * stage 2 inductors
-xlb2p col2p outp ind_q6 l=1.05n
-xlb2n col2n outn ind_q6 l=1.05n
-xls2p load2p vcc ind_q6 l=1.5n
-xls2n load2n vcc ind_q6 l=1.5n
+xlb2p col2p outp ind_q6 l=1.1n
+xlb2n col2n outn ind_q6 l=1.1n
+xls2p load2p vcc ind_q6 l=1.3n
+xls2n load2n vcc ind_q6 l=1.3n
 
 * routes outside the core, estimates
 xwires midp midn outp outn vss buffer_wires

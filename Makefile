@@ -64,3 +64,9 @@ clean:
 crossings: setup layout
 	$(PYTHON) benches/crossings.py
 
+# Logic through the stock OpenROAD flow, then the routed picture for the docs
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+	$${PYTHON_EXE:?PYTHON_EXE must name the Python that holds KLayout} flow/image.py

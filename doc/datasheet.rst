@@ -3,7 +3,7 @@ cavpeak-rx datasheet
 
 cavpeak-rx receives 16 GBd NRZ at the pad and delivers a 128-bit word at 125 MHz in IHP SG13G2. The high-speed path is npn13G2 CML on VCC = 2.5 V. Bias, DACs, level conversion and the deserialiser's flip-flops are sg13_lv CMOS on VDD = 1.2 V. A quadrature CML ring at 8 GHz clocks two data and two edge samplers, so every unit interval (62.5 ps) is resolved at half rate.
 
-Every figure below is schematic: hand-written transistor subcircuits simulated in ngspice 45 with the kit's models, estimated wire loads as ``cparasitic`` and set junction areas. Nothing is extracted yet. Each figure names the bench that made it.
+The buffer core is drawn and every bench that holds it simulates its capacitance-only extraction (Magic, matched by netgen). Every other block is schematic: hand-written transistor subcircuits simulated in ngspice 45 with the kit's models, estimated wire loads as ``cparasitic`` and set junction areas. Each figure names the bench and the run that made it, and says extracted where the buffer core is in it.
 
 Signal path
 -----------
@@ -17,7 +17,7 @@ The buffer drives four HBT master-slave samplers. Data samplers take I and IB, e
 Buffer network
 --------------
 
-Output capacitance Co and load capacitance CL of each stage, from the ``buffer`` bench's operating point at 1 GHz (bridge capacitor subtracted). CL exceeds Co in both stages, so the shunt branch of the symmetric network is dropped beside Co, at the collector.
+Output capacitance Co and load capacitance CL of each stage, from the ``buffer`` bench's operating point at 1 GHz at ss_hot (bridge capacitor subtracted, extracted core). CL exceeds Co in both stages, so the shunt branch of the symmetric network is dropped beside Co, at the collector.
 
 .. list-table::
    :header-rows: 1
@@ -25,15 +25,9 @@ Output capacitance Co and load capacitance CL of each stage, from the ``buffer``
    * - corner
      - stage 1 Co / CL (fF)
      - stage 2 Co / CL (fF)
-   * - tt
-     - 6.7 / 22.0
-     - 10.8 / 42.1
    * - ss_hot
-     - 7.3 / 23.5
-     - 11.3 / 47.1
-   * - ff_cold
-     - 6.2 / 20.7
-     - 10.5 / 37.3
+     - 9.0 / 18.2
+     - 12.7 / 59.0
 
 .. list-table:: Network values
    :header-rows: 1
@@ -77,7 +71,7 @@ The inductors are not drawn, because the kit has no inductor model. They stay ``
    * - LVS
      - 20 devices and 17 ports match
    * - bandwidth at ss_hot, lane loads
-     - 42.0 GHz (≥ 12 GHz)
+     - 40.83 GHz (≥ 12 GHz)
 
 .. figure:: buffer_layout.png
 
@@ -86,7 +80,7 @@ The inductors are not drawn, because the kit has no inductor model. They stay ``
 Block results
 -------------
 
-Figures from the CI run of ``signoff run`` on the committed netlists (schematic). The ``ctle`` figures come from its own development runs at each corner, since CI runs that bench at ss_hot only.
+Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures come from its own development runs at each corner, since CI runs that bench at ss_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -116,28 +110,28 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      - 34.4
      -
    * - buffer DC gain (dB)
-     - buffer
-     - 16.60
-     - 13.97
-     - 19.34
+     - buffer, extracted core
+     - 16.75
+     - 14.11
+     - 19.51
      - ≥ 10
    * - buffer bandwidth (GHz)
-     - buffer
-     - 44.31
-     - 30.09
-     - 48.76
+     - buffer, extracted core
+     - 44.87
+     - 40.83
+     - 49.69
      - ≥ 12 at ss_hot
    * - buffer ripple (dB)
-     - buffer
-     - 1.25
-     - 0.65
-     - 1.63
+     - buffer, extracted core
+     - 2.33
+     - 0.838
+     - 4.02
      - < 1.5 at ss_hot
    * - bandwidth-enhancement ratio
-     - buffer
-     - 4.68
-     - 3.97
-     - 4.44
+     - buffer, extracted core
+     -
+     - 5.02
+     -
      - ≥ 2.0 at ss_hot
    * - ring, lowest frequency (GHz)
      - osc
@@ -165,7 +159,7 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      -
    * - frequency error at that code (%)
      - osc
-     - −0.048
+     - −0.026
      - +0.035
      - −0.026
      - ±0.15
@@ -225,26 +219,26 @@ Figures from the CI run of ``signoff run`` on the committed netlists (schematic)
      -
    * - largest HBT collector-emitter (V)
      - stress
-     - 1.424284
-     - 1.408031
-     - 1.480669
+     - 1.423986
+     - 1.408055
+     - 1.480644
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.255484
-     - 1.192763
-     - 1.314944
+     - 1.255306
+     - 1.192820
+     - 1.315776
      - ≤ 1.32
    * - largest forward base-collector bias (V)
      - stress
-     - 0.268030
-     - 0.260495
-     - 0.287430
+     - 0.269424
+     - 0.260527
+     - 0.287493
      - ≤ 0.3 (own row)
 
 The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The ``stress`` bench runs the lane on the codes that the logic found on the model at each corner. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
 
-The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.314944 V, which leaves 5.1 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.282 V there on the trained CTLE code 9, but it saw 0.332 V on code 13, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias"). Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.315776 V, which leaves 4.2 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.286 V there on the trained CTLE code 8, with the extracted core and its retuned network. It saw 0.332 V on code 13 with the schematic buffer, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
 
 Crossed corners
 ---------------
@@ -281,7 +275,7 @@ Every block bench also ran once at the crossings between the locked corners that
    * - ss_passive_fast
      - ss, bcs, lscale 0.85
      - 105 °C, 1.14 V, 2.375 V
-     - every row met, with the least margins of the run (buffer gain 10.57 dB, DAC span 83.0 mV, boost 15.46 dB). The ``bias`` bench stopped under the trapezoidal rule and now runs with Gear.
+     - every row met, with the least margins of the run (buffer gain 10.57 dB, 10.73 dB on the extracted core, DAC span 83.0 mV, boost 15.46 dB). The ``bias`` bench stopped under the trapezoidal rule and now runs with Gear.
    * - tt_vdd_low_vcc_high
      - tt
      - 27 °C, 1.14 V, 2.625 V
@@ -300,6 +294,8 @@ Every block bench also ran once at the crossings between the locked corners that
      - every bench meets its rows
 
 The one circuit failure was at ss_cold, in the divider chain's counter, which is mended (design notes, "Word clock at ss_cold"). The other stops were the benches' own. The ``deser`` bench read the word 0.5 ns after the word clock, before the outputs settle at ss_cold, and now reads it at the logic's 1.6 ns input delay with a hold check 0.1 ns after the next edge ("Word read at ss_cold"). Its 8 ps step is too long at ff and 105 °C, where it now retries once at 4 ps, and its fixed stop was too short at tt_cold. The ``osc`` bench's check segment after a band step was shorter than the ring's settling at five crossings, and each check is now looked at until the ring settles ("Osc bench checks that look until settled"). Every block bench now meets its rows at all ten crossings (development runs, schematic).
+
+The table's runs were made on the schematic buffer with estimated wire loads. The ``buffer`` bench ran again at every crossing on the extracted core with its retuned network (development runs, extracted core). Gain and bandwidth hold everywhere (10.73 dB and 38.9 GHz at the least), but the ripple, which the specification binds at ss_hot, reads 1.71 to 3.84 dB at nine crossings and 0.67 dB at ss_passive_fast. A network that is flat at ss_hot rises at the fast corners, where the inductors are 15 % smaller and the stages faster, and the cold corners add a 1.2 dB self-heating step below 1 GHz. That case is on the pending list (design notes, "Network after the core was drawn").
 
 Lane
 ----
@@ -325,9 +321,9 @@ The figures are defined as follows:
      - ff_cold
      - limit
    * - codes used (range, band, fine, CTLE, offsets)
-     - 0, 21, 37, 9, 0, 0
-     - 1, 16, 31, 10, 0, 0
-     - 0, 5, 23, 9, 0, 0
+     - 0, 21, 38, 9, 0, 0
+     - 1, 16, 32, 9, 0, 0
+     - 0, 5, 22, 8, 0, 0
      -
    * - bits compared after the preamble
      - 1035
@@ -340,44 +336,44 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 460.4
-     - 373.7
+     - 473.7
+     - 374.1
      - 515.0
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
-     - 0.821
-     - 0.874
-     - 0.770
+     - 0.824
+     - 0.866
+     - 0.745
      - ≥ 0.45 at ss_hot
    * - model eye height (mV)
-     - 495.0
-     - 397.4
-     - 545.6
+     - 501.8
+     - 395.9
+     - 547.9
      -
    * - model against transistors, eye height (%)
-     - 7.53
-     - 6.35
-     - 5.94
+     - 5.93
+     - 5.81
+     - 6.39
      - ≤ 20
    * - ring frequency error before the data (%)
-     - +0.38
-     - −0.07
-     - −0.38
+     - +0.44
+     - −0.04
+     - −0.47
      -
    * - ring frequency error after the preamble (%)
      - −0.002
-     - −0.002
-     - +0.006
+     - +0.001
+     - −0.005
      -
    * - bit at which the CDR settled (16-edge average)
      - 0
-     - 67
-     - 65
+     - 73
+     - 281
      -
    * - last single-edge excursion beyond 0.1 UI (bit)
-     - 3
-     - 53
-     - 521
+     - 0
+     - 59
+     - 269
      -
    * - lane power (mW)
      - 194.1
@@ -395,7 +391,7 @@ The figures are defined as follows:
      -
      - ≤ 20 at tt
 
-The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point once it has settled (design notes, "Settled bit at ff_cold").
+The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"), and on the extracted buffer its 16-edge average last left 0.1 UI of its final value at bit 281, after the preamble, with no error in the 1033 bits compared.
 
 .. figure:: eye_board_tt.png
 
@@ -655,14 +651,14 @@ yosys synthesises ``rx_ctrl`` to 8121 generic cells, 1782 of them flip-flops (de
 Logic through the stock flow
 ----------------------------
 
-``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow`` or the ``flow`` bench, which runs ``flow/run.sh`` and writes only under ``build/flow``. yosys reads the SystemVerilog through slang. The block is placed on a 600 µm square die at a placement density of 0.68, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate on the extracted parasitics. Decap cells are placed before routing and metal fill comes after it, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run.
+``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow`` or the ``flow`` bench, which runs ``flow/run.sh`` and writes only under ``build/flow``. yosys reads the SystemVerilog through slang. The block is placed on a 600 µm square die at a placement density of 0.68, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate on the extracted parasitics. Decap cells are placed before routing and metal fill comes after it, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run. The flow took 1716 s and 3078 CPU s in CI, most of it in detailed routing.
 
 ``clk_250`` is taken as asynchronous to ``clk_ref``, and every path between the two clocks has a 4 ns bound with no hold check. ``early``, ``late`` and ``rst_n`` have a 2 ns bound and no hold check. ``data_250`` arrives between 0.1 and 1.6 ns after ``clk_250``, and the ``deser`` bench reads the branch's word at that 1.6 ns. ``clk_250`` is constrained at 4 ns, the rate after lock. The Gray counter in ``freq_acq`` runs at up to about 400 MHz during the band search, and no run times it at that rate.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (``flow`` bench, routed and extracted, development run)
+   * - figure (``flow`` bench in CI, routed and extracted)
      - slow
      - fast
      - limit
@@ -678,6 +674,10 @@ Logic through the stock flow
      - 5
      - 5
      - ≥ 5
+   * - routing, antenna and DRC violations
+     - 0, 0, 0
+     -
+     - 0
    * - cells, cell area, utilisation
      - 10948, 200137 µm², 63.4 %
      -
@@ -777,29 +777,29 @@ Every parameter comes from block simulations at the corner (``benches/model_bloc
      - 1
      - 1
    * - jitter tolerance at 10 MHz, board trace (UIpp)
-     - 2.93
+     - 2.84
      -
      -
      - ≥ 0.3
    * - jitter tolerance at 40 MHz, board trace (UIpp)
-     - 0.977
+     - 0.961
      -
      -
      - ≥ 0.3 (stretch)
    * - codes the logic found, board (range, band, fine, CTLE)
-     - 0, 21, 37, 9
-     - 1, 16, 31, 10
-     - 0, 5, 23, 9
+     - 0, 21, 38, 9
+     - 1, 16, 32, 9
+     - 0, 5, 22, 8
      -
    * - codes the logic found, package (range, band, fine, CTLE)
-     - 0, 21, 37, 7
+     - 0, 21, 38, 7
      - 1, 16, 32, 7
      - 0, 5, 23, 7
      -
    * - ring at the board's codes against 8 GHz (%)
-     - −0.007
-     - −0.042
-     - +0.006
+     - +0.052
+     - −0.010
+     - −0.068
      - ±0.15
    * - proportional step, early / late (%)
      - −0.641 / +0.625

@@ -50,7 +50,7 @@ Buffer stage 2 forward bias
    The second stage's input pair reaches 0.341 V of forward base-collector bias at ff_cold (0.273 V at tt), because its collectors ring 0.43 V pp behind the bridge inductors while its base sits 20 mV below vcc. Three attempts failed. A tail cut in stage 2 alone cannot be measured, because the ``buffer`` bench builds both stages from the same length and side capacitance. A 1.0 µm load length gave 0.236 V at tt but 1.714 dB of ripple at ss_hot, and 1.982 dB with a 1.0 nH bridge. Both tails at 0.95 or 1.0 mA gave 0.251 and 0.263 V at tt, but the bench's operating point failed at ss_hot with a NaN in a VBIC thermal node, and 1.04 mA runs but takes off only about 6 %. The row stays pending with its figure (``stress``, development runs, schematic). On the codes that the logic finds on the model the lane runs CTLE 9 at ff_cold, and the pair sees 0.282 V, under the 0.3 V row, while the worst forward bias is 0.287 V in the divider chain (``stress``, development runs, schematic). The stage still sees 0.332 V on CTLE 13, so a channel that trains to a high code would put it back over the row.
 
 Network after the core was drawn
-   Drawing the two stage cores as one cell (``buffer_core``) took away their estimated wire loads, 2 to 3 fF on each net, and the stage joint's 4 fF moved inside the drawn cell, so ``buffer_wires`` no longer carries it. On the schematic without those estimates the buffer peaked to 1.83 dB of ripple at ss_hot, and on the extracted core with the old inductors to 1.78 dB, because the extraction gives 3.6 fF on each first-stage collector and 4.4 fF on the joint but little on the load nets. The response sagged by 1.7 dB between 1 and 20 GHz and rose again near 30 GHz. The four inductors were searched again on the extracted core at ss_hot, tt and ff_cold together, weighing the flatness from 1 to 25 GHz at ss_hot most. A search on the ripple figure alone was rejected, because it found networks that droop steadily by 2.7 dB at ss_hot and score 0.65 dB, one small step from a peak that scores 2.7 dB. The first choice (0.75, 1.1, 1.05 and 1.5 nH for bridge 1, shunt 1, bridge 2 and shunt 2) gave 0.769 dB at ss_hot, but stage 2's input pair then reached 0.30063 V of forward base-collector bias at ff_cold on the trained codes, over the 0.3 V row (``stress``, development run, extracted core). Bridge 2 at 1.1 nH and shunt 2 at 1.3 nH take that pair to 0.285866 V, and the worst device is again the divider chain's at 0.287493 V (``stress`` at ff_cold, development run, extracted core). The buffer then has 0.838 dB of ripple and 40.8 GHz at ss_hot, and a bridge 2 of 1.0 nH or less would bring a peak back. At ff_cold the response rises by about 2.5 dB from 1 to 35 GHz on top of the 1.2 dB self-heating step, 4.0 dB in all, where the ripple row does not bind. The old network on the extracted core read 3.63 dB there too (``buffer``, development runs, extracted core).
+   Drawing the two stage cores as one cell (``buffer_core``) took away their estimated wire loads, 2 to 3 fF on each net, and the stage joint's 4 fF moved inside the drawn cell, so ``buffer_wires`` no longer carries it. On the schematic without those estimates the buffer peaked to 1.83 dB of ripple at ss_hot, and on the extracted core with the old inductors to 1.78 dB, because the extraction gives 3.6 fF on each first-stage collector and 4.4 fF on the joint but little on the load nets. The response sagged by 1.7 dB between 1 and 20 GHz and rose again near 30 GHz. The four inductors were searched again on the extracted core at ss_hot, tt and ff_cold together, weighing the flatness from 1 to 25 GHz at ss_hot most. A search on the worst ripple figure of the three corners was rejected. Its best network read 1.52 dB at ff_cold and 1.47 dB at tt, but it droops steadily by 2.7 dB at ss_hot, which the ripple figure scores as 0.65 dB, one small step from a peak that scores 2.7 dB. The first choice (0.75, 1.1, 1.05 and 1.5 nH for bridge 1, shunt 1, bridge 2 and shunt 2) gave 0.769 dB at ss_hot, but stage 2's input pair then reached 0.30063 V of forward base-collector bias at ff_cold on the trained codes, over the 0.3 V row (``stress``, development run, extracted core). Bridge 2 at 1.1 nH and shunt 2 at 1.3 nH take that pair to 0.285866 V, and the worst device is again the divider chain's at 0.287493 V (``stress`` at ff_cold, development run, extracted core). The buffer then has 0.838 dB of ripple and 40.8 GHz at ss_hot, and a bridge 2 of 1.0 nH or less would bring a peak back. At ff_cold the response rises by about 2.5 dB from 1 to 35 GHz on top of the 1.2 dB self-heating step, 4.0 dB in all, where the ripple row does not bind. The old network on the extracted core read 3.63 dB there too (``buffer``, development runs, extracted core).
 
 Via1 spacing on the vss rail
    The first drawn core had 64 V1.b markers, because the vss strap's via stack started at Metal1 on a rail that already had its own Via1 array. The strap now starts at Metal2.
@@ -292,6 +292,18 @@ Power-up at a realistic ramp
    With a 1 µs ramp on both supplies (``make powerup``, tt) the ring starts by itself near 0.74 µs, at about 1.85 V of vcc, and the run stops at 0.750 µs with a step too small in the divider chain's level converter. The first version left vss floating. With Gear at 200 ps steps the ring stayed balanced to the end of the ramp, and with the ring held still the worst figures were 1.3286 V collector-emitter and 1.2456 V across an lv pair. Up to the stop, npn tails of the chain and ``bias_gen``'s Q6 reach 0.81 and 0.73 V of forward bias at part supply.
    Second-order Gear with 1 GΩ from every node to ground (``rshunt``) ran 0.4 ns further and stopped in ``bias_gen``'s ``xq1_0`` as the ring started. First-order Gear with the same ``rshunt`` runs through to 25 ns after the ramp at every corner. The largest collector-emitter voltage is 1.3134, 1.2929 and 1.4495 V at tt, ss_hot and ff_cold (``prop_path``'s ``xq2``, and ``div2``'s sink at ss_hot), and the largest lv terminal pair 1.2427, 1.1906 and 1.2968 V (the chain's ``xmbinputp``), all inside their limits. The chain's ``xqhalf2t`` tail saturates while vcc is too low for its stack, with 0.81, 0.70 and 0.89 V of forward base-collector bias. That bias carries little current and stresses no junction, and the forward-bias row judges the operating lane (``make powerup``, 350 to 962 CPU s, development runs, schematic).
 
+
+Logic through the stock flow
+----------------------------
+
+Register bus budget
+   At clock-tree synthesis the flow reported −0.44 ns of setup slack from ``reg_address`` to ``reg_read_data``, a combinational read multiplexer, because the input and output budgets of 40 % of the period each left it too little time. Each end now takes 30 % (2.4 ns).
+
+Metal density
+   With plain fill cells and no metal fill the routed block broke the kit's global density rules on Activ, Metal1 to Metal5 and both top metals (twelve markers). Decap cells placed before detailed routing raised Activ to 36.3 % and Metal1 to 37.2 %, and the flow's metal fill mended Metal5 and the top metals. Metal2 to Metal4 stayed at 16 to 31 % against the 35 % minimum, with five markers, because the platform's configuration sets its own coarse fill pattern after ours. Our finer pattern is now set with ``override``, and the CI run found no DRC marker.
+
+Filler and antenna steps
+   The filler placement with decap cells alone stopped (DPL-0002), because it must close every gap, so the plain fill cells join the same call. Antenna repair after routing then stopped (DPL-0036), because every site was filled and no diode fitted. The hook now removes the plain fill cells right after placing them, and the flow's own fill step puts them back after routing.
 
 Measurements and tools
 ----------------------

@@ -186,7 +186,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - The eye, width and edge definitions were not stated, the README marked the lane rows met although they bind trained codes and the extracted buffer, and the deser bench drove ±280 mV at every corner.
      - minor
      - Definitions in the datasheet's lane section, the rows marked as met on schematic with block-sweep codes, and the deser bench drives the branch with the swing of the lane's own demultiplexer measured at the corner (±223.6, 180.6 and 249.7 mV).
-     - The datasheet, and the ``deser`` rows at every corner.
+     - The datasheet, the ``deser`` rows at every corner, and ``lane_long`` at every corner on the trained codes with the extracted buffer core (CI, extracted core).
    * - M9
      - ``benches/lane_run.py`` wrote the stop time to six digits and checked the end against the unrounded time, so a stop time that is not round failed a good run.
      - moderate

@@ -14,28 +14,34 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-The circuit figures are schematic: the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models. No layout is drawn yet, so nothing is extracted. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. The specification binds the lane rows to the extracted buffer as well, so they are met on schematic only. Each row names its bench. Every figure in the table comes from `signoff run signoff/cavpeak_rx.toml` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
+The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layout/buffer.py` and extracted for capacitance, and every bench that contains it simulates that extraction. The other blocks are the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models and estimated wire loads, so a row whose bench holds them is met on the schematic of those blocks. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. Each row names its bench. Every figure in the table comes from `signoff run` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
-| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met on schematic, trained codes |
-| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met on schematic, trained codes |
-| sampler-input eye height, ss_hot | 373.7 mV | lane_long | ≥ 100 mV | met on schematic, trained codes |
-| sampler-input eye width, ss_hot | 0.874 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met on schematic, trained codes |
-| energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met on schematic |
-| eye height, model against transistors, every corner | 7.53 % (tt), 6.35 % (ss_hot), 5.94 % (ff_cold) | lane_long | ≤ 20 % | met (model against schematic) |
+| PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
+| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
+| sampler-input eye height, ss_hot | 374.1 mV | lane_long | ≥ 100 mV | met, extracted buffer core, trained codes |
+| sampler-input eye width, ss_hot | 0.866 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met, extracted buffer core, trained codes |
+| energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met, extracted buffer core |
+| eye height, model against transistors, every corner | 5.93 % (tt), 5.81 % (ss_hot), 6.39 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
 | no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
-| jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.93 UIpp | model | ≥ 0.3 UIpp | met (model) |
-| jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.977 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
+| jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.84 UIpp | model | ≥ 0.3 UIpp | met (model) |
+| jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.961 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
 | logic bench failures and tests | 0 of 15 | logic | 0, ≥ 6 | met |
 | unknown outputs after reset | 0 | logic | 0 | met |
+| logic through the stock flow: routing, DRC and antenna violations | 0 (routing 0, antenna 0, DRC 0) | flow | 0 | met (routed) |
+| worst setup slack, slow and fast corners, 5 % derate | 0.211 ns (slow) | flow | ≥ 0 | met (routed, extracted) |
+| worst hold slack, slow and fast corners, 5 % derate | 0.057 ns (fast) | flow | ≥ 0 | met (routed, extracted) |
+| derate in the flow's timing | 5 % | flow | ≥ 5 % | met |
 | CTLE boost, lowest code, ss_hot | 1.20 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.28 dB | ctle | ≥ 14 dB | met |
 | buffer DC gain, worst corner | 13.97 dB (ss_hot) | buffer | ≥ 10 dB | met |
-| buffer bandwidth, ss_hot | 30.09 GHz | buffer | ≥ 12 GHz | met on schematic, extraction pending |
-| buffer ripple, ss_hot | 0.65 dB | buffer | < 1.5 dB | met on schematic, extraction pending |
-| bandwidth-enhancement ratio, ss_hot | 3.89 | buffer | ≥ 2.0 | met on schematic, extraction pending |
+| buffer bandwidth, ss_hot | 40.83 GHz | buffer | ≥ 12 GHz | met on the extracted core |
+| buffer ripple, ss_hot | 0.838 dB | buffer | < 1.5 dB | met on the extracted core |
+| bandwidth-enhancement ratio, ss_hot | 5.02 | buffer | ≥ 2.0 | met on the extracted core |
+| buffer core layout: DRC, LVS, capacitance extraction | 0 markers, 20 devices and 17 ports matched, 51.6 fF of wiring | signoff/buffer.toml | clean | met (extracted) |
+| buffer core bandwidth on its own, ss_hot | 40.83 GHz | buffer_core | ≥ 12 GHz | met (extracted) |
 | ring low end, worst corner | 6.97 GHz (ff_cold) | osc | ≤ 7.2 GHz | met |
 | ring high end, worst corner | 9.80 GHz (ss_hot) | osc | ≥ 8.8 GHz | met |
 | smallest band overlap | 77.5 MHz (ss_hot) | osc | ≥ 0 | met |
@@ -45,23 +51,23 @@ The circuit figures are schematic: the hand-written transistor subcircuits in `s
 | offset DAC steps, largest / smallest | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
 | sampler offset under mismatch, 3σ | −17.0 to +22.2 mV | sampler_offset | ±40 mV | met |
 | deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met (fails at ss, −40 °C and 1.14 V, see crossed corners) |
-| largest HBT collector-emitter voltage | 1.480669 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.314944 V (ff_cold) | stress | ≤ 1.32 V | met, 5.1 mV of margin |
-| largest forward base-collector bias (own row) | 0.287430 V (ff_cold, divider chain) | stress | ≤ 0.3 V | met on the trained codes; buffer stage 2 sees 0.332 V on CTLE 13 |
+| largest HBT collector-emitter voltage | 1.480644 V (ff_cold) | stress | ≤ 1.6 V | met |
+| largest lv terminal voltage | 1.315776 V (ff_cold) | stress | ≤ 1.32 V | met, 4.2 mV of margin |
+| largest forward base-collector bias (own row) | 0.287493 V (ff_cold, divider chain) | stress | ≤ 0.3 V | met on the trained codes; buffer stage 2 sees 0.285866 V there |
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls without training (`both_channels_keep_profiles` in the logic bench). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts each within 0.042 % of 8 GHz. `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls without training (`both_channels_keep_profiles` in the logic bench). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts each within 0.068 % of 8 GHz. `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
 
 | corner | board trace: range, band, fine, CTLE, offsets | package route: range, band, fine, CTLE, offsets |
 |---|---|---|
-| tt | 0, 21, 37, 9, 0, 0 | 0, 21, 37, 7, 0, 0 |
-| ss_hot | 1, 16, 31, 10, 0, 0 | 1, 16, 32, 7, 0, 0 |
-| ff_cold | 0, 5, 23, 9, 0, 0 | 0, 5, 23, 7, 0, 0 |
+| tt | 0, 21, 38, 9, 0, 0 | 0, 21, 38, 7, 0, 0 |
+| ss_hot | 1, 16, 32, 9, 0, 0 | 1, 16, 32, 7, 0, 0 |
+| ff_cold | 0, 5, 22, 8, 0, 0 | 0, 5, 23, 7, 0, 0 |
 
-`lane_long` trains the board trace again inside its own run and takes those codes (at tt it found 0, 21, 37, 9, 0, 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found again (0, 21, 37, 7, 0, 0). It compared 1033 bits without an error, with a sampler-input eye of 504.5 mV and 0.906 UI, against 516.4 mV from the model (2.35 %), and the CDR settled at bit 55 by the 16-edge average, read from the run's raw file (`make lane-short`, development run, schematic; `doc/eye_package_tt.png`).
+`lane_long` trains the board trace again inside its own run and takes those codes (at tt it found 0, 21, 38, 9, 0, 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found again (0, 21, 37, 7, 0, 0). It compared 1033 bits without an error, with a sampler-input eye of 504.5 mV and 0.906 UI, against 516.4 mV from the model (2.35 %), and the CDR settled at bit 55 by the 16-edge average, read from the run's raw file (`make lane-short`, development run, schematic; `doc/eye_package_tt.png`).
 
-The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. At that corner the deserialiser branch still misses 68 of 256 bits, and the `osc` and `deser` benches stop on their own settle time and step at five and two crossings. These cases are on the pending list.
+The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. The `osc` and `deser` benches had stops of their own there (a check segment shorter than the ring's settling, a word read before the outputs settle, a step too long at ff and 105 °C), which are mended, and every block bench now meets its rows at every crossing (development runs, schematic). The buffer's ripple row binds at ss_hot only; at the fast crossings the extracted network peaks by up to 3.6 dB, self-heating step included (datasheet, "Crossed corners").
 
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
@@ -75,28 +81,35 @@ Two commands do all the set-up on a fresh machine (they make a Python environmen
 | `make lane-step` | the lane's solver and step candidates against a 1 ps run at tt (`STEP_CORNER=ss_hot` or `ff_cold` for another corner) |
 | `make powerup` | the bias, ring, DACs, clock buffers, proportional path and divider chain powered up by a 1 µs supply ramp, judged for stress (`POWERUP_CORNER` for another corner) |
 | `make crossings` | every block bench once at the ten crossings between the locked corners, with a table under `build/crossings` (about 130 CPU minutes) |
+| `make layout` | draws the buffer core into `build/gds` and its picture into `doc/` (`make check` and the lane targets run it first) |
+| `make flow` | the control logic through the stock OpenROAD flow under `build/flow`, and its routed picture (about 40 minutes) |
 | `make check` | the pytest suite, then `signoff run` on every configuration in `signoff/` |
 
-The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Verilator and yosys (for the logic's module tests), the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+Both set-up commands were tried on a fresh clone with an empty `HOME`, as a new user would. `make lane` built the environment, drew the buffer core, trained the logic and ran the lane at tt in 41.6 minutes on a loaded machine, with 0 errors in 1035 bits and a 473.7 mV eye, and `make check` is the CI run below.
+
+The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Verilator and yosys (for the logic's module tests), KLayout (the layout script and the kit's DRC), Magic and Netgen (the sign-off's LVS and extraction), OpenROAD with ORFS in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`. A whole run from a clean clone of the commit that put the lane on trained codes (with the path fix after it), with an empty `HOME`, on this 8-core machine took 3218 s (53.6 minutes, 191.9 CPU minutes of user time), of which `make check` took 3216 s. The pytest suite passed its 508 tests, and the sign-off ended in SIGNOFF OPEN: 37 of 41 spec items passed, the four open ones are the flow rows on the pending list, and all three planted faults were caught.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first. A whole run from a clean clone of the commit that put the logic through the stock flow, with an empty `HOME`, on this 8-core machine took 4140 s for `make check` (69 minutes, while other runs shared the machine for its first half). The pytest suite passed its 585 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF PASS: 41 of 41 spec items passed and all three planted faults were caught. The project's own rows on the pending list (the CPU budget, the kit flip-flops and the buffer's ripple at the crossed corners) are printed by every run.
 
-The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes: its benches printed 10508 CPU s (175 CPU minutes), and the three planted faults rerun the logic bench, the model bench at tt and the sampler bench on top. `lane_long`, `model` and `stress` share one block simulation and one training a corner, and the first of them to start at a corner pays for it, about 1000 CPU s at ff_cold and 400 to 500 elsewhere. The lane's own transient takes about 1.2 to 1.7 CPU s a compared bit.
+`signoff run signoff/buffer.toml --release` ended in SIGNOFF PASS (development run). `signoff run signoff/cavpeak_rx.toml --release` was started on a clean clone of the same commit once the CI run had ended, and had not ended when this was written, so its verdict is not recorded here.
+
+The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. Its benches printed about 12030 CPU s (200 CPU minutes), of which the flow took 3078, and the three planted faults rerun the logic bench, the model bench at tt and the sampler bench on top. `lane_long`, `model` and `stress` share one block simulation and one training a corner, and the first of them to start at a corner pays for it. The lane's own transient takes about 1.1 to 2.1 CPU s a compared bit.
 
 | bench | CPU s (tt, ss_hot, ff_cold) |
 |---|---|
-| lane_long | 1683, 1422, 2561 |
-| deser | 424, 386, 499 |
-| model | 349, 328, 415 |
-| stress | 255, 234, 316 |
-| logic | 459, once |
-| osc_quadrature | 455 over 10 samples at tt |
-| osc | 126, 147, 171 |
-| sampler | 43, 58, 92 |
-| sampler_offset | 50 over 10 samples at tt |
-| buffer | 3, 24, 4 |
-| ctle | 5 at ss_hot |
+| lane_long | 1442, 1185, 2178 |
+| flow | 3078, once |
+| deser | 329, 312, 392 |
+| model | 272, 264, 375 |
+| stress | 189, 171, 277 |
+| logic | 399, once |
+| osc_quadrature | 455 over 10 samples at tt (earlier CI run) |
+| osc | 130, 146, 158 |
+| sampler | 43, 58, 92 (earlier CI run) |
+| sampler_offset | 50 over 10 samples at tt (earlier CI run) |
+| buffer | 2, 27, 3 |
+| ctle | 5 at ss_hot (earlier CI run) |
 
 The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"). At ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The block simulations at ff_cold spend most of their time in ring decks that start from a supply ramp, because no operating point is found there (design notes, "Block simulations at ff_cold"), and Icarus needs 0.7 to 2 ms a `clk_ref` cycle on `rx_ctrl`. The budget stays open in `signoff/pending` (`cpu_budget`).

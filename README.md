@@ -65,7 +65,7 @@ The logic trains itself from cold on the model: frequency acquisition over both 
 | ss_hot | 1, 16, 32, 9, 0, 0 | 1, 16, 32, 7, 0, 0 |
 | ff_cold | 0, 5, 22, 8, 0, 0 | 0, 5, 23, 7, 0, 0 |
 
-`lane_long` trains the board trace again inside its own run and takes those codes (at tt it found 0, 21, 38, 9, 0, 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found again (0, 21, 37, 7, 0, 0). It compared 1033 bits without an error, with a sampler-input eye of 504.5 mV and 0.906 UI, against 516.4 mV from the model (2.35 %), and the CDR settled at bit 55 by the 16-edge average, read from the run's raw file (`make lane-short`, development run, schematic; `doc/eye_package_tt.png`).
+`lane_long` trains the board trace again inside its own run and takes those codes (at tt it found 0, 21, 38, 9, 0, 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found as 0, 21, 37, 7, 0, 0 (the `model` bench's training in CI found fine code 38). It compared 1033 bits without an error, with a sampler-input eye of 471.1 mV and 0.908 UI, against 521.9 mV from the model (10.79 %), and the CDR settled at bit 59 by the 16-edge average (`make lane-short` on a fresh clone, development run, extracted buffer core; `doc/eye_package_tt.png`).
 
 The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. The `osc` and `deser` benches had stops of their own there (a check segment shorter than the ring's settling, a word read before the outputs settle, a step too long at ff and 105 °C), which are mended, and every block bench now meets its rows at every crossing (development runs, schematic). The buffer's ripple row binds at ss_hot only; at the fast crossings the extracted network peaks by up to 3.6 dB, self-heating step included (datasheet, "Crossed corners").
 

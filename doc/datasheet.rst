@@ -80,7 +80,7 @@ The inductors are not drawn, because the kit has no inductor model. They stay ``
 Block results
 -------------
 
-Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures come from its own development runs at each corner, since CI runs that bench at ss_hot only.
+Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +94,13 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
    * - CTLE boost at 8 GHz, lowest code (dB)
      - ctle
      - 1.10
-     - 1.20
+     - 1.21
      - 1.05
      - ≤ 3 at ss_hot
    * - CTLE boost at 8 GHz, highest code (dB)
      - ctle
      - 18.12
-     - 19.28
+     - 19.29
      - 16.43
      - ≥ 14 at ss_hot
    * - termination per side (Ω)

@@ -93,7 +93,7 @@ The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Ver
 
 `.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first. A whole run from a clean clone of the commit that put the logic through the stock flow, with an empty `HOME`, on this 8-core machine took 4140 s for `make check` (69 minutes, while other runs shared the machine for its first half). The pytest suite passed its 585 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF PASS: 41 of 41 spec items passed and all three planted faults were caught. The project's own rows on the pending list (the CPU budget, the kit flip-flops and the buffer's ripple at the crossed corners) are printed by every run.
 
-`signoff run signoff/buffer.toml --release` ended in SIGNOFF PASS (development run). `signoff run signoff/cavpeak_rx.toml --release` was started on a clean clone of the same commit once the CI run had ended, and had not ended when this was written, so its verdict is not recorded here.
+`signoff run signoff/buffer.toml --release` ended in SIGNOFF PASS (development run). `signoff run signoff/cavpeak_rx.toml --release` ran once on a clean clone of the same commit after the CI run, and its last line read: SIGNOFF PASS cavpeak_rx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. Its benches printed about 12030 CPU s (200 CPU minutes), of which the flow took 3078, and the three planted faults rerun the logic bench, the model bench at tt and the sampler bench on top. `lane_long`, `model` and `stress` share one block simulation and one training a corner, and the first of them to start at a corner pays for it. The lane's own transient takes about 1.1 to 2.1 CPU s a compared bit.
 

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Transistor lane over a channel, PRBS7 compared at the four 4 GBd streams."""
+"""Transistor lane over a channel on trained codes, PRBS7 compared at the four 4 GBd streams."""
 import math
 import os
-import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -68,15 +68,7 @@ def data_edges(edges, arrival, driven_end):
     return edges[(edges > arrival) & (edges <= driven_end)]
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def run(channel, corner_name, header, netlist, folder):
-    parameters, codes = lane_run.trained(corner_name, header, netlist, folder, channel)
-    for name, value in codes.items():
-        print(f"code_{name} = {value}")
+def run(channel, corner_name, header, netlist, folder, parameters, codes):
     sent_count = PREAMBLE + COMPARED + SPARE_BITS
     waveform = transmitter.transmitter(sent_count, pattern="prbs7", jitter_seed=7, delay=DATA_START)
     transmitter_file = folder / "transmitter.sp"
@@ -154,8 +146,9 @@ def run(channel, corner_name, header, netlist, folder):
                  eyemeasure.height_by_phase(model_time[model_driven], model_sample[model_driven], UI, modelled,
                                             waveform.bits, settle)],
                 folder / "margin.png", title)
-    figure("cpu_s", cpu_seconds())
-    figure("cpu_s_per_bit", cpu_seconds() / comparison.bits)
+    lane_cpu = sum(lane_run.CPU_SECONDS.values())
+    figure("lane_cpu_s", lane_cpu)
+    figure("cpu_s_per_bit", lane_cpu / comparison.bits)
 
 
 def plot_eye(time, sample, settle, measured, path, title):
@@ -191,15 +184,12 @@ def plot_margin(scans, path, title):
     figure_.savefig(path, dpi=100)
 
 
-def main():
-    channel = os.environ.get("LANE_CHANNEL", "board")
+def main(channel, corner_name, header, netlist, folder, parameters, codes):
+    """The lane on codes found by the logic; returns 0, or the reason it failed."""
     try:
         if channel not in CHANNEL_DELAY:
             raise LaneError(f"unknown channel {channel!r}")
-        run(channel, *lane_run.corner())
+        run(channel, corner_name, header, netlist, Path(folder), parameters, codes)
     except (LaneError, deser.BenchError, RawError, eyemeasure.EyeError, bitcheck.BitsError, cdr.CdrError) as error:
-        sys.exit(f"lane: {error}")
-
-
-if __name__ == "__main__":
-    main()
+        return f"lane: {error}"
+    return 0

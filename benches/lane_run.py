@@ -62,20 +62,19 @@ def corner():
 
 
 def trained(corner_name, header, netlist, folder, channel="board"):
-    """Lane parameters and the codes that the logic found on the model at this corner and channel.
+    """Lane parameters and the codes that the logic finds on the model at this corner and channel.
 
-    Both come from benches/trained_codes.py, which runs the block simulations and the
-    training once for every bench of the corner that needs them.
+    Both are made here, in folder, by this bench's own block simulations and training.
     """
-    import trained_codes
+    import training
 
     try:
-        parameters, found, origin = trained_codes.corner_codes(corner_name, header, netlist, folder, channel)
+        parameters = training.block_parameters(corner_name, header, netlist, folder)
+        codes, trained_us = training.board_training(Path(folder) / "parameters.json", corner_name,
+                                                    Path(folder) / "training", channel)
     except Exception as error:  # noqa: BLE001 (a corner without trained codes cannot run the lane)
         raise LaneError(f"no trained codes at {corner_name}: {type(error).__name__}: {error}") from None
-    codes = {name: found[name] for name in trained_codes.CODE_NAMES}
-    print(f"block simulations: {origin}")
-    print(f"{channel} training: {found['run']}, done at {found['trained_us']:.2f} us")
+    print(f"{channel} training: {Path(folder) / 'training'}, done at {trained_us:.2f} us")
     return parameters, codes
 
 

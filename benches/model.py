@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations give the lane model, and the real logic trains against it."""
+"""Model and lane benches: block simulations give the lane model, the real logic trains against it,
+and with --lane the transistor lane runs on the codes that the logic found."""
 
+import argparse
 import json
 import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tb.checks import CheckError, read_results, unpack_codes, worst  # noqa: E402
-from tb.simulation import SimulationError, cpu_seconds, run  # noqa: E402
+from tb.checks import CheckError, unpack_codes, worst  # noqa: E402
+from tb.simulation import cpu_seconds  # noqa: E402
 
 TARGET_HZ = 8e9
 CHANNELS = ("board", "package")
@@ -52,6 +55,18 @@ def plan_runs():
     for seed, entry in enumerate(runs, start=1):
         entry["seed"] = seed
     return runs
+
+
+def plan_groups(runs):
+    """The runs split over parallel Icarus processes: each long run alone, the acquisitions by channel and range."""
+    groups = {}
+    for entry in runs:
+        if "start" in entry:
+            key = (entry["channel"], entry["start"]["range"])
+        else:
+            key = entry["name"]
+        groups.setdefault(key, []).append(entry["name"])
+    return list(groups.values())
 
 
 def read_training(path, names):
@@ -140,46 +155,42 @@ def model_speed(parameters, codes):
     return (lane.time_s - start_s) * 16e9 / (time.process_time() - cpu)
 
 
-def main():
+def corner_environment():
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        return (os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]).resolve())
     except KeyError as missing:
-        return f"model: run through signoff ({missing} is not set)"
-    problems = []
+        raise CheckError(f"run through signoff ({missing} is not set)") from None
 
-    # block simulations, or the ones another bench ran at this corner on the same sources
-    try:
-        import trained_codes
-        from model.lane import Codes
-        from model.parameters import save
-        blocks = trained_codes.model_blocks()
-        parameters, origin = trained_codes.parameters(corner, header, netlist, folder)
-        print(f"block simulations: {origin}")
-        lines = blocks.summary(parameters)
-    except Exception as error:  # noqa: BLE001 (any failure of the block simulations voids the bench)
-        return f"model: the block simulations failed: {type(error).__name__}: {error}"
-    for name, value in lines:
+
+def block_simulations(corner, header, netlist, folder):
+    """This bench's own block simulations, their figures printed."""
+    import training
+
+    started = time.time()
+    parameters = training.block_parameters(corner, header, netlist, folder)
+    print(f"block simulations: {folder / 'blocks'}, {time.time() - started:.0f} s")
+    for name, value in training.model_blocks().summary(parameters):
         figure(name, float(value), 6)
-    parameter_file = folder / "parameters.json"
-    save(parameters, parameter_file)
+    return parameters
+
+
+def model_figures(corner, header, netlist, folder, parameters):
+    import training
+    from model.lane import Codes
+
+    problems = []
 
     # training runs of the logic in Icarus
     runs = plan_runs()
-    plan_file = folder / "training_plan.json"
-    results_file = folder / "training.json"
-    plan_file.write_text(json.dumps({"parameters": str(parameter_file), "corner": corner, "runs": runs}))
-    results_file.unlink(missing_ok=True)
+    started = time.time()
     try:
-        outcome = run("tb.test_training", folder / "training",
-                      {"TRAINING_PLAN": str(plan_file), "TRAINING_RESULTS": str(results_file)})
-        if read_results(outcome, ["training_runs"]).failed:
-            raise CheckError(f"the training runs stopped with an error; see {folder / 'training' / 'sim.log'}")
+        results_file, training_cpu = training.train_runs(runs, folder / "parameters.json", corner, folder,
+                                                         plan_groups(runs))
         records = read_training(results_file, [entry["name"] for entry in runs])
-    except (SimulationError, CheckError) as error:
+    except (training.TrainingError, CheckError) as error:
         return f"model: {error}"
+    print(f"training runs: {folder}, {time.time() - started:.0f} s, {training_cpu:.0f} CPU s")
 
     times = acquisition_figures(records)
     for name, value in times.items():
@@ -227,12 +238,18 @@ def main():
         for _, name in JITTER_FREQUENCIES:
             figure(name, 0.0)
 
-    # ring transient at the codes found
+    # ring transients at the codes found, side by side
+    blocks = training.model_blocks()
+
+    def check(channel):
+        return blocks.ring_check(found[channel], corner, header, netlist, folder / f"ring_check_{channel}")
+
     errors = {}
-    for channel, codes in found.items():
+    with ThreadPoolExecutor(max_workers=max(1, len(found))) as pool:
+        checks = {channel: pool.submit(check, channel) for channel in found}
+    for channel, future in checks.items():
         try:
-            frequency = blocks.ring_check(codes, corner, header, netlist, folder / f"ring_check_{channel}")
-            errors[channel] = ring_error_pct(frequency)
+            errors[channel] = ring_error_pct(future.result())
         except Exception as error:  # noqa: BLE001 (a failed ring transient fails the bench)
             problems.append(f"ring check of the {channel} codes failed: {type(error).__name__}: {error}")
             continue
@@ -241,10 +258,52 @@ def main():
         figure("ring_check_error_pct", largest_magnitude(errors)[1])
 
     figure("model_bits_per_cpu_s", float(model_speed(parameters, found.get("board", Codes()))), 3)
-    figure("cpu_s", cpu_seconds(), 5)
     if problems:
         return "model: " + "; ".join(problems)
     return 0
+
+
+def lane_figures(corner, header, netlist, folder, parameters, channel):
+    """The codes the logic finds on this channel, then the transistor lane on them."""
+    import lane
+    import training
+
+    started = time.time()
+    try:
+        codes, trained_us = training.board_training(folder / "parameters.json", corner, folder / "training",
+                                                    channel)
+    except training.TrainingError as error:
+        return f"lane: no trained codes at {corner}: {error}"
+    print(f"{channel} training: {folder / 'training'}, done at {trained_us:.2f} us, {time.time() - started:.0f} s")
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+    return lane.main(channel, corner, header, netlist, folder, parameters, codes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lane", action="store_true", help="go on to the transistor lane (bench lane_long)")
+    arguments = parser.parse_args()
+    name = "lane" if arguments.lane else "model"
+    try:
+        corner, header, netlist, folder = corner_environment()
+    except CheckError as error:
+        return f"{name}: {error}"
+
+    try:
+        parameters = block_simulations(corner, header, netlist, folder)
+    except Exception as error:  # noqa: BLE001 (any failure of the block simulations voids the bench)
+        return f"{name}: the block simulations failed: {type(error).__name__}: {error}"
+
+    if arguments.lane:
+        channel = os.environ.get("LANE_CHANNEL", "board")
+        if channel not in CHANNELS:
+            return f"lane: unknown channel {channel!r}"
+        status = lane_figures(corner, header, netlist, folder, parameters, channel)
+    else:
+        status = model_figures(corner, header, netlist, folder, parameters)
+    figure("cpu_s", cpu_seconds(), 5)
+    return status
 
 
 if __name__ == "__main__":

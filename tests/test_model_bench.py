@@ -162,3 +162,26 @@ def test_largest_magnitude_keeps_the_sign_in_either_order():
     assert bench.largest_magnitude({"board": 0.05, "package": -0.01}) == ("board", 0.05)
     with pytest.raises(CheckError):
         bench.largest_magnitude({})
+
+
+# parallel training processes
+
+def test_plan_groups_hold_every_run_once():
+    runs = bench.plan_runs()
+    groups = bench.plan_groups(runs)
+    names = [name for group in groups for name in group]
+    assert sorted(names) == sorted(run["name"] for run in runs)
+    assert ["board_training"] in groups and ["package_training"] in groups
+    assert all(len(group) == 3 for group in groups if "range" in group[0])
+
+
+@pytest.mark.parametrize("groups", [[["a"]], [["a", "b"], ["b"]], [["a", "b", "c"]], []])
+def test_training_refuses_groups_that_miss_or_repeat_a_run(tmp_path, groups):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import training
+
+    runs = [{"name": "a"}, {"name": "b"}]
+    with pytest.raises(training.TrainingError):
+        training.train_runs(runs, tmp_path / "parameters.json", "tt", tmp_path, groups)
+    assert not (tmp_path / "training_0").exists()

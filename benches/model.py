@@ -58,11 +58,18 @@ def plan_runs():
 
 
 def plan_groups(runs):
-    """The runs split over parallel Icarus processes: each long run alone, the acquisitions by channel and range."""
+    """The runs split over parallel Icarus processes.
+
+    Each whole training takes a process of its own, and the acquisitions of a channel
+    and the runs without data share one, so each process runs about 100 to 300 us of
+    the logic and pays its start-up (the RTL build and the model's compilation) once.
+    """
     groups = {}
     for entry in runs:
         if "start" in entry:
-            key = (entry["channel"], entry["start"]["range"])
+            key = entry["channel"]
+        elif entry["pattern"] == "none":
+            key = "no_data"
         else:
             key = entry["name"]
         groups.setdefault(key, []).append(entry["name"])

@@ -5,6 +5,7 @@ import multiprocessing
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,7 +91,10 @@ def train_runs(runs, parameter_file, corner, folder, groups):
         futures = [pool.submit(_train_group, [by_name[name] for name in group], str(parameter_file), corner,
                                str(folder / f"training_{index}"))
                    for index, group in enumerate(groups)]
-        outcomes = [future.result() for future in futures]
+        try:
+            outcomes = [future.result() for future in futures]
+        except BrokenProcessPool as error:
+            raise TrainingError(f"a training process stopped: {error}") from None
     after = os.times()
     problems = [outcome for outcome in outcomes if isinstance(outcome, str)]
     if problems:

@@ -172,7 +172,8 @@ def test_plan_groups_hold_every_run_once():
     names = [name for group in groups for name in group]
     assert sorted(names) == sorted(run["name"] for run in runs)
     assert ["board_training"] in groups and ["package_training"] in groups
-    assert all(len(group) == 3 for group in groups if "range" in group[0])
+    assert len(groups) == 5
+    assert sorted(len(group) for group in groups) == [1, 1, 3, 6, 6]
 
 
 @pytest.mark.parametrize("groups", [[["a"]], [["a", "b"], ["b"]], [["a", "b", "c"]], []])

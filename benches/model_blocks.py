@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Block simulations that give the lane model its parameters at one corner."""
 
+import heapq
+import itertools
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +54,7 @@ LINEAR = 0.02
 STRONG_SLOPE = 30.0
 NARROW = 20e-6
 SEARCH_ROUNDS = 5
+TESTS_PER_RUN = 3
 
 # aperture scan, pulse centres against the clock crossing at the sampler
 PULSE_MV = 10.0
@@ -102,31 +108,150 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) a
                      r"undefined parameter|no such command")
 
 CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
 
 
 class BlockError(Exception):
     pass
 
 
+class Abandoned(BlockError):
+    """A run not started because another one of the same bench has failed."""
+
+
+# parallel runs
+
+def process_limit():
+    import training
+
+    return training.workers()
+
+
+class Slots:
+    """At most `limit` ngspice processes at once. A waiting run of lower rank starts
+    first, and among equal ranks the earliest.
+
+    A thread that holds a slot keeps it for every run it starts inside, so a serial
+    chain of runs can keep its place in the queue."""
+
+    def __init__(self, limit):
+        if limit < 1:
+            raise BlockError(f"{limit} parallel runs")
+        self.limit = limit
+        self.busy = 0
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.local = threading.local()
+        self.stopped = threading.Event()
+
+    def rank(self):
+        return getattr(self.local, "rank", 1)
+
+    @contextmanager
+    def ranked(self, rank):
+        saved = self.rank()
+        self.local.rank = rank
+        try:
+            yield
+        finally:
+            self.local.rank = saved
+
+    @contextmanager
+    def held(self):
+        if getattr(self.local, "holding", False):
+            yield
+            return
+        ticket = (self.rank(), next(self.order))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+            while self.busy >= self.limit or self.waiting[0] != ticket:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.busy += 1
+            self.condition.notify_all()
+        self.local.holding = True
+        try:
+            if self.stopped.is_set():
+                raise Abandoned("another simulation of this bench has failed")
+            yield
+        finally:
+            self.local.holding = False
+            with self.condition:
+                self.busy -= 1
+                self.condition.notify_all()
+
+
+SLOTS = Slots(process_limit())
+
+
+def side_by_side(calls):
+    """Results of the calls, each run in its own thread at the caller's rank.
+
+    The first failure stops every run not yet started, and is raised once every
+    call has ended, so no simulation is left running or skipped unseen."""
+    rank = SLOTS.rank()
+
+    def ranked(call):
+        with SLOTS.ranked(rank):
+            return call()
+
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(ranked, call) for call in calls]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        if any(future.exception() for future in done):
+            SLOTS.stopped.set()
+    failures = [future.exception() for future in futures if future.exception()]
+    if failures:
+        raise next((error for error in failures if not isinstance(error, Abandoned)), failures[0])
+    return [future.result() for future in futures]
+
+
+def split(items, parts):
+    """The items in at most `parts` runs of consecutive items, as even as can be."""
+    items = list(items)
+    if parts < 1 or not items:
+        raise BlockError(f"{len(items)} items cannot be split into {parts} runs")
+    parts = min(parts, len(items))
+    size, extra = divmod(len(items), parts)
+    bounds = np.cumsum([0] + [size + (index < extra) for index in range(parts)])
+    return [items[low:high] for low, high in zip(bounds[:-1], bounds[1:])]
+
+
+def joined(parts, expected):
+    """The runs' results in order, which must hold exactly `expected` of them."""
+    result = [item for part in parts for item in part]
+    if len(result) != expected:
+        raise BlockError(f"the parallel runs gave {len(result)} results, expected {expected}")
+    return result
+
+
 # ngspice
 
+def run_folder(folder, name):
+    return Path(folder) / name
+
+
 def ngspice(folder, name, lines):
-    """Run one deck in the folder. Every failure raises, and the CPU time is kept."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
+    """Run one deck in its own folder, folder/name. Every failure raises, and the CPU time is kept."""
+    place = run_folder(folder, name)
+    place.mkdir(parents=True, exist_ok=True)
+    deck = place / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    for stale in folder.glob(f"{name}*.raw"):
+    for stale in place.glob("*.raw"):
         stale.unlink()
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log = place / f"{name}.log"
+    with SLOTS.held(), log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        # Popen must not wait for the pid again, which another thread's child may own by then.
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with CPU_LOCK:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
     trouble = FAILURE.search(text)
-    if code != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit {code}"
+    if process.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit {process.returncode}"
         raise BlockError(f"ngspice failed on {deck} ({reason}), see {log}")
     return text
 
@@ -436,10 +561,13 @@ def sensed(lines, nets):
 FRONT_CELLS = ("bias_gen", "rx_pad", "rx_term", "ctle_stage", "ctle_stage_cascode", "buffer", "sampler", "offset_dac")
 
 
-def front_deck(header, netlist, channel, folder):
-    (Path(folder) / f"channel_{channel}.sp").write_text(channel_text(channel))
-    lines = preamble(f"lane front end over the {channel} channel, every CTLE code", header, netlist,
-                     [BUFFER, Path(folder) / f"channel_{channel}.sp"])
+FRONT_GROUPS = 4
+OPERATING_CODE = 8
+
+
+def front_deck(header, netlist, channel, folder, codes):
+    lines = preamble(f"lane front end over the {channel} channel, CTLE codes {codes[0]} to {codes[-1]}", header,
+                     netlist, [BUFFER, Path(folder) / f"channel_{channel}.sp"])
     lines += static_surroundings()
     lines += [f"vctle{bit} ctle{bit} 0 dc 0" for bit in range(4)]
     lines += [
@@ -453,17 +581,20 @@ def front_deck(header, netlist, channel, folder):
         *sensed(lane_blocks(netlist, FRONT_CELLS), SENSED_BIAS),
         "* KLU halves the AC sweep's time and gives the same response within 1e-9",
         ".option klu",
+        "* Every AC sweep keeps its operating point as a plot of its own, which gives the",
+        "* bias figures without solving the operating point once more.",
+        ".option keepopinfo",
         ".control",
         "set num_threads=1",
     ]
-    for code in range(CTLE_CODES):
-        # Sources are altered, not parameters, so that each code's operating point starts
-        # from the last one. A reset made every code repeat the whole gmin stepping.
+    for code in codes:
+        # Each AC sweep solves its operating point from scratch, whatever came before,
+        # and that takes most of the run's time.
         lines += [f"alter vctle{bit} dc = {code >> bit & 1}*@vdd[dc]" for bit in range(4)]
         lines += [f"ac lin {FREQ_HZ.size} {FREQ_HZ[0]:.6g} {FREQ_HZ[-1]:.6g}",
                   f"write front_{channel}_{code}.raw v(c2p) v(c2n) v(txp) v(txn) v(samplep) v(samplen)"]
-        if code == 8:
-            lines += ["op", f"write front_{channel}_op.raw all", "let cm = (v(c2p) + v(c2n))/2",
+        if code == OPERATING_CODE:
+            lines += ["setplot previous", f"write front_{channel}_op.raw all", "let cm = (v(c2p) + v(c2n))/2",
                       'echo "ctle_output_cm = $&cm"']
             for net in SENSED_BIAS:
                 lines += [f"let {net}_current = i(vsense_{net})", f'echo "{net}_current = $&{net}_current"']
@@ -517,13 +648,16 @@ def start_values(lane, deck, values):
     return result
 
 
-def buffer_deck(header, netlist, common_mode, currents, start):
-    """The buffer's DC transfer, its references and those of its load at the currents that
-    bias_gen gives them in the front deck, starting from the front deck's operating point.
+def buffer_deck(header, netlist, common_mode, currents, start, half):
+    """One half of the buffer's DC transfer, its references and those of its load at the
+    currents that bias_gen gives them in the front deck, starting from the front deck's
+    operating point.
 
     With bias_gen in the deck, the operating point at the sweep's ends failed to
     converge inside bias_gen."""
-    lines = preamble("lane buffer with its sampler load, differential DC transfer", header, netlist, [BUFFER])
+    sign = {"up": 1, "down": -1}[half]
+    lines = preamble(f"lane buffer with its sampler load, differential DC transfer, {half}", header, netlist,
+                     [BUFFER])
     blocks = []
     lane = lane_blocks(netlist, ("buffer", "sampler", "offset_dac"))
     for line in lane:
@@ -552,46 +686,80 @@ def buffer_deck(header, netlist, common_mode, currents, start):
         ".control",
         "set num_threads=1",
         "* Each half starts at zero input, because the operating point at either end failed.",
-        f"dc vdrive 0 {BUFFER_DC_SPAN} {BUFFER_DC_STEP}",
-        "write buffer_dc_up.raw v(c2p) v(c2n) v(samplep) v(samplen)",
-        f"dc vdrive 0 {-BUFFER_DC_SPAN} {-BUFFER_DC_STEP}",
-        "write buffer_dc_down.raw v(c2p) v(c2n) v(samplep) v(samplen)",
+        f"dc vdrive 0 {sign * BUFFER_DC_SPAN} {sign * BUFFER_DC_STEP}",
+        f"write buffer_dc_{half}.raw v(c2p) v(c2n) v(samplep) v(samplen)",
         ".endc",
         ".end",
     ]
     return lines
 
 
-def front_end(header, netlist, folder):
+def front_run(header, netlist, folder, channel, codes):
+    """Transfers of one group of CTLE codes, and at the operating code of the first channel
+    the buffer's transfer and the bias figures."""
+    name = f"front_{channel}_{codes[0]}"
+    text = ngspice(folder, name, front_deck(header, netlist, channel, folder, codes))
+    place = run_folder(folder, name)
+    result = {"gains": {}}
+    for code in codes:
+        plot = raw(place / f"front_{channel}_{code}.raw")
+        on_grid(plot)
+        result["gains"][code] = transfer(plot, ("c2p", "c2n"), ("txp", "txn"))
+        if channel == CHANNELS[0] and code == OPERATING_CODE:
+            result["buffer_gain"] = transfer(plot, ("samplep", "samplen"), ("c2p", "c2n"))
+            result["common_mode"] = logged(text, "ctle_output_cm")
+            result["currents"] = {net: logged(text, f"{net}_current") for net in SENSED_BIAS}
+            result["start"] = node_voltages(raw(place / f"front_{channel}_op.raw"))
+    return result
+
+
+def front_groups(folder):
+    """(channel, codes) of every front run, the one with the operating code of the first channel first.
+    The channels' subcircuits are written into the folder for the decks to include."""
+    for channel in CHANNELS:
+        (Path(folder) / f"channel_{channel}.sp").write_text(channel_text(channel))
+    groups = [(channel, codes) for channel in CHANNELS for codes in split(range(CTLE_CODES), FRONT_GROUPS)]
+    return sorted(groups, key=lambda group: not (group[0] == CHANNELS[0] and OPERATING_CODE in group[1]))
+
+
+def front_gains(runs):
+    """Transfers by channel, every code in order, from the front runs' results."""
     gains = {}
     for channel in CHANNELS:
-        text = ngspice(folder, f"front_{channel}", front_deck(header, netlist, channel, folder))
-        rows = []
-        for code in range(CTLE_CODES):
-            plot = raw(Path(folder) / f"front_{channel}_{code}.raw")
-            on_grid(plot)
-            rows.append(transfer(plot, ("c2p", "c2n"), ("txp", "txn")))
-            if channel == CHANNELS[0] and code == 8:
-                buffer_gain = transfer(plot, ("samplep", "samplen"), ("c2p", "c2n"))
-        if channel == CHANNELS[0]:
-            common_mode = logged(text, "ctle_output_cm")
-            currents = {net: logged(text, f"{net}_current") for net in SENSED_BIAS}
-            start = node_voltages(raw(Path(folder) / f"front_{channel}_op.raw"))
-        gains[channel] = np.array(rows)
+        found = {}
+        for run_channel, result in runs:
+            if run_channel == channel:
+                for code, row in result["gains"].items():
+                    if code in found:
+                        raise BlockError(f"CTLE code {code} of the {channel} channel came from two runs")
+                    found[code] = row
+        if sorted(found) != list(range(CTLE_CODES)):
+            raise BlockError(f"the front runs of the {channel} channel gave codes {sorted(found)}")
+        gains[channel] = np.array([found[code] for code in range(CTLE_CODES)])
+    return gains
 
+
+def bias_check(currents):
     if not all(50e-6 < value < 200e-6 for value in currents.values()):
         raise BlockError(f"bias_gen's outputs in the front deck are off: {currents}")
-    ngspice(folder, "buffer_dc", buffer_deck(header, netlist, common_mode, currents, start))
-    halves = []
-    for half in ("down", "up"):
-        dc = raw(Path(folder) / f"buffer_dc_{half}.raw")
-        halves.append((np.real(dc["v(c2p)"] - dc["v(c2n)"]), np.real(dc["v(samplep)"] - dc["v(samplen)"])))
+
+
+def buffer_dc(header, netlist, folder, operating):
+    """The buffer's differential DC transfer, both halves side by side."""
+
+    def half(name):
+        deck = buffer_deck(header, netlist, operating["common_mode"], operating["currents"], operating["start"], name)
+        ngspice(folder, f"buffer_dc_{name}", deck)
+        dc = raw(run_folder(folder, f"buffer_dc_{name}") / f"buffer_dc_{name}.raw")
+        return np.real(dc["v(c2p)"] - dc["v(c2n)"]), np.real(dc["v(samplep)"] - dc["v(samplen)"])
+
+    halves = side_by_side([lambda: half("down"), lambda: half("up")])
     expected = int(round(BUFFER_DC_SPAN / BUFFER_DC_STEP)) + 1
     if any(values.size != expected for values, _ in halves):
         raise BlockError(f"a half of the buffer's DC sweep lacks some of its {expected} points")
     dc_in = np.concatenate([halves[0][0][:0:-1], halves[1][0]])
     dc_out = np.concatenate([halves[0][1][:0:-1], halves[1][1]])
-    return gains, buffer_gain, dc_in, dc_out, common_mode, currents
+    return dc_in, dc_out
 
 
 # sampler
@@ -662,8 +830,8 @@ def pwl_text(points):
     return " ".join(f"{time_s * 1e12:.4f}p {value:.7f}" for time_s, value in points)
 
 
-def sampler_tests(folder, header, netlist, currents, name, tests, stop, max_step=4e-12):
-    """Run sampler transients, each (code, differential PWL points), and return their plots."""
+def sampler_run(folder, header, netlist, currents, name, tests, stop, max_step):
+    """Sampler transients in one ngspice run, each (code, differential PWL points), and their plots."""
     lines = sampler_circuit(header, netlist, currents) + [".control", "set num_threads=1", "option noinit"]
     for index, (code, points) in enumerate(tests):
         magnitude = abs(code)
@@ -681,11 +849,24 @@ def sampler_tests(folder, header, netlist, currents, name, tests, stop, max_step
     ngspice(folder, name, lines)
     plots = []
     for index in range(len(tests)):
-        plot = raw(Path(folder) / f"{name}_{index}.raw")
+        plot = raw(run_folder(folder, name) / f"{name}_{index}.raw")
         if plot["time"].real[-1] < 0.999 * stop:
             raise BlockError(f"sampler test {index} of {name} stopped at {plot['time'].real[-1] * 1e12:.1f} ps")
         plots.append(plot)
     return plots
+
+
+def sampler_tests(folder, header, netlist, currents, name, tests, stop, max_step=4e-12):
+    """Sampler transients split over parallel runs, their plots in the tests' order.
+
+    Every transient solves its own operating point, so a test gives the same
+    result in any run."""
+    parts = split(tests, min(SLOTS.limit, -(-len(tests) // TESTS_PER_RUN)))
+    names = [name] if len(parts) == 1 else [f"{name}_part{index}" for index in range(len(parts))]
+    plots = side_by_side([lambda name=name, part=part: sampler_run(folder, header, netlist, currents, name, part,
+                                                                   stop, max_step)
+                          for name, part in zip(names, parts)])
+    return joined(plots, len(tests))
 
 
 def clock_crossings(plot):
@@ -753,6 +934,12 @@ def offset_thresholds(folder, header, netlist, currents):
     thresholds = {code: sum(state[code]["result"]) / 2 for code in codes}
     memory = {code: state[code]["result"][0] - state[code]["result"][1] for code in codes}
     return thresholds, memory, state[0]["result"][0]
+
+
+def sampler_figures(folder, header, netlist, currents):
+    """Thresholds of the measured offset codes, the threshold memory, and the aperture at code 0."""
+    thresholds, memory, base = offset_thresholds(folder, header, netlist, currents)
+    return (thresholds, memory, *aperture(folder, header, netlist, currents, base))
 
 
 def aperture(folder, header, netlist, currents, base):
@@ -888,10 +1075,11 @@ def point_control(points, name, stops, ramp=False):
 
 
 def point_frequencies(folder, name, stops, ramp=False):
+    """Frequencies of a point deck's runs, read from its own folder."""
     start = start_of(ramp)
     values = []
     for index, stop in enumerate(stops):
-        plot = raw(Path(folder) / f"{name}_{index}.raw")
+        plot = raw(run_folder(folder, name) / f"{name}_{index}.raw")
         time_s = plot["time"].real
         if time_s[-1] < 0.999 * (stop + start):
             raise BlockError(f"ring point {index} of {name} stopped at {time_s[-1] * 1e9:.3f} ns")
@@ -913,7 +1101,7 @@ def ring_ngspice(folder, name, deck, ramp=False):
             ngspice(folder, name, deck(False))
             return False
         except BlockError:
-            log = Path(folder) / f"{name}.log"
+            log = run_folder(folder, name) / f"{name}.log"
             if not log.is_file() or not operating_point_failed(log.read_text(errors="replace")):
                 raise
         print(f"model_blocks: {name} has no operating point, started from a supply ramp", file=sys.stderr)
@@ -988,41 +1176,58 @@ def step_figures(plot, ramp=False):
     return neither, prop_delay, fast_change, detector_delay, used
 
 
+def ring_points(header, netlist, folder, name, title, points, stops, ramp):
+    """Frequencies of ring points in a deck of their own, and whether it needed the ramp."""
+    ramp = ring_ngspice(folder, name, lambda ramp: point_deck(header, netlist, title, points, name, stops, ramp),
+                        ramp)
+    return point_frequencies(folder, name, stops, ramp), ramp
+
+
 def ring_run(header, netlist, folder):
     folder = Path(folder)
     cells = osc.clock_instances(LANE.read_text(), Path(netlist).read_text(), osc.DAC_CELLS)
-    try:
-        osc.simulate(folder, "osc_dac", osc.sweep_deck(header, netlist, cells, osc.table_codes()))
-        current = osc.dac_currents(folder)
-    except osc.OscError as error:
-        raise BlockError(str(error)) from None
 
-    points = table_points(current)
-    slowest = points[0][1]
-    stops = [FIRST_STOP]
+    # The DAC sweep and the slowest code hold one slot between them, because every
+    # other ring run waits for both.
+    with SLOTS.held():
+        place = run_folder(folder, "osc_dac")
+        place.mkdir(parents=True, exist_ok=True)
+        try:
+            osc.simulate(place, "osc_dac", osc.sweep_deck(header, netlist, cells, osc.table_codes()))
+            current = osc.dac_currents(place)
+        except osc.OscError as error:
+            raise BlockError(str(error)) from None
+        points = table_points(current)
+        slowest = points[0][1]
+        (first,), ramp = ring_points(header, netlist, folder, "ring_first",
+                                     "ring with the lane's clock loads, slowest code", points[:1], [FIRST_STOP], False)
+
     # Once the first deck needs the ramp, the rest go straight to it.
-    ramp = ring_ngspice(folder, "ring_first", lambda ramp: point_deck(
-        header, netlist, "ring with the lane's clock loads, slowest code", points[:1], "ring_first", stops, ramp))
-    first = point_frequencies(folder, "ring_first", stops, ramp)[0]
     stops = [point_stop(current[code[1:]], current[slowest[1:]], first) for _, code, _, _ in points[1:]]
-    ring_ngspice(folder, "ring_points", lambda ramp: point_deck(
-        header, netlist, "ring with the lane's clock loads, table codes", points[1:], "ring_point", stops, ramp),
-        ramp)
-    frequency = [first, *point_frequencies(folder, "ring_point", stops, ramp)]
-    samples = [(code, value) for (_, code, _, _), value in zip(points, frequency)]
+    found = side_by_side([
+        lambda index=index, point=point, stop=stop: ring_points(
+            header, netlist, folder, f"ring_point{index}", f"ring with the lane's clock loads, table code {point[1]}",
+            [point], [stop], ramp)[0][0]
+        for index, (point, stop) in enumerate(zip(points[1:], stops, strict=True))])
+    frequency = [first, *found]
+    samples = [(code, value) for (_, code, _, _), value in zip(points, frequency, strict=True)]
     table = ring_table(current, samples)
 
-    # prop path at the code for 8 GHz, which also checks the table between its samples
+    # prop path at the code for 8 GHz, which also checks the table between its samples,
+    # and neither from the step run, before its step
     code = target_code(table)
-    stops = [point_stop(osc.code_current(current, code[1:]), current[slowest[1:]], first)] * 2
-    ring_ngspice(folder, "ring_prop", lambda ramp: point_deck(
-        header, netlist, "ring with the lane's clock loads, prop path", prop_points(code), "ring_prop", stops, ramp),
-        ramp)
-    early, late = point_frequencies(folder, "ring_prop", stops, ramp)
+    stop = point_stop(osc.code_current(current, code[1:]), current[slowest[1:]], first)
 
-    # neither from the step run, before its step
-    ring_ngspice(folder, "ring_step", lambda ramp: step_deck(header, netlist, code, ramp), ramp)
-    neither, prop_delay, fast_change, detector_delay, used = step_figures(raw(folder / "ring_step.raw"), ramp)
+    def prop(point):
+        return ring_points(header, netlist, folder, f"ring_{point[0]}", "ring with the lane's clock loads, prop path",
+                           [point], [stop], ramp)[0][0]
+
+    def step():
+        ring_ngspice(folder, "ring_step", lambda ramp: step_deck(header, netlist, code, ramp), ramp)
+        return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), ramp)
+
+    calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
+    early, late, (neither, prop_delay, fast_change, detector_delay, used) = side_by_side(calls)
     held_out = float(table_frequency(table, code) / neither - 1)
     return {
         "table": table, "current": current, "samples": samples, "held_out": held_out,
@@ -1064,17 +1269,41 @@ def ring_check(codes, corner_name, header, netlist, folder):
 
 def simulate(corner_name, header, netlist, folder):
     """Every lane model parameter at this corner, from block simulations in this folder."""
-    folder = Path(folder)
+    # Every run works in a folder of its own, so the decks include by absolute paths.
+    folder, header, netlist = (Path(path).resolve() for path in (folder, header, netlist))
     folder.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
+    wall = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU_SECONDS.clear()
+    SLOTS.stopped.clear()
 
-    gains, buffer_gain, dc_in, dc_out, common_mode, currents = front_end(header, netlist, folder)
-    thresholds, memory, base = offset_thresholds(folder, header, netlist, currents)
+    # Three chains side by side: the ring, the front run that gives the bias with the
+    # buffer and sampler runs that need it, and the other front runs.
+    groups = front_groups(folder)
+
+    def sampler_side():
+        with SLOTS.ranked(1):
+            operating = front_run(header, netlist, folder, *groups[0])
+            bias_check(operating["currents"])
+            dc, sampler = side_by_side([lambda: buffer_dc(header, netlist, folder, operating),
+                                        lambda: sampler_figures(folder, header, netlist, operating["currents"])])
+        return operating, dc, sampler
+
+    def other_fronts():
+        with SLOTS.ranked(2):
+            return side_by_side([lambda group=group: front_run(header, netlist, folder, *group)
+                                 for group in groups[1:]])
+
+    def ring_side():
+        with SLOTS.ranked(0):
+            return ring_run(header, netlist, folder)
+
+    (operating, (dc_in, dc_out), sampler), others, ring = side_by_side([sampler_side, other_fronts, ring_side])
+    gains = front_gains(list(zip([channel for channel, _ in groups], [operating, *others], strict=True)))
+    buffer_gain, common_mode, currents = operating["buffer_gain"], operating["common_mode"], operating["currents"]
+    thresholds, memory, width, centre, depth = sampler
     offsets = offset_table({code: value for code, value in thresholds.items() if abs(code) != OFFSET_CHECK})
-    width, centre, depth = aperture(folder, header, netlist, currents, base)
-    ring = ring_run(header, netlist, folder)
     latency = (ring["detector_delay"] + ring["prop_delay"]) / UI
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1137,7 +1366,7 @@ def simulate(corner_name, header, netlist, folder):
     except ParameterError as error:
         raise BlockError(f"the parameters fail their own check: {error}") from None
     simulate.details = {"memory": memory, "thresholds": thresholds, "ring": ring, "centre": centre, "cpu": cpu,
-                        "offset_check": check}
+                        "offset_check": check, "wall": time.monotonic() - wall}
     return parameters
 
 
@@ -1224,6 +1453,7 @@ def main():
         for name, seconds in CPU_SECONDS.items():
             print(f"cpu_{name}_s = {seconds:.1f}")
         print(f"cpu_s = {details['cpu']:.1f}")
+        print(f"wall_s = {details['wall']:.1f}")
         for name in ("freq_hz", "front_gain", "buffer_gain", "buffer_dc_in_v", "buffer_dc_out_v",
                      "offset_threshold_mv", "ring_hz"):
             setattr(parameters, name, rounded(getattr(parameters, name)))

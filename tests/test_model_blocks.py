@@ -1,5 +1,7 @@
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -403,7 +405,9 @@ def fake_ngspice(logs):
     def run(folder, name, lines):
         runs.append(lines)
         text = logs[len(runs) - 1]
-        (Path(folder) / f"{name}.log").write_text(text)
+        place = Path(folder) / name
+        place.mkdir(exist_ok=True)
+        (place / f"{name}.log").write_text(text)
         if "Error" in text:
             raise blocks.BlockError(f"ngspice failed on {name}")
         return text
@@ -442,3 +446,118 @@ def test_ramp_runs_shift_the_run_and_use_initial_conditions():
     assert float(ramped[2]) == pytest.approx(blocks.RAMP_START + 1.6e-9)
     assert ramped[-1] == "uic"
     assert blocks.RAMP_START > blocks.osc.RAMP
+
+
+# parallel runs
+
+def test_split_keeps_order_and_evens_the_runs():
+    parts = blocks.split(range(7), 3)
+    assert parts == [[0, 1, 2], [3, 4], [5, 6]]
+    assert blocks.joined(parts, 7) == list(range(7))
+    assert blocks.split("ab", 5) == [["a"], ["b"]]
+    for items, count in (([], 2), ([1, 2], 0)):
+        with pytest.raises(blocks.BlockError):
+            blocks.split(items, count)
+
+
+def test_joined_fails_on_a_missing_or_extra_result():
+    with pytest.raises(blocks.BlockError):
+        blocks.joined([[1, 2], [3]], 4)
+    with pytest.raises(blocks.BlockError):
+        blocks.joined([[1, 2], [3, 4, 5]], 4)
+
+
+def test_slots_hold_the_limit():
+    slots = blocks.Slots(2)
+    lock = threading.Lock()
+    inside, most = [0], [0]
+
+    def run():
+        with slots.held():
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.02)
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=run) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+    with pytest.raises(blocks.BlockError):
+        blocks.Slots(0)
+
+
+def test_slots_start_the_lower_rank_first():
+    slots = blocks.Slots(1)
+    started = []
+
+    def run(rank):
+        with slots.ranked(rank), slots.held():
+            started.append(rank)
+
+    with slots.held():
+        threads = []
+        for rank in (2, 0, 1):
+            threads.append(threading.Thread(target=run, args=(rank,)))
+            threads[-1].start()
+            time.sleep(0.05)
+    for thread in threads:
+        thread.join()
+    assert started == [0, 1, 2]
+
+
+def test_side_by_side_keeps_order_and_raises_the_first_real_failure(monkeypatch):
+    monkeypatch.setattr(blocks, "SLOTS", blocks.Slots(2))
+    assert blocks.side_by_side([lambda: 1, lambda: 2, lambda: 3]) == [1, 2, 3]
+
+    def broken():
+        raise blocks.BlockError("the deck failed")
+
+    def late():
+        time.sleep(0.1)
+        with blocks.SLOTS.held():
+            return "ran"
+
+    with pytest.raises(blocks.BlockError, match="the deck failed"):
+        blocks.side_by_side([late, broken])
+    with pytest.raises(blocks.Abandoned):
+        with blocks.SLOTS.held():
+            pass
+
+
+def test_sampler_tests_come_back_in_order_from_every_part(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "SLOTS", blocks.Slots(3))
+    names = []
+
+    def fake_run(folder, header, netlist, currents, name, tests, stop, max_step):
+        names.append(name)
+        return [code for code, _ in tests]
+
+    monkeypatch.setattr(blocks, "sampler_run", fake_run)
+    tests = [(code, []) for code in range(11)]
+    assert blocks.sampler_tests(tmp_path, "h", "n", {}, "threshold0", tests, 1e-9) == list(range(11))
+    assert sorted(names) == ["threshold0_part0", "threshold0_part1", "threshold0_part2"]
+    assert blocks.sampler_tests(tmp_path, "h", "n", {}, "aperture_edge", tests[:1], 1e-9) == [0]
+
+    monkeypatch.setattr(blocks, "sampler_run", lambda *arguments: [0])
+    with pytest.raises(blocks.BlockError):
+        blocks.sampler_tests(tmp_path, "h", "n", {}, "threshold1", tests, 1e-9)
+
+
+def test_front_gains_put_every_code_in_place():
+    rows = {code: np.full(3, code + 0j) for code in range(blocks.CTLE_CODES)}
+    runs = []
+    for channel in blocks.CHANNELS:
+        for codes in blocks.split(range(blocks.CTLE_CODES), blocks.FRONT_GROUPS)[::-1]:
+            runs.append((channel, {"gains": {code: rows[code] for code in codes}}))
+    gains = blocks.front_gains(runs)
+    assert gains[blocks.CHANNELS[1]].shape == (blocks.CTLE_CODES, 3)
+    assert np.all(gains[blocks.CHANNELS[0]][:, 0].real == np.arange(blocks.CTLE_CODES))
+    with pytest.raises(blocks.BlockError):
+        blocks.front_gains(runs[1:])
+    with pytest.raises(blocks.BlockError):
+        blocks.front_gains(runs + runs[:1])

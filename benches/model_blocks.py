@@ -80,10 +80,17 @@ POINT_STOP_MIN = 0.85e-9
 GUESS_EXPONENT = 0.9
 CHECK_STOP = 1.15e-9
 
-# At ff_cold the ring decks find no operating point (singular matrix in
-# alexander_pd and bias_gen). A deck whose operating point fails is run again
-# from a supply ramp with uic, as the osc bench starts, and every time in it
-# moves on by RAMP_START because bias_gen takes 4.5 ns to settle at ff_cold.
+# At ff_cold the ring decks find no operating point: alexander_pd has no DC
+# solution that ngspice reaches at -40 C. Such a deck runs again from ngspice's
+# transient operating point, a coarse transient from zero to OPTRAN_STOP that
+# leaves bias_gen settled and the HBTs at nearly their own temperature. The
+# supply ramp of the osc bench is kept as the last resort, with every time in it
+# moved on by RAMP_START because bias_gen takes 4.5 ns to settle at ff_cold.
+# It reads the ring 0.2 % (slowest code) to 0.9 % (fastest) fast at ff_cold,
+# because the HBTs have not yet heated up (thermal time constant about 5 ns).
+STARTS = ("operating point", "transient operating point", "supply ramp")
+OPTRAN_STEP = 200e-12
+OPTRAN_STOP = 20e-9
 RAMP_START = osc.START_FIRST
 OPERATING_POINT_FAILED = re.compile(r"(?im)^error: (the operating point could not be simulated|"
                                     r"transient op failed)")
@@ -1029,9 +1036,9 @@ STEP_SAVED = ["ringip", "ringin", "ckip", "ckin", "samplep", "samplen", "earlyp"
               *osc.EARLY_LATE]
 
 
-def ring_deck(header, netlist, title, sources, control, ramp=False):
+def ring_deck(header, netlist, title, sources, control, start=STARTS[0]):
     loads = osc.clock_instances(LANE.read_text(), Path(netlist).read_text())
-    if ramp:
+    if start == STARTS[2]:
         supplies = [f"vcc vcc 0 {osc.pwl([(0, 0), (osc.RAMP, '{vcc}')])}",
                     f"vdd vdd 0 {osc.pwl([(0, 0), (osc.RAMP, '{vdd}')])}"]
         kick = ["* a small imbalance starts the ring, which a noiseless run leaves balanced",
@@ -1040,6 +1047,10 @@ def ring_deck(header, netlist, title, sources, control, ramp=False):
         supplies = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
         kick = ["* a short push on one node starts the ring, which a noiseless run leaves balanced",
                 "ikick ringqp vss pulse(0 200u 10p 10p 10p 40p 1)"]
+    settings = ["set num_threads=1"]
+    if start == STARTS[1]:
+        # straight to the transient, because the other ways to the operating point fail here
+        settings.append(f"optran 0 0 0 {OPTRAN_STEP:.6g} {OPTRAN_STOP:.6g} 0")
     return preamble(title, header, netlist) + [
         "vgnd vss 0 0",
         *supplies,
@@ -1050,41 +1061,41 @@ def ring_deck(header, netlist, title, sources, control, ramp=False):
         *kick,
         ".option klu itl4=100",
         ".control",
-        "set num_threads=1",
+        *settings,
         *control,
         ".endc",
         ".end",
     ]
 
 
-def start_of(ramp):
-    return RAMP_START if ramp else 0.0
+def start_of(start):
+    return RAMP_START if start == STARTS[2] else 0.0
 
 
-def tran_line(stop, ramp):
-    return f"tran {RING_STEP} {stop + start_of(ramp):.6g} 0 {RING_STEP}" + (" uic" if ramp else "")
+def tran_line(stop, start):
+    return f"tran {RING_STEP} {stop + start_of(start):.6g} 0 {RING_STEP}" + (" uic" if start == STARTS[2] else "")
 
 
-def point_control(points, name, stops, ramp=False):
+def point_control(points, name, stops, start=STARTS[0]):
     lines = []
     for index, ((_, code, early, late), stop) in enumerate(zip(points, stops, strict=True)):
         levels = osc.selectors(osc.Segment("point", code, early, late))
         lines += [f"alter @vs_{selector}[pwl] = {constant(level)}" for selector, level in levels.items()]
-        lines += [tran_line(stop, ramp), f"write {name}_{index}.raw v(ringip) v(ringin)", "destroy all"]
+        lines += [tran_line(stop, start), f"write {name}_{index}.raw v(ringip) v(ringin)", "destroy all"]
     return lines
 
 
-def point_frequencies(folder, name, stops, ramp=False):
+def point_frequencies(folder, name, stops, start=STARTS[0]):
     """Frequencies of a point deck's runs, read from its own folder."""
-    start = start_of(ramp)
+    begin = start_of(start)
     values = []
     for index, stop in enumerate(stops):
         plot = raw(run_folder(folder, name) / f"{name}_{index}.raw")
         time_s = plot["time"].real
-        if time_s[-1] < 0.999 * (stop + start):
+        if time_s[-1] < 0.999 * (stop + begin):
             raise BlockError(f"ring point {index} of {name} stopped at {time_s[-1] * 1e9:.3f} ns")
         values.append(ring_frequency(time_s, plot["v(ringip)"].real - plot["v(ringin)"].real,
-                                     POINT_START + start, stop + start))
+                                     POINT_START + begin, stop + begin))
     return values
 
 
@@ -1093,20 +1104,18 @@ def operating_point_failed(text):
     return OPERATING_POINT_FAILED.search(text) is not None
 
 
-def ring_ngspice(folder, name, deck, ramp=False):
-    """Run a ring deck from its operating point and, where that fails, again from a
-    supply ramp. Returns whether the ramp was used."""
-    if not ramp:
+def ring_ngspice(folder, name, deck, start=STARTS[0]):
+    """Run a ring deck from the first of the starts, `start` and those after it, that
+    finds the operating point, and return that start. Any other failure raises."""
+    for later in STARTS[STARTS.index(start):]:
         try:
-            ngspice(folder, name, deck(False))
-            return False
+            ngspice(folder, name, deck(later))
+            return later
         except BlockError:
             log = run_folder(folder, name) / f"{name}.log"
-            if not log.is_file() or not operating_point_failed(log.read_text(errors="replace")):
+            if later == STARTS[-1] or not log.is_file() or not operating_point_failed(log.read_text(errors="replace")):
                 raise
-        print(f"model_blocks: {name} has no operating point, started from a supply ramp", file=sys.stderr)
-    ngspice(folder, name, deck(True))
-    return True
+        print(f"model_blocks: {name} found no {later}, tried again from the next start", file=sys.stderr)
 
 
 def table_frequency(table, code):
@@ -1122,36 +1131,36 @@ def point_stop(current, reference_current, reference_hz):
     return max(POINT_STOP_MIN, POINT_START + POINT_PERIODS / guess)
 
 
-def point_deck(header, netlist, title, points, name, stops, ramp=False):
+def point_deck(header, netlist, title, points, name, stops, start=STARTS[0]):
     return ring_deck(header, netlist, title, selector_sources(*points[0][1:]) + data_sources(),
-                     point_control(points, name, stops, ramp), ramp)
+                     point_control(points, name, stops, start), start)
 
 
-def step_deck(header, netlist, code, ramp=False):
+def step_deck(header, netlist, code, start=STARTS[0]):
     """Early asserted at STEP_TIME, then data steps while the ring runs at the code."""
-    start = start_of(ramp)
-    step = start + STEP_TIME
+    begin = start_of(start)
+    step = begin + STEP_TIME
     sources = selector_sources(code, 0, 0)
     sources = [line for line in sources if not line.startswith("vs_early ")]
     sources.append(f"vs_early s_early 0 {osc.pwl([(0, 0), (step, 0), (step + SELECT_RAMP, 1)])}")
-    steps = [start + DATA_START + index * DATA_STEP_SPACING for index in range(DATA_STEPS)]
+    steps = [begin + DATA_START + index * DATA_STEP_SPACING for index in range(DATA_STEPS)]
     saved = " ".join(f"v({name})" for name in STEP_SAVED)
-    control = [tran_line(STEP_STOP, ramp), f"write ring_step.raw {saved}"]
+    control = [tran_line(STEP_STOP, start), f"write ring_step.raw {saved}"]
     return ring_deck(header, netlist, "ring with the lane's clock loads, prop path step and data steps",
-                     sources + data_sources(steps), control, ramp)
+                     sources + data_sources(steps), control, start)
 
 
-def step_figures(plot, ramp=False):
+def step_figures(plot, start=STARTS[0]):
     """Frequency before the early step, delay of the prop path with the ring from the step, and
     delay of the samplers with the phase detector from the data steps."""
-    start = start_of(ramp)
+    begin = start_of(start)
     time_s = plot["time"].real
-    if time_s[-1] < 0.999 * (STEP_STOP + start):
+    if time_s[-1] < 0.999 * (STEP_STOP + begin):
         raise BlockError(f"the step run stopped at {time_s[-1] * 1e9:.3f} ns")
     ring = plot["v(ringip)"].real - plot["v(ringin)"].real
     control = plot[f"v({osc.EARLY_LATE[0]})"].real - plot[f"v({osc.EARLY_LATE[1]})"].real
     rising = crossings(time_s, control)
-    rising = rising[(rising > start + STEP_TIME - 0.05e-9) & (rising < start + STEP_TIME + 0.1e-9)]
+    rising = rising[(rising > begin + STEP_TIME - 0.05e-9) & (rising < begin + STEP_TIME + 0.1e-9)]
     if rising.size != 1:
         raise BlockError("the early line does not rise once at its step")
     try:
@@ -1159,10 +1168,10 @@ def step_figures(plot, ramp=False):
     except BitsError as error:
         raise BlockError(f"the ring does not run in the step run ({error})") from None
     prop_delay, fast_change = step_delay(edges, rising[0], STEP_BEFORE, STEP_AFTER)
-    neither = ring_frequency(time_s, ring, start + POINT_START, start + STEP_TIME)
+    neither = ring_frequency(time_s, ring, begin + POINT_START, begin + STEP_TIME)
 
     sample = plot["v(samplep)"].real - plot["v(samplen)"].real
-    late = time_s >= start + DATA_START - 0.05e-9
+    late = time_s >= begin + DATA_START - 0.05e-9
     transitions = np.sort(np.concatenate([crossings(time_s[late], sample[late]),
                                           crossings(time_s[late], sample[late], rising=False)]))
     if transitions.size != DATA_STEPS:
@@ -1171,16 +1180,16 @@ def step_figures(plot, ramp=False):
     data_edges = np.sort(np.concatenate([crossings(time_s, clock), crossings(time_s, clock, rising=False)]))
     outputs = [crossings(time_s, plot["v(earlyp)"].real - plot["v(earlyn)"].real),
                crossings(time_s, plot["v(latep)"].real - plot["v(laten)"].real)]
-    outputs = [rise[rise > start + DATA_START] for rise in outputs]
+    outputs = [rise[rise > begin + DATA_START] for rise in outputs]
     detector_delay, used = decision_delays(transitions, data_edges, outputs, window=12 * np.median(np.diff(data_edges)))
     return neither, prop_delay, fast_change, detector_delay, used
 
 
-def ring_points(header, netlist, folder, name, title, points, stops, ramp):
-    """Frequencies of ring points in a deck of their own, and whether it needed the ramp."""
-    ramp = ring_ngspice(folder, name, lambda ramp: point_deck(header, netlist, title, points, name, stops, ramp),
-                        ramp)
-    return point_frequencies(folder, name, stops, ramp), ramp
+def ring_points(header, netlist, folder, name, title, points, stops, start):
+    """Frequencies of ring points in a deck of their own, and the start that it needed."""
+    start = ring_ngspice(folder, name, lambda start: point_deck(header, netlist, title, points, name, stops, start),
+                         start)
+    return point_frequencies(folder, name, stops, start), start
 
 
 def ring_run(header, netlist, folder):
@@ -1199,15 +1208,16 @@ def ring_run(header, netlist, folder):
             raise BlockError(str(error)) from None
         points = table_points(current)
         slowest = points[0][1]
-        (first,), ramp = ring_points(header, netlist, folder, "ring_first",
-                                     "ring with the lane's clock loads, slowest code", points[:1], [FIRST_STOP], False)
+        (first,), start = ring_points(header, netlist, folder, "ring_first",
+                                      "ring with the lane's clock loads, slowest code", points[:1], [FIRST_STOP],
+                                      STARTS[0])
 
-    # Once the first deck needs the ramp, the rest go straight to it.
+    # The rest go straight to the start that the first deck needed.
     stops = [point_stop(current[code[1:]], current[slowest[1:]], first) for _, code, _, _ in points[1:]]
     found = side_by_side([
         lambda index=index, point=point, stop=stop: ring_points(
             header, netlist, folder, f"ring_point{index}", f"ring with the lane's clock loads, table code {point[1]}",
-            [point], [stop], ramp)[0][0]
+            [point], [stop], start)[0][0]
         for index, (point, stop) in enumerate(zip(points[1:], stops, strict=True))])
     frequency = [first, *found]
     samples = [(code, value) for (_, code, _, _), value in zip(points, frequency, strict=True)]
@@ -1220,11 +1230,11 @@ def ring_run(header, netlist, folder):
 
     def prop(point):
         return ring_points(header, netlist, folder, f"ring_{point[0]}", "ring with the lane's clock loads, prop path",
-                           [point], [stop], ramp)[0][0]
+                           [point], [stop], start)[0][0]
 
     def step():
-        ring_ngspice(folder, "ring_step", lambda ramp: step_deck(header, netlist, code, ramp), ramp)
-        return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), ramp)
+        used = ring_ngspice(folder, "ring_step", lambda start: step_deck(header, netlist, code, start), start)
+        return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), used)
 
     calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
     early, late, (neither, prop_delay, fast_change, detector_delay, used) = side_by_side(calls)
@@ -1233,7 +1243,7 @@ def ring_run(header, netlist, folder):
         "table": table, "current": current, "samples": samples, "held_out": held_out,
         "early": early / neither - 1, "late": late / neither - 1, "neither_hz": neither, "code": code,
         "prop_delay": prop_delay, "fast_change": fast_change, "detector_delay": detector_delay,
-        "transitions_used": used, "ramp": ramp,
+        "transitions_used": used, "start": start,
     }
 
 
@@ -1259,10 +1269,10 @@ def ring_check(codes, corner_name, header, netlist, folder):
     name = "ring_check_{}_{}_{}".format(*code)
     points = [("check", code, 0, 0)]
     stops = [CHECK_STOP]
-    ramp = ring_ngspice(folder, name, lambda ramp: point_deck(
+    start = ring_ngspice(folder, name, lambda start: point_deck(
         header, netlist, f"ring at range {code[0]} band {code[1]} fine {code[2]}, {corner_name}", points, name, stops,
-        ramp))
-    return point_frequencies(folder, name, stops, ramp)[0]
+        start))
+    return point_frequencies(folder, name, stops, start)[0]
 
 
 # the whole set
@@ -1336,8 +1346,13 @@ def simulate(corner_name, header, netlist, folder):
                    f"{SAMPLES_PER_RANGE} codes a range, frequency against DAC current in log-log through them; "
                    f"the table misses the simulated ring at its 8 GHz code {ring['code']} by "
                    f"{ring['held_out'] * 100:+.3f} %"
-                   + (f"; the ring decks have no operating point here and start from a {osc.RAMP * 1e9:g} ns "
-                      f"supply ramp with uic, read from {RAMP_START * 1e9:g} ns on" if ring["ramp"] else ""),
+                   + {STARTS[0]: "",
+                      STARTS[1]: f"; the ring decks have no operating point here and start from ngspice's transient "
+                                 f"operating point ({OPTRAN_STOP * 1e9:g} ns in steps of up to "
+                                 f"{OPTRAN_STEP * 1e12:g} ps from zero)",
+                      STARTS[2]: f"; the ring decks have no operating point here and start from a "
+                                 f"{osc.RAMP * 1e9:g} ns supply ramp with uic, read from {RAMP_START * 1e9:g} ns on"}
+                   [ring["start"]],
         "prop": f"settled ring frequency with the lane's clock loads at {ring['code']} with early alone and late "
                 f"alone asserted into prop_path, against neither ({ring['neither_hz'] / 1e9:.5f} GHz); "
                 f"0.3 to 0.9 ns after a step on the early line the ring runs {ring['fast_change'] * 100:+.3f} % off",

@@ -414,38 +414,62 @@ def fake_ngspice(logs):
     return run, runs
 
 
-@pytest.mark.parametrize("logs, ramp, expected", [
-    (["ok\n"], False, [False]),
-    ([OP_FAILED_LOG, "ok\n"], True, [False, True]),
-    (["ok\n"], True, [True]),
+OPTRAN_FAILED_LOG = """Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+"""
+OP, OPTRAN, RAMP = blocks.STARTS
+
+
+@pytest.mark.parametrize("logs, given, expected", [
+    (["ok\n"], OP, [OP]),
+    ([OP_FAILED_LOG, "ok\n"], OP, [OP, OPTRAN]),
+    ([OP_FAILED_LOG, OPTRAN_FAILED_LOG, "ok\n"], OP, [OP, OPTRAN, RAMP]),
+    (["ok\n"], OPTRAN, [OPTRAN]),
+    ([OPTRAN_FAILED_LOG, "ok\n"], OPTRAN, [OPTRAN, RAMP]),
+    (["ok\n"], RAMP, [RAMP]),
 ])
-def test_ring_ngspice_ramps_only_where_the_operating_point_fails(tmp_path, monkeypatch, logs, ramp, expected):
+def test_ring_ngspice_moves_on_only_where_the_operating_point_fails(tmp_path, monkeypatch, logs, given, expected):
     run, runs = fake_ngspice(logs)
     monkeypatch.setattr(blocks, "ngspice", run)
-    given = expected[0]
-    assert blocks.ring_ngspice(tmp_path, "ring_first", lambda ramp: [ramp], ramp=given) is ramp
+    assert blocks.ring_ngspice(tmp_path, "ring_first", lambda start: [start], start=given) == expected[-1]
     assert runs == [[value] for value in expected]
 
 
 @pytest.mark.parametrize("logs, given", [
-    (["Error: no such vector v(ringip)\n"], False),
-    ([OP_FAILED_LOG, OP_FAILED_LOG], False),
-    (["Error: Transient op failed, timestep too small\n"], True),
+    (["Error: no such vector v(ringip)\n"], OP),
+    ([OP_FAILED_LOG, OPTRAN_FAILED_LOG, OPTRAN_FAILED_LOG], OP),
+    ([OPTRAN_FAILED_LOG, "Error: no such vector v(ringip)\n"], OPTRAN),
+    (["Error: Transient op failed, timestep too small\n"], RAMP),
 ])
 def test_ring_ngspice_raises_on_other_failures_and_a_failed_ramp(tmp_path, monkeypatch, logs, given):
     run, runs = fake_ngspice(logs)
     monkeypatch.setattr(blocks, "ngspice", run)
     with pytest.raises(blocks.BlockError):
-        blocks.ring_ngspice(tmp_path, "ring_first", lambda ramp: [ramp], ramp=given)
+        blocks.ring_ngspice(tmp_path, "ring_first", lambda start: [start], start=given)
     assert len(runs) == len(logs)
 
 
-def test_ramp_runs_shift_the_run_and_use_initial_conditions():
-    assert blocks.tran_line(1.6e-9, False) == f"tran {blocks.RING_STEP} 1.6e-09 0 {blocks.RING_STEP}"
-    ramped = blocks.tran_line(1.6e-9, True).split()
+def test_only_the_ramp_shifts_the_run_and_uses_initial_conditions():
+    for start in (OP, OPTRAN):
+        assert blocks.tran_line(1.6e-9, start) == f"tran {blocks.RING_STEP} 1.6e-09 0 {blocks.RING_STEP}"
+    ramped = blocks.tran_line(1.6e-9, RAMP).split()
     assert float(ramped[2]) == pytest.approx(blocks.RAMP_START + 1.6e-9)
     assert ramped[-1] == "uic"
     assert blocks.RAMP_START > blocks.osc.RAMP
+
+
+def test_ring_deck_of_each_start(monkeypatch):
+    monkeypatch.setattr(blocks.osc, "clock_instances", lambda lane, netlist: [])
+    netlist = ROOT / "spice" / "ring_osc.sp"
+    decks = {start: blocks.point_deck("header.spice", netlist, "ring", [("sample", (0, 3, 32), 0, 0)], "ring_first",
+                                      [1e-9], start) for start in blocks.STARTS}
+    optran = [line for line in decks[OPTRAN] if line.startswith("optran")]
+    assert optran == [f"optran 0 0 0 {blocks.OPTRAN_STEP:.6g} {blocks.OPTRAN_STOP:.6g} 0"]
+    assert not any(line.startswith("optran") for line in decks[OP] + decks[RAMP])
+    assert any(line.startswith("ikick") for line in decks[OPTRAN])
+    assert ".ic v(ringqp)=0.05 v(ringqn)=0" in decks[RAMP]
+    assert [line for line in decks[RAMP] if line.startswith("tran")][0].endswith("uic")
 
 
 # parallel runs

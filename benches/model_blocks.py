@@ -1236,8 +1236,8 @@ def ring_run(header, netlist, folder):
                            [point], [stop], start)[0][0]
 
     def step():
-        used = ring_ngspice(folder, "ring_step", lambda start: step_deck(header, netlist, code, start), start)
-        return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), used)
+        own = ring_ngspice(folder, "ring_step", lambda start: step_deck(header, netlist, code, start), start)
+        return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), own)
 
     calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
     early, late, (neither, prop_delay, fast_change, detector_delay, used) = side_by_side(calls)

@@ -374,6 +374,16 @@ def test_a_failed_simulation_raises(tmp_path):
                                             ".control", "op", ".endc", ".end"])
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_runs_from_threads_each_in_its_own_folder(tmp_path):
+    deck = ["divider", "v1 a 0 dc 1", "r1 a b 1k", "r2 b 0 1k", ".control", "set num_threads=1", "op",
+            "print v(b)", ".endc", ".end"]
+    texts = blocks.side_by_side([lambda name=name: blocks.ngspice(tmp_path, name, deck) for name in ("one", "two")])
+    assert all("v(b) = 5.0" in text for text in texts)
+    assert (tmp_path / "one" / "one.log").is_file() and (tmp_path / "two" / "two.log").is_file()
+    assert {"one", "two"} <= set(blocks.CPU_SECONDS)
+
+
 def test_rounded_keeps_six_significant_digits():
     values = np.array([8.123456789e9, -3.14159265e-3, 0.0])
     assert np.allclose(blocks.rounded(values), [8.12346e9, -3.14159e-3, 0.0], rtol=1e-12)

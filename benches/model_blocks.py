@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Block simulations that give the lane model its parameters at one corner."""
 
+import heapq
+import itertools
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +54,7 @@ LINEAR = 0.02
 STRONG_SLOPE = 30.0
 NARROW = 20e-6
 SEARCH_ROUNDS = 5
+TESTS_PER_RUN = 3
 
 # aperture scan, pulse centres against the clock crossing at the sampler
 PULSE_MV = 10.0
@@ -74,10 +80,17 @@ POINT_STOP_MIN = 0.85e-9
 GUESS_EXPONENT = 0.9
 CHECK_STOP = 1.15e-9
 
-# At ff_cold the ring decks find no operating point (singular matrix in
-# alexander_pd and bias_gen). A deck whose operating point fails is run again
-# from a supply ramp with uic, as the osc bench starts, and every time in it
-# moves on by RAMP_START because bias_gen takes 4.5 ns to settle at ff_cold.
+# At ff_cold the ring decks find no operating point: alexander_pd has no DC
+# solution that ngspice reaches at -40 C. Such a deck runs again from ngspice's
+# transient operating point, a coarse transient from zero to OPTRAN_STOP that
+# leaves bias_gen settled and the HBTs at nearly their own temperature. The
+# supply ramp of the osc bench is kept as the last resort, with every time in it
+# moved on by RAMP_START because bias_gen takes 4.5 ns to settle at ff_cold.
+# It reads the ring 0.2 % (slowest code) to 0.9 % (fastest) fast at ff_cold,
+# because the HBTs have not yet heated up (thermal time constant about 5 ns).
+STARTS = ("operating point", "transient operating point", "supply ramp")
+OPTRAN_STEP = 200e-12
+OPTRAN_STOP = 20e-9
 RAMP_START = osc.START_FIRST
 OPERATING_POINT_FAILED = re.compile(r"(?im)^error: (the operating point could not be simulated|"
                                     r"transient op failed)")
@@ -102,31 +115,150 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) a
                      r"undefined parameter|no such command")
 
 CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
 
 
 class BlockError(Exception):
     pass
 
 
+class Abandoned(BlockError):
+    """A run not started because another one of the same bench has failed."""
+
+
+# parallel runs
+
+def process_limit():
+    import training
+
+    return training.workers()
+
+
+class Slots:
+    """At most `limit` ngspice processes at once. A waiting run of lower rank starts
+    first, and among equal ranks the earliest.
+
+    A thread that holds a slot keeps it for every run it starts inside, so a serial
+    chain of runs can keep its place in the queue."""
+
+    def __init__(self, limit):
+        if limit < 1:
+            raise BlockError(f"{limit} parallel runs")
+        self.limit = limit
+        self.busy = 0
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.local = threading.local()
+        self.stopped = threading.Event()
+
+    def rank(self):
+        return getattr(self.local, "rank", 1)
+
+    @contextmanager
+    def ranked(self, rank):
+        saved = self.rank()
+        self.local.rank = rank
+        try:
+            yield
+        finally:
+            self.local.rank = saved
+
+    @contextmanager
+    def held(self):
+        if getattr(self.local, "holding", False):
+            yield
+            return
+        ticket = (self.rank(), next(self.order))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+            while self.busy >= self.limit or self.waiting[0] != ticket:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.busy += 1
+            self.condition.notify_all()
+        self.local.holding = True
+        try:
+            if self.stopped.is_set():
+                raise Abandoned("another simulation of this bench has failed")
+            yield
+        finally:
+            self.local.holding = False
+            with self.condition:
+                self.busy -= 1
+                self.condition.notify_all()
+
+
+SLOTS = Slots(process_limit())
+
+
+def side_by_side(calls):
+    """Results of the calls, each run in its own thread at the caller's rank.
+
+    The first failure stops every run not yet started, and is raised once every
+    call has ended, so no simulation is left running or skipped unseen."""
+    rank = SLOTS.rank()
+
+    def ranked(call):
+        with SLOTS.ranked(rank):
+            return call()
+
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(ranked, call) for call in calls]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        if any(future.exception() for future in done):
+            SLOTS.stopped.set()
+    failures = [future.exception() for future in futures if future.exception()]
+    if failures:
+        raise next((error for error in failures if not isinstance(error, Abandoned)), failures[0])
+    return [future.result() for future in futures]
+
+
+def split(items, parts):
+    """The items in at most `parts` runs of consecutive items, as even as can be."""
+    items = list(items)
+    if parts < 1 or not items:
+        raise BlockError(f"{len(items)} items cannot be split into {parts} runs")
+    parts = min(parts, len(items))
+    size, extra = divmod(len(items), parts)
+    bounds = np.cumsum([0] + [size + (index < extra) for index in range(parts)])
+    return [items[low:high] for low, high in zip(bounds[:-1], bounds[1:])]
+
+
+def joined(parts, expected):
+    """The runs' results in order, which must hold exactly `expected` of them."""
+    result = [item for part in parts for item in part]
+    if len(result) != expected:
+        raise BlockError(f"the parallel runs gave {len(result)} results, expected {expected}")
+    return result
+
+
 # ngspice
 
+def run_folder(folder, name):
+    return Path(folder) / name
+
+
 def ngspice(folder, name, lines):
-    """Run one deck in the folder. Every failure raises, and the CPU time is kept."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
+    """Run one deck in its own folder, folder/name. Every failure raises, and the CPU time is kept."""
+    place = run_folder(folder, name)
+    place.mkdir(parents=True, exist_ok=True)
+    deck = place / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    for stale in folder.glob(f"{name}*.raw"):
+    for stale in place.glob("*.raw"):
         stale.unlink()
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log = place / f"{name}.log"
+    with SLOTS.held(), log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        # Popen must not wait for the pid again, which another thread's child may own by then.
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with CPU_LOCK:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
     trouble = FAILURE.search(text)
-    if code != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit {code}"
+    if process.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit {process.returncode}"
         raise BlockError(f"ngspice failed on {deck} ({reason}), see {log}")
     return text
 
@@ -436,10 +568,13 @@ def sensed(lines, nets):
 FRONT_CELLS = ("bias_gen", "rx_pad", "rx_term", "ctle_stage", "ctle_stage_cascode", "buffer", "sampler", "offset_dac")
 
 
-def front_deck(header, netlist, channel, folder):
-    (Path(folder) / f"channel_{channel}.sp").write_text(channel_text(channel))
-    lines = preamble(f"lane front end over the {channel} channel, every CTLE code", header, netlist,
-                     [BUFFER, Path(folder) / f"channel_{channel}.sp"])
+FRONT_GROUPS = 4
+OPERATING_CODE = 8
+
+
+def front_deck(header, netlist, channel, folder, codes):
+    lines = preamble(f"lane front end over the {channel} channel, CTLE codes {codes[0]} to {codes[-1]}", header,
+                     netlist, [BUFFER, Path(folder) / f"channel_{channel}.sp"])
     lines += static_surroundings()
     lines += [f"vctle{bit} ctle{bit} 0 dc 0" for bit in range(4)]
     lines += [
@@ -453,17 +588,23 @@ def front_deck(header, netlist, channel, folder):
         *sensed(lane_blocks(netlist, FRONT_CELLS), SENSED_BIAS),
         "* KLU halves the AC sweep's time and gives the same response within 1e-9",
         ".option klu",
+        "* Every AC sweep keeps its operating point as a plot of its own, which gives the",
+        "* bias figures without solving the operating point once more.",
+        ".option keepopinfo",
+        "* Every AC sweep solves its operating point from scratch, through gmin stepping",
+        "* because the four samplers' latches sit on their metastable points. Gmin steps",
+        "* of up to 1000 rather than 10 take 2.8 to 8 times fewer iterations at tt and",
+        "* ff_cold and about as many at ss_hot, for the same response within 1e-6.",
+        ".option gminfactor=1000",
         ".control",
         "set num_threads=1",
     ]
-    for code in range(CTLE_CODES):
-        # Sources are altered, not parameters, so that each code's operating point starts
-        # from the last one. A reset made every code repeat the whole gmin stepping.
+    for code in codes:
         lines += [f"alter vctle{bit} dc = {code >> bit & 1}*@vdd[dc]" for bit in range(4)]
         lines += [f"ac lin {FREQ_HZ.size} {FREQ_HZ[0]:.6g} {FREQ_HZ[-1]:.6g}",
                   f"write front_{channel}_{code}.raw v(c2p) v(c2n) v(txp) v(txn) v(samplep) v(samplen)"]
-        if code == 8:
-            lines += ["op", f"write front_{channel}_op.raw all", "let cm = (v(c2p) + v(c2n))/2",
+        if code == OPERATING_CODE:
+            lines += ["setplot previous", f"write front_{channel}_op.raw all", "let cm = (v(c2p) + v(c2n))/2",
                       'echo "ctle_output_cm = $&cm"']
             for net in SENSED_BIAS:
                 lines += [f"let {net}_current = i(vsense_{net})", f'echo "{net}_current = $&{net}_current"']
@@ -517,13 +658,16 @@ def start_values(lane, deck, values):
     return result
 
 
-def buffer_deck(header, netlist, common_mode, currents, start):
-    """The buffer's DC transfer, its references and those of its load at the currents that
-    bias_gen gives them in the front deck, starting from the front deck's operating point.
+def buffer_deck(header, netlist, common_mode, currents, start, half):
+    """One half of the buffer's DC transfer, its references and those of its load at the
+    currents that bias_gen gives them in the front deck, starting from the front deck's
+    operating point.
 
     With bias_gen in the deck, the operating point at the sweep's ends failed to
     converge inside bias_gen."""
-    lines = preamble("lane buffer with its sampler load, differential DC transfer", header, netlist, [BUFFER])
+    sign = {"up": 1, "down": -1}[half]
+    lines = preamble(f"lane buffer with its sampler load, differential DC transfer, {half}", header, netlist,
+                     [BUFFER])
     blocks = []
     lane = lane_blocks(netlist, ("buffer", "sampler", "offset_dac"))
     for line in lane:
@@ -552,46 +696,80 @@ def buffer_deck(header, netlist, common_mode, currents, start):
         ".control",
         "set num_threads=1",
         "* Each half starts at zero input, because the operating point at either end failed.",
-        f"dc vdrive 0 {BUFFER_DC_SPAN} {BUFFER_DC_STEP}",
-        "write buffer_dc_up.raw v(c2p) v(c2n) v(samplep) v(samplen)",
-        f"dc vdrive 0 {-BUFFER_DC_SPAN} {-BUFFER_DC_STEP}",
-        "write buffer_dc_down.raw v(c2p) v(c2n) v(samplep) v(samplen)",
+        f"dc vdrive 0 {sign * BUFFER_DC_SPAN} {sign * BUFFER_DC_STEP}",
+        f"write buffer_dc_{half}.raw v(c2p) v(c2n) v(samplep) v(samplen)",
         ".endc",
         ".end",
     ]
     return lines
 
 
-def front_end(header, netlist, folder):
+def front_run(header, netlist, folder, channel, codes):
+    """Transfers of one group of CTLE codes, and at the operating code of the first channel
+    the buffer's transfer and the bias figures."""
+    name = f"front_{channel}_{codes[0]}"
+    text = ngspice(folder, name, front_deck(header, netlist, channel, folder, codes))
+    place = run_folder(folder, name)
+    result = {"gains": {}}
+    for code in codes:
+        plot = raw(place / f"front_{channel}_{code}.raw")
+        on_grid(plot)
+        result["gains"][code] = transfer(plot, ("c2p", "c2n"), ("txp", "txn"))
+        if channel == CHANNELS[0] and code == OPERATING_CODE:
+            result["buffer_gain"] = transfer(plot, ("samplep", "samplen"), ("c2p", "c2n"))
+            result["common_mode"] = logged(text, "ctle_output_cm")
+            result["currents"] = {net: logged(text, f"{net}_current") for net in SENSED_BIAS}
+            result["start"] = node_voltages(raw(place / f"front_{channel}_op.raw"))
+    return result
+
+
+def front_groups(folder):
+    """(channel, codes) of every front run, the one with the operating code of the first channel first.
+    The channels' subcircuits are written into the folder for the decks to include."""
+    for channel in CHANNELS:
+        (Path(folder) / f"channel_{channel}.sp").write_text(channel_text(channel))
+    groups = [(channel, codes) for channel in CHANNELS for codes in split(range(CTLE_CODES), FRONT_GROUPS)]
+    return sorted(groups, key=lambda group: not (group[0] == CHANNELS[0] and OPERATING_CODE in group[1]))
+
+
+def front_gains(runs):
+    """Transfers by channel, every code in order, from the front runs' results."""
     gains = {}
     for channel in CHANNELS:
-        text = ngspice(folder, f"front_{channel}", front_deck(header, netlist, channel, folder))
-        rows = []
-        for code in range(CTLE_CODES):
-            plot = raw(Path(folder) / f"front_{channel}_{code}.raw")
-            on_grid(plot)
-            rows.append(transfer(plot, ("c2p", "c2n"), ("txp", "txn")))
-            if channel == CHANNELS[0] and code == 8:
-                buffer_gain = transfer(plot, ("samplep", "samplen"), ("c2p", "c2n"))
-        if channel == CHANNELS[0]:
-            common_mode = logged(text, "ctle_output_cm")
-            currents = {net: logged(text, f"{net}_current") for net in SENSED_BIAS}
-            start = node_voltages(raw(Path(folder) / f"front_{channel}_op.raw"))
-        gains[channel] = np.array(rows)
+        found = {}
+        for run_channel, result in runs:
+            if run_channel == channel:
+                for code, row in result["gains"].items():
+                    if code in found:
+                        raise BlockError(f"CTLE code {code} of the {channel} channel came from two runs")
+                    found[code] = row
+        if sorted(found) != list(range(CTLE_CODES)):
+            raise BlockError(f"the front runs of the {channel} channel gave codes {sorted(found)}")
+        gains[channel] = np.array([found[code] for code in range(CTLE_CODES)])
+    return gains
 
+
+def bias_check(currents):
     if not all(50e-6 < value < 200e-6 for value in currents.values()):
         raise BlockError(f"bias_gen's outputs in the front deck are off: {currents}")
-    ngspice(folder, "buffer_dc", buffer_deck(header, netlist, common_mode, currents, start))
-    halves = []
-    for half in ("down", "up"):
-        dc = raw(Path(folder) / f"buffer_dc_{half}.raw")
-        halves.append((np.real(dc["v(c2p)"] - dc["v(c2n)"]), np.real(dc["v(samplep)"] - dc["v(samplen)"])))
+
+
+def buffer_dc(header, netlist, folder, operating):
+    """The buffer's differential DC transfer, both halves side by side."""
+
+    def half(name):
+        deck = buffer_deck(header, netlist, operating["common_mode"], operating["currents"], operating["start"], name)
+        ngspice(folder, f"buffer_dc_{name}", deck)
+        dc = raw(run_folder(folder, f"buffer_dc_{name}") / f"buffer_dc_{name}.raw")
+        return np.real(dc["v(c2p)"] - dc["v(c2n)"]), np.real(dc["v(samplep)"] - dc["v(samplen)"])
+
+    halves = side_by_side([lambda: half("down"), lambda: half("up")])
     expected = int(round(BUFFER_DC_SPAN / BUFFER_DC_STEP)) + 1
     if any(values.size != expected for values, _ in halves):
         raise BlockError(f"a half of the buffer's DC sweep lacks some of its {expected} points")
     dc_in = np.concatenate([halves[0][0][:0:-1], halves[1][0]])
     dc_out = np.concatenate([halves[0][1][:0:-1], halves[1][1]])
-    return gains, buffer_gain, dc_in, dc_out, common_mode, currents
+    return dc_in, dc_out
 
 
 # sampler
@@ -662,8 +840,8 @@ def pwl_text(points):
     return " ".join(f"{time_s * 1e12:.4f}p {value:.7f}" for time_s, value in points)
 
 
-def sampler_tests(folder, header, netlist, currents, name, tests, stop, max_step=4e-12):
-    """Run sampler transients, each (code, differential PWL points), and return their plots."""
+def sampler_run(folder, header, netlist, currents, name, tests, stop, max_step):
+    """Sampler transients in one ngspice run, each (code, differential PWL points), and their plots."""
     lines = sampler_circuit(header, netlist, currents) + [".control", "set num_threads=1", "option noinit"]
     for index, (code, points) in enumerate(tests):
         magnitude = abs(code)
@@ -681,11 +859,24 @@ def sampler_tests(folder, header, netlist, currents, name, tests, stop, max_step
     ngspice(folder, name, lines)
     plots = []
     for index in range(len(tests)):
-        plot = raw(Path(folder) / f"{name}_{index}.raw")
+        plot = raw(run_folder(folder, name) / f"{name}_{index}.raw")
         if plot["time"].real[-1] < 0.999 * stop:
             raise BlockError(f"sampler test {index} of {name} stopped at {plot['time'].real[-1] * 1e12:.1f} ps")
         plots.append(plot)
     return plots
+
+
+def sampler_tests(folder, header, netlist, currents, name, tests, stop, max_step=4e-12):
+    """Sampler transients split over parallel runs, their plots in the tests' order.
+
+    Every transient solves its own operating point, so a test gives the same
+    result in any run."""
+    parts = split(tests, min(SLOTS.limit, -(-len(tests) // TESTS_PER_RUN)))
+    names = [name] if len(parts) == 1 else [f"{name}_part{index}" for index in range(len(parts))]
+    plots = side_by_side([lambda name=name, part=part: sampler_run(folder, header, netlist, currents, name, part,
+                                                                   stop, max_step)
+                          for name, part in zip(names, parts)])
+    return joined(plots, len(tests))
 
 
 def clock_crossings(plot):
@@ -753,6 +944,12 @@ def offset_thresholds(folder, header, netlist, currents):
     thresholds = {code: sum(state[code]["result"]) / 2 for code in codes}
     memory = {code: state[code]["result"][0] - state[code]["result"][1] for code in codes}
     return thresholds, memory, state[0]["result"][0]
+
+
+def sampler_figures(folder, header, netlist, currents):
+    """Thresholds of the measured offset codes, the threshold memory, and the aperture at code 0."""
+    thresholds, memory, base = offset_thresholds(folder, header, netlist, currents)
+    return (thresholds, memory, *aperture(folder, header, netlist, currents, base))
 
 
 def aperture(folder, header, netlist, currents, base):
@@ -842,9 +1039,9 @@ STEP_SAVED = ["ringip", "ringin", "ckip", "ckin", "samplep", "samplen", "earlyp"
               *osc.EARLY_LATE]
 
 
-def ring_deck(header, netlist, title, sources, control, ramp=False):
+def ring_deck(header, netlist, title, sources, control, start=STARTS[0]):
     loads = osc.clock_instances(LANE.read_text(), Path(netlist).read_text())
-    if ramp:
+    if start == STARTS[2]:
         supplies = [f"vcc vcc 0 {osc.pwl([(0, 0), (osc.RAMP, '{vcc}')])}",
                     f"vdd vdd 0 {osc.pwl([(0, 0), (osc.RAMP, '{vdd}')])}"]
         kick = ["* a small imbalance starts the ring, which a noiseless run leaves balanced",
@@ -853,6 +1050,10 @@ def ring_deck(header, netlist, title, sources, control, ramp=False):
         supplies = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
         kick = ["* a short push on one node starts the ring, which a noiseless run leaves balanced",
                 "ikick ringqp vss pulse(0 200u 10p 10p 10p 40p 1)"]
+    settings = ["set num_threads=1"]
+    if start == STARTS[1]:
+        # straight to the transient, because the other ways to the operating point fail here
+        settings.append(f"optran 0 0 0 {OPTRAN_STEP:.6g} {OPTRAN_STOP:.6g} 0")
     return preamble(title, header, netlist) + [
         "vgnd vss 0 0",
         *supplies,
@@ -863,40 +1064,41 @@ def ring_deck(header, netlist, title, sources, control, ramp=False):
         *kick,
         ".option klu itl4=100",
         ".control",
-        "set num_threads=1",
+        *settings,
         *control,
         ".endc",
         ".end",
     ]
 
 
-def start_of(ramp):
-    return RAMP_START if ramp else 0.0
+def start_of(start):
+    return RAMP_START if start == STARTS[2] else 0.0
 
 
-def tran_line(stop, ramp):
-    return f"tran {RING_STEP} {stop + start_of(ramp):.6g} 0 {RING_STEP}" + (" uic" if ramp else "")
+def tran_line(stop, start):
+    return f"tran {RING_STEP} {stop + start_of(start):.6g} 0 {RING_STEP}" + (" uic" if start == STARTS[2] else "")
 
 
-def point_control(points, name, stops, ramp=False):
+def point_control(points, name, stops, start=STARTS[0]):
     lines = []
     for index, ((_, code, early, late), stop) in enumerate(zip(points, stops, strict=True)):
         levels = osc.selectors(osc.Segment("point", code, early, late))
         lines += [f"alter @vs_{selector}[pwl] = {constant(level)}" for selector, level in levels.items()]
-        lines += [tran_line(stop, ramp), f"write {name}_{index}.raw v(ringip) v(ringin)", "destroy all"]
+        lines += [tran_line(stop, start), f"write {name}_{index}.raw v(ringip) v(ringin)", "destroy all"]
     return lines
 
 
-def point_frequencies(folder, name, stops, ramp=False):
-    start = start_of(ramp)
+def point_frequencies(folder, name, stops, start=STARTS[0]):
+    """Frequencies of a point deck's runs, read from its own folder."""
+    begin = start_of(start)
     values = []
     for index, stop in enumerate(stops):
-        plot = raw(Path(folder) / f"{name}_{index}.raw")
+        plot = raw(run_folder(folder, name) / f"{name}_{index}.raw")
         time_s = plot["time"].real
-        if time_s[-1] < 0.999 * (stop + start):
+        if time_s[-1] < 0.999 * (stop + begin):
             raise BlockError(f"ring point {index} of {name} stopped at {time_s[-1] * 1e9:.3f} ns")
         values.append(ring_frequency(time_s, plot["v(ringip)"].real - plot["v(ringin)"].real,
-                                     POINT_START + start, stop + start))
+                                     POINT_START + begin, stop + begin))
     return values
 
 
@@ -905,20 +1107,18 @@ def operating_point_failed(text):
     return OPERATING_POINT_FAILED.search(text) is not None
 
 
-def ring_ngspice(folder, name, deck, ramp=False):
-    """Run a ring deck from its operating point and, where that fails, again from a
-    supply ramp. Returns whether the ramp was used."""
-    if not ramp:
+def ring_ngspice(folder, name, deck, start=STARTS[0]):
+    """Run a ring deck from the first of the starts, `start` and those after it, that
+    finds the operating point, and return that start. Any other failure raises."""
+    for later in STARTS[STARTS.index(start):]:
         try:
-            ngspice(folder, name, deck(False))
-            return False
+            ngspice(folder, name, deck(later))
+            return later
         except BlockError:
-            log = Path(folder) / f"{name}.log"
-            if not log.is_file() or not operating_point_failed(log.read_text(errors="replace")):
+            log = run_folder(folder, name) / f"{name}.log"
+            if later == STARTS[-1] or not log.is_file() or not operating_point_failed(log.read_text(errors="replace")):
                 raise
-        print(f"model_blocks: {name} has no operating point, started from a supply ramp", file=sys.stderr)
-    ngspice(folder, name, deck(True))
-    return True
+        print(f"model_blocks: {name} found no {later}, tried again from the next start", file=sys.stderr)
 
 
 def table_frequency(table, code):
@@ -934,36 +1134,36 @@ def point_stop(current, reference_current, reference_hz):
     return max(POINT_STOP_MIN, POINT_START + POINT_PERIODS / guess)
 
 
-def point_deck(header, netlist, title, points, name, stops, ramp=False):
+def point_deck(header, netlist, title, points, name, stops, start=STARTS[0]):
     return ring_deck(header, netlist, title, selector_sources(*points[0][1:]) + data_sources(),
-                     point_control(points, name, stops, ramp), ramp)
+                     point_control(points, name, stops, start), start)
 
 
-def step_deck(header, netlist, code, ramp=False):
+def step_deck(header, netlist, code, start=STARTS[0]):
     """Early asserted at STEP_TIME, then data steps while the ring runs at the code."""
-    start = start_of(ramp)
-    step = start + STEP_TIME
+    begin = start_of(start)
+    step = begin + STEP_TIME
     sources = selector_sources(code, 0, 0)
     sources = [line for line in sources if not line.startswith("vs_early ")]
     sources.append(f"vs_early s_early 0 {osc.pwl([(0, 0), (step, 0), (step + SELECT_RAMP, 1)])}")
-    steps = [start + DATA_START + index * DATA_STEP_SPACING for index in range(DATA_STEPS)]
+    steps = [begin + DATA_START + index * DATA_STEP_SPACING for index in range(DATA_STEPS)]
     saved = " ".join(f"v({name})" for name in STEP_SAVED)
-    control = [tran_line(STEP_STOP, ramp), f"write ring_step.raw {saved}"]
+    control = [tran_line(STEP_STOP, start), f"write ring_step.raw {saved}"]
     return ring_deck(header, netlist, "ring with the lane's clock loads, prop path step and data steps",
-                     sources + data_sources(steps), control, ramp)
+                     sources + data_sources(steps), control, start)
 
 
-def step_figures(plot, ramp=False):
+def step_figures(plot, start=STARTS[0]):
     """Frequency before the early step, delay of the prop path with the ring from the step, and
     delay of the samplers with the phase detector from the data steps."""
-    start = start_of(ramp)
+    begin = start_of(start)
     time_s = plot["time"].real
-    if time_s[-1] < 0.999 * (STEP_STOP + start):
+    if time_s[-1] < 0.999 * (STEP_STOP + begin):
         raise BlockError(f"the step run stopped at {time_s[-1] * 1e9:.3f} ns")
     ring = plot["v(ringip)"].real - plot["v(ringin)"].real
     control = plot[f"v({osc.EARLY_LATE[0]})"].real - plot[f"v({osc.EARLY_LATE[1]})"].real
     rising = crossings(time_s, control)
-    rising = rising[(rising > start + STEP_TIME - 0.05e-9) & (rising < start + STEP_TIME + 0.1e-9)]
+    rising = rising[(rising > begin + STEP_TIME - 0.05e-9) & (rising < begin + STEP_TIME + 0.1e-9)]
     if rising.size != 1:
         raise BlockError("the early line does not rise once at its step")
     try:
@@ -971,10 +1171,10 @@ def step_figures(plot, ramp=False):
     except BitsError as error:
         raise BlockError(f"the ring does not run in the step run ({error})") from None
     prop_delay, fast_change = step_delay(edges, rising[0], STEP_BEFORE, STEP_AFTER)
-    neither = ring_frequency(time_s, ring, start + POINT_START, start + STEP_TIME)
+    neither = ring_frequency(time_s, ring, begin + POINT_START, begin + STEP_TIME)
 
     sample = plot["v(samplep)"].real - plot["v(samplen)"].real
-    late = time_s >= start + DATA_START - 0.05e-9
+    late = time_s >= begin + DATA_START - 0.05e-9
     transitions = np.sort(np.concatenate([crossings(time_s[late], sample[late]),
                                           crossings(time_s[late], sample[late], rising=False)]))
     if transitions.size != DATA_STEPS:
@@ -983,52 +1183,70 @@ def step_figures(plot, ramp=False):
     data_edges = np.sort(np.concatenate([crossings(time_s, clock), crossings(time_s, clock, rising=False)]))
     outputs = [crossings(time_s, plot["v(earlyp)"].real - plot["v(earlyn)"].real),
                crossings(time_s, plot["v(latep)"].real - plot["v(laten)"].real)]
-    outputs = [rise[rise > start + DATA_START] for rise in outputs]
+    outputs = [rise[rise > begin + DATA_START] for rise in outputs]
     detector_delay, used = decision_delays(transitions, data_edges, outputs, window=12 * np.median(np.diff(data_edges)))
     return neither, prop_delay, fast_change, detector_delay, used
+
+
+def ring_points(header, netlist, folder, name, title, points, stops, start):
+    """Frequencies of ring points in a deck of their own, and the start that it needed."""
+    start = ring_ngspice(folder, name, lambda start: point_deck(header, netlist, title, points, name, stops, start),
+                         start)
+    return point_frequencies(folder, name, stops, start), start
 
 
 def ring_run(header, netlist, folder):
     folder = Path(folder)
     cells = osc.clock_instances(LANE.read_text(), Path(netlist).read_text(), osc.DAC_CELLS)
-    try:
-        osc.simulate(folder, "osc_dac", osc.sweep_deck(header, netlist, cells, osc.table_codes()))
-        current = osc.dac_currents(folder)
-    except osc.OscError as error:
-        raise BlockError(str(error)) from None
 
-    points = table_points(current)
-    slowest = points[0][1]
-    stops = [FIRST_STOP]
-    # Once the first deck needs the ramp, the rest go straight to it.
-    ramp = ring_ngspice(folder, "ring_first", lambda ramp: point_deck(
-        header, netlist, "ring with the lane's clock loads, slowest code", points[:1], "ring_first", stops, ramp))
-    first = point_frequencies(folder, "ring_first", stops, ramp)[0]
+    # The DAC sweep and the slowest code hold one slot between them, because every
+    # other ring run waits for both.
+    with SLOTS.held():
+        place = run_folder(folder, "osc_dac")
+        place.mkdir(parents=True, exist_ok=True)
+        try:
+            osc.simulate(place, "osc_dac", osc.sweep_deck(header, netlist, cells, osc.table_codes()))
+            current = osc.dac_currents(place)
+        except osc.OscError as error:
+            raise BlockError(str(error)) from None
+        points = table_points(current)
+        slowest = points[0][1]
+        (first,), start = ring_points(header, netlist, folder, "ring_first",
+                                      "ring with the lane's clock loads, slowest code", points[:1], [FIRST_STOP],
+                                      STARTS[0])
+
+    # The rest go straight to the start that the first deck needed.
     stops = [point_stop(current[code[1:]], current[slowest[1:]], first) for _, code, _, _ in points[1:]]
-    ring_ngspice(folder, "ring_points", lambda ramp: point_deck(
-        header, netlist, "ring with the lane's clock loads, table codes", points[1:], "ring_point", stops, ramp),
-        ramp)
-    frequency = [first, *point_frequencies(folder, "ring_point", stops, ramp)]
-    samples = [(code, value) for (_, code, _, _), value in zip(points, frequency)]
+    found = side_by_side([
+        lambda index=index, point=point, stop=stop: ring_points(
+            header, netlist, folder, f"ring_point{index}", f"ring with the lane's clock loads, table code {point[1]}",
+            [point], [stop], start)[0][0]
+        for index, (point, stop) in enumerate(zip(points[1:], stops, strict=True))])
+    frequency = [first, *found]
+    samples = [(code, value) for (_, code, _, _), value in zip(points, frequency, strict=True)]
     table = ring_table(current, samples)
 
-    # prop path at the code for 8 GHz, which also checks the table between its samples
+    # prop path at the code for 8 GHz, which also checks the table between its samples,
+    # and neither from the step run, before its step
     code = target_code(table)
-    stops = [point_stop(osc.code_current(current, code[1:]), current[slowest[1:]], first)] * 2
-    ring_ngspice(folder, "ring_prop", lambda ramp: point_deck(
-        header, netlist, "ring with the lane's clock loads, prop path", prop_points(code), "ring_prop", stops, ramp),
-        ramp)
-    early, late = point_frequencies(folder, "ring_prop", stops, ramp)
+    stop = point_stop(osc.code_current(current, code[1:]), current[slowest[1:]], first)
 
-    # neither from the step run, before its step
-    ring_ngspice(folder, "ring_step", lambda ramp: step_deck(header, netlist, code, ramp), ramp)
-    neither, prop_delay, fast_change, detector_delay, used = step_figures(raw(folder / "ring_step.raw"), ramp)
+    def prop(point):
+        return ring_points(header, netlist, folder, f"ring_{point[0]}", "ring with the lane's clock loads, prop path",
+                           [point], [stop], start)[0][0]
+
+    def step():
+        own = ring_ngspice(folder, "ring_step", lambda start: step_deck(header, netlist, code, start), start)
+        return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), own)
+
+    calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
+    early, late, (neither, prop_delay, fast_change, detector_delay, used) = side_by_side(calls)
     held_out = float(table_frequency(table, code) / neither - 1)
     return {
         "table": table, "current": current, "samples": samples, "held_out": held_out,
         "early": early / neither - 1, "late": late / neither - 1, "neither_hz": neither, "code": code,
         "prop_delay": prop_delay, "fast_change": fast_change, "detector_delay": detector_delay,
-        "transitions_used": used, "ramp": ramp,
+        "transitions_used": used, "start": start,
     }
 
 
@@ -1054,27 +1272,51 @@ def ring_check(codes, corner_name, header, netlist, folder):
     name = "ring_check_{}_{}_{}".format(*code)
     points = [("check", code, 0, 0)]
     stops = [CHECK_STOP]
-    ramp = ring_ngspice(folder, name, lambda ramp: point_deck(
+    start = ring_ngspice(folder, name, lambda start: point_deck(
         header, netlist, f"ring at range {code[0]} band {code[1]} fine {code[2]}, {corner_name}", points, name, stops,
-        ramp))
-    return point_frequencies(folder, name, stops, ramp)[0]
+        start))
+    return point_frequencies(folder, name, stops, start)[0]
 
 
 # the whole set
 
 def simulate(corner_name, header, netlist, folder):
     """Every lane model parameter at this corner, from block simulations in this folder."""
-    folder = Path(folder)
+    # Every run works in a folder of its own, so the decks include by absolute paths.
+    folder, header, netlist = (Path(path).resolve() for path in (folder, header, netlist))
     folder.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
+    wall = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU_SECONDS.clear()
+    SLOTS.stopped.clear()
 
-    gains, buffer_gain, dc_in, dc_out, common_mode, currents = front_end(header, netlist, folder)
-    thresholds, memory, base = offset_thresholds(folder, header, netlist, currents)
+    # Three chains side by side: the ring, the front run that gives the bias with the
+    # buffer and sampler runs that need it, and the other front runs.
+    groups = front_groups(folder)
+
+    def sampler_side():
+        with SLOTS.ranked(1):
+            operating = front_run(header, netlist, folder, *groups[0])
+            bias_check(operating["currents"])
+            dc, sampler = side_by_side([lambda: buffer_dc(header, netlist, folder, operating),
+                                        lambda: sampler_figures(folder, header, netlist, operating["currents"])])
+        return operating, dc, sampler
+
+    def other_fronts():
+        with SLOTS.ranked(2):
+            return side_by_side([lambda group=group: front_run(header, netlist, folder, *group)
+                                 for group in groups[1:]])
+
+    def ring_side():
+        with SLOTS.ranked(0):
+            return ring_run(header, netlist, folder)
+
+    (operating, (dc_in, dc_out), sampler), others, ring = side_by_side([sampler_side, other_fronts, ring_side])
+    gains = front_gains(list(zip([channel for channel, _ in groups], [operating, *others], strict=True)))
+    buffer_gain, common_mode, currents = operating["buffer_gain"], operating["common_mode"], operating["currents"]
+    thresholds, memory, width, centre, depth = sampler
     offsets = offset_table({code: value for code, value in thresholds.items() if abs(code) != OFFSET_CHECK})
-    width, centre, depth = aperture(folder, header, netlist, currents, base)
-    ring = ring_run(header, netlist, folder)
     latency = (ring["detector_delay"] + ring["prop_delay"]) / UI
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1107,8 +1349,13 @@ def simulate(corner_name, header, netlist, folder):
                    f"{SAMPLES_PER_RANGE} codes a range, frequency against DAC current in log-log through them; "
                    f"the table misses the simulated ring at its 8 GHz code {ring['code']} by "
                    f"{ring['held_out'] * 100:+.3f} %"
-                   + (f"; the ring decks have no operating point here and start from a {osc.RAMP * 1e9:g} ns "
-                      f"supply ramp with uic, read from {RAMP_START * 1e9:g} ns on" if ring["ramp"] else ""),
+                   + {STARTS[0]: "",
+                      STARTS[1]: f"; the ring decks have no operating point here and start from ngspice's transient "
+                                 f"operating point ({OPTRAN_STOP * 1e9:g} ns in steps of up to "
+                                 f"{OPTRAN_STEP * 1e12:g} ps from zero)",
+                      STARTS[2]: f"; the ring decks have no operating point here and start from a "
+                                 f"{osc.RAMP * 1e9:g} ns supply ramp with uic, read from {RAMP_START * 1e9:g} ns on"}
+                   [ring["start"]],
         "prop": f"settled ring frequency with the lane's clock loads at {ring['code']} with early alone and late "
                 f"alone asserted into prop_path, against neither ({ring['neither_hz'] / 1e9:.5f} GHz); "
                 f"0.3 to 0.9 ns after a step on the early line the ring runs {ring['fast_change'] * 100:+.3f} % off",
@@ -1137,7 +1384,7 @@ def simulate(corner_name, header, netlist, folder):
     except ParameterError as error:
         raise BlockError(f"the parameters fail their own check: {error}") from None
     simulate.details = {"memory": memory, "thresholds": thresholds, "ring": ring, "centre": centre, "cpu": cpu,
-                        "offset_check": check}
+                        "offset_check": check, "wall": time.monotonic() - wall}
     return parameters
 
 
@@ -1224,6 +1471,7 @@ def main():
         for name, seconds in CPU_SECONDS.items():
             print(f"cpu_{name}_s = {seconds:.1f}")
         print(f"cpu_s = {details['cpu']:.1f}")
+        print(f"wall_s = {details['wall']:.1f}")
         for name in ("freq_hz", "front_gain", "buffer_gain", "buffer_dc_in_v", "buffer_dc_out_v",
                      "offset_threshold_mv", "ring_hz"):
             setattr(parameters, name, rounded(getattr(parameters, name)))

@@ -1,5 +1,7 @@
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -372,6 +374,16 @@ def test_a_failed_simulation_raises(tmp_path):
                                             ".control", "op", ".endc", ".end"])
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_runs_from_threads_each_in_its_own_folder(tmp_path):
+    deck = ["divider", "v1 a 0 dc 1", "r1 a b 1k", "r2 b 0 1k", ".control", "set num_threads=1", "op",
+            "print v(b)", ".endc", ".end"]
+    texts = blocks.side_by_side([lambda name=name: blocks.ngspice(tmp_path, name, deck) for name in ("one", "two")])
+    assert all("v(b) = 5.0" in text for text in texts)
+    assert (tmp_path / "one" / "one.log").is_file() and (tmp_path / "two" / "two.log").is_file()
+    assert {"one", "two"} <= set(blocks.CPU_SECONDS)
+
+
 def test_rounded_keeps_six_significant_digits():
     values = np.array([8.123456789e9, -3.14159265e-3, 0.0])
     assert np.allclose(blocks.rounded(values), [8.12346e9, -3.14159e-3, 0.0], rtol=1e-12)
@@ -403,42 +415,183 @@ def fake_ngspice(logs):
     def run(folder, name, lines):
         runs.append(lines)
         text = logs[len(runs) - 1]
-        (Path(folder) / f"{name}.log").write_text(text)
+        place = Path(folder) / name
+        place.mkdir(exist_ok=True)
+        (place / f"{name}.log").write_text(text)
         if "Error" in text:
             raise blocks.BlockError(f"ngspice failed on {name}")
         return text
     return run, runs
 
 
-@pytest.mark.parametrize("logs, ramp, expected", [
-    (["ok\n"], False, [False]),
-    ([OP_FAILED_LOG, "ok\n"], True, [False, True]),
-    (["ok\n"], True, [True]),
+OPTRAN_FAILED_LOG = """Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+"""
+OP, OPTRAN, RAMP = blocks.STARTS
+
+
+@pytest.mark.parametrize("logs, given, expected", [
+    (["ok\n"], OP, [OP]),
+    ([OP_FAILED_LOG, "ok\n"], OP, [OP, OPTRAN]),
+    ([OP_FAILED_LOG, OPTRAN_FAILED_LOG, "ok\n"], OP, [OP, OPTRAN, RAMP]),
+    (["ok\n"], OPTRAN, [OPTRAN]),
+    ([OPTRAN_FAILED_LOG, "ok\n"], OPTRAN, [OPTRAN, RAMP]),
+    (["ok\n"], RAMP, [RAMP]),
 ])
-def test_ring_ngspice_ramps_only_where_the_operating_point_fails(tmp_path, monkeypatch, logs, ramp, expected):
+def test_ring_ngspice_moves_on_only_where_the_operating_point_fails(tmp_path, monkeypatch, logs, given, expected):
     run, runs = fake_ngspice(logs)
     monkeypatch.setattr(blocks, "ngspice", run)
-    given = expected[0]
-    assert blocks.ring_ngspice(tmp_path, "ring_first", lambda ramp: [ramp], ramp=given) is ramp
+    assert blocks.ring_ngspice(tmp_path, "ring_first", lambda start: [start], start=given) == expected[-1]
     assert runs == [[value] for value in expected]
 
 
 @pytest.mark.parametrize("logs, given", [
-    (["Error: no such vector v(ringip)\n"], False),
-    ([OP_FAILED_LOG, OP_FAILED_LOG], False),
-    (["Error: Transient op failed, timestep too small\n"], True),
+    (["Error: no such vector v(ringip)\n"], OP),
+    ([OP_FAILED_LOG, OPTRAN_FAILED_LOG, OPTRAN_FAILED_LOG], OP),
+    ([OPTRAN_FAILED_LOG, "Error: no such vector v(ringip)\n"], OPTRAN),
+    (["Error: Transient op failed, timestep too small\n"], RAMP),
 ])
 def test_ring_ngspice_raises_on_other_failures_and_a_failed_ramp(tmp_path, monkeypatch, logs, given):
     run, runs = fake_ngspice(logs)
     monkeypatch.setattr(blocks, "ngspice", run)
     with pytest.raises(blocks.BlockError):
-        blocks.ring_ngspice(tmp_path, "ring_first", lambda ramp: [ramp], ramp=given)
+        blocks.ring_ngspice(tmp_path, "ring_first", lambda start: [start], start=given)
     assert len(runs) == len(logs)
 
 
-def test_ramp_runs_shift_the_run_and_use_initial_conditions():
-    assert blocks.tran_line(1.6e-9, False) == f"tran {blocks.RING_STEP} 1.6e-09 0 {blocks.RING_STEP}"
-    ramped = blocks.tran_line(1.6e-9, True).split()
+def test_only_the_ramp_shifts_the_run_and_uses_initial_conditions():
+    for start in (OP, OPTRAN):
+        assert blocks.tran_line(1.6e-9, start) == f"tran {blocks.RING_STEP} 1.6e-09 0 {blocks.RING_STEP}"
+    ramped = blocks.tran_line(1.6e-9, RAMP).split()
     assert float(ramped[2]) == pytest.approx(blocks.RAMP_START + 1.6e-9)
     assert ramped[-1] == "uic"
     assert blocks.RAMP_START > blocks.osc.RAMP
+
+
+def test_ring_deck_of_each_start(monkeypatch):
+    monkeypatch.setattr(blocks.osc, "clock_instances", lambda lane, netlist: [])
+    netlist = ROOT / "spice" / "ring_osc.sp"
+    decks = {start: blocks.point_deck("header.spice", netlist, "ring", [("sample", (0, 3, 32), 0, 0)], "ring_first",
+                                      [1e-9], start) for start in blocks.STARTS}
+    optran = [line for line in decks[OPTRAN] if line.startswith("optran")]
+    assert optran == [f"optran 0 0 0 {blocks.OPTRAN_STEP:.6g} {blocks.OPTRAN_STOP:.6g} 0"]
+    assert not any(line.startswith("optran") for line in decks[OP] + decks[RAMP])
+    assert any(line.startswith("ikick") for line in decks[OPTRAN])
+    assert ".ic v(ringqp)=0.05 v(ringqn)=0" in decks[RAMP]
+    assert [line for line in decks[RAMP] if line.startswith("tran")][0].endswith("uic")
+
+
+# parallel runs
+
+def test_split_keeps_order_and_evens_the_runs():
+    parts = blocks.split(range(7), 3)
+    assert parts == [[0, 1, 2], [3, 4], [5, 6]]
+    assert blocks.joined(parts, 7) == list(range(7))
+    assert blocks.split("ab", 5) == [["a"], ["b"]]
+    for items, count in (([], 2), ([1, 2], 0)):
+        with pytest.raises(blocks.BlockError):
+            blocks.split(items, count)
+
+
+def test_joined_fails_on_a_missing_or_extra_result():
+    with pytest.raises(blocks.BlockError):
+        blocks.joined([[1, 2], [3]], 4)
+    with pytest.raises(blocks.BlockError):
+        blocks.joined([[1, 2], [3, 4, 5]], 4)
+
+
+def test_slots_hold_the_limit():
+    slots = blocks.Slots(2)
+    lock = threading.Lock()
+    inside, most = [0], [0]
+
+    def run():
+        with slots.held():
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.02)
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=run) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+    with pytest.raises(blocks.BlockError):
+        blocks.Slots(0)
+
+
+def test_slots_start_the_lower_rank_first():
+    slots = blocks.Slots(1)
+    started = []
+
+    def run(rank):
+        with slots.ranked(rank), slots.held():
+            started.append(rank)
+
+    with slots.held():
+        threads = []
+        for rank in (2, 0, 1):
+            threads.append(threading.Thread(target=run, args=(rank,)))
+            threads[-1].start()
+            time.sleep(0.05)
+    for thread in threads:
+        thread.join()
+    assert started == [0, 1, 2]
+
+
+def test_side_by_side_keeps_order_and_raises_the_first_real_failure(monkeypatch):
+    monkeypatch.setattr(blocks, "SLOTS", blocks.Slots(2))
+    assert blocks.side_by_side([lambda: 1, lambda: 2, lambda: 3]) == [1, 2, 3]
+
+    def broken():
+        raise blocks.BlockError("the deck failed")
+
+    def late():
+        time.sleep(0.1)
+        with blocks.SLOTS.held():
+            return "ran"
+
+    with pytest.raises(blocks.BlockError, match="the deck failed"):
+        blocks.side_by_side([late, broken])
+    with pytest.raises(blocks.Abandoned):
+        with blocks.SLOTS.held():
+            pass
+
+
+def test_sampler_tests_come_back_in_order_from_every_part(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "SLOTS", blocks.Slots(3))
+    names = []
+
+    def fake_run(folder, header, netlist, currents, name, tests, stop, max_step):
+        names.append(name)
+        return [code for code, _ in tests]
+
+    monkeypatch.setattr(blocks, "sampler_run", fake_run)
+    tests = [(code, []) for code in range(11)]
+    assert blocks.sampler_tests(tmp_path, "h", "n", {}, "threshold0", tests, 1e-9) == list(range(11))
+    assert sorted(names) == ["threshold0_part0", "threshold0_part1", "threshold0_part2"]
+    assert blocks.sampler_tests(tmp_path, "h", "n", {}, "aperture_edge", tests[:1], 1e-9) == [0]
+
+    monkeypatch.setattr(blocks, "sampler_run", lambda *arguments: [0])
+    with pytest.raises(blocks.BlockError):
+        blocks.sampler_tests(tmp_path, "h", "n", {}, "threshold1", tests, 1e-9)
+
+
+def test_front_gains_put_every_code_in_place():
+    rows = {code: np.full(3, code + 0j) for code in range(blocks.CTLE_CODES)}
+    runs = []
+    for channel in blocks.CHANNELS:
+        for codes in blocks.split(range(blocks.CTLE_CODES), blocks.FRONT_GROUPS)[::-1]:
+            runs.append((channel, {"gains": {code: rows[code] for code in codes}}))
+    gains = blocks.front_gains(runs)
+    assert gains[blocks.CHANNELS[1]].shape == (blocks.CTLE_CODES, 3)
+    assert np.all(gains[blocks.CHANNELS[0]][:, 0].real == np.arange(blocks.CTLE_CODES))
+    with pytest.raises(blocks.BlockError):
+        blocks.front_gains(runs[1:])
+    with pytest.raises(blocks.BlockError):
+        blocks.front_gains(runs + runs[:1])

@@ -11,6 +11,10 @@ export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SDC_FILE = $(FLOW_DIR)/rx_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# ABC sizes for clk_250 after lock. The platform would take the first period in
+# the SDC, which is clk_ref's.
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
 # slow and fast corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -21,9 +25,12 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA = 0 0 600 600
-export CORE_AREA = 17.76 18.9 582.24 581.28
-export PLACE_DENSITY = 0.68
+# The core is sized from the synthesised area at half utilisation, and the
+# platform's power ring needs 20 um between core and die.
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 20
+export PLACE_DENSITY = 0.60
 
 # Liberty's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
@@ -38,6 +45,9 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/decaps.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
+
+# the stock fill covers the core, and this hook the margin around it
+export POST_DENSITY_FILL_TCL = $(FLOW_DIR)/margin_fill.tcl
 
 # Metal2 and Metal3 fill at the kit's 0.42 um fill spacing and in many sizes,
 # because the platform's coarser pattern leaves both under the 35% minimum.

@@ -2,9 +2,12 @@
 
 # clocks
 # clk_250 is the deserialiser clock divided down from the ring, so it is
-# asynchronous to the 125 MHz reference.
-create_clock -name clk_ref -period 8.0 [get_ports clk_ref]
-create_clock -name clk_250 -period 4.0 [get_ports clk_250]
+# asynchronous to the 125 MHz reference. After acquisition it runs at 250 MHz.
+set clk_ref_period 8.0
+set clk_250_period 4.0
+
+create_clock -name clk_ref -period $clk_ref_period [get_ports clk_ref]
+create_clock -name clk_250 -period $clk_250_period [get_ports clk_250]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -44,11 +47,34 @@ set async_inputs [get_ports {early late rst_n}]
 set_max_delay 2.0 -from $async_inputs
 set_false_path -hold -from $async_inputs
 
+# edge counter at the acquisition rate
+# During the band search the ring visits every band of both ranges, up to
+# 23.81 GHz at ff_cold (range 1, band 31, fine 63, from the block simulations),
+# which is 744 MHz at clk_250. Only the edge counter has to count right then, so
+# its own paths are held to that period, with clock latency and uncertainty as a
+# clock would have them. The rest of clk_250, whose data arrive 1.6 ns after the
+# edge, keeps 250 MHz. CTS refuses a second clock on the same port, hence a path
+# bound instead.
+set acquisition_period 1.343
+set edge_counter {}
+foreach register [all_registers -clock clk_250] {
+  if {[string match {acquisition.edge_crossing.*} [get_full_name $register]]} {
+    lappend edge_counter $register
+  }
+}
+if {[llength $edge_counter] == 0} {
+  error "no edge counter registers found on clk_250"
+}
+set_max_delay $acquisition_period -from $edge_counter -to $edge_counter
+
 # clock crossings
 # Every path between the two clocks ends on a synchroniser or on a handshake
-# register that is loaded only while its source is stable. We bound each to
-# one clk_250 period without clock latency and drop its hold check.
-set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_250]
-set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk_250] -to [get_clocks clk_ref]
+# register that is loaded only while its source is stable. We bound each to one
+# clk_250 period without clock latency and drop its hold check. The edge
+# counter's Gray code must settle within one period of the ring's fastest rate,
+# so that clk_ref never sees two of its bits move at once.
+set_max_delay $clk_250_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_250]
+set_max_delay $clk_250_period -ignore_clock_latency -from [get_clocks clk_250] -to [get_clocks clk_ref]
+set_max_delay $acquisition_period -ignore_clock_latency -from $edge_counter -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_250]
 set_false_path -hold -from [get_clocks clk_250] -to [get_clocks clk_ref]

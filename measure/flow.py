@@ -1,4 +1,4 @@
-"""Figures of a finished ORFS run: slack, route and antenna violations, DRC markers and derate."""
+"""Figures of a finished ORFS run: slack, route and antenna violations, DRC markers, derate, size and run time."""
 import json
 import math
 import re
@@ -6,11 +6,19 @@ import xml.etree.ElementTree as ElementTree
 
 CORNERS = ("slow", "fast")
 
+# The kit's RC corner that goes with each Liberty corner
+RC_CORNERS = {"slow": "max", "fast": "min"}
+
 # The overall worst slack and the worst corner's own must agree to within this.
 SLACK_AGREEMENT_NS = 0.001
 
 ROUTER_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.MULTILINE)
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.?\s*$", re.MULTILINE)
+STAT_MODULE = re.compile(r"^=== (\S+) ===\s*$", re.MULTILINE)
+STAT_TOTAL = re.compile(r"^\s+(\S+)\s+\S+\s+cells\s*$", re.MULTILINE)
+STAT_CELL = re.compile(r"^\s+(\S+)\s+\S+\s+(sg13g2_\w+)\s*$", re.MULTILINE)
+FLIP_FLOP = re.compile(r"sg13g2_s?df\w+")
+THREADS = re.compile(r"^flow: (\S+) threads\s*$", re.MULTILINE)
 
 
 class FlowError(ValueError):
@@ -44,21 +52,33 @@ def read_metrics(text):
 
 
 def worst_slack(metrics, check, corners=CORNERS):
-    """Worst finish-stage slack over the corners, with each corner's own, in ns.
+    """Worst finish-stage slack in ns, with each corner's own.
 
-    check is "setup" or "hold". Every corner's metric and the overall one must be
-    present, and the overall one must agree with the worst corner.
+    check is "setup" or "hold". Each Liberty corner is timed twice, on the flow's own
+    extraction (key "slow") and on the kit's RC corner that goes with it (key
+    "slow_rc_max"), and the worst of all is the figure. Every metric must be present,
+    and each extraction's overall slack must agree with its worst corner.
     """
     if check not in ("setup", "hold"):
         raise FlowError(f"no slack check named {check!r}")
-    per_corner = {corner: _number(metrics, f"finish__timing__{check}__ws__corner:{corner}") for corner in corners}
-    if not per_corner:
+    if not corners:
         raise FlowError("no corners given")
-    worst = min(per_corner.values())
-    overall = _number(metrics, f"finish__timing__{check}__ws")
-    if abs(overall - worst) > SLACK_AGREEMENT_NS:
-        raise FlowError(f"{check} slack {overall} ns over all corners disagrees with the worst corner's {worst} ns")
-    return worst, per_corner
+    figures = {}
+    for corner_key, overall_key, suffix in (("corner", "ws", "{corner}"),
+                                           ("rc_corner", "ws__rc_corners", "{corner}_rc_{rc}")):
+        per_corner = {}
+        for corner in corners:
+            if corner not in RC_CORNERS:
+                raise FlowError(f"no RC corner goes with {corner!r}")
+            value = _number(metrics, f"finish__timing__{check}__ws__{corner_key}:{corner}")
+            per_corner[suffix.format(corner=corner, rc=RC_CORNERS[corner])] = value
+        worst = min(per_corner.values())
+        overall = _number(metrics, f"finish__timing__{check}__{overall_key}")
+        if abs(overall - worst) > SLACK_AGREEMENT_NS:
+            raise FlowError(f"{check} slack {overall} ns over all corners ({overall_key}) disagrees with the "
+                            f"worst corner's {worst} ns")
+        figures.update(per_corner)
+    return min(figures.values()), figures
 
 
 def design_size(metrics):
@@ -69,6 +89,54 @@ def design_size(metrics):
     if count != int(count) or count <= 0:
         raise FlowError(f"cell count {count} is not a positive count")
     return int(count), area, 100.0 * utilisation
+
+
+def synth_counts(stat_text, top="rx_ctrl"):
+    """Cells and flip-flops of the synthesised netlist, from the top module in yosys's statistics."""
+    modules = list(STAT_MODULE.finditer(stat_text))
+    starts = [match for match in modules if match.group(1) == top]
+    if len(starts) != 1:
+        raise FlowError(f"the synthesis statistics hold {len(starts)} sections for {top}")
+    following = [match.start() for match in modules if match.start() > starts[0].start()]
+    section = stat_text[starts[0].end():following[0] if following else len(stat_text)]
+    totals = STAT_TOTAL.findall(section)
+    if len(totals) != 1:
+        raise FlowError(f"the statistics of {top} hold {len(totals)} cell totals")
+    cells = _count(totals[0], "cell total")
+    counts = [(_count(count, f"count of {name}"), name) for count, name in STAT_CELL.findall(section)]
+    if sum(count for count, _ in counts) != cells:
+        raise FlowError(f"the cells listed for {top} add up to {sum(count for count, _ in counts)}, not {cells}")
+    flip_flops = sum(count for count, name in counts if FLIP_FLOP.fullmatch(name))
+    if flip_flops == 0:
+        raise FlowError(f"the statistics of {top} list no flip-flops")
+    return cells, flip_flops
+
+
+def die_size(def_text):
+    """Width and height of the die in um, from the DIEAREA rectangle of a DEF file."""
+    units = re.findall(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\S+)\s*;", def_text, re.MULTILINE)
+    areas = re.findall(r"^\s*DIEAREA\s+(.*?);", def_text, re.MULTILINE)
+    if len(units) != 1 or len(areas) != 1:
+        raise FlowError("the DEF needs exactly one UNITS DISTANCE MICRONS and one DIEAREA line")
+    scale = _count(units[0], "DEF distance unit")
+    points = re.fullmatch(r"\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*", areas[0])
+    if scale == 0 or points is None:
+        raise FlowError(f"DIEAREA '{areas[0].strip()}' is not a rectangle of two points")
+    left, bottom, right, top = (int(value) for value in points.groups())
+    if right <= left or top <= bottom:
+        raise FlowError(f"DIEAREA '{areas[0].strip()}' is empty")
+    return (right - left) / scale, (top - bottom) / scale
+
+
+def flow_threads(log_text):
+    """Thread count that flow/run.sh gave ORFS, from its log."""
+    counts = THREADS.findall(log_text)
+    if len(counts) != 1:
+        raise FlowError(f"the flow log states its thread count {len(counts)} times")
+    threads = _count(counts[0], "thread count")
+    if threads == 0:
+        raise FlowError("the flow ran on 0 threads")
+    return threads
 
 
 def route_violations(log_text):

@@ -27,7 +27,8 @@ module freq_acq #(
     output logic       cal_fail
 );
 
-    localparam int COUNT_WIDTH = 14;
+    // 500 cycles at the fastest ring stay under 2048 edges
+    localparam int COUNT_WIDTH = 12;
 
     typedef enum logic [2:0] {IDLE, WAIT, OPEN, COUNT, DECIDE, FINISH} state_t;
     typedef enum logic [1:0] {PICK_RANGE, SEARCH_BAND, NEAREST_BAND, SEARCH_FINE} phase_t;

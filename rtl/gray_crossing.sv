@@ -24,16 +24,19 @@ module gray_crossing #(
     // short source counter
     // The source side counts only a few bits, so it keeps up with the ring at any
     // frequency before lock. It must see fewer than 2^SOURCE_WIDTH events in one
-    // destination cycle, and the destination widens the count.
+    // destination cycle, and the destination widens the count. The Gray code follows
+    // the binary count a cycle later, which leaves one gate between flops on that side.
     assign binary_next = binary + SOURCE_WIDTH'(1);
 
     always_ff @(posedge clk_source or negedge rst_source_n) begin
         if (!rst_source_n) begin
             binary <= '0;
             gray   <= '0;
-        end else if (increment) begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
+        end else begin
+            if (increment) begin
+                binary <= binary_next;
+            end
+            gray <= binary ^ (binary >> 1);
         end
     end
 

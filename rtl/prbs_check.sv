@@ -2,10 +2,10 @@
 
 // Self-synchronising PRBS7 and PRBS31 checker on the 128-bit word. Each bit is
 // predicted from the received bits 6 and 7 (PRBS7) or 28 and 31 (PRBS31) places
-// earlier, so no seed is needed and one flipped bit reads as three mismatches.
-// All-zero and all-one words satisfy both recurrences, so they count as 128 errors
-// and drop sync. Lock readiness needs sync plus 64 error-free words in a row with
-// 32 to 96 ones each.
+// earlier, so one flipped bit reads as three mismatches. We check one 64-bit half a
+// cycle as final_demux shifts it in, and one adder tree counts the half's mismatches,
+// or its ones when it has none, which is exactly what lock's ones rule needs.
+// All-zero and all-one words count as 128 errors and drop sync.
 module prbs_check #(
     parameter int SYNC_WORDS = 8,
     parameter int LOSS_MISMATCHES = 16,
@@ -23,38 +23,31 @@ module prbs_check #(
     output logic         errored,
     output logic         in_sync,
     output logic         lock_ready,
-    output logic [31:0]  error_count,
-    output logic [31:0]  word_count
+    output logic [7:0]   words,
+    output logic [11:0]  mismatches
 );
 
     localparam int HISTORY = 31;
 
-    // Adder trees, because a chain of increments is too deep for 250 MHz
-    function automatic logic [3:0] popcount8(input logic [7:0] bits);
-        logic [1:0] pairs [4];
-        logic [2:0] quads [2];
-        for (int i = 0; i < 4; i++) begin
-            pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i + 1]};
-        end
-        for (int i = 0; i < 2; i++) begin
-            quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i + 1]};
-        end
-        return {1'b0, quads[0]} + {1'b0, quads[1]};
+    function automatic logic [2:0] popcount4(input logic [3:0] bits);
+        return {2'b0, bits[0]} + {2'b0, bits[1]} + {2'b0, bits[2]} + {2'b0, bits[3]};
     endfunction
 
-    function automatic logic [4:0] popcount16(input logic [15:0] bits);
-        return {1'b0, popcount8(bits[7:0])} + {1'b0, popcount8(bits[15:8])};
-    endfunction
+    // stage 1: mismatches of the newest half
+    // word holds the newest half above the one before it, whose top 31 bits are the
+    // history. word_valid marks the half that completes a word.
+    logic [HISTORY+63:0] stream;
+    logic [63:0]         expected;
+    logic [63:0]         mismatch_1;
+    logic                dirty_1;
+    logic                zero_1;
+    logic                one_1;
+    logic                second_1;
 
-    // prediction
-    logic [HISTORY-1:0]   previous;
-    logic [HISTORY+127:0] stream;
-    logic [127:0]         expected;
-
-    assign stream = {word, previous};
+    assign stream = word[127:64-HISTORY];
 
     always_comb begin
-        for (int i = 0; i < 128; i++) begin
+        for (int i = 0; i < 64; i++) begin
             if (prbs31) begin
                 expected[i] = stream[HISTORY + i - 31] ^ stream[HISTORY + i - 28];
             end else begin
@@ -63,149 +56,147 @@ module prbs_check #(
         end
     end
 
-    // stage 1: mismatches, and ones in bytes
-    // Stages 1 to 6 run free and their results count only where the valid bits say
-    // so, which keeps the word_valid enable off several hundred flops.
-    logic [127:0] mismatch_1;
-    logic [3:0]   ones_1 [16];
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            previous   <= '0;
             mismatch_1 <= '0;
-            for (int part = 0; part < 16; part++) begin
-                ones_1[part] <= '0;
-            end
+            dirty_1    <= 1'b0;
+            zero_1     <= 1'b0;
+            one_1      <= 1'b0;
+            second_1   <= 1'b0;
         end else begin
-            if (word_valid) begin
-                previous <= word[127:128-HISTORY];
-            end
-            mismatch_1 <= expected ^ word;
-            for (int part = 0; part < 16; part++) begin
-                ones_1[part] <= popcount8(word[8*part +: 8]);
-            end
+            mismatch_1 <= expected ^ word[127:64];
+            dirty_1    <= |(expected ^ word[127:64]);
+            zero_1     <= ~|word[127:64];
+            one_1      <= &word[127:64];
+            second_1   <= word_valid;
         end
     end
 
-    // stages 2 to 5: one adder level each
-    logic [4:0] mismatch_2 [8];
-    logic [5:0] mismatch_3 [4];
-    logic [6:0] mismatch_4 [2];
-    logic [7:0] mismatches_5;
-    logic [4:0] ones_2 [8];
-    logic [5:0] ones_3 [4];
-    logic [6:0] ones_4 [2];
-    logic [7:0] ones_5;
-    logic [5:1] valid;
+    // stages 2 to 4: one adder tree
+    // The half has moved to the low bits of word by now. A clean half counts its
+    // ones instead of its mismatches, which are known to be zero.
+    logic [63:0] counted;
+    logic [2:0]  group_2 [16];
+    logic [4:0]  part_3 [4];
+    logic [6:0]  count_4;
+    logic [4:2]  dirty;
+    logic [4:2]  zero;
+    logic [4:2]  one;
+    logic [4:2]  second;
+
+    assign counted = dirty_1 ? mismatch_1 : word[63:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int part = 0; part < 8; part++) begin
-                mismatch_2[part] <= '0;
-                ones_2[part]     <= '0;
+            for (int group = 0; group < 16; group++) begin
+                group_2[group] <= '0;
             end
             for (int part = 0; part < 4; part++) begin
-                mismatch_3[part] <= '0;
-                ones_3[part]     <= '0;
+                part_3[part] <= '0;
             end
-            for (int part = 0; part < 2; part++) begin
-                mismatch_4[part] <= '0;
-                ones_4[part]     <= '0;
-            end
-            mismatches_5 <= '0;
-            ones_5       <= '0;
-            valid        <= '0;
+            count_4 <= '0;
+            dirty   <= '0;
+            zero    <= '0;
+            one     <= '0;
+            second  <= '0;
         end else begin
-            valid <= {valid[4:1], word_valid};
-
-            for (int part = 0; part < 8; part++) begin
-                mismatch_2[part] <= popcount16(mismatch_1[16*part +: 16]);
-                ones_2[part]     <= 5'(ones_1[2*part]) + 5'(ones_1[2*part + 1]);
+            for (int group = 0; group < 16; group++) begin
+                group_2[group] <= popcount4(counted[4*group +: 4]);
             end
-
             for (int part = 0; part < 4; part++) begin
-                mismatch_3[part] <= 6'(mismatch_2[2*part]) + 6'(mismatch_2[2*part + 1]);
-                ones_3[part]     <= 6'(ones_2[2*part]) + 6'(ones_2[2*part + 1]);
+                part_3[part] <= 5'(group_2[4*part]) + 5'(group_2[4*part + 1])
+                                + 5'(group_2[4*part + 2]) + 5'(group_2[4*part + 3]);
             end
+            count_4 <= 7'(part_3[0]) + 7'(part_3[1]) + 7'(part_3[2]) + 7'(part_3[3]);
 
-            for (int part = 0; part < 2; part++) begin
-                mismatch_4[part] <= 7'(mismatch_3[2*part]) + 7'(mismatch_3[2*part + 1]);
-                ones_4[part]     <= 7'(ones_3[2*part]) + 7'(ones_3[2*part + 1]);
-            end
-
-            mismatches_5 <= 8'(mismatch_4[0]) + 8'(mismatch_4[1]);
-            ones_5       <= 8'(ones_4[0]) + 8'(ones_4[1]);
+            dirty  <= {dirty[3:2], dirty_1};
+            zero   <= {zero[3:2], zero_1};
+            one    <= {one[3:2], one_1};
+            second <= {second[3:2], second_1};
         end
     end
 
-    // stage 6: verdicts
+    // stage 5: the two halves of a word
+    // When either half has mismatches, a clean half adds nothing, so the sum is the
+    // word's mismatches. Otherwise it is the word's ones.
+    logic [6:0] first_count;
+    logic       first_dirty;
+    logic       first_zero;
+    logic       first_one;
+    logic       any_dirty;
+    logic [7:0] sum_5;
+    logic       dirty_5;
+    logic       constant_5;
+    logic       valid_5;
+
+    assign any_dirty = first_dirty || dirty[4];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_count <= '0;
+            first_dirty <= 1'b0;
+            first_zero  <= 1'b0;
+            first_one   <= 1'b0;
+            sum_5       <= '0;
+            dirty_5     <= 1'b0;
+            constant_5  <= 1'b0;
+            valid_5     <= 1'b0;
+        end else begin
+            if (!second[4]) begin
+                first_count <= count_4;
+                first_dirty <= dirty[4];
+                first_zero  <= zero[4];
+                first_one   <= one[4];
+            end
+            sum_5      <= 8'((any_dirty && !first_dirty) ? 7'd0 : first_count)
+                          + 8'((any_dirty && !dirty[4]) ? 7'd0 : count_4);
+            dirty_5    <= any_dirty;
+            constant_5 <= (first_zero && zero[4]) || (first_one && one[4]);
+            valid_5    <= second[4];
+        end
+    end
+
+    // stage 6: verdicts, sync, lock qualification and the running counts
     localparam int CLEAN_WIDTH = $clog2(SYNC_WORDS + 1);
     localparam int GOOD_WIDTH = $clog2(LOCK_WORDS + 1);
 
-    logic                   constant;
     logic                   bad_word;
     logic                   good_word;
     logic                   lost;
     logic [7:0]             word_errors;
-    logic                   valid_6;
-    logic                   cleared;
-    logic [8:0]             error_low_sum;
-    logic [8:0]             word_low_sum;
-    logic [11:0]            error_middle_next;
-    logic [11:0]            error_top_next;
-    logic                   error_middle_full;
-    logic                   error_top_full;
-    logic [11:0]            word_middle_next;
-    logic [11:0]            word_top_next;
-    logic                   word_middle_full;
-    logic                   word_top_full;
     logic [CLEAN_WIDTH-1:0] clean_run;
     logic [GOOD_WIDTH-1:0]  good_run;
 
-    assign constant    = (ones_5 == 8'd0) || (ones_5 == 8'd128);
-    assign word_errors = constant ? 8'd128 : mismatches_5;
-
-    // The low byte sums are formed here against counts that already hold the
-    // previous word, because words are at least two cycles apart. A sum formed
-    // just before a clear is dropped.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            bad_word      <= 1'b0;
-            good_word     <= 1'b0;
-            lost          <= 1'b0;
-            valid_6       <= 1'b0;
-            cleared       <= 1'b0;
-            error_low_sum <= '0;
-            word_low_sum  <= '0;
-        end else begin
-            valid_6       <= valid[5];
-            cleared       <= clear;
-            bad_word      <= constant || (mismatches_5 != 8'd0);
-            good_word     <= !constant && (mismatches_5 == 8'd0)
-                             && (ones_5 >= 8'(ONES_MIN)) && (ones_5 <= 8'(ONES_MAX));
-            lost          <= constant || (mismatches_5 > 8'(LOSS_MISMATCHES));
-            error_low_sum <= {1'b0, error_count[7:0]} + {1'b0, word_errors};
-            word_low_sum  <= {1'b0, word_count[7:0]} + 9'd1;
-        end
-    end
-
-    // stage 7: sync, lock qualification and counters
+    assign bad_word    = constant_5 || dirty_5;
+    assign good_word   = !bad_word && sum_5 >= 8'(ONES_MIN) && sum_5 <= 8'(ONES_MAX);
+    assign lost        = constant_5 || (dirty_5 && sum_5 > 8'(LOSS_MISMATCHES));
+    assign word_errors = constant_5 ? 8'd128 : dirty_5 ? sum_5 : 8'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            checked     <= 1'b0;
-            errored     <= 1'b0;
-            in_sync     <= 1'b0;
-            lock_ready  <= 1'b0;
-            clean_run   <= '0;
-            good_run    <= '0;
-            error_count <= '0;
-            word_count  <= '0;
+            checked    <= 1'b0;
+            errored    <= 1'b0;
+            in_sync    <= 1'b0;
+            lock_ready <= 1'b0;
+            clean_run  <= '0;
+            good_run   <= '0;
+            words      <= '0;
+            mismatches <= '0;
         end else begin
-            checked <= valid_6;
-            errored <= valid_6 && bad_word;
+            checked <= valid_5;
+            errored <= valid_5 && bad_word;
 
-            if (valid_6) begin
+            // The counts wrap. clk_ref widens them, and a clear restarts them.
+            if (clear) begin
+                words      <= '0;
+                mismatches <= '0;
+            end else if (valid_5) begin
+                words      <= words + 8'd1;
+                mismatches <= mismatches + 12'(word_errors);
+            end
+
+            if (valid_5) begin
+
                 // sync
                 if (lost) begin
                     in_sync   <= 1'b0;
@@ -230,71 +221,6 @@ module prbs_check #(
                     lock_ready <= in_sync && (good_run >= GOOD_WIDTH'(LOCK_WORDS - 1));
                 end
             end
-
-            // counters, saturating
-            if (clear) begin
-                error_count <= '0;
-                word_count  <= '0;
-            end else if (valid_6 && !cleared) begin
-                if (error_low_sum[8] && error_middle_full && error_top_full) begin
-                    error_count <= '1;
-                end else begin
-                    error_count[7:0] <= error_low_sum[7:0];
-                    if (error_low_sum[8]) begin
-                        error_count[19:8] <= error_middle_next;
-                        if (error_middle_full) begin
-                            error_count[31:20] <= error_top_next;
-                        end
-                    end
-                end
-
-                if (word_low_sum[8] && word_middle_full && word_top_full) begin
-                    word_count <= '1;
-                end else begin
-                    word_count[7:0] <= word_low_sum[7:0];
-                    if (word_low_sum[8]) begin
-                        word_count[19:8] <= word_middle_next;
-                        if (word_middle_full) begin
-                            word_count[31:20] <= word_top_next;
-                        end
-                    end
-                end
-            end
-        end
-    end
-
-    // upper counter parts, one ahead
-    // word_valid is high at most one cycle in two, so these are always current
-    // when the next word's count is added. They keep the 32-bit carry out of the
-    // 250 MHz path.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            error_middle_next <= 12'd1;
-            error_top_next    <= 12'd1;
-            error_middle_full <= 1'b0;
-            error_top_full    <= 1'b0;
-            word_middle_next  <= 12'd1;
-            word_top_next     <= 12'd1;
-            word_middle_full  <= 1'b0;
-            word_top_full     <= 1'b0;
-        end else if (clear) begin
-            error_middle_next <= 12'd1;
-            error_top_next    <= 12'd1;
-            error_middle_full <= 1'b0;
-            error_top_full    <= 1'b0;
-            word_middle_next  <= 12'd1;
-            word_top_next     <= 12'd1;
-            word_middle_full  <= 1'b0;
-            word_top_full     <= 1'b0;
-        end else begin
-            error_middle_next <= error_count[19:8] + 12'd1;
-            error_top_next    <= error_count[31:20] + 12'd1;
-            error_middle_full <= &error_count[19:8];
-            error_top_full    <= &error_count[31:20];
-            word_middle_next  <= word_count[19:8] + 12'd1;
-            word_top_next     <= word_count[31:20] + 12'd1;
-            word_middle_full  <= &word_count[19:8];
-            word_top_full     <= &word_count[31:20];
         end
     end
 

@@ -3,7 +3,8 @@
 // Control logic of the receive slice. The clk_ref side holds the sequencer, frequency
 // acquisition, the integral path, the vertical search and the registers, and the
 // clk_250 side the final demultiplexer and the PRBS checker. Checker counts come back
-// to clk_ref in Gray code or by handshake, and early and late through two flops.
+// to clk_ref in Gray code or by handshake and are widened there, and early and late
+// cross through two flops.
 module rx_ctrl (
     input  logic         clk_ref,
     input  logic         rst_n,
@@ -42,7 +43,6 @@ module rx_ctrl (
     logic        clear;
     logic        prbs31;
     logic        use_profile;
-    logic [3:0]  span_select;
     logic [27:0] codes;
     logic [2:0]  step;
     logic [7:0]  timeout_step;
@@ -72,7 +72,11 @@ module rx_ctrl (
     logic [5:0]  search_offset_i;
     logic [5:0]  search_offset_ib;
     logic        freeze;
-    logic [23:0] span_entry;
+    logic [5:0]  best_score;
+    logic [3:0]  best_start;
+    logic [4:0]  best_length;
+    logic [5:0]  best_centre_i;
+    logic [5:0]  best_centre_ib;
     logic [11:0] chosen_span;
     logic        profile_load;
     logic        profile_save;
@@ -84,16 +88,16 @@ module rx_ctrl (
     logic        early_ref;
     logic        late_ref;
     logic        lock_ready_ref;
-    logic [15:0] words_ref;
-    logic [15:0] errored_ref;
+    logic [7:0]  words_ref;
+    logic [7:0]  errored_ref;
 
     // clk_250 side
     logic        checked;
     logic        errored;
     logic        in_sync;
     logic        lock_ready;
-    logic [31:0] error_count_250;
-    logic [31:0] word_count_250;
+    logic [7:0]  words_250;
+    logic [11:0] mismatches_250;
     logic        prbs31_250;
 
     assign {offset_ib, offset_i, ctle_code, ring_fine, ring_band, ring_range} = codes;
@@ -116,7 +120,6 @@ module rx_ctrl (
         .clear              (clear),
         .prbs31             (prbs31),
         .use_profile        (use_profile),
-        .span_select        (span_select),
         .done               (done),
         .timeout            (timeout),
         .cal_fail           (cal_fail),
@@ -127,7 +130,11 @@ module rx_ctrl (
         .error_count        (error_count),
         .word_count         (word_count),
         .chosen_span        (chosen_span),
-        .span_entry         (span_entry),
+        .best_score         (best_score),
+        .best_start         (best_start),
+        .best_length        (best_length),
+        .best_centre_i      (best_centre_i),
+        .best_centre_ib     (best_centre_ib),
         .acquisition_cycles (acquisition_cycles),
         .lock_attempts      (lock_attempts),
         .frequency_write    (acquisition_active),
@@ -219,10 +226,13 @@ module rx_ctrl (
         .locked        (lock_done),
         .lock_failed   (lock_failed),
         .search_done   (search_done),
-        .lock_attempts (lock_attempts),
-        .span_select   (span_select),
-        .span_entry    (span_entry),
-        .chosen_span   (chosen_span)
+        .lock_attempts  (lock_attempts),
+        .best_score     (best_score),
+        .best_start     (best_start),
+        .best_length    (best_length),
+        .best_centre_i  (best_centre_i),
+        .best_centre_ib (best_centre_ib),
+        .chosen_span    (chosen_span)
     );
 
     // clk_250 side
@@ -275,8 +285,8 @@ module rx_ctrl (
         .errored     (errored),
         .in_sync     (in_sync),
         .lock_ready  (lock_ready),
-        .error_count (error_count_250),
-        .word_count  (word_count_250)
+        .words       (words_250),
+        .mismatches  (mismatches_250)
     );
 
     // back to clk_ref
@@ -287,7 +297,7 @@ module rx_ctrl (
         .q     ({in_sync_ref, lock_ready_ref})
     );
 
-    gray_crossing #(.WIDTH(16)) words_crossing (
+    gray_crossing #(.WIDTH(8)) words_crossing (
         .clk_source        (clk_250),
         .rst_source_n      (rst_250_n),
         .increment         (checked),
@@ -296,7 +306,7 @@ module rx_ctrl (
         .count             (words_ref)
     );
 
-    gray_crossing #(.WIDTH(16)) errored_crossing (
+    gray_crossing #(.WIDTH(8)) errored_crossing (
         .clk_source        (clk_250),
         .rst_source_n      (rst_250_n),
         .increment         (checked && errored),
@@ -305,20 +315,29 @@ module rx_ctrl (
         .count             (errored_ref)
     );
 
-    // The register counts jump by up to 128 a word, so they cross by handshake. The
-    // clear epoch travels with them, and a copy from before the last clear reads 0.
-    logic [64:0] counts_ref;
+    // The running counts jump by up to 128 a word, so they cross by handshake with
+    // the clear epoch that they belong to.
+    logic [20:0] counts_ref;
 
-    snapshot_crossing #(.WIDTH(65)) counts_crossing (
+    snapshot_crossing #(.WIDTH(21)) counts_crossing (
         .clk_source        (clk_250),
         .rst_source_n      (rst_250_n),
-        .value             ({clear_seen_250, error_count_250, word_count_250}),
+        .value             ({clear_seen_250, words_250, mismatches_250}),
         .clk_destination   (clk_ref),
         .rst_destination_n (rst_ref_n),
         .held              (counts_ref)
     );
 
-    assign error_count = counts_ref[64] == clear_toggle ? counts_ref[63:32] : 32'd0;
-    assign word_count  = counts_ref[64] == clear_toggle ? counts_ref[31:0] : 32'd0;
+    check_counts counts (
+        .clk         (clk_ref),
+        .rst_n       (rst_ref_n),
+        .clear       (start || clear),
+        .epoch       (clear_toggle),
+        .held_epoch  (counts_ref[20]),
+        .words       (counts_ref[19:12]),
+        .mismatches  (counts_ref[11:0]),
+        .error_count (error_count),
+        .word_count  (word_count)
+    );
 
 endmodule

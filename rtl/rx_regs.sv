@@ -19,7 +19,6 @@ module rx_regs (
     output logic        clear,
     output logic        prbs31,
     output logic        use_profile,
-    output logic [3:0]  span_select,
 
     // status
     input  logic        done,
@@ -32,7 +31,11 @@ module rx_regs (
     input  logic [31:0] error_count,
     input  logic [31:0] word_count,
     input  logic [11:0] chosen_span,
-    input  logic [23:0] span_entry,
+    input  logic [5:0]  best_score,
+    input  logic [3:0]  best_start,
+    input  logic [4:0]  best_length,
+    input  logic [5:0]  best_centre_i,
+    input  logic [5:0]  best_centre_ib,
     input  logic [15:0] acquisition_cycles,
     input  logic [4:0]  lock_attempts,
 
@@ -64,8 +67,7 @@ module rx_regs (
     localparam logic [3:0] PROFILE_PACKAGE = 4'd6;
     localparam logic [3:0] CLEAR           = 4'd7;
     localparam logic [3:0] SEARCH_SPAN     = 4'd8;
-    localparam logic [3:0] SPAN_SELECT     = 4'd9;
-    localparam logic [3:0] SPAN_TABLE      = 4'd10;
+    localparam logic [3:0] SEARCH_BEST     = 4'd10;
     localparam logic [3:0] ACQUISITION     = 4'd11;
 
     // range 0, band 16, fine 32, CTLE 8, offsets 0
@@ -115,7 +117,6 @@ module rx_regs (
             channel         <= 1'b0;
             prbs31          <= 1'b0;
             use_profile     <= 1'b0;
-            span_select     <= '0;
             codes           <= CODES_DEFAULT;
             profile_board   <= CODES_DEFAULT;
             profile_package <= CODES_DEFAULT;
@@ -129,7 +130,6 @@ module rx_regs (
                     CONTROL: {use_profile, prbs31, channel} <= reg_write_data[3:1];
                     PROFILE_BOARD:   profile_board   <= reg_write_data[27:0];
                     PROFILE_PACKAGE: profile_package <= reg_write_data[27:0];
-                    SPAN_SELECT:     span_select     <= reg_write_data[3:0];
                     default: ;
                 endcase
             end
@@ -147,11 +147,11 @@ module rx_regs (
     // read
     logic [31:0] status_word;
     logic [31:0] span_word;
-    logic [31:0] table_word;
+    logic [31:0] best_word;
 
     assign status_word = {16'd0, timeout_step, step, in_sync, locked, cal_fail, timeout, done};
     assign span_word   = {16'd0, 2'd0, chosen_span[11:6], 2'd0, chosen_span[5:0]};
-    assign table_word  = {4'd0, span_entry[23:12], 2'd0, span_entry[11:6], 2'd0, span_entry[5:0]};
+    assign best_word   = {best_centre_ib, best_centre_i, best_start, 3'd0, best_length, 2'd0, best_score};
 
     always_comb begin
         case (reg_address)
@@ -163,8 +163,7 @@ module rx_regs (
             PROFILE_BOARD:   reg_read_data = {4'd0, profile_board};
             PROFILE_PACKAGE: reg_read_data = {4'd0, profile_package};
             SEARCH_SPAN:     reg_read_data = span_word;
-            SPAN_SELECT:     reg_read_data = {28'd0, span_select};
-            SPAN_TABLE:      reg_read_data = table_word;
+            SEARCH_BEST:     reg_read_data = best_word;
             ACQUISITION:     reg_read_data = {11'd0, lock_attempts, acquisition_cycles};
             default:         reg_read_data = '0;
         endcase

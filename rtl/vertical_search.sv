@@ -4,8 +4,9 @@
 // before it. During lock we try one CTLE code after another until a settled attempt
 // shows a clean, synchronised checker with enough early and late activity. The search
 // then visits every code, scans each sampler's offset outward from 0 to the first
-// errors on both sides with the other sampler at its centre, and keeps the code whose
-// narrower span is widest, taking the middle of a run of equal best codes.
+// errors on both sides with the other sampler at its centre, and keeps a running best:
+// the first code whose narrower span is widest, or the middle of the longest run of
+// codes saturated at the DAC's limit, whose centres are always 0.
 module vertical_search #(
     parameter int LIMIT = 20,
     parameter int CODE_SETTLE_CYCLES = 8,
@@ -22,8 +23,8 @@ module vertical_search #(
     input  logic        lock_start,
     input  logic        search_start,
     input  logic [3:0]  ctle_initial,
-    input  logic [15:0] words,
-    input  logic [15:0] errored,
+    input  logic [7:0]  words,
+    input  logic [7:0]  errored,
     input  logic        lock_ready,
     input  logic        activity,
     output logic        drive_ctle,
@@ -36,8 +37,11 @@ module vertical_search #(
     output logic        lock_failed,
     output logic        search_done,
     output logic [4:0]  lock_attempts,
-    input  logic [3:0]  span_select,
-    output logic [23:0] span_entry,
+    output logic [5:0]  best_score,
+    output logic [3:0]  best_start,
+    output logic [4:0]  best_length,
+    output logic [5:0]  best_centre_i,
+    output logic [5:0]  best_centre_ib,
     output logic [11:0] chosen_span
 );
 
@@ -49,6 +53,7 @@ module vertical_search #(
     // step beyond it, so a saturated span is 2 * LIMIT + 1.
     localparam logic signed [5:0] TOP = 6'(LIMIT);
     localparam logic signed [5:0] BEYOND = 6'(LIMIT + 1);
+    localparam logic [5:0] SATURATED = 6'(2 * LIMIT + 1);
 
     function automatic logic [5:0] sign_magnitude(input logic signed [5:0] value);
         return value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
@@ -56,8 +61,8 @@ module vertical_search #(
 
     state_t state;
     logic [7:0]  timer;
-    logic [15:0] words_start;
-    logic [15:0] errored_start;
+    logic [7:0]  words_start;
+    logic [7:0]  errored_start;
     logic [7:0]  activity_count;
 
     // scan position
@@ -70,20 +75,17 @@ module vertical_search #(
     logic signed [5:0] centre_ib;
     logic              scanning;
 
-    // per-code results
-    logic [5:0]        span_i_table [16];
-    logic [5:0]        span_ib_table [16];
-    logic signed [5:0] centre_i_table [16];
-    logic signed [5:0] centre_ib_table [16];
+    // current code's spans
+    logic [5:0] span_i;
+    logic [5:0] span_ib;
 
-    // ranking
-    logic [5:0] best_score;
-    logic [3:0] best_start;
-    logic [4:0] best_length;
-    logic [5:0] run_score;
-    logic [3:0] run_start;
-    logic [4:0] run_length;
-    logic [3:0] best_code;
+    // running best
+    logic [5:0]        best_span_i;
+    logic [5:0]        best_span_ib;
+    logic signed [5:0] best_i;
+    logic signed [5:0] best_ib;
+    logic [4:0]        run_length;
+    logic [3:0]        best_code;
 
     assign scanning      = (state == CODE_SETTLE) || (state == DISCARD) || (state == COUNT) || (state == TAIL)
                         || (state == DECIDE) || (state == RANK);
@@ -92,8 +94,8 @@ module vertical_search #(
     assign freeze        = (state == COUNT) || (state == TAIL);
     assign offset_i      = sign_magnitude((scanning && !sampler) ? offset : centre_i);
     assign offset_ib     = sign_magnitude((scanning && sampler) ? offset : centre_ib);
-    assign span_entry    = {sign_magnitude(centre_ib_table[span_select]), sign_magnitude(centre_i_table[span_select]),
-                            span_ib_table[span_select], span_i_table[span_select]};
+    assign best_centre_i  = sign_magnitude(best_i);
+    assign best_centre_ib = sign_magnitude(best_ib);
 
     // scan step
     logic              failed;
@@ -109,8 +111,8 @@ module vertical_search #(
     logic [5:0]        span;
     logic signed [5:0] centre_found;
     logic [5:0]        score;
+    logic              saturated;
     logic [4:0]        run_length_next;
-    logic [3:0]        run_start_next;
 
     assign failed    = errored != errored_start;
     assign best_code = best_start + 4'((best_length - 5'd1) >> 1);
@@ -138,9 +140,9 @@ module vertical_search #(
     assign centre_sum    = positive_wide + negative_wide;
     assign centre_found  = 6'(centre_sum >>> 1);
 
-    assign score           = span < span_i_table[code] ? span : span_i_table[code];
-    assign run_length_next = (code != 4'd0 && score_latched == run_score) ? run_length + 1'b1 : 5'd1;
-    assign run_start_next  = (code != 4'd0 && score_latched == run_score) ? run_start : code;
+    assign score           = span < span_i ? span : span_i;
+    assign saturated       = score_latched == SATURATED;
+    assign run_length_next = saturated ? run_length + 1'b1 : 5'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -163,19 +165,17 @@ module vertical_search #(
             lock_failed    <= 1'b0;
             search_done    <= 1'b0;
             lock_attempts  <= '0;
+            span_i         <= '0;
+            span_ib        <= '0;
             best_score     <= '0;
             best_start     <= '0;
             best_length    <= '0;
-            run_score      <= '0;
-            run_start      <= '0;
+            best_span_i    <= '0;
+            best_span_ib   <= '0;
+            best_i         <= '0;
+            best_ib        <= '0;
             run_length     <= '0;
             chosen_span    <= '0;
-            for (int entry = 0; entry < 16; entry++) begin
-                span_i_table[entry]    <= '0;
-                span_ib_table[entry]   <= '0;
-                centre_i_table[entry]  <= '0;
-                centre_ib_table[entry] <= '0;
-            end
         end else begin
             locked      <= 1'b0;
             lock_failed <= 1'b0;
@@ -201,8 +201,6 @@ module vertical_search #(
                 best_score  <= '0;
                 best_start  <= '0;
                 best_length <= '0;
-                run_score   <= '0;
-                run_start   <= '0;
                 run_length  <= '0;
             end else begin
                 case (state)
@@ -258,7 +256,7 @@ module vertical_search #(
                     end
 
                     COUNT: begin
-                        if (words - words_start >= 16'(COUNT_WORDS)) begin
+                        if (words - words_start >= 8'(COUNT_WORDS)) begin
                             state <= TAIL;
                             timer <= 8'(TAIL_CYCLES);
                         end
@@ -280,23 +278,17 @@ module vertical_search #(
 
                         if (finish_sampler) begin
                             if (!sampler) begin
-                                span_i_table[code] <= span;
+                                span_i <= span;
                                 if (span != 6'd0) begin
-                                    centre_i             <= centre_found;
-                                    centre_i_table[code] <= centre_found;
-                                end else begin
-                                    centre_i_table[code] <= centre_i;
+                                    centre_i <= centre_found;
                                 end
                                 sampler  <= 1'b1;
                                 negative <= 1'b0;
                                 offset   <= '0;
                             end else begin
-                                span_ib_table[code] <= span;
+                                span_ib <= span;
                                 if (span != 6'd0) begin
-                                    centre_ib             <= centre_found;
-                                    centre_ib_table[code] <= centre_found;
-                                end else begin
-                                    centre_ib_table[code] <= centre_ib;
+                                    centre_ib <= centre_found;
                                 end
                                 score_latched <= score;
                                 state         <= RANK;
@@ -314,15 +306,19 @@ module vertical_search #(
                         end
                     end
 
+                    // A wider code starts a new best. A saturated code extends its run,
+                    // which takes over once it is longer than the best run so far.
                     RANK: begin
-                        run_score  <= score_latched;
-                        run_start  <= run_start_next;
                         run_length <= run_length_next;
                         if (code == 4'd0 || score_latched > best_score
-                            || (score_latched == best_score && run_length_next > best_length)) begin
-                            best_score  <= score_latched;
-                            best_start  <= run_start_next;
-                            best_length <= run_length_next;
+                            || (saturated && run_length_next > best_length)) begin
+                            best_score   <= score_latched;
+                            best_start   <= saturated ? code - 4'(run_length_next - 5'd1) : code;
+                            best_length  <= saturated ? run_length_next : 5'd1;
+                            best_span_i  <= span_i;
+                            best_span_ib <= span_ib;
+                            best_i       <= centre_i;
+                            best_ib      <= centre_ib;
                         end
 
                         if (code == 4'd15) begin
@@ -341,9 +337,9 @@ module vertical_search #(
                     FINISH: begin
                         state       <= APPLY;
                         ctle        <= best_code;
-                        centre_i    <= centre_i_table[best_code];
-                        centre_ib   <= centre_ib_table[best_code];
-                        chosen_span <= {span_ib_table[best_code], span_i_table[best_code]};
+                        centre_i    <= best_i;
+                        centre_ib   <= best_ib;
+                        chosen_span <= {best_span_ib, best_span_i};
                     end
 
                     APPLY: begin

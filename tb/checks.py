@@ -138,7 +138,7 @@ def window_answer(thresholds_mv, own_offset_mv, window_mv):
 
 
 def best_codes(scores, saturated):
-    """CTLE codes that the ranking may choose: the widest narrower span, or the middle of a saturated run."""
+    """CTLE codes that the ranking may choose: the first widest narrower span, or the middle of a saturated run."""
     if len(scores) != len(saturated) or not scores:
         raise CheckError("scores and saturation flags must be given for every code")
     runs = []
@@ -155,8 +155,7 @@ def best_codes(scores, saturated):
                 middle = (run[0] + run[-1]) / 2
                 choices |= {math.floor(middle), math.ceil(middle)}
         return choices
-    best = max(scores)
-    return {code for code, score in enumerate(scores) if score == best}
+    return {scores.index(max(scores))}
 
 
 # Acquisition time

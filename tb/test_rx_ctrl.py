@@ -11,14 +11,14 @@ from cocotb.triggers import FallingEdge
 from model.lane import Codes, Lane
 from model.parameters import load
 from tb.checks import (STEP_DONE, STEP_FAILED, STEP_LOCK, STEP_SEARCH, STEP_SETTLE, ScanAnswer, best_codes,
-                       pack_codes, unknown_outputs, window_answer)
+                       offset_value, pack_codes, unknown_outputs, window_answer)
 from tb.lane_bench import (CAL_FAIL, CHUNK_S, CLEAR, CODES, DESER_RESET, DONE, ERROR_COUNT, LOCKED, OUTPUTS,
                            PACKAGE, PRBS31, PROFILE_BOARD, PROFILE_PACKAGE, SEARCH_SPAN, STATUS,
                            TARGET_HZ, TIMEOUT, USE_PROFILE, WORD_COUNT, Bench, ScenarioLane, ring_codes_for,
                            train)
 
-# Per-code spans sit beyond the fixed register map, so they are read only to explain a failure.
-SPAN_SELECT, SPAN_TABLE = 9, 10
+# The search's running best sits beyond the fixed register map, so it is read only to explain a failure.
+SEARCH_BEST = 10
 
 TRAIN_LIMIT_US = 500
 NO_DATA_LIMIT_US = 300
@@ -179,7 +179,7 @@ async def check_search(bench, answers, problems):
     code = live["ctle"]
     if not problems.expect(code in choices, f"CTLE code {code} chosen, expected one of {sorted(choices)} "
                                             f"(narrower spans {scores})"):
-        problems.append(f"spans found {await span_table(bench)}")
+        problems.append(f"search ended on {await search_best(bench)}")
     answer_i, answer_ib = answers[code]
     problems.expect(live["offset_i"] in answer_i.centres,
                     f"offset_i {live['offset_i']} at code {code}, expected {answer_i.centres}")
@@ -193,14 +193,11 @@ async def check_search(bench, answers, problems):
             problems.expect(value == answer.span, f"{name} span {value}, expected {answer.span}")
 
 
-async def span_table(bench):
-    """The logic's own span of each code (I, IB), for the failure message only."""
-    spans = []
-    for code in range(16):
-        await bench.write(SPAN_SELECT, code)
-        entry = await bench.read(SPAN_TABLE)
-        spans.append((entry & 0x3F, entry >> 8 & 0x3F))
-    return spans
+async def search_best(bench):
+    """The logic's running best at the end of the search, for the failure message only."""
+    entry = await bench.read(SEARCH_BEST)
+    return (f"narrower span {entry & 0xFF}, run of {entry >> 8 & 0xFF} from code {entry >> 16 & 0xF}, "
+            f"centres {offset_value(entry >> 20 & 0x3F)} and {offset_value(entry >> 26 & 0x3F)}")
 
 
 async def scenario_training(dut, channel, ctle_map, windows, closed, own_offsets_mv=(0.0, 0.0), start_codes=None,

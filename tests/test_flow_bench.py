@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 import benches.flow as bench
-from measure.flow import (FlowError, antenna_violations, derate_pct, design_size, drc_markers, read_metrics,
-                          route_violations, worst_slack)
+from measure.flow import (FlowError, antenna_violations, derate_pct, design_size, die_size, drc_markers,
+                          flow_threads, read_metrics, route_violations, synth_counts, worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -14,11 +14,17 @@ def metrics_case():
     return read_metrics((CASES / "flow_finish_metrics.json").read_text())
 
 
-def slack_metrics(check, slow, fast):
+def slack_metrics(check, slow, fast, slow_rc=None, fast_rc=None):
+    """Metrics of one check, the RC-cornered slacks equal to the flow's own unless given."""
+    slow_rc = slow if slow_rc is None else slow_rc
+    fast_rc = fast if fast_rc is None else fast_rc
     return {
         f"finish__timing__{check}__ws__corner:slow": slow,
         f"finish__timing__{check}__ws__corner:fast": fast,
         f"finish__timing__{check}__ws": min(slow, fast),
+        f"finish__timing__{check}__ws__rc_corner:slow": slow_rc,
+        f"finish__timing__{check}__ws__rc_corner:fast": fast_rc,
+        f"finish__timing__{check}__ws__rc_corners": min(slow_rc, fast_rc),
     }
 
 
@@ -28,10 +34,12 @@ def test_slack_known_answer():
     metrics = metrics_case()
     setup, setup_corners = worst_slack(metrics, "setup")
     hold, hold_corners = worst_slack(metrics, "hold")
-    assert setup == pytest.approx(0.184)
-    assert hold == pytest.approx(0.061)
-    assert setup_corners == {"slow": pytest.approx(0.184), "fast": pytest.approx(2.391)}
-    assert hold_corners == {"slow": pytest.approx(0.275), "fast": pytest.approx(0.061)}
+    assert setup == pytest.approx(0.0865348)
+    assert hold == pytest.approx(0.0463085)
+    assert setup_corners == {"slow": pytest.approx(0.218943), "fast": pytest.approx(0.772045),
+                             "slow_rc_max": pytest.approx(0.0865348), "fast_rc_min": pytest.approx(0.765434)}
+    assert hold_corners == {"slow": pytest.approx(0.205311), "fast": pytest.approx(0.0478197),
+                            "slow_rc_max": pytest.approx(0.207317), "fast_rc_min": pytest.approx(0.0463085)}
 
 
 @pytest.mark.parametrize("check", ["setup", "hold"])
@@ -41,8 +49,19 @@ def test_slack_picks_worst_corner_in_either_order(check, slow, fast, worst):
     assert worst_slack(slack_metrics(check, slow, fast), check)[0] == pytest.approx(worst)
 
 
+@pytest.mark.parametrize("check", ["setup", "hold"])
+@pytest.mark.parametrize("slow_rc, fast_rc, worst", [(0.15, 0.6, 0.15), (0.6, 0.15, 0.15), (0.5, 0.6, 0.3),
+                                                     (0.6, 0.5, 0.3)])
+def test_slack_takes_rc_corners_in_either_order(check, slow_rc, fast_rc, worst):
+    slack, figures = worst_slack(slack_metrics(check, 0.3, 0.7, slow_rc, fast_rc), check)
+    assert slack == pytest.approx(worst)
+    assert figures == {"slow": pytest.approx(0.3), "fast": pytest.approx(0.7), "slow_rc_max": pytest.approx(slow_rc),
+                       "fast_rc_min": pytest.approx(fast_rc)}
+
+
 @pytest.mark.parametrize("key", ["finish__timing__setup__ws__corner:fast", "finish__timing__setup__ws__corner:slow",
-                                 "finish__timing__setup__ws"])
+                                 "finish__timing__setup__ws", "finish__timing__setup__ws__rc_corner:slow",
+                                 "finish__timing__setup__ws__rc_corner:fast", "finish__timing__setup__ws__rc_corners"])
 def test_slack_missing_metric_fails(key):
     metrics = metrics_case()
     del metrics[key]
@@ -58,11 +77,17 @@ def test_slack_garbled_metric_fails(value):
         worst_slack(metrics, "hold")
 
 
-def test_slack_overall_must_match_worst_corner():
+@pytest.mark.parametrize("key", ["finish__timing__setup__ws", "finish__timing__setup__ws__rc_corners"])
+def test_slack_overall_must_match_worst_corner(key):
     metrics = slack_metrics("setup", 0.4, 0.9)
-    metrics["finish__timing__setup__ws"] = -0.3
+    metrics[key] = -0.3
     with pytest.raises(FlowError, match="disagrees"):
         worst_slack(metrics, "setup")
+
+
+def test_slack_corner_without_rc_corner_fails():
+    with pytest.raises(FlowError, match="no RC corner"):
+        worst_slack(slack_metrics("setup", 0.4, 0.9), "setup", corners=("slow", "typical"))
 
 
 @pytest.mark.parametrize("text", ["", "{\"finish__timing__setup__ws\": ", "[0.1, 0.2]"])
@@ -72,7 +97,72 @@ def test_garbled_metrics_file_fails(text):
 
 
 def test_design_size_known_answer():
-    assert design_size(metrics_case()) == (21507, pytest.approx(215430.5), pytest.approx(67.45))
+    assert design_size(metrics_case()) == (7058, pytest.approx(116278), pytest.approx(57.109))
+
+
+# synthesised size
+
+def test_synth_counts_known_answer():
+    assert synth_counts((CASES / "flow_synth_stat.txt").read_text()) == (6642, 971)
+
+
+def test_synth_counts_take_the_top_module_only():
+    top = "=== rx_ctrl ===\n\n     3 10.0 cells\n       2  9.0   sg13g2_dfrbpq_1\n       1  1.0   sg13g2_inv_1\n"
+    other = "=== reset_sync ===\n\n     5 20.0 cells\n       5 20.0   sg13g2_dfrbpq_1\n"
+    assert synth_counts(other + top) == (3, 2)
+    assert synth_counts(top + other) == (3, 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 sections"),
+    ("=== rx_ctrl ===\n       2  9.0   sg13g2_dfrbpq_1\n", "0 cell totals"),
+    ("=== rx_ctrl ===\n     4 10.0 cells\n       2  9.0   sg13g2_dfrbpq_1\n       1  1.0   sg13g2_inv_1\n",
+     "add up to 3, not 4"),
+    ("=== rx_ctrl ===\n     1 1.0 cells\n       1  1.0   sg13g2_inv_1\n", "no flip-flops"),
+    ("=== rx_ctrl ===\n     x1 1.0 cells\n       1  1.0   sg13g2_dfrbpq_1\n", "not a count"),
+])
+def test_missing_or_garbled_synth_counts_fail(text, message):
+    with pytest.raises(FlowError, match=message):
+        synth_counts(text)
+
+
+# die, threads and run time
+
+DEF_HEAD = "VERSION 5.8 ;\nUNITS DISTANCE MICRONS 2000 ;\nDIEAREA ( 0 0 ) ( 962720 960000 ) ;\n"
+
+
+def test_die_size_known_answer():
+    assert die_size(DEF_HEAD) == (pytest.approx(481.36), pytest.approx(480.0))
+
+
+@pytest.mark.parametrize("text", [
+    "UNITS DISTANCE MICRONS 2000 ;\n",
+    "DIEAREA ( 0 0 ) ( 962720 960000 ) ;\n",
+    "UNITS DISTANCE MICRONS 2000 ;\nDIEAREA ( 0 0 ) ( 962720 ) ;\n",
+    "UNITS DISTANCE MICRONS 2000 ;\nDIEAREA ( 10 10 ) ( 10 960000 ) ;\n",
+    "UNITS DISTANCE MICRONS 0 ;\nDIEAREA ( 0 0 ) ( 962720 960000 ) ;\n",
+    DEF_HEAD + DEF_HEAD,
+])
+def test_missing_or_garbled_die_area_fails(text):
+    with pytest.raises(FlowError):
+        die_size(text)
+
+
+def test_flow_threads_known_answer():
+    assert flow_threads("make: Entering\nflow: 4 threads\nRunning yosys\n") == 4
+
+
+@pytest.mark.parametrize("text", ["", "flow: four threads\n", "flow: 0 threads\n",
+                                  "flow: 4 threads\nflow: 2 threads\n"])
+def test_missing_or_garbled_thread_count_fails(text):
+    with pytest.raises(FlowError):
+        flow_threads(text)
+
+
+def test_run_script_defaults_to_four_threads():
+    script = (bench.ROOT / "flow" / "run.sh").read_text()
+    assert "THREADS=${FLOW_THREADS:-4}" in script
+    assert 'NUM_CORES="$THREADS"' in script
 
 
 # router and antenna counts
@@ -155,29 +245,18 @@ def test_missing_or_garbled_derate_fails(sdc, message):
 
 # bench
 
-def test_digest_follows_every_input(tmp_path):
-    first = tmp_path / "rtl.sv"
-    second = tmp_path / "flow.sdc"
-    first.write_text("module a; endmodule\n")
-    second.write_text("create_clock -period 8 clk\n")
-    before = bench.inputs_digest([first, second], tmp_path)
-    second.write_text("create_clock -period 4 clk\n")
-    assert bench.inputs_digest([first, second], tmp_path) != before
-
-
-def test_bench_inputs_cover_rtl_and_flow():
-    names = {path.relative_to(bench.ROOT).as_posix() for path in bench.input_files()}
-    assert {"rtl/rx_ctrl.sv", "flow/rx_ctrl.sdc", "flow/config.mk", "flow/run.sh"} <= names
-
-
 def test_bench_fails_on_missing_report(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "WORK", tmp_path)
-    monkeypatch.setattr(bench, "STAMP", tmp_path / "inputs.sha256")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    monkeypatch.setattr(bench, "input_files", lambda: [])
-    (tmp_path / "inputs.sha256").write_text(bench.inputs_digest([]) + "\n")
+    monkeypatch.setattr(bench, "work_folder", lambda: tmp_path)
+    monkeypatch.setattr(bench, "run_flow", lambda work: (10.0, 20.0))
     logs = tmp_path / "logs" / bench.RUN
     logs.mkdir(parents=True)
     (logs / "6_report.json").write_text(json.dumps(slack_metrics("setup", 0.1, 0.2)))
     assert bench.main() == 1
     assert "5_2_route.log is missing" in capsys.readouterr().err
+
+
+def test_flow_runs_in_the_bench_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.work_folder() == tmp_path.resolve() / "flow"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.work_folder() == bench.ROOT / "build" / "flow"

@@ -164,6 +164,11 @@ def test_best_code_is_the_widest_in_either_order():
     assert checks.best_codes([9, 3, 5], [False] * 3) == {0}
 
 
+def test_equal_widest_spans_keep_the_first_code():
+    assert checks.best_codes([5, 9, 9, 3], [False] * 4) == {1}
+    assert checks.best_codes([9, 5, 3, 9], [False] * 4) == {0}
+
+
 def test_best_code_is_the_middle_of_a_saturated_run():
     assert checks.best_codes([20, 41, 41, 41, 20], [False, True, True, True, False]) == {2}
     assert checks.best_codes([41] * 16, [True] * 16) == {7, 8}

@@ -12,14 +12,18 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tb" / "modules"
 BUILD = ROOT / "build" / "rtl_modules"
 
+# the specification's budget for one lane
+FLIP_FLOP_LIMIT = 1000
+
 CROSSINGS = ["sync_bit", "reset_sync", "gray_crossing", "snapshot_crossing"]
-ALL_MODULES = CROSSINGS + ["final_demux", "prbs_check", "freq_acq", "cdr_integral",
+ALL_MODULES = CROSSINGS + ["final_demux", "prbs_check", "check_counts", "freq_acq", "cdr_integral",
                            "vertical_search", "sequencer", "rx_regs", "rx_ctrl"]
 
 # top level, its sources, cocotb test module
 BENCH_LIST = [
     ("final_demux", ["final_demux"], "test_final_demux"),
     ("prbs_check", ["prbs_check"], "test_prbs_check"),
+    ("check_counts", ["check_counts"], "test_check_counts"),
     ("freq_acq", ["sync_bit", "gray_crossing", "freq_acq"], "test_freq_acq"),
     ("cdr_integral", ["cdr_integral"], "test_cdr_integral"),
     ("vertical_search", ["vertical_search"], "test_vertical_search"),
@@ -96,5 +100,5 @@ def test_yosys_synthesis():
     assert "DLATCH" not in statistics, "synthesis inferred a latch"
     flops = sum(int(count) for count, cell in re.findall(r"^\s+(\d+)\s+\$_(S?DFF\w*)_\s*$", statistics, re.MULTILINE))
     cells = int(re.search(r"^\s+(\d+) cells\s*$", statistics, re.MULTILINE).group(1))
-    assert flops > 1000, f"{flops} flip-flops"
+    assert 0 < flops <= FLIP_FLOP_LIMIT, f"{flops} flip-flops"
     assert cells > flops

@@ -6,6 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 LIMIT = 20
+SATURATED = 2 * LIMIT + 1
 SETTLE_CYCLES = 8
 WIDE = (-30, 30)
 
@@ -61,8 +62,8 @@ class EyeSource:
             self.words += 1
             self.errored += int(bad)
             self.good_run = 0 if bad else self.good_run + 1
-            dut.words.value = self.words & 0xFFFF
-            dut.errored.value = self.errored & 0xFFFF
+            dut.words.value = self.words & 0xFF
+            dut.errored.value = self.errored & 0xFF
             dut.lock_ready.value = int(self.good_run >= 72)
             dut.activity.value = int(self.cycle % self.activity_every == 0)
 
@@ -71,7 +72,11 @@ class EyeSource:
 
 
 def reference_search(eyes):
-    """Spans and centres by the scan rules, and the chosen code."""
+    """Spans and centres by the scan rules, and the chosen code with its run (start, length).
+
+    The first code with the widest narrower span wins, or, when some codes saturate, the
+    middle of the first of the longest saturated runs.
+    """
     centre = [0, 0]
     spans = []
     centres = []
@@ -94,6 +99,9 @@ def reference_search(eyes):
         centres.append(tuple(centre))
     scores = [min(row) for row in spans]
     best = max(scores)
+    if best < SATURATED:
+        chosen = scores.index(best)
+        return spans, centres, chosen, (chosen, 1)
     runs = []
     start = None
     for code in range(17):
@@ -105,7 +113,7 @@ def reference_search(eyes):
             start = None
     first, last = max(runs, key=lambda run: run[1] - run[0])
     chosen = (first + last) // 2
-    return spans, centres, chosen
+    return spans, centres, chosen, (first, last - first + 1)
 
 
 async def start(dut, eyes, latency=10, activity_every=3):
@@ -117,7 +125,6 @@ async def start(dut, eyes, latency=10, activity_every=3):
     dut.errored.value = 0
     dut.lock_ready.value = 0
     dut.activity.value = 0
-    dut.span_select.value = 0
     dut.rst_n.value = 0
     Clock(dut.clk, 8, unit="ns").start()
     await ClockCycles(dut.clk, 3)
@@ -146,26 +153,29 @@ async def wait_for(dut, source, names, limit):
     raise AssertionError(f"none of {names} within {limit} cycles")
 
 
+class Result:
+    """The search's choice, its spans and the running best it ended on."""
+
+    def __init__(self, dut):
+        self.final = (int(dut.ctle.value), decode(int(dut.offset_i.value)), decode(int(dut.offset_ib.value)))
+        chosen = int(dut.chosen_span.value)
+        self.spans = (chosen & 0x3F, chosen >> 6 & 0x3F)
+        self.best = (int(dut.best_score.value), int(dut.best_start.value), int(dut.best_length.value),
+                     decode(int(dut.best_centre_i.value)), decode(int(dut.best_centre_ib.value)))
+
+
 async def search(dut, eyes, latency=10):
     source = await start(dut, eyes, latency)
     await pulse(dut, "search_start")
     await wait_for(dut, source, ["search_done"], 60000)
-    table = []
-    for code in range(16):
-        dut.span_select.value = code
-        await FallingEdge(dut.clk)
-        entry = int(dut.span_entry.value)
-        table.append(((entry & 0x3F, (entry >> 6) & 0x3F),
-                      (decode((entry >> 12) & 0x3F), decode((entry >> 18) & 0x3F))))
-    final = (int(dut.ctle.value), decode(int(dut.offset_i.value)), decode(int(dut.offset_ib.value)))
-    return source, table, final
+    return source, Result(dut)
 
 
-def check_against_reference(eyes, table, final):
-    spans, centres, chosen = reference_search(eyes)
-    assert [row[0] for row in table] == spans, ([row[0] for row in table], spans)
-    assert [row[1] for row in table] == centres, ([row[1] for row in table], centres)
-    assert final == (chosen, *centres[chosen]), (final, chosen, centres[chosen])
+def check_against_reference(eyes, result):
+    spans, centres, chosen, (run_start, run_length) = reference_search(eyes)
+    assert result.final == (chosen, *centres[chosen]), (result.final, chosen, centres[chosen])
+    assert result.spans == spans[chosen], (result.spans, spans[chosen])
+    assert result.best == (min(spans[chosen]), run_start, run_length, *centres[chosen]), result.best
 
 
 @cocotb.test()
@@ -173,11 +183,44 @@ async def saturated_run_takes_its_middle(dut):
     eyes = [None, None, ((-3, 4), (-2, 3)), ((-8, 9), (-7, 10)), ((-15, 15), (-14, 16))]
     eyes += [(WIDE, WIDE)] * 7
     eyes += [((-18, 19), (-17, 17)), ((-9, 9), (-9, 9)), ((-5, 5), (-5, 5)), ((-2, 2), (-2, 2))]
-    source, table, final = await search(dut, eyes)
-    check_against_reference(eyes, table, final)
-    assert final == (8, 0, 0)
-    assert table[8][0] == (2 * LIMIT + 1, 2 * LIMIT + 1)
-    assert int(dut.chosen_span.value) == (41 << 6) | 41
+    source, result = await search(dut, eyes)
+    check_against_reference(eyes, result)
+    assert result.final == (8, 0, 0)
+    assert result.spans == (SATURATED, SATURATED)
+    assert result.best == (SATURATED, 5, 7, 0, 0)
+
+
+@cocotb.test()
+async def longest_saturated_run_wins(dut):
+    """A short saturated run, then a longer one: the longer run's middle."""
+    eyes = [((-5, 6), (-6, 5))] * 16
+    for code in (1, 2, 3, 8, 9, 10, 11, 12):
+        eyes[code] = (WIDE, WIDE)
+    source, result = await search(dut, eyes)
+    check_against_reference(eyes, result)
+    assert result.final == (10, 0, 0) and result.best[1:3] == (8, 5)
+
+
+@cocotb.test()
+async def first_of_equal_saturated_runs_wins(dut):
+    eyes = [((-5, 6), (-6, 5))] * 16
+    for code in (2, 3, 4, 10, 11, 12):
+        eyes[code] = (WIDE, WIDE)
+    source, result = await search(dut, eyes)
+    check_against_reference(eyes, result)
+    assert result.final == (3, 0, 0) and result.best[1:3] == (2, 3)
+
+
+@cocotb.test()
+async def equal_spans_keep_the_first_code(dut):
+    """Codes 4 to 8 tie below saturation: code 4 is kept with its own centres."""
+    eyes = [((-3, 4), (-4, 3))] * 16
+    for code in range(4, 9):
+        eyes[code] = ((-8 + code, 12 + code), (-10, 10))
+    source, result = await search(dut, eyes)
+    check_against_reference(eyes, result)
+    assert result.final == (4, 6, 0), result.final
+    assert result.spans == (21, 21)
 
 
 @cocotb.test()
@@ -186,9 +229,9 @@ async def best_code_after_a_closed_code(dut):
     eyes = [narrow] * 16
     eyes[6] = None
     eyes[7] = ((-12, 13), (-11, 12))
-    source, table, final = await search(dut, eyes)
-    check_against_reference(eyes, table, final)
-    assert final[0] == 7
+    source, result = await search(dut, eyes)
+    check_against_reference(eyes, result)
+    assert result.final[0] == 7
     # the integral path is live while each new code settles
     changes = [index for index in range(1, len(source.trace))
                if source.trace[index]["codes"][0] != source.trace[index - 1]["codes"][0]]
@@ -204,10 +247,10 @@ async def best_code_after_a_closed_code(dut):
 async def samplers_centred_on_their_own_spans(dut):
     eyes = [((-6, 12), (-13, 3))] * 16
     eyes[9] = ((-10, 18), (-19, 5))
-    source, table, final = await search(dut, eyes)
-    check_against_reference(eyes, table, final)
-    assert final == (9, 4, -7)
-    assert table[9][0] == (29, 25)
+    source, result = await search(dut, eyes)
+    check_against_reference(eyes, result)
+    assert result.final == (9, 4, -7)
+    assert result.spans == (29, 25)
 
 
 @cocotb.test()
@@ -215,8 +258,8 @@ async def pipeline_latency_under_the_discard(dut):
     """Errors that arrive 15 cycles after an offset step still land on the right point."""
     eyes = [((-3, 2), (-2, 3))] * 16
     eyes[5] = ((-4, 4), (-4, 4))
-    source, table, final = await search(dut, eyes, latency=15)
-    check_against_reference(eyes, table, final)
+    source, result = await search(dut, eyes, latency=15)
+    check_against_reference(eyes, result)
 
 
 @cocotb.test()
@@ -224,9 +267,9 @@ async def latency_beyond_the_discard_is_seen(dut):
     """The bench itself notices errors from the previous point: 40 cycles of latency must break the scan."""
     eyes = [((-3, 2), (-2, 3))] * 16
     eyes[5] = ((-4, 4), (-4, 4))
-    source, table, final = await search(dut, eyes, latency=40)
-    spans, _, _ = reference_search(eyes)
-    assert [row[0] for row in table] != spans
+    source, result = await search(dut, eyes, latency=40)
+    spans, _, chosen, _ = reference_search(eyes)
+    assert (result.final[0], result.spans) != (chosen, spans[chosen]), result.final
 
 
 @cocotb.test()

@@ -22,12 +22,21 @@ test: setup
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer.py
 
+# The configurations run side by side, each into its own log, which is
+# printed whole once every run has ended.
 signoff: setup layout
 	@echo "== pending rows (signoff/pending)"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; \
+	done; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/logs/$$name.pid) || status=1; \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/logs/$$name.log; \
 	done; exit $$status
 
 check: test signoff

@@ -514,9 +514,9 @@ The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with `
 
 Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. One 200-cycle window at range 0, band 31 and fine 32 picks the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3760 cycles (30 µs) in all. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
 
-The PRBS checker is self-synchronising on the 128-bit word, for PRBS7 or PRBS31. It is in sync after 8 clean words and drops out on a constant word or more than 16 mismatches in a word. A flipped bit reads as three mismatches, and a constant word as 128. Lock needs sync, 64 clean words in a row with 32 to 96 ones each, and early or late on at least 13 of 128 samples, within a 128-cycle settled attempt. An attempt with errors moves the CTLE code on, and the lock time-out is raised only after all 16 codes have failed.
+The PRBS checker is self-synchronising on the 128-bit word, for PRBS7 or PRBS31. It checks one 64-bit half a ``clk_250`` cycle as the final demultiplexer shifts it in, and one adder tree counts the half's mismatches, or its ones when it has none. It is in sync after 8 clean words and drops out on a constant word or more than 16 mismatches in a word. A flipped bit reads as three mismatches, and a constant word as 128. The error and word counts run as short counts on ``clk_250`` and are widened to 32 saturating bits on ``clk_ref``. Lock needs sync, 64 clean words in a row with 32 to 96 ones each, and early or late on at least 13 of 128 samples, within a 128-cycle settled attempt. An attempt with errors moves the CTLE code on, and the lock time-out is raised only after all 16 codes have failed.
 
-The vertical search settles 8 cycles (1000 UI) with the integral path live after each CTLE code, then scans each data sampler's offset outward from zero with the other held. After every offset step it discards 16 cycles, then counts 8 words (1024 bits) with the integral path frozen. A point costs about 29 cycles. Codes are ranked by the narrower of the two error-free spans, the middle of a run of codes saturated at ±20 is taken on a tie, and each offset is centred on its own span. Where even offset 0 gives errors at every code the search still ends in done on the middle code, with spans of zero in register 8.
+The vertical search settles 8 cycles (1000 UI) with the integral path live after each CTLE code, then scans each data sampler's offset outward from zero with the other held. After every offset step it discards 16 cycles, then counts 8 words (1024 bits) with the integral path frozen. A point costs about 29 cycles. The search keeps a running best (score, run start, run length, spans and centres) rather than a table of every code. Codes are ranked by the narrower of the two error-free spans, and the first code wins a tie, except in a run of codes saturated at ±20, whose middle is taken. Each offset is centred on its own span. Where even offset 0 gives errors at every code the search still ends in done on the middle code, with spans of zero in register 8.
 
 .. list-table::
    :header-rows: 1
@@ -585,7 +585,7 @@ The vertical search settles 8 cycles (1000 UI) with the integral path live after
      - out
      - 128, 1
      - ``clk_250``
-     - 128-bit word in time order, bit 0 the earliest, valid one cycle in two
+     - 128-bit word in time order, bit 0 the earliest, whole only while ``word_valid`` is high (one cycle in two)
    * - ``done``, ``timeout``, ``cal_fail``, ``locked``
      - out
      - 1 each
@@ -634,26 +634,58 @@ The final demultiplexer puts the four branches' bits back in time order. In slot
      - R
      - [7:0] I span, [15:8] IB span of the chosen code, in offset steps (41 when both sides reach ±20)
    * - 9
-     - span_select
-     - RW
-     - [3:0] the CTLE code shown in register 10
-   * - 10
-     - span_table
+     - (none)
      - R
-     - for that code [7:0] I span, [15:8] IB span, [21:16] I centre, [27:22] IB centre
+     - reads 0
+   * - 10
+     - search_best
+     - R
+     - the search's running best: [7:0] score, [15:8] length of the saturated run, [19:16] its first code, [25:20] I centre, [31:26] IB centre, centres in sign and magnitude
    * - 11
      - acquisition
      - R
      - [15:0] ``clk_ref`` cycles from the start of acquisition to lock, [20:16] lock attempts
 
-yosys synthesises ``rx_ctrl`` to 8121 generic cells, 1782 of them flip-flops (development run). The module tests (``tests/test_rtl_modules.py``) run each module in Icarus with cocotb, lint the design in Verilator and synthesise it in yosys.
+yosys synthesises ``rx_ctrl`` to 4939 generic cells, 971 of them flip-flops, against 8121 and 1782 before the vertical search kept a running best and the checker went to half words (development runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - generic cells
+     - flip-flops
+   * - ``prbs_check``
+     - 1305
+     - 211
+   * - ``vertical_search``
+     - 898
+     - 153
+   * - ``rx_regs``
+     - 845
+     - 89
+   * - ``freq_acq``
+     - 685
+     - 124
+   * - ``check_counts``
+     - 513
+     - 84
+   * - ``sequencer``
+     - 270
+     - 51
+   * - ``final_demux``
+     - 131
+     - 130
+   * - ``rx_ctrl`` in all
+     - 4939
+     - 971
+ The module tests (``tests/test_rtl_modules.py``) run each module in Icarus with cocotb, lint the design in Verilator and synthesise it in yosys.
 
 Logic through the stock flow
 ----------------------------
 
-``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow`` or the ``flow`` bench, which runs ``flow/run.sh`` and writes only under ``build/flow``. yosys reads the SystemVerilog through slang. The block is placed on a 600 µm square die at a placement density of 0.68, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate on the extracted parasitics. Decap cells are placed before routing and metal fill comes after it, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run. The flow took 1716 s and 3078 CPU s in CI, most of it in detailed routing.
+``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow``, which writes under ``build/flow``, or the ``flow`` bench, which runs the same ``flow/run.sh`` afresh in its own run folder every time. yosys reads the SystemVerilog through slang. The core is sized from the synthesised area at 50 % utilisation with a 20 µm margin for the power ring, a 493 µm square die, and is placed at a density of 0.60, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5 with four threads. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate, on the flow's extraction and on that extraction scaled to the spread of the kit's minimum and maximum RC rules about their own nominal (ground capacitance ×0.862 and ×1.141, coupling ×0.882 and ×1.107, resistance ×0.984 and ×1.016). The kit's rules themselves put 2.6 times the capacitance of its nominal rules on the block, so they are not a corner of the same extraction. Decap cells are placed before routing, and metal fill covers the core and, through a hook of our own, the margin around it, with the kit's Activ fill pattern added to the margin of the final GDS, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run.
 
-``clk_250`` is taken as asynchronous to ``clk_ref``, and every path between the two clocks has a 4 ns bound with no hold check. ``early``, ``late`` and ``rst_n`` have a 2 ns bound and no hold check. ``data_250`` arrives between 0.1 and 1.6 ns after ``clk_250``, and the ``deser`` bench reads the branch's word at that 1.6 ns. ``clk_250`` is constrained at 4 ns, the rate after lock. The Gray counter in ``freq_acq`` runs at up to about 400 MHz during the band search, and no run times it at that rate.
+``clk_250`` is taken as asynchronous to ``clk_ref``, and every path between the two clocks has a 4 ns bound with no hold check. ``early``, ``late`` and ``rst_n`` have a 2 ns bound and no hold check. ``data_250`` arrives between 0.1 and 1.6 ns after ``clk_250``, and the ``deser`` bench reads the branch's word at that 1.6 ns. ``clk_250`` runs at 250 MHz after lock, but during the band search the ring visits every band of both ranges, up to 23.81 GHz at ff_cold, 744 MHz at ``clk_250``. Only the edge counter must count right then, so its own paths and its Gray code into ``clk_ref`` are bounded at 1.343 ns, with clock latency and uncertainty as a clock would have them. A second clock on the ``clk_250`` port would have been simpler, but the clock-tree step refuses it.
 
 .. list-table::
    :header-rows: 1

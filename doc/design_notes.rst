@@ -305,6 +305,18 @@ Metal density
 Filler and antenna steps
    The filler placement with decap cells alone stopped (DPL-0002), because it must close every gap, so the plain fill cells join the same call. Antenna repair after routing then stopped (DPL-0036), because every site was filled and no diode fitted. The hook now removes the plain fill cells right after placing them, and the flow's own fill step puts them back after routing.
 
+Acquisition rate as a second clock
+   A second clock on the ``clk_250`` port, meant to time the edge counter at the 744 MHz that the band search can reach at ff_cold, stopped clock-tree synthesis with CTS-0114. The counter's own paths now carry a ``set_max_delay`` of that period, which OpenSTA checks with clock latency and uncertainty as it would a clock.
+
+RC corners
+   Timed on the kit's OpenRCX minimum and maximum rules, the block showed −2.89 ns of setup slack at slow against +0.23 ns on the nominal extraction. Those rules put 2.6 times the capacitance of the kit's nominal rules on the block (76.6 against 29.4 pF), so they are not a corner of the same extraction. We scale the flow's own extraction by their spread about their own nominal instead. ``adjust_rc`` scales the extraction itself and not its last adjustment, so chained relative factors first gave 0.755 where 0.862 was meant (``flow`` bench, development runs).
+
+Global density on the smaller die
+   On the 493 µm die the flow's DRC found Activ at 34.5 % and Metal2 at 34.7 %, under the kit's 35 % minimum, although both were about 41 % inside the core. The 20 µm ring margin holds no cells, and the stock fill covers the core only. A hook after the fill stage now fills the four margin strips with the same metal rules and writes the stage's database again, because the hook runs after that write. A KLayout step adds the kit's Activ fill pattern (3.4 µm squares at 5 µm) to the margin of the final GDS, and ``make drc`` is told to leave both GDS files as they are, because the stock merge rule always runs again. Activ is now 38.6 % and Metal2 46 %, with no DRC marker (``flow`` bench, development run).
+
+Flow bench on an earlier run
+   The ``flow`` bench kept its finished run under ``build/flow`` and reused it when a digest of its inputs matched, so a run could be judged on results that an earlier run had made. It now runs ``flow/run.sh`` afresh in its own run folder every time, and ``make flow`` alone writes ``build/flow``.
+
 Measurements and tools
 ----------------------
 
@@ -345,7 +357,7 @@ Swapped proportional path in the model
    With the measured fractions swapped, the model's loop does not run away in frequency. A bang-bang loop of the wrong sign has a stable point half a UI from the eye's centre, so it holds the data samplers on the crossings, and 18 % (board) or 23 % (package) of the decisions are wrong (tt set, development run, model). The checker then never syncs.
 
 Block simulations at ff_cold
-   The buffer's DC sweep for the model's limiter found no operating point at ff_cold at zero input (rshunt, a 50 Ω source, gmin, Gear, KLU and more stepping all failed), while the front-end deck converges there. The buffer deck now starts from the front deck's operating point at code 8 by ``.nodeset`` on every node of the buffer, the samplers and the DACs, HBT thermal nodes included, and its figures at tt agree within 1.4e-13 V. Setting only the buffer's own nodes made the point fail at ss_hot, so every block's nodes are set. No ring deck found an operating point at ff_cold either (singular matrices in the detector and in ``bias_gen``, then NaN), and neither KLU nor a ``.nodeset`` from the front deck helped. A ring deck whose operating point fails is now run again from a 1 ns supply ramp with ``uic``, as the ``osc`` bench starts, and read from 6.5 ns on, once ``bias_gen`` has settled. tt and ss_hot still start from their operating points. At ff_cold the block simulations then cost 1196 CPU s, against about 490 at tt (development runs).
+   The buffer's DC sweep for the model's limiter found no operating point at ff_cold at zero input (rshunt, a 50 Ω source, gmin, Gear, KLU and more stepping all failed), while the front-end deck converges there. The buffer deck now starts from the front deck's operating point at code 8 by ``.nodeset`` on every node of the buffer, the samplers and the DACs, HBT thermal nodes included, and its figures at tt agree within 1.4e-13 V. Setting only the buffer's own nodes made the point fail at ss_hot, so every block's nodes are set. No ring deck found an operating point at ff_cold either (singular matrices in the detector and in ``bias_gen``, then NaN), and neither KLU nor a ``.nodeset`` from the front deck helped. A ring deck whose operating point failed was then run again from a 1 ns supply ramp with ``uic``, as the ``osc`` bench starts, and read from 6.5 ns on, once ``bias_gen`` had settled, and the block simulations cost 1196 CPU s at ff_cold against about 490 at tt (development runs). That start read the ring before it had heated ("Ring start at ff_cold").
 
 Failed training voided the model bench
    The first planted fault in the proportional path stopped the trainings, and the bench then exited with an error, so signoff counted its rows as not measured, which is no catch. A loop that does not train now gives figures that fail their rows (an acquisition time at the 100 µs run limit and a jitter tolerance of 0), with a line saying why, and only a failed simulation ends the bench with an error.
@@ -354,7 +366,19 @@ Second training after done
    A logic test that trained the board trace and then the package route in one power-up saw the second training end at once, with the status still in bias settle and 3536 checker errors. The testbench's stop condition read the done flag left from the first training before the sequencer had cleared it. The testbench now waits, after each start, until the flags it stops on have dropped (at most 16 ``clk_ref`` cycles), and the test passes (development run, model).
 
 Shared block simulations
-   Running the block simulations and a training inside ``lane_long`` as well as ``model`` would have added about 500 to 1200 CPU s a corner. ``benches/trained_codes.py`` runs them once a corner for ``model``, ``lane_long`` and ``stress``, under a lock, and keeps the parameters and the trained codes under ``build/cache`` keyed by a digest of the corner's header, the netlist and every source the simulations read. An edit of any of them starts afresh.
+   ``lane_long``, ``model`` and ``stress`` once shared one block simulation and one training a corner through ``build/cache``, keyed by a digest of chosen sources. A slip in a source outside the digest (most of ``measure/``) would have been judged on results made before it, and a bench's figures depended on which bench had started first. The cache is gone. ``model`` and ``lane_long`` are one script that makes its own block simulations and training, side by side in worker processes, and ``stress`` judges fixed codes that stress the devices most and needs no training.
+
+Checker counts after a clear
+   Once the checker went to half words, four logic-bench cases (PRBS31, best code after a closed eye, lock retry, errors in the pipeline) found 12 to 36 checker errors after done. The clear was applied on ``clk_ref`` alone, while the handshake copy of the counts trails the words by about ten ``clk_ref`` cycles, so the errors of the last failing scan point landed after the testbench's clear. The clear now travels to ``clk_250`` and restarts the running counts there, every copy carries the clear's epoch, and ``clk_ref`` leaves out copies of the old epoch (``logic`` bench, development run).
+
+Front-end operating points
+   The model's front-end decks took 146 to 150 CPU s at tt. Every AC sweep solves its operating point from scratch, whatever the sweep before it left, and the four samplers' latches sit on their metastable points, so dynamic gmin stepping took about 1500 Newton iterations (6.4 s) a code at tt against 0.9 s for the sweep itself. The decks now allow gmin steps of up to 1000 (``gminfactor=1000``), which cuts the iterations 2.8 to 8 times at tt and ff_cold and leaves them about equal at ss_hot, with the responses within 7e-7. The bias figures are read from the operating point that the code-8 sweep keeps, not from an extra ``op`` (model block simulations, development runs).
+
+Ring start at ff_cold
+   No ring deck has an operating point at ff_cold, because ``alexander_pd`` has no DC solution that ngspice reaches at −40 °C (the same deck without it converges in 840 iterations). The supply ramp that stood in read the ring at 6.5 to 8 ns, before its HBTs had heated up (a thermal time constant of about 5 ns), so the ff_cold table came out 0.16 % (slowest code) to 0.79 % (fastest) fast against a ring run for 15 to 36 ns, while tt and ss_hot start from their operating points. The ring decks now start from ngspice's transient operating point (20 ns in steps of up to 200 ps from zero), which lands within 0.03 to 0.1 % of the heated ring at a third of the cost, and the ramp stays as the last resort. The 8 GHz code at ff_cold moved from (0, 5, 22) to (0, 5, 26) (model block simulations, development runs).
+
+Loop latency fit
+   The loop latency's fit of the proportional step crosses two lines of ring edges whose slopes differ by only 0.3 to 0.6 %, so a drift of a few hundredths of a percent moves it by tens of picoseconds. At tt it gives 6.78 UI from the operating point, 6.24 UI from a 6.5 ns ramp and 6.97 UI from a 25 ns ramp, so the figure is uncertain by about ±0.5 UI whatever the start (model block simulations, development runs).
 
 Settled bit at ff_cold
    On the trained codes the lane at ff_cold compared every bit without an error, but the bench printed the CDR as settled at bit 523, over the 200-bit preamble. The ring's phase had come within 0.01 UI of its lock point by bit 100. After that the bang-bang dither, with a proportional step of ±0.88 % and a loop latency of 6 UI at ff_cold, carried single edges up to 0.12 UI off. The old figure took the last single edge outside 0.1 UI, so it read the dither as settling. The settled bit now takes the phase averaged over 16 ring edges (32 UI), which gives 0, 67 and 65 at tt, ss_hot and ff_cold, and the last single-edge excursion is printed beside it (development runs, schematic).

@@ -49,8 +49,8 @@ set_false_path -hold -from $async_inputs
 
 # edge counter at the acquisition rate
 # During the band search the ring visits every band of both ranges, up to
-# 23.81 GHz at ff_cold (range 1, band 31, fine 63, from the block simulations),
-# which is 744 MHz at clk_250. Only the edge counter has to count right then, so
+# 23.81 GHz at ff_cold (range 1, band 31, fine 63, read from a ramped start in
+# the block simulations, 0.8 % above the heated ring), which is 744 MHz at clk_250. Only the edge counter has to count right then, so
 # its own paths are held to that period, with clock latency and uncertainty as a
 # clock would have them. The rest of clk_250, whose data arrive 1.6 ns after the
 # edge, keeps 250 MHz. CTS refuses a second clock on the same port, hence a path

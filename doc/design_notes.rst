@@ -462,3 +462,6 @@ Bias bench ramp at ss_passive_fast
 
 Simulator path after in-process block simulations
    In the CI run the planted proportional-path fault voided the ``model`` bench instead of failing its jitter row. With the fault the bench ran its own block simulations, because no other bench shared its netlist, and ``model_blocks`` put ``benches/`` at the head of ``sys.path``. cocotb's runner hands the caller's ``sys.path`` to the simulator as ``PYTHONPATH``, so the training's ``import model.lane`` found ``benches/model.py`` and the simulation left no results. The runner now works with the project's root at the head of the path, and a training after in-process block simulations runs (development run).
+
+Model bench named like the model package
+   The CI run of the commit that made the ``model`` bench one script failed in the pytest suite: the cocotb tests of ``prbs_check`` and ``rx_ctrl`` stopped on ``No module named 'model.transmitter'; 'model' is not a package``. Earlier tests in the same process had put ``benches/`` at the head of ``sys.path``, which cocotb's runner hands to Icarus as ``PYTHONPATH``, and there ``benches/model.py`` shadowed the ``model`` package. The script is now ``benches/model_bench.py``, so no file of the project bears a package's name, and the suite passes its 633 tests (pytest on this checkout).

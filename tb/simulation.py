@@ -47,7 +47,7 @@ def project_first():
 
     cocotb's runner hands this process's sys.path to the simulator as PYTHONPATH. A bench
     that put benches/ first (model_blocks does) would then shadow the model package with
-    benches/model.py in the simulator.
+    benches/model_bench.py in the simulator.
     """
     saved = list(sys.path)
     sys.path[:] = [str(ROOT)] + [entry for entry in saved if Path(entry or ".").resolve() != ROOT]

@@ -28,7 +28,11 @@ PREAMBLE = 200
 SETTLE_AVERAGE_EDGES = 16
 COMPARED = 1000
 SPARE_BITS = 30
-DATA_START = 8e-9
+# The data leave the transmitter at 12 ns and reach the board's pad at 13.5 ns. With an
+# idle input the lane's supply current at ss_hot is 6.7 % under its final value at 9.5 ns
+# and 1.1 % under at 12.5 ns, and the free-running ring at tt is 0.19 % fast at 9.5 ns
+# and 0.03 % at 12.5 ns (power-up runs to 30 ns, development runs, schematic).
+DATA_START = 12e-9
 CHANNEL_DELAY = {"board": 1.5e-9, "package": 0.15e-9}
 PIPELINE = 2e-9
 FREE_RUN_WINDOW = 2e-9

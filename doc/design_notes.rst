@@ -465,3 +465,6 @@ Simulator path after in-process block simulations
 
 Model bench named like the model package
    The CI run of the commit that made the ``model`` bench one script failed in the pytest suite: the cocotb tests of ``prbs_check`` and ``rx_ctrl`` stopped on ``No module named 'model.transmitter'; 'model' is not a package``. Earlier tests in the same process had put ``benches/`` at the head of ``sys.path``, which cocotb's runner hands to Icarus as ``PYTHONPATH``, and there ``benches/model.py`` shadowed the ``model`` package. The script is now ``benches/model_bench.py``, so no file of the project bears a package's name, and the suite passes its 633 tests (pytest on this checkout).
+
+Data during the lane's power-up
+   The lane's data reached the board's pad at 9.5 ns, while the lane was still settling. Power-up runs of the lane with an idle input to 30 ns on the tt codes (ff_cold on its own) show the supply current at ss_hot 6.7 % under its final 64.1 mA at 9.5 ns, 1.1 % under at 12.5 ns and 0.3 % under at 15 ns, with the bias generator's own outputs settled by 6 to 9.5 ns and the offset DACs' bias nodes last (16 to 25 ns to within 2 mV); at tt the free-running ring was 0.19 % fast at 9.5 ns and 0.03 % at 12.5 ns, and at ff_cold the current had settled by 4 ns (development runs, schematic). The data now leave the transmitter at 12 ns, which adds 64 UI to each lane run. The offset DACs' slow start stays on the pending list.

@@ -219,26 +219,26 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      -
    * - largest HBT collector-emitter (V)
      - stress
-     - 1.423986
-     - 1.408055
-     - 1.480644
+     - 1.435322
+     - 1.410562
+     - 1.583292
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.255306
-     - 1.192820
-     - 1.315776
+     - 1.255642
+     - 1.192977
+     - 1.316222
      - ≤ 1.32
    * - largest forward base-collector bias (V)
      - stress
-     - 0.269424
-     - 0.260527
-     - 0.287493
-     - ≤ 0.3 (own row)
+     - 0.366617
+     - 0.328145
+     - 0.399122
+     - ≤ 0.3 (own row, pending)
 
-The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The ``stress`` bench runs the lane on the codes that the logic found on the model at each corner. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
+The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
 
-The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the supplies, the bias and the ring have settled and the data have reached the pad. It prints every figure to six decimals and names the worst device. The worst lv terminal pair is a kit buffer in the branch's word register at ff_cold, 1.315776 V, which leaves 4.2 mV to the limit. The worst forward base-collector bias is 0.287 V in the divider chain's half-rate stage at ff_cold. Buffer stage 2's input pair sees 0.286 V there on the trained CTLE code 8, with the extracted core and its retuned network. It saw 0.332 V on code 13 with the schematic buffer, so the row holds for the codes that the logic chooses on the board trace and not for every code (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the data have reached the pad. It trains nothing: it runs two lane transients side by side on the codes that stress most, "top" (range 1, band 31, fine 63, CTLE 15, offsets +20 and −20) and "bottom" (range 0, band 0, fine 0, CTLE 15, offsets −20 and +20), which cover every code the logic can choose at the ring's ends and the highest boost. It prints every figure to six decimals and names the worst device and its codes. The largest collector-emitter voltage is 1.583292 V in the Q clock buffer at ff_cold on the top codes, and the largest lv pair 1.316222 V in a kit buffer of the branch's word register at ff_cold, 3.8 mV under the limit. On these codes buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) is forward biased past the 0.3 V row at every corner, which stands on the pending list; on the trained CTLE codes 8 and 9 it read 0.286 V at ff_cold (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). The supplies were still settling at 9.5 ns at ss_hot (design notes, "Data during the lane's power-up"), so the window opens before the bias is final there. Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
 
 Crossed corners
 ---------------
@@ -300,7 +300,7 @@ The table's runs were made on the schematic buffer with estimated wire loads. Th
 Lane
 ----
 
-``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench first takes the lane model's parameters from the block simulations at its corner and trains the real logic against the model in Icarus from cold, PRBS7 on the board trace. It then runs the transistor lane on the codes that the logic chose (range, band, fine, CTLE and both offsets). It sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 8 ns. It counts a 200-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The block simulations and the training run once a corner for ``model``, ``lane_long`` and ``stress`` together (``benches/trained_codes.py``).
+``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench first takes the lane model's parameters from the block simulations at its corner and trains the real logic against the model in Icarus from cold, PRBS7 on the board trace. It then runs the transistor lane on the codes that the logic chose (range, band, fine, CTLE and both offsets). It sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 12 ns, 13.5 ns at the pad, after the supplies, the bias generator and the free-running ring have settled (design notes, "Data during the lane's power-up"). It counts a 200-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The block simulations and the training run once a corner for ``model``, ``lane_long`` and ``stress`` together (``benches/trained_codes.py``).
 
 The model's eye comes from the same transmitter waveform, jitter included, through the model's linear transfer from the transmitter to the sampler input at the trained CTLE code and the buffer's static limiting, measured exactly as the transistor eye. ``eye_height_error_pct`` is the difference of the two heights over the transistor height.
 
@@ -692,28 +692,54 @@ Logic through the stock flow
 
    * - figure (``flow`` bench in CI, routed and extracted)
      - slow
+     - slow, maximum RC
      - fast
+     - fast, minimum RC
      - limit
    * - setup slack (ns)
-     - 0.211
-     - 1.406
+     - 0.219
+     - 0.087
+     - 0.772
+     - 0.765
      - ≥ 0
    * - hold slack (ns)
+     - 0.205
      - 0.207
-     - 0.057
+     - 0.048
+     - 0.046
      - ≥ 0
    * - derate (%)
+     - 5
+     - 5
      - 5
      - 5
      - ≥ 5
    * - routing, antenna and DRC violations
      - 0, 0, 0
      -
+     -
+     -
      - 0
-   * - cells, cell area, utilisation
-     - 10948, 200137 µm², 63.4 %
+   * - flip-flops, cells in the synthesised netlist, placed cells
+     - 971, 6642, 7058
      -
      -
+     -
+     - ≤ 1000 flip-flops (own row)
+   * - cell area, utilisation, die
+     - 116278 µm², 57.1 %, 493.26 µm square
+     -
+     -
+     -
+     -
+   * - flow wall and CPU time, threads
+     - 1689 s, 4489 CPU s, 4
+     -
+     -
+     -
+     -
+
+The flow bench took 4489 CPU s in this run, against 3078 CPU s for the 10948-cell logic in the earlier CI run, although the logic shrank; the fill steps, the RC-cornered timing and four threads on a loaded machine are in it, and the split between them was not measured.
 
 .. figure:: flow_routed.png
 

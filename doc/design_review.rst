@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, and a review of the lane at every corner added M1 to M9. The last column names the test or run that covers each fault, or says that it is still pending and why.
+The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, a review of the lane at every corner added M1 to M9, and a review of the sign-off's cost and the benches' results added N4, N6, N12 to N15 and P4 (the other N and P rows of that review belong to work not built yet). The last column names the test or run that covers each fault, or says that it is still pending and why.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,38 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - moderate
      - The stop time is written exactly and checked against the written value.
      - ``tests/test_lane_run.py``, with a real ngspice run stopping at 3.2123449 ns.
+   * - N4
+     - The control logic held 1782 flip-flops and 8121 cells, 384 flip-flops of them in four span tables that served only a debug read, and the flow needed a 600 µm die.
+     - moderate
+     - A running best in the vertical search, a checker that takes half a word a cycle with constant-half flags, short running counts; register 10 reads the running best.
+     - The flow bench's ``flip_flops`` (971) and ``cells`` (4939), judged by the project's row ``logic_flip_flops`` (at most 1000); the logic bench's 15 cases and the module tests (CI).
+   * - N6
+     - ``clk_250`` was constrained at 4 ns, while acquisition drives the edge counters at up to the ring's fastest rate over 32, and one RC corner served both libraries.
+     - minor
+     - The edge counter's paths bounded at 1.343 ns (23.81 GHz over 32); RC corners scaled for the slow and fast libraries.
+     - The flow bench's timing at both corners (CI).
+   * - N12
+     - ``lane_long``, ``model`` and ``stress`` took block simulations and codes from a shared cache keyed by a digest of chosen sources.
+     - moderate
+     - The cache went. ``benches/model_bench.py`` serves as ``model`` and as ``lane_long``, and each run makes its own block simulations (up to 8 parallel ngspice runs) and training (five Icarus processes); ``stress`` judges fixed codes that stress most, with no training.
+     - CI: every bench runs in its own folder, and nothing under ``build/`` is read by another bench.
+   * - N13
+     - A clean-clone ``make check`` took 69 to 108 minutes against the 30 it aims at.
+     - moderate
+     - Parallel block simulations and training, the configurations run side by side, the smaller logic through the flow with four threads.
+     - Pending: ``signoff_time`` and ``lane_parallel_runs``; the lane still runs in one transient a corner.
+   * - N14
+     - The settled bit depended on the ring's phase when the data arrived, and the 200-bit preamble was under twice the 281 printed at ff_cold.
+     - moderate
+     - Not built: a start about half a UI off lock and a preamble of twice the worst figure.
+     - Pending: ``cdr_settled_start``.
+   * - N15
+     - The data reached the pad at 9.5 ns, while the supply current at ss_hot was 6.7 % under its final value and the ring at tt still drifted.
+     - moderate
+     - The data leave at 12 ns (13.5 ns at the board's pad), where the supply current is within 1.1 % and the ring within 0.03 % (design notes, "Data during the lane's power-up"); the offset DACs' bias nodes settle later.
+     - ``lane_long`` at every corner (CI); pending: ``offset_dac_settling``.
+   * - P4
+     - The sign-off's time and CPU targets cannot both hold: the lane alone at three corners takes about 100 CPU minutes.
+     - serious
+     - 30 minutes on 8 cores is the aim and the CPU a figure beside it; the stress bench judges the codes that stress most, so it trains nothing.
+     - The README's CI section gives the duration and each bench's CPU; pending: ``signoff_time``.

@@ -20,8 +20,8 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 |---|---|---|---|---|
 | PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
 | PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
-| sampler-input eye height, ss_hot | 374.1 mV | lane_long | ≥ 100 mV | met, extracted buffer core, trained codes |
-| sampler-input eye width, ss_hot | 0.866 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met, extracted buffer core, trained codes |
+| sampler-input eye height, ss_hot | 373.8 mV | lane_long | ≥ 100 mV | met, extracted buffer core, trained codes |
+| sampler-input eye width, ss_hot | 0.865 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met, extracted buffer core, trained codes |
 | energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met, extracted buffer core |
 | eye height, model against transistors, every corner | 5.93 % (tt), 5.81 % (ss_hot), 6.39 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
@@ -31,8 +31,8 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | logic bench failures and tests | 0 of 15 | logic | 0, ≥ 6 | met |
 | unknown outputs after reset | 0 | logic | 0 | met |
 | logic through the stock flow: routing, DRC and antenna violations | 0 (routing 0, antenna 0, DRC 0) | flow | 0 | met (routed) |
-| worst setup slack, slow and fast corners, 5 % derate | 0.211 ns (slow) | flow | ≥ 0 | met (routed, extracted) |
-| worst hold slack, slow and fast corners, 5 % derate | 0.057 ns (fast) | flow | ≥ 0 | met (routed, extracted) |
+| worst setup slack, slow and fast corners, 5 % derate | 0.087 ns (slow, maximum RC) | flow | ≥ 0 | met (routed, extracted) |
+| worst hold slack, slow and fast corners, 5 % derate | 0.046 ns (fast, minimum RC) | flow | ≥ 0 | met (routed, extracted) |
 | derate in the flow's timing | 5 % | flow | ≥ 5 % | met |
 | CTLE boost, lowest code, ss_hot | 1.21 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.29 dB | ctle | ≥ 14 dB | met |
@@ -51,11 +51,11 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | offset DAC steps, largest / smallest | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
 | sampler offset under mismatch, 3σ | −17.0 to +22.2 mV | sampler_offset | ±40 mV | met |
 | deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met (fails at ss, −40 °C and 1.14 V, see crossed corners) |
-| largest HBT collector-emitter voltage | 1.480644 V (ff_cold) | stress | ≤ 1.6 V | met |
-| largest lv terminal voltage | 1.315776 V (ff_cold) | stress | ≤ 1.32 V | met, 4.2 mV of margin |
-| largest forward base-collector bias (own row) | 0.287493 V (ff_cold, divider chain) | stress | ≤ 0.3 V | met on the trained codes; buffer stage 2 sees 0.285866 V there |
+| largest HBT collector-emitter voltage | 1.583292 V (ff_cold, Q clock buffer, top codes) | stress | ≤ 1.6 V | met on the codes that stress most |
+| largest lv terminal voltage | 1.316222 V (ff_cold) | stress | ≤ 1.32 V | met, 3.8 mV of margin |
+| largest forward base-collector bias (own row) | 0.366617 V (tt), 0.328145 V (ss_hot), 0.399122 V (ff_cold), buffer stage 2 at CTLE 15 | stress | ≤ 0.3 V | missed on the codes that stress most, pending |
 
-The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data starts at 8 ns. The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
+The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data leave the transmitter at 12 ns, after the supplies, the bias and the free-running ring have settled (design notes, "Data during the lane's power-up"). The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
 The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls without training (`both_channels_keep_profiles` in the logic bench). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts each within 0.068 % of 8 GHz. `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
 

@@ -23,7 +23,7 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | sampler-input eye height, ss_hot | 373.8 mV | lane_long | ≥ 100 mV | met, extracted buffer core, trained codes |
 | sampler-input eye width, ss_hot | 0.865 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met, extracted buffer core, trained codes |
 | energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met, extracted buffer core |
-| eye height, model against transistors, every corner | 5.93 % (tt), 5.81 % (ss_hot), 6.39 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
+| eye height, model against transistors, every corner | 5.71 % (tt), 5.90 % (ss_hot), 5.06 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
 | no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
 | jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.84 UIpp | model | ≥ 0.3 UIpp | met (model) |
@@ -91,25 +91,21 @@ The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Ver
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first. A whole run from a clean clone of the commit that put the logic through the stock flow, with an empty `HOME`, on this 8-core machine took 4140 s for `make check` (69 minutes, while other runs shared the machine for its first half). The pytest suite passed its 585 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF PASS: 41 of 41 spec items passed and all three planted faults were caught. The project's own rows on the pending list (the CPU budget, the kit flip-flops and the buffer's ripple at the crossed corners) are printed by every run.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first and runs both configurations side by side. A whole run from a clean clone of the commit that moved the lane's data to 12 ns, with an empty `HOME`, on this 8-core machine with nothing else running took 4906 s for `make check` (82 minutes, of which the pytest suite took 2 minutes and `signoff run signoff/cavpeak_rx.toml` 74 minutes for its rows and 4.5 minutes for its faults). The pytest suite passed its 633 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF OPEN: 41 of 42 spec items passed, the forward base-collector row missed on the codes that stress most and stands on the pending list, and all three planted faults were caught. The project's own rows on the pending list are printed by every run.
 
-`signoff run signoff/buffer.toml --release` ended in SIGNOFF PASS (development run). `signoff run signoff/cavpeak_rx.toml --release` ran once on a clean clone of the same commit after the CI run, and its last line read: SIGNOFF PASS cavpeak_rx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-The sign-off is over its budget of 150 CPU minutes, which a 2-core machine needs to finish inside 120 minutes. Its benches printed about 12030 CPU s (200 CPU minutes), of which the flow took 3078, and the three planted faults rerun the logic bench, the model bench at tt and the sampler bench on top. `lane_long`, `model` and `stress` share one block simulation and one training a corner, and the first of them to start at a corner pays for it. The lane's own transient takes about 1.1 to 2.1 CPU s a compared bit.
+The sign-off misses its aim of 30 minutes (`signoff_time` on the pending list). No bench reads another's results: `lane_long` and `model` each make their own block simulations (up to 8 ngspice runs side by side) and training (five Icarus processes), and `stress` trains nothing. The critical path is `lane_long` at ff_cold: 10 minutes of block simulations and training, then one single-threaded lane transient of 61 minutes, because the split of its bits over parallel lane runs is not built (`lane_parallel_runs`). The benches printed these CPU seconds in that run, about 25900 in all (432 CPU minutes), on a machine that the parallel runs kept loaded at 10 to 17 for most of the hour:
 
 | bench | CPU s (tt, ss_hot, ff_cold) |
 |---|---|
-| lane_long | 1442, 1185, 2178 |
-| flow | 3078, once |
-| deser | 329, 312, 392 |
-| model | 272, 264, 375 |
-| stress | 189, 171, 277 |
-| logic | 399, once |
-| osc_quadrature | 455 over 10 samples at tt (earlier CI run) |
-| osc | 130, 146, 158 |
-| sampler | 43, 58, 92 (earlier CI run) |
-| sampler_offset | 50 over 10 samples at tt (earlier CI run) |
-| buffer | 2, 27, 3 |
-| ctle | 5 at ss_hot (earlier CI run) |
+| lane_long | 3315, 3013, 4312 (the lane's own transient 2326, 2046, 3258) |
+| flow | 4489 once (1689 s of wall time, four threads) |
+| model | 1199, 1216, 1316 |
+| stress | 916, 761, 1473 |
+| deser | 739, 698, 867 |
+| logic | 615 once |
+| osc | 257, 301, 329 |
+| buffer | 7, 61, 10 |
 
-The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"). At ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The block simulations at ff_cold spend most of their time in ring decks that start from a supply ramp, because no operating point is found there (design notes, "Block simulations at ff_cold"), and Icarus needs 0.7 to 2 ms a `clk_ref` cycle on `rx_ctrl`. The budget stays open in `signoff/pending` (`cpu_budget`).
+The `sampler`, `sampler_offset`, `ctle` and `osc_quadrature` benches are decks that print no CPU figure. The old CI run on the shared cache printed 12030 CPU s in all with 1442, 1185 and 2178 for the lane, so the machine's load roughly doubled every bench's CPU figure.
+
+The lane's 1100 devices give 10299 equations, and 77 % of its time goes to loading them. Its steps sit on the 3 ps limit at about four Newton iterations each, so relaxed tolerances save less than 8 %, and limits of 5 ps or more stop with "timestep too small" (design notes, "Step limit and damping"). At ff_cold it needs 2.5 ps ("Lane stop at ff_cold"). The block simulations at ff_cold spend most of their time in ring decks that start from a supply ramp, because no operating point is found there (design notes, "Block simulations at ff_cold"), and Icarus needs 0.7 to 2 ms a `clk_ref` cycle on `rx_ctrl`. The time stays open in `signoff/pending` (`signoff_time`).

@@ -323,7 +323,7 @@ The figures are defined as follows:
    * - codes used (range, band, fine, CTLE, offsets)
      - 0, 21, 38, 9, 0, 0
      - 1, 16, 32, 9, 0, 0
-     - 0, 5, 22, 8, 0, 0
+     - 0, 5, 26, 8, 0, 0
      -
    * - bits compared after the preamble
      - 1035
@@ -336,14 +336,14 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 473.7
-     - 374.1
-     - 515.0
+     - 474.7
+     - 373.8
+     - 521.5
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
      - 0.824
-     - 0.866
-     - 0.745
+     - 0.865
+     - 0.752
      - ≥ 0.45 at ss_hot
    * - model eye height (mV)
      - 501.8
@@ -351,29 +351,29 @@ The figures are defined as follows:
      - 547.9
      -
    * - model against transistors, eye height (%)
-     - 5.93
-     - 5.81
-     - 6.39
+     - 5.71
+     - 5.90
+     - 5.06
      - ≤ 20
    * - ring frequency error before the data (%)
-     - +0.44
-     - −0.04
-     - −0.47
+     - +0.16
+     - +0.12
+     - −0.23
      -
    * - ring frequency error after the preamble (%)
-     - −0.002
+     - −0.003
      - +0.001
-     - −0.005
+     - −0.002
      -
    * - bit at which the CDR settled (16-edge average)
      - 0
-     - 73
-     - 281
+     - 57
+     - 79
      -
    * - last single-edge excursion beyond 0.1 UI (bit)
      - 0
-     - 59
-     - 269
+     - 43
+     - 63
      -
    * - lane power (mW)
      - 194.1
@@ -391,7 +391,7 @@ The figures are defined as follows:
      -
      - ≤ 20 at tt
 
-The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"), and on the extracted buffer its 16-edge average last left 0.1 UI of its final value at bit 281, after the preamble, with no error in the 1033 bits compared.
+The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"); with the data at 12 ns its 16-edge average last left 0.1 UI of its final value at bit 79, and in the earlier CI run, with the data at 8 ns, at bit 281. The settled bit still depends on the ring's phase when the data arrive: at tt it reads 0 because the ring sat within 0.1 UI of its lock point (pending, ``cdr_settled_start``).
 
 .. figure:: eye_board_tt.png
 
@@ -814,7 +814,7 @@ The model in ``model/`` decides the lane bit by bit. The sampler input is a sum 
 
 The noise is 1 mV rms at the transmitter's open-circuit voltage, white to 32 GHz and shaped by the same responses, and the transmitter's random jitter is 0.6 ps rms, both seeded. Jitter tolerance is an estimate at 1e-12. The fine code is held, since the integral path's bandwidth lies far below 10 MHz, the sampling phase against each bit's eye is collected over a run, and gaussian tails of the random jitter and noise are extrapolated to 1e-12. The model does not include ring phase noise, supply noise, DAC settling, sampler metastability, edge-sampler offsets or I/Q error at the samplers.
 
-Every parameter comes from block simulations at the corner (``benches/model_blocks.py``), which run once a corner for the ``model``, ``lane_long`` and ``stress`` benches, inside whichever of them starts first: AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
+Every parameter comes from block simulations at the corner (``benches/model_blocks.py``), which the ``model`` and ``lane_long`` benches each run for themselves at their corner, up to 8 ngspice runs side by side, with nothing shared between benches: AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -847,27 +847,27 @@ Every parameter comes from block simulations at the corner (``benches/model_bloc
    * - codes the logic found, board (range, band, fine, CTLE)
      - 0, 21, 38, 9
      - 1, 16, 32, 9
-     - 0, 5, 22, 8
+     - 0, 5, 26, 8
      -
    * - codes the logic found, package (range, band, fine, CTLE)
-     - 0, 21, 38, 7
+     - 0, 21, 37, 7
      - 1, 16, 32, 7
-     - 0, 5, 23, 7
+     - 0, 5, 27, 7
      -
    * - ring at the board's codes against 8 GHz (%)
      - +0.052
      - −0.010
-     - −0.068
+     - +0.109
      - ±0.15
    * - proportional step, early / late (%)
      - −0.641 / +0.625
      - −0.525 / +0.536
-     - −0.884 / +0.870
+     - −0.879 / +0.848
      -
    * - loop latency (UI)
      - 6.78
      - 7.91
-     - 5.96
+     - 6.43
      -
    * - sampler aperture (ps)
      - 12.0

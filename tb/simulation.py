@@ -46,8 +46,8 @@ def project_first():
     """The project's root at the head of sys.path while the runner works.
 
     cocotb's runner hands this process's sys.path to the simulator as PYTHONPATH. A bench
-    that put benches/ first (model_blocks does) would then shadow the model package with
-    benches/model_bench.py in the simulator.
+    that put benches/ first (model_blocks does) would then let a module there shadow a
+    package of the project's root in the simulator.
     """
     saved = list(sys.path)
     sys.path[:] = [str(ROOT)] + [entry for entry in saved if Path(entry or ".").resolve() != ROOT]

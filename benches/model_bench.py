@@ -29,7 +29,14 @@ NO_DATA_LIMIT_US = 300.0
 NO_DATA_OFFSETS_MV = ((0.0, 0.0), (10.0, 10.0), (-10.0, -10.0))
 JITTER_FREQUENCIES = ((10e6, "jtol_10mhz_uipp"), (40e6, "jtol_40mhz_uipp"))
 SPEED_CHUNKS = 400
-TIMEOUT_FLAG, DONE_FLAG = 2, 1
+# After training the die moves over the temperature range at about a fifth of what the
+# integral path can follow (one fine code in 16 cycles of 8 ns, about 0.4 % a
+# microsecond), still a thousand times faster than a die heats: from the corner's
+# temperature to each end in turn, and from training at each end to the other end.
+DRIFT_RATE_C_PER_US = 0.5
+DRIFT_ENDS_C = (105.0, -40.0)
+WORD_BITS = 128
+TIMEOUT_FLAG, DONE_FLAG, LOCKED_FLAG = 2, 1, 8
 
 CODE_NAMES = ("range", "band", "fine", "ctle", "offset_i", "offset_ib")
 
@@ -38,8 +45,22 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def plan_runs():
-    """Training runs of one corner: two whole trainings, acquisitions from six start codes a channel, no data."""
+def drift_ramps(parameters):
+    """Die temperature ramps by run name: from the corner's temperature, and from each end of
+    the range that the corner is not at."""
+    from tb.lane_bench import drift_ramp
+
+    ramps = {"board_drift": drift_ramp(parameters, DRIFT_RATE_C_PER_US, DRIFT_ENDS_C)}
+    for start, end in zip(DRIFT_ENDS_C, DRIFT_ENDS_C[::-1]):
+        if start != parameters.temperature_c:
+            ramps[f"board_drift_from_{'m' if start < 0 else 'p'}{abs(start):.0f}c"] = \
+                drift_ramp(parameters, DRIFT_RATE_C_PER_US, (end,), start_c=start)
+    return ramps
+
+
+def plan_runs(drifts=None):
+    """Training runs of one corner: two whole trainings, acquisitions from six start codes a channel, no data,
+    and for each drift ramp (by name) a board training that the die's temperature then moves."""
     runs = []
     for channel in CHANNELS:
         runs.append({"name": f"{channel}_training", "channel": channel, "pattern": "prbs7", "stop": "done",
@@ -52,6 +73,9 @@ def plan_runs():
     for offsets in NO_DATA_OFFSETS_MV:
         runs.append({"name": f"no_data_{offsets[0]:+.0f}mv", "channel": "board", "pattern": "none", "stop": "done",
                      "limit_us": NO_DATA_LIMIT_US, "sampler_offsets_mv": list(offsets)})
+    for name, ramp in (drifts or {}).items():
+        runs.append({"name": name, "channel": "board", "pattern": "prbs7", "stop": "done",
+                     "limit_us": TRAIN_LIMIT_US, "drift": [list(point) for point in ramp]})
     for seed, entry in enumerate(runs, start=1):
         entry["seed"] = seed
     return runs
@@ -123,6 +147,39 @@ def no_data_flag(records):
                    for record in runs))
 
 
+def drift_figures(record):
+    """Checker errors, bits checked, the model's own errors, unlock and the ring's end error of the drift run."""
+    if not record["flags"] & DONE_FLAG:
+        raise CheckError(f"the drift run did not train (flags {record['flags']:#x})")
+    values = {}
+    for key in ("drift_errors", "drift_words", "drift_lane_errors", "drift_flags"):
+        value = record.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise CheckError(f"the drift run has no {key} ({value!r})")
+        values[key] = value
+    for key in ("drift_ring_error_pct", "drift_end_c"):
+        value = record.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise CheckError(f"the drift run has no {key} ({value!r})")
+        values[key] = float(value)
+    for key in ("drift_codes_low", "drift_codes_high"):
+        value = record.get(key)
+        if not (isinstance(value, list) and len(value) == 3 and all(isinstance(item, int) for item in value)):
+            raise CheckError(f"the drift run has no {key} ({value!r})")
+        values[key] = tuple(value)
+    if not isinstance(record.get("drift_ever_unlocked"), bool):
+        raise CheckError("the drift run does not say whether it stayed locked")
+    return {
+        "drift_errors": values["drift_errors"],
+        "drift_bits": values["drift_words"] * WORD_BITS,
+        "drift_lane_errors": values["drift_lane_errors"],
+        "drift_unlocked": int(record["drift_ever_unlocked"] or not values["drift_flags"] & LOCKED_FLAG),
+        "drift_ring_error_pct": values["drift_ring_error_pct"],
+        "drift_end_c": values["drift_end_c"],
+        "codes": (values["drift_codes_low"], values["drift_codes_high"]),
+    }
+
+
 def tolerance_figure(result):
     """Amplitude and assumptions of a jitter tolerance estimate; anything malformed fails."""
     amplitude = getattr(result, "amplitude_uipp", None)
@@ -189,7 +246,8 @@ def model_figures(corner, header, netlist, folder, parameters):
     problems = []
 
     # training runs of the logic in Icarus
-    runs = plan_runs()
+    ramps = drift_ramps(parameters)
+    runs = plan_runs(ramps)
     started = time.time()
     try:
         results_file, training_cpu = training.train_runs(runs, folder / "parameters.json", corner, folder,
@@ -214,6 +272,24 @@ def model_figures(corner, header, netlist, folder, parameters):
             ending = "time-out" if record["flags"] & TIMEOUT_FLAG else f"flags {record['flags']:#x}"
             print(f"{name}: {ending} at {record['ended_us']:.1f} us")
     figure("no_data_timeout", no_data_flag(records))
+
+    # the trained board lane while the die moves
+    drifts = {}
+    for name, ramp in ramps.items():
+        print(f"{name} ramp: " + ", ".join(f"{temperature:g} C at {time_us:g} us" for time_us, temperature in ramp))
+        try:
+            drifts[name] = drift_figures(records[name])
+        except CheckError as error:
+            problems.append(f"{name}: {error}")
+            continue
+        low, high = drifts[name].pop("codes")
+        print(f"{name}: codes from {low} to {high}, ending at {drifts[name].pop('drift_end_c'):g} C")
+        for key, value in drifts[name].items():
+            figure(f"{name}_{key.removeprefix('drift_')}", value)
+    if drifts:
+        for key, pick in (("drift_errors", max), ("drift_bits", min), ("drift_lane_errors", max),
+                          ("drift_unlocked", max)):
+            figure(key, pick(figures[key] for figures in drifts.values()))
 
     # codes the logic found
     found = {}

@@ -88,6 +88,16 @@ CHECK_STOP = 1.15e-9
 # moved on by RAMP_START because bias_gen takes 4.5 ns to settle at ff_cold.
 # It reads the ring 0.2 % (slowest code) to 0.9 % (fastest) fast at ff_cold,
 # because the HBTs have not yet heated up (thermal time constant about 5 ns).
+# The ring is also simulated at both ends of the temperature range, the corner's supplies
+# and process kept, for the drift of a trained ring over temperature, and the model
+# interpolates on straight lines between the simulated temperatures (at tt a line from
+# -40 to 105 C passes 0.3 % off the ring at 27 C). No middle point is taken, because at
+# ff the ring deck stops on a time step too small at 27 and 30 C from every start.
+DRIFT_TEMPERATURES_C = (-40.0, 105.0)
+# The ring may run a quarter slower there, so its runs are longer by this.
+DRIFT_STOP_SCALE = 1.3
+HEADER_TEMPERATURE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
+
 STARTS = ("operating point", "transient operating point", "supply ramp")
 OPTRAN_STEP = 200e-12
 OPTRAN_STOP = 20e-9
@@ -1121,6 +1131,64 @@ def ring_ngspice(folder, name, deck, start=STARTS[0]):
         print(f"model_blocks: {name} found no {later}, tried again from the next start", file=sys.stderr)
 
 
+def header_temperature(header):
+    """The die temperature that a corner's header sets."""
+    found = HEADER_TEMPERATURE.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise BlockError(f"{header} sets the temperature {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BlockError(f".temp {found[0]!r} in {header} is not a number") from None
+
+
+def moved_header(header, temperature, folder):
+    """A copy of the corner's header at another die temperature."""
+    header_temperature(header)
+    path = Path(folder) / f"header_{temperature:+.0f}c.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER_TEMPERATURE.sub(f".temp {temperature:g}", Path(header).read_text()))
+    return path
+
+
+def drift_temperatures(own):
+    return tuple(sorted(set(DRIFT_TEMPERATURES_C) | {float(own)}))
+
+
+def range_slopes(samples):
+    """Each range's slope of log frequency against log DAC current, end sample to end sample."""
+    slopes = []
+    for rng in range(RANGES):
+        points = sorted((current, frequency) for (code, frequency), current in samples if code[0] == rng)
+        if len(points) < 2:
+            raise BlockError(f"range {rng} has fewer than two ring samples")
+        (low_current, low_hz), (high_current, high_hz) = points[0], points[-1]
+        slopes.append(float(np.log(high_hz / low_hz) / np.log(high_current / low_current)))
+    return slopes
+
+
+def drift_table(table, current, moved, samples, code, ratio):
+    """The ring table at another die temperature.
+
+    Every entry moves with its DAC current along its range's slope, and the whole table
+    by what the ring itself does, which the ring run at the 8 GHz code gives as `ratio`
+    (its frequency there over that at the corner's temperature).
+    """
+    slopes = range_slopes([(sample, current[sample[0][1:]]) for sample in samples])
+    entries = [(band, fine) for band in range(BANDS) for fine in RING_FINE_POINTS]
+    if any(entry not in moved for entry in entries):
+        raise BlockError("the moved DAC sweep lacks table codes")
+    rng, band, fine = code
+    own_move = (osc.code_current(moved, (band, fine)) / osc.code_current(current, (band, fine))) ** slopes[rng]
+    result = np.zeros_like(table)
+    for range_bit in range(RANGES):
+        for band_code in range(BANDS):
+            for column, fine_code in enumerate(RING_FINE_POINTS):
+                move = (moved[(band_code, fine_code)] / current[(band_code, fine_code)]) ** slopes[range_bit]
+                result[range_bit, band_code, column] = table[range_bit, band_code, column] * move * ratio / own_move
+    return result
+
+
 def table_frequency(table, code):
     """The table's frequency at any code, on the lines through its band's three points."""
     rng, band, fine = code
@@ -1239,10 +1307,58 @@ def ring_run(header, netlist, folder):
         own = ring_ngspice(folder, "ring_step", lambda start: step_deck(header, netlist, code, start), start)
         return step_figures(raw(run_folder(folder, "ring_step") / "ring_step.raw"), own)
 
+    # The ring table at other die temperatures, the corner's process and supplies kept.
+    # Moving the die moves the DAC's currents, and with them how many fine codes a band
+    # is worth, as well as the ring, so each temperature has its own DAC sweep and a ring
+    # run at the 8 GHz code. Those runs try every start in turn, whatever the corner
+    # needed, because at ff and 27 C the operating point is found and the transient then
+    # stops on a time step too small.
+    own = header_temperature(header)
+    temperatures = drift_temperatures(own)
+    # written once here, before any run can read them
+    headers = {temperature: moved_header(header, temperature, folder / "drift") for temperature in temperatures}
+
+    def drift_point(temperature):
+        name = f"ring_drift_{temperature:+.0f}c"
+        failures = []
+        for first in STARTS:
+            try:
+                return ring_points(headers[temperature], netlist, folder, name,
+                                   f"ring with the lane's clock loads at {temperature:g} C",
+                                   [("drift", code, 0, 0)], [DRIFT_STOP_SCALE * stop], first)[0][0]
+            except BlockError as error:
+                failures.append(f"from the {first}: {error}")
+                print(f"model_blocks: {name} failed from the {first}, tried again from the next start",
+                      file=sys.stderr)
+        raise BlockError("; ".join(failures))
+
+    def drift_sweep(temperature):
+        place = run_folder(folder, f"osc_dac_{temperature:+.0f}c")
+        place.mkdir(parents=True, exist_ok=True)
+        with SLOTS.held():
+            try:
+                osc.simulate(place, "osc_dac", osc.sweep_deck(headers[temperature], netlist, cells,
+                                                              osc.table_codes()))
+                return osc.dac_currents(place)
+            except osc.OscError as error:
+                raise BlockError(f"{temperature:g} C: {error}") from None
+
+    moved_temperatures = [value for value in temperatures if value != own]
     calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
-    early, late, (neither, prop_delay, fast_change, detector_delay, used) = side_by_side(calls)
+    calls += [lambda temperature=temperature: drift_point(temperature) for temperature in temperatures]
+    calls += [lambda temperature=temperature: drift_sweep(temperature) for temperature in moved_temperatures]
+    results = side_by_side(calls)
+    early, late, (neither, prop_delay, fast_change, detector_delay, used) = results[:3]
+    drifted = results[3:3 + len(temperatures)]
+    currents = dict(zip(moved_temperatures, results[3 + len(temperatures):], strict=True))
+    currents[own] = current
     held_out = float(table_frequency(table, code) / neither - 1)
+    at_own = drifted[temperatures.index(own)]
+    drift_tables = np.array([drift_table(table, current, currents[value], samples, code, ratio / at_own)
+                             for value, ratio in zip(temperatures, drifted, strict=True)])
     return {
+        "temperature": float(own), "drift_c": np.array(temperatures), "drift_tables": drift_tables,
+        "drift_hz": np.array(drifted),
         "table": table, "current": current, "samples": samples, "held_out": held_out,
         "early": early / neither - 1, "late": late / neither - 1, "neither_hz": neither, "code": code,
         "prop_delay": prop_delay, "fast_change": fast_change, "detector_delay": detector_delay,
@@ -1359,6 +1475,12 @@ def simulate(corner_name, header, netlist, folder):
         "prop": f"settled ring frequency with the lane's clock loads at {ring['code']} with early alone and late "
                 f"alone asserted into prop_path, against neither ({ring['neither_hz'] / 1e9:.5f} GHz); "
                 f"0.3 to 0.9 ns after a step on the early line the ring runs {ring['fast_change'] * 100:+.3f} % off",
+        "ring_drift": "at die temperatures "
+                      f"{', '.join(f'{value:g}' for value in ring['drift_c'])} C, the corner's process and "
+                      "supplies, the ring with the lane's clock loads, bias_gen and the osc DAC at its 8 GHz code "
+                      f"{ring['code']} ran at {', '.join(f'{value / 1e9:.4f}' for value in ring['drift_hz'])} GHz; "
+                      "each table entry moves with its own DAC current from a DC sweep at that temperature, along "
+                      "its range's log-log slope, and the whole table with the ring at the 8 GHz code",
         "loop_latency_ui": "sum of measured block delays: data-sampler clock edge to the phase detector's output "
                            f"({ring['detector_delay'] * 1e12:.2f} ps, median of {ring['transitions_used']} data steps) "
                            f"and prop_path with the ring ({ring['prop_delay'] * 1e12:.2f} ps, the equivalent "
@@ -1377,6 +1499,9 @@ def simulate(corner_name, header, netlist, folder):
         prop_early_fraction=float(ring["early"]),
         prop_late_fraction=float(ring["late"]),
         loop_latency_ui=float(latency),
+        temperature_c=ring["temperature"],
+        ring_drift_c=ring["drift_c"],
+        ring_drift_hz=ring["drift_tables"],
         notes=notes,
     )
     try:
@@ -1434,6 +1559,12 @@ def summary(parameters):
     for rng in range(RANGES):
         lines += [(f"ring_range{rng}_low_ghz", table[rng, 0, 0] / 1e9),
                   (f"ring_range{rng}_high_ghz", table[rng, -1, -1] / 1e9)]
+    # the drift at the table entry nearest 8 GHz
+    nearest = np.unravel_index(np.argmin(np.abs(np.log(table / TARGET_HZ))), table.shape)
+    for temperature, moved in zip(parameters.ring_drift_c, parameters.ring_drift_hz, strict=True):
+        if temperature != parameters.temperature_c:
+            lines.append((f"ring_drift_{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}c_pct",
+                          (moved[nearest] / table[nearest] - 1) * 100))
     lines += [("prop_early_pct", parameters.prop_early_fraction * 100),
               ("prop_late_pct", parameters.prop_late_fraction * 100),
               ("loop_latency_ui", parameters.loop_latency_ui)]
@@ -1473,7 +1604,7 @@ def main():
         print(f"cpu_s = {details['cpu']:.1f}")
         print(f"wall_s = {details['wall']:.1f}")
         for name in ("freq_hz", "front_gain", "buffer_gain", "buffer_dc_in_v", "buffer_dc_out_v",
-                     "offset_threshold_mv", "ring_hz"):
+                     "offset_threshold_mv", "ring_hz", "ring_drift_hz"):
             setattr(parameters, name, rounded(getattr(parameters, name)))
         parameters.notes["command"] = " ".join(["python3 benches/model_blocks.py", *sys.argv[1:]])
         for path in [folder / "model_parameters.json", *map(Path, copies)]:

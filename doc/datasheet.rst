@@ -510,9 +510,11 @@ Codes
 Control logic
 -------------
 
-The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with ``rx_ctrl`` at its top. After a start the sequencer holds the divider chain in reset for 256 ``clk_ref`` cycles (2 µs) of bias settling, then runs frequency acquisition, lock, the vertical search and done. Every step has its own watchdog (acquisition and lock 8192 cycles, search 65536), and a step that overruns raises ``timeout`` and records itself in the status register.
+The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with ``rx_ctrl`` at its top. After a start the sequencer holds the divider chain in reset for 256 ``clk_ref`` cycles (2 µs) of bias settling, then runs frequency acquisition, lock, the vertical search and done. Every step has its own watchdog (acquisition and lock 8192 cycles, search 65536), and a step that overruns raises ``timeout`` and records itself in the status register. A start with ``use_profile`` loads the channel's stored codes and skips the search, but it still acquires the ring, because the die may be at another temperature than when the profile was stored.
 
-Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. One 200-cycle window at range 0, band 31 and fine 32 picks the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3760 cycles (30 µs) in all. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
+Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. One 200-cycle window at range 1, band 0 and fine 32 picks the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3760 cycles (30 µs) in all. Range 1 is taken whenever its bottom band is at or below the target. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
+
+After training the ring must follow the die's temperature, which moves it by about −0.15 % a degree at fixed codes, 22 % over the range, while the fine code spans only about two bands (4 % of the band current). ``ring_track`` therefore moves the band: a step up at fine 56 moves to the next band and takes the fine code down by one band's worth of fine codes, and a step down at fine 7 does the reverse. A band is worth between 16 and 36 fine codes over process and temperature, because the DAC's band step and fine span drift apart, so the worth is learned, and a hop that lands more than about 6 codes off loses bits before the integral path catches up. Right after lock, before the search, a probe hops one band away and back while training can still take the errors. The first hop shows the worth, which the hop back already uses, and the two are averaged. After every later hop the fine code that the loop has settled on 128 cycles later shows where the hop should have landed, and the estimate moves halfway there. For the first 64 of those cycles the integral path steps on every 2 net early or late samples instead of 16. Carries into bands 8 and 24 take 6 codes more and the carry into band 16 takes 4 more, because DAC bits 3 and 4 are drawn above the sum of the bits below them. Bit 4's excess runs from −5 to +14 codes over process and temperature, and 4 suits the slow process near 100 °C, the only one of the three whose 8 GHz code crosses it. Tracking keeps the range that acquisition chose. A step past the last code of the range pins the fine code and raises ``track_end`` in the status register until the next start.
 
 The PRBS checker is self-synchronising on the 128-bit word, for PRBS7 or PRBS31. It checks one 64-bit half a ``clk_250`` cycle as the final demultiplexer shifts it in, and one adder tree counts the half's mismatches, or its ones when it has none. It is in sync after 8 clean words and drops out on a constant word or more than 16 mismatches in a word. A flipped bit reads as three mismatches, and a constant word as 128. The error and word counts run as short counts on ``clk_250`` and are widened to 32 saturating bits on ``clk_ref``. Lock needs sync, 64 clean words in a row with 32 to 96 ones each, and early or late on at least 13 of 128 samples, within a 128-cycle settled attempt. An attempt with errors moves the CTLE code on, and the lock time-out is raised only after all 16 codes have failed.
 
@@ -604,11 +606,11 @@ The final demultiplexer puts the four branches' bits back in time order. In slot
    * - 0
      - control
      - RW
-     - [0] start (reads 0), [1] channel (0 board trace, 1 package route), [2] PRBS31, [3] use_profile (start from the channel's stored codes, skip training)
+     - [0] start (reads 0), [1] channel (0 board trace, 1 package route), [2] PRBS31, [3] use_profile (start from the channel's stored CTLE code and offsets, acquire the ring, skip the search)
    * - 1
      - status
      - R
-     - [0] done, [1] timeout, [2] cal_fail, [3] locked, [4] checker in sync, [7:5] step (0 idle, 1 bias settle, 2 acquisition, 3 lock, 4 search, 5 done, 6 failed), [15:8] the step that timed out
+     - [0] done, [1] timeout, [2] cal_fail, [3] locked, [4] checker in sync, [7:5] step (0 idle, 1 bias settle, 2 acquisition, 3 lock, 4 search, 5 done, 6 failed), [15:8] the step that timed out, [16] track_end (tracking passed the last code of its range)
    * - 2
      - codes
      - RW
@@ -646,7 +648,7 @@ The final demultiplexer puts the four branches' bits back in time order. In slot
      - R
      - [15:0] ``clk_ref`` cycles from the start of acquisition to lock, [20:16] lock attempts
 
-yosys synthesises ``rx_ctrl`` to 4939 generic cells, 971 of them flip-flops, against 8121 and 1782 before the vertical search kept a running best and the checker went to half words (development runs).
+yosys synthesises ``rx_ctrl`` to 5334 generic cells, 986 of them flip-flops, against 8121 and 1782 before the vertical search kept a running best and the checker went to half words (development runs).
 
 .. list-table::
    :header-rows: 1
@@ -661,23 +663,26 @@ yosys synthesises ``rx_ctrl`` to 4939 generic cells, 971 of them flip-flops, aga
      - 898
      - 153
    * - ``rx_regs``
-     - 845
+     - 792
      - 89
    * - ``freq_acq``
-     - 685
-     - 124
+     - 658
+     - 115
    * - ``check_counts``
      - 513
      - 84
+   * - ``ring_track``
+     - 422
+     - 24
    * - ``sequencer``
-     - 270
+     - 286
      - 51
    * - ``final_demux``
      - 131
      - 130
    * - ``rx_ctrl`` in all
-     - 4939
-     - 971
+     - 5334
+     - 986
  The module tests (``tests/test_rtl_modules.py``) run each module in Icarus with cocotb, lint the design in Verilator and synthesise it in yosys.
 
 Logic through the stock flow
@@ -764,7 +769,11 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - PRBS31
      - trained, checker in sync, the expected code
    * - stored profile
-     - locked on the profile without acquisition or search
+     - done and locked on the profile's CTLE code and offsets without a search, the ring within 0.2 % of 8 GHz
+   * - stored profile recalled 60 °C warmer
+     - as above, with the ring re-acquired in another band where the stored codes run 9 % slow
+   * - die temperature ramp after training
+     - trained at 27 °C, then the die warms to 105 °C and cools to −40 °C at 0.5 °C a µs: no checker or lane errors, at least 90 % of the words checked, locked and done throughout, the band moved, the ring within 0.2 % of 8 GHz at the end
    * - no data (noise only, offsets of +10 and -10 mV)
      - ``timeout`` in the lock step, never locked or done
    * - ring too slow, ring too fast
@@ -778,9 +787,9 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - errors in the pipeline after an offset step
      - the span is that of the pass window, with errors reaching the checker 8 words late
    * - both channels in one power-up
-     - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to lock
+     - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to done with its CTLE code and offsets
 
-The bench ran 15 tests with 0 failures and 0 unknown outputs in 458.5 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and 7 of the 14 tests then fail (development run).
+The bench ran 17 tests with 0 failures and 0 unknown outputs in 605.9 CPU s and 887 s of wall time (development run on a machine loaded by three ``model`` benches). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
 
 Planted faults
 --------------
@@ -810,11 +819,13 @@ A CTLE slip was tried first and is not caught by any row. With the first stage's
 Lane model
 ----------
 
-The model in ``model/`` decides the lane bit by bit. The sampler input is a sum of pulse responses, one a bit, with each edge shifted to first order by the transmitter's random jitter, plus noise. The pulse comes from an inverse FFT of the transmitter's 800 mVppd bit with 25 ps edges through the front end (channel ladder, pads, termination and both CTLE stages) and the buffer, as AC runs give them at the corner. It is kept at 32 points a UI from 4 UI before its peak to 20 UI after, plus 480 UI of tail at one point a UI, because the board trace keeps 8.6 % of its DC response beyond 20 UI. The buffer's DC transfer limits the sum, and each sampler averages its input over its measured aperture. The data samplers' thresholds are the offset DAC's measured thresholds plus their own offsets. The ring runs at the frequency interpolated from its band table, plus the measured proportional step on the Alexander detector's early and late after the measured loop latency. ``el_latch`` samples early and late every 8 ring cycles, and the words come out in the lane's physical order, 2 ``clk_250`` periods after their last bit.
+The model in ``model/`` decides the lane bit by bit. The sampler input is a sum of pulse responses, one a bit, with each edge shifted to first order by the transmitter's random jitter, plus noise. The pulse comes from an inverse FFT of the transmitter's 800 mVppd bit with 25 ps edges through the front end (channel ladder, pads, termination and both CTLE stages) and the buffer, as AC runs give them at the corner. It is kept at 32 points a UI from 4 UI before its peak to 20 UI after, plus 480 UI of tail at one point a UI, because the board trace keeps 8.6 % of its DC response beyond 20 UI. The buffer's DC transfer limits the sum, and each sampler averages its input over its measured aperture. The data samplers' thresholds are the offset DAC's measured thresholds plus their own offsets. The ring runs at the frequency interpolated from its band table at the die's temperature, plus the measured proportional step on the Alexander detector's early and late after the measured loop latency. ``el_latch`` samples early and late every 8 ring cycles, and the words come out in the lane's physical order, 2 ``clk_250`` periods after their last bit.
 
 The noise is 1 mV rms at the transmitter's open-circuit voltage, white to 32 GHz and shaped by the same responses, and the transmitter's random jitter is 0.6 ps rms, both seeded. Jitter tolerance is an estimate at 1e-12. The fine code is held, since the integral path's bandwidth lies far below 10 MHz, the sampling phase against each bit's eye is collected over a run, and gaussian tails of the random jitter and noise are extrapolated to 1e-12. The model does not include ring phase noise, supply noise, DAC settling, sampler metastability, edge-sampler offsets or I/Q error at the samplers.
 
-Every parameter comes from block simulations at the corner (``benches/model_blocks.py``), which the ``model`` and ``lane_long`` benches each run for themselves at their corner, up to 8 ngspice runs side by side, with nothing shared between benches: AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
+Every parameter comes from block simulations at the corner (``benches/model_blocks.py``), which the ``model`` and ``lane_long`` benches each run for themselves at their corner, up to 8 ngspice runs side by side, with nothing shared between benches: AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, its table at −40 and 105 °C, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
+
+The tables at the ends of the temperature range keep the corner's process and supplies. At each end a DC sweep gives the osc DAC's currents at every table code and a ring transient gives the frequency at the corner's 8 GHz code. Each entry of the corner's table then moves with its own DAC current along its range's slope of frequency against current in log-log, and the whole table with the ring at the 8 GHz code, so the table follows both the ring and the DAC's band step, whose worth in fine codes changes with temperature. Between the simulated temperatures (the corner's own among them) the model interpolates on straight lines, which at tt would pass 0.3 % off the ring at 27 °C if that point were left out.
 
 .. list-table::
    :header-rows: 1

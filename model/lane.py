@@ -77,9 +77,19 @@ class Margins:
     wrong: np.ndarray
 
 
-def ring_frequency(parameters, codes, ring_scale=1.0):
-    """Quadratic through the ring's frequency at fine codes 0, 32 and 63 of the band."""
-    points = np.asarray(parameters.ring_hz)[codes.range, codes.band]
+def ring_frequency(parameters, codes, ring_scale=1.0, temperature_c=None):
+    """Quadratic through the ring's frequency at fine codes 0, 32 and 63 of the band, at the
+    corner's temperature or at another die temperature, between the simulated ones."""
+    if temperature_c is None:
+        points = np.asarray(parameters.ring_hz)[codes.range, codes.band]
+    else:
+        temperatures = np.asarray(parameters.ring_drift_c)
+        if not (np.isfinite(temperature_c) and temperatures[0] <= temperature_c <= temperatures[-1]):
+            raise ValueError(f"die temperature {temperature_c} outside the simulated {temperatures[0]:g} to "
+                             f"{temperatures[-1]:g} C")
+        tables = np.asarray(parameters.ring_drift_hz)[:, codes.range, codes.band]
+        points = np.array([np.interp(temperature_c, temperatures, tables[:, column])
+                           for column in range(tables.shape[1])])
     weights = np.polyfit(RING_FINE_POINTS, points, 2)
     return float(np.polyval(weights, codes.fine)) * ring_scale
 
@@ -362,6 +372,8 @@ class Lane:
         self.pattern = pattern
         self.sampler_offsets_mv = tuple(float(value) for value in sampler_offsets_mv)
         self.ring_scale = float(ring_scale)
+        # None keeps the die at the corner's temperature
+        self.temperature_c = None
         self.unit_interval = UNIT_INTERVAL
         self.sj_amplitude_s = sj_amplitude_uipp / 2 * UNIT_INTERVAL
         self.sj_omega = 2 * np.pi * sj_frequency
@@ -434,6 +446,9 @@ class Lane:
         if codes not in self.settings:
             self.settings[codes] = (ring_frequency(self.parameters, codes, self.ring_scale), self.thresholds(codes))
         ring_hz, thresholds = self.settings[codes]
+        # the die temperature may move between stretches
+        if self.temperature_c is not None:
+            ring_hz = ring_frequency(self.parameters, codes, self.ring_scale, self.temperature_c)
         prop_early = self.parameters.prop_early_fraction
         prop_late = self.parameters.prop_late_fraction
         latency = self.parameters.loop_latency_ui * self.unit_interval

@@ -46,6 +46,12 @@ class LaneParameters:
     # sampler clock edge to the ring's frequency change
     loop_latency_ui: float
 
+    # die temperature of the corner, and the ring table (as ring_hz) at die temperatures
+    # ring_drift_c, the corner's own among them
+    temperature_c: float
+    ring_drift_c: np.ndarray
+    ring_drift_hz: np.ndarray
+
     # sources of each figure: the runs that made them
     notes: dict = field(default_factory=dict)
 
@@ -68,13 +74,22 @@ class LaneParameters:
             raise ParameterError(f"offset_threshold_mv needs {2 * OFFSET_CODES + 1} values, -20 to +20")
         if np.shape(self.ring_hz) != (RANGES, BANDS, len(RING_FINE_POINTS)):
             raise ParameterError(f"ring_hz must be ({RANGES}, {BANDS}, {len(RING_FINE_POINTS)})")
-        scalars = (self.aperture_ps, self.prop_early_fraction, self.prop_late_fraction, self.loop_latency_ui)
+        drift_c, drift_hz = np.asarray(self.ring_drift_c), np.asarray(self.ring_drift_hz)
+        if drift_c.ndim != 1 or drift_c.size < 2 or drift_hz.shape != (drift_c.size, *np.shape(self.ring_hz)):
+            raise ParameterError("ring_drift_hz needs a ring table for each of two or more ring_drift_c")
+        scalars = (self.aperture_ps, self.prop_early_fraction, self.prop_late_fraction, self.loop_latency_ui,
+                   self.temperature_c)
         arrays = [freq, self.buffer_gain, self.buffer_dc_in_v, self.buffer_dc_out_v,
-                  self.offset_threshold_mv, self.ring_hz, *self.front_gain.values()]
+                  self.offset_threshold_mv, self.ring_hz, drift_c, drift_hz, *self.front_gain.values()]
         if not all(np.all(np.isfinite(value)) for value in [*scalars, *arrays]):
             raise ParameterError("every parameter must be finite")
         if self.aperture_ps < 0 or self.loop_latency_ui <= 0 or np.any(np.asarray(self.ring_hz) <= 0):
             raise ParameterError("aperture, latency and ring frequencies must be positive")
+        if np.any(np.diff(drift_c) <= 0) or np.any(drift_hz <= 0):
+            raise ParameterError("ring_drift_c must rise and every ring_drift_hz must be positive")
+        at_corner = np.flatnonzero(np.isclose(drift_c, self.temperature_c))
+        if at_corner.size != 1 or not np.allclose(drift_hz[at_corner[0]], self.ring_hz, rtol=1e-9):
+            raise ParameterError("ring_drift_c must hold the corner's temperature, with ring_hz as its table")
         return self
 
 
@@ -116,6 +131,6 @@ def load(path):
     values = {name: _decode(value) for name, value in record.items()}
     values["corner"] = record["corner"]
     values["notes"] = record["notes"]
-    for name in ("aperture_ps", "prop_early_fraction", "prop_late_fraction", "loop_latency_ui"):
+    for name in ("aperture_ps", "prop_early_fraction", "prop_late_fraction", "loop_latency_ui", "temperature_c"):
         values[name] = float(values[name])
     return LaneParameters(**values).check()

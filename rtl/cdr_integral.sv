@@ -2,12 +2,14 @@
 
 // Integral path of the clock recovery, early and late to fine-code steps
 module cdr_integral #(
-    parameter int THRESHOLD = 16
+    parameter int THRESHOLD = 16,
+    parameter int FAST_THRESHOLD = 2
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
     input  logic freeze,
+    input  logic fast,
     input  logic early,
     input  logic late,
     output logic fine_up,
@@ -15,10 +17,14 @@ module cdr_integral #(
 );
 
     localparam int WIDTH = $clog2(THRESHOLD) + 2;
-    localparam logic signed [WIDTH-1:0] LIMIT = WIDTH'(THRESHOLD);
 
     logic signed [WIDTH-1:0] accumulator;
     logic signed [WIDTH-1:0] sum;
+    logic signed [WIDTH-1:0] limit;
+
+    // Right after a band hop the fine code may sit several codes off, which the
+    // proportional path alone holds only briefly, so the steps come faster then.
+    assign limit = fast ? WIDTH'(FAST_THRESHOLD) : WIDTH'(THRESHOLD);
 
     // Early means the clock samples ahead of the data centre, so the ring must slow
     // down and the fine code falls.
@@ -43,10 +49,10 @@ module cdr_integral #(
             if (!enable) begin
                 accumulator <= '0;
             end else if (!freeze) begin
-                if (sum >= LIMIT) begin
+                if (sum >= limit) begin
                     fine_up     <= 1'b1;
                     accumulator <= '0;
-                end else if (sum <= -LIMIT) begin
+                end else if (sum <= -limit) begin
                     fine_down   <= 1'b1;
                     accumulator <= '0;
                 end else begin

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Frequency acquisition of the ring against the 125 MHz reference. We count clk_250
-// edges over windows of reference cycles (2 edges a cycle on target), first at range 0's
-// top band to choose the range, then in a binary search of the band, then once more to
+// edges over windows of reference cycles (2 edges a cycle on target), first at range 1's
+// bottom band to choose the range, then in a binary search of the band, then once more to
 // pick the nearer of the two bands around the target, and last in a binary search of
 // the fine code. A reference outside every band, or a fine code ending in the 8 codes
 // at either end, raises cal_fail.
@@ -51,6 +51,7 @@ module freq_acq #(
     // window
     logic [9:0]             timer;
     logic [9:0]             window;
+    logic [2:0]             fine_trial;
     logic [COUNT_WIDTH-1:0] edges_at_open;
     logic [COUNT_WIDTH-1:0] measured;
     logic [COUNT_WIDTH-1:0] target;
@@ -59,7 +60,11 @@ module freq_acq #(
     logic [5:0]             fine_kept;
     logic [COUNT_WIDTH-1:0] count_above;
 
-    assign target = COUNT_WIDTH'({window, 1'b0});
+    // The fine search's windows grow by a step a trial, from bit 5 down to bit 0.
+    assign fine_trial = 3'd5 - bit_index;
+    assign window     = phase == SEARCH_FINE ? 10'(FINE_WINDOW_FIRST) + 10'(FINE_WINDOW_STEP) * 10'(fine_trial)
+                                             : 10'(BAND_WINDOW);
+    assign target     = COUNT_WIDTH'({window, 1'b0});
 
     // decision helpers
     logic                   slow_enough;
@@ -85,7 +90,6 @@ module freq_acq #(
             done          <= 1'b0;
             cal_fail      <= 1'b0;
             timer         <= '0;
-            window        <= '0;
             edges_at_open <= '0;
             measured      <= '0;
             bit_index     <= '0;
@@ -103,10 +107,9 @@ module freq_acq #(
                 state      <= WAIT;
                 phase      <= PICK_RANGE;
                 active     <= 1'b1;
-                ring_range <= 1'b0;
-                band       <= 5'd31;
+                ring_range <= 1'b1;
+                band       <= 5'd0;
                 fine       <= 6'd32;
-                window     <= 10'(BAND_WINDOW);
                 timer      <= 10'(GAP);
             end else begin
                 case (state)
@@ -139,9 +142,11 @@ module freq_acq #(
                         timer <= 10'(GAP);
 
                         case (phase)
-                            // range 1 only when range 0's top band is still slow
+                            // Range 1 whenever its bottom band is slow enough. The ring drifts by
+                            // about 15 bands over temperature, and tracking stays in its range, so a
+                            // cold die whose target lies near range 0's top must start in range 1.
                             PICK_RANGE: begin
-                                ring_range <= measured < target;
+                                ring_range <= slow_enough;
                                 band       <= 5'd16;
                                 band_kept  <= 5'd0;
                                 bit_index  <= 3'd4;
@@ -177,7 +182,6 @@ module freq_acq #(
                                     fine      <= 6'd32;
                                     fine_kept <= 6'd0;
                                     bit_index <= 3'd5;
-                                    window    <= 10'(FINE_WINDOW_FIRST);
                                     phase     <= SEARCH_FINE;
                                 end
                             end
@@ -190,7 +194,6 @@ module freq_acq #(
                                 end else begin
                                     fine      <= fine_next | (6'd1 << (bit_index - 3'd1));
                                     bit_index <= bit_index - 1'b1;
-                                    window    <= window + 10'(FINE_WINDOW_STEP);
                                 end
                             end
 

@@ -83,6 +83,12 @@ module rx_ctrl (
     logic        cdr_enable;
     logic        fine_up;
     logic        fine_down;
+    logic        track_write;
+    logic [4:0]  band_track;
+    logic [5:0]  fine_track;
+    logic        track_end;
+    logic        track_fast;
+    logic        probing;
 
     // crossings into clk_ref
     logic        early_ref;
@@ -141,8 +147,10 @@ module rx_ctrl (
         .range_in           (acquisition_range),
         .band_in            (acquisition_band),
         .fine_in            (acquisition_fine),
-        .fine_up            (fine_up),
-        .fine_down          (fine_down),
+        .track_write        (track_write),
+        .band_track         (band_track),
+        .fine_track         (fine_track),
+        .track_end          (track_end),
         .ctle_write         (drive_ctle),
         .ctle_in            (search_ctle),
         .offsets_write      (drive_offsets),
@@ -162,6 +170,7 @@ module rx_ctrl (
         .acquisition_failed (acquisition_failed),
         .lock_done          (lock_done),
         .lock_failed        (lock_failed),
+        .probing            (probing),
         .search_done        (search_done),
         .step               (step),
         .deser_reset        (deser_reset),
@@ -200,10 +209,28 @@ module rx_ctrl (
         .rst_n     (rst_ref_n),
         .enable    (cdr_enable),
         .freeze    (freeze),
+        .fast      (track_fast),
         .early     (early_ref),
         .late      (late_ref),
         .fine_up   (fine_up),
         .fine_down (fine_down)
+    );
+
+    ring_track tracking (
+        .clk       (clk_ref),
+        .rst_n     (rst_ref_n),
+        .restart   (start),
+        .probe     (lock_done),
+        .fine_up   (fine_up),
+        .fine_down (fine_down),
+        .band      (ring_band),
+        .fine      (ring_fine),
+        .write     (track_write),
+        .band_next (band_track),
+        .fine_next (fine_track),
+        .fast      (track_fast),
+        .probing   (probing),
+        .at_end    (track_end)
     );
 
     vertical_search search (

@@ -44,8 +44,10 @@ module rx_regs (
     input  logic        range_in,
     input  logic [4:0]  band_in,
     input  logic [5:0]  fine_in,
-    input  logic        fine_up,
-    input  logic        fine_down,
+    input  logic        track_write,
+    input  logic [4:0]  band_track,
+    input  logic [5:0]  fine_track,
+    input  logic        track_end,
     input  logic        ctle_write,
     input  logic [3:0]  ctle_in,
     input  logic        offsets_write,
@@ -78,7 +80,6 @@ module rx_regs (
     logic [27:0] profile_package;
     logic [27:0] codes_next;
     logic [27:0] codes_written;
-    logic [5:0]  fine_base;
     logic [5:0]  fine_next;
     logic [3:0]  ctle_next;
     logic [11:0] offsets_next;
@@ -88,19 +89,13 @@ module rx_regs (
     // Training updates win over a software write in the same cycle, and a profile
     // load wins over both.
     assign codes_written   = (reg_write && reg_address == CODES) ? reg_write_data[27:0] : codes;
-    assign band_range_next = frequency_write ? {band_in, range_in} : codes_written[5:0];
-    assign fine_base       = frequency_write ? fine_in : codes_written[11:6];
-    assign ctle_next       = ctle_write ? ctle_in : codes_written[15:12];
-    assign offsets_next    = offsets_write ? {offset_ib_in, offset_i_in} : codes_written[27:16];
+    assign band_range_next = frequency_write ? {band_in, range_in}
+                           : track_write     ? {band_track, codes[0]}
+                           : codes_written[5:0];
+    assign fine_next       = frequency_write ? fine_in : track_write ? fine_track : codes_written[11:6];
 
-    always_comb begin
-        fine_next = fine_base;
-        if (fine_up && fine_base != 6'd63) begin
-            fine_next = fine_base + 6'd1;
-        end else if (fine_down && fine_base != 6'd0) begin
-            fine_next = fine_base - 6'd1;
-        end
-    end
+    assign ctle_next    = ctle_write ? ctle_in : codes_written[15:12];
+    assign offsets_next = offsets_write ? {offset_ib_in, offset_i_in} : codes_written[27:16];
 
     always_comb begin
         if (profile_load) begin
@@ -149,7 +144,7 @@ module rx_regs (
     logic [31:0] span_word;
     logic [31:0] best_word;
 
-    assign status_word = {16'd0, timeout_step, step, in_sync, locked, cal_fail, timeout, done};
+    assign status_word = {15'd0, track_end, timeout_step, step, in_sync, locked, cal_fail, timeout, done};
     assign span_word   = {16'd0, 2'd0, chosen_span[11:6], 2'd0, chosen_span[5:0]};
     assign best_word   = {best_centre_ib, best_centre_i, best_start, 3'd0, best_length, 2'd0, best_score};
 

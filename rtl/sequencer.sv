@@ -3,7 +3,9 @@
 // Bring-up sequence: bias settle with the divider chain in reset, frequency
 // acquisition, lock and the vertical search, ending in done or failed. Every step
 // has a watchdog, and the step that ran out is kept for the status register. A start
-// with the stored profile goes from bias settle straight to lock and then to done.
+// with the stored profile skips the search: it keeps the profile's CTLE code and offsets,
+// and acquires the ring again, since the die may be at another temperature than when the
+// profile was stored.
 module sequencer #(
     parameter int BIAS_CYCLES = 256,
     parameter int ACQUISITION_LIMIT = 8192,
@@ -18,6 +20,7 @@ module sequencer #(
     input  logic        acquisition_failed,
     input  logic        lock_done,
     input  logic        lock_failed,
+    input  logic        probing,
     input  logic        search_done,
     output logic [2:0]  step,
     output logic        deser_reset,
@@ -112,15 +115,10 @@ module sequencer #(
 
                     BIAS: begin
                         if (expired) begin
-                            deser_reset <= 1'b0;
-                            timer       <= '0;
-                            if (profile_run) begin
-                                step       <= LOCK;
-                                lock_start <= 1'b1;
-                            end else begin
-                                step              <= ACQUISITION;
-                                acquisition_start <= 1'b1;
-                            end
+                            deser_reset       <= 1'b0;
+                            timer             <= '0;
+                            step              <= ACQUISITION;
+                            acquisition_start <= 1'b1;
                         end
                     end
 
@@ -140,17 +138,27 @@ module sequencer #(
                         end
                     end
 
+                    // once locked, the ring tracking's probe runs before the search
                     LOCK: begin
-                        if (lock_done) begin
+                        if (locked) begin
+                            if (!probing) begin
+                                timer <= '0;
+                                if (profile_run) begin
+                                    step <= DONE;
+                                    done <= 1'b1;
+                                end else begin
+                                    step         <= SEARCH;
+                                    search_start <= 1'b1;
+                                end
+                            end else if (expired) begin
+                                step         <= FAILED;
+                                timeout      <= 1'b1;
+                                timeout_step <= {5'd0, LOCK};
+                                abort        <= 1'b1;
+                            end
+                        end else if (lock_done) begin
                             locked <= 1'b1;
                             timer  <= '0;
-                            if (profile_run) begin
-                                step <= DONE;
-                                done <= 1'b1;
-                            end else begin
-                                step         <= SEARCH;
-                                search_start <= 1'b1;
-                            end
                         end else if (lock_failed || expired) begin
                             step         <= FAILED;
                             timeout      <= 1'b1;

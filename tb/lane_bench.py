@@ -9,12 +9,15 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from model.lane import Codes
+from model.lane import Codes, ring_frequency
 from tb.checks import OFFSET_LIMIT, PrbsCounter, acquisition_time, offset_value, unpack_codes, word_errors
 
 CLOCK_REF_PS = 8000
 CHUNK_S = 8e-9
 TARGET_HZ = 8e9
+
+# the ring's frequency at the end of a drift, averaged over this many chunks
+DRIFT_END_CHUNKS = 64
 
 CONTROL, STATUS, CODES, ERROR_COUNT, WORD_COUNT, PROFILE_BOARD, PROFILE_PACKAGE, CLEAR, SEARCH_SPAN = range(9)
 START, PACKAGE, PRBS31, USE_PROFILE = 1, 2, 4, 8
@@ -78,6 +81,59 @@ class ScenarioLane:
             words.append(word ^ self.pending.popleft())
         chunk.words = words
         return chunk
+
+
+class DriftLane:
+    """The lane model with its ring moved by the die temperature, which follows a ramp once begun.
+
+    The ramp lists (microseconds after begin, die temperature in C) points joined by straight
+    lines, and the temperature holds at the last point after it. Before begin the die sits at
+    the ramp's first temperature, where the lane trains.
+    """
+
+    def __init__(self, lane, ramp):
+        times = [float(point[0]) for point in ramp]
+        if len(times) < 2 or times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError(f"a ramp starts at 0 us and rises in time, not {ramp!r}")
+        self.lane = lane
+        self.parameters = lane.parameters
+        self.times_us = np.array(times)
+        self.temperatures_c = np.array([float(point[1]) for point in ramp])
+        for temperature in self.temperatures_c:
+            ring_frequency(self.parameters, Codes(), temperature_c=temperature)
+        self.began_s = None
+
+    @property
+    def duration_us(self):
+        return float(self.times_us[-1])
+
+    def begin(self):
+        self.began_s = self.lane.time_s
+
+    def temperature_c(self):
+        if self.began_s is None:
+            return float(self.temperatures_c[0])
+        elapsed_us = (self.lane.time_s - self.began_s) * 1e6
+        return float(np.interp(elapsed_us, self.times_us, self.temperatures_c))
+
+    def advance(self, codes, duration):
+        temperature = self.temperature_c()
+        self.lane.temperature_c = None if temperature == self.parameters.temperature_c else temperature
+        return self.lane.advance(codes, duration)
+
+
+def drift_ramp(parameters, rate_c_per_us, ends=(105.0, -40.0), start_c=None):
+    """A ramp from the training temperature (the corner's unless given) to each end in turn, at
+    one rate; an end the ramp already sits at is left out."""
+    if not rate_c_per_us > 0:
+        raise ValueError(f"rate {rate_c_per_us} must be positive")
+    points = [(0.0, float(parameters.temperature_c if start_c is None else start_c))]
+    for end in ends:
+        if end != points[-1][1]:
+            points.append((points[-1][0] + abs(end - points[-1][1]) / rate_c_per_us, float(end)))
+    if len(points) < 2:
+        raise ValueError("the ramp goes nowhere")
+    return points
 
 
 @dataclass
@@ -296,3 +352,29 @@ def ring_codes_for(parameters, target_hz=TARGET_HZ, ring_scale=1.0):
     return best[1:]
 
 
+async def drift_run(bench):
+    """The trained lane while the die temperature follows the drift lane's ramp."""
+    lane = bench.lane
+    await bench.write(CLEAR, 1)
+    await bench.cycles(4)
+    mark = len(bench.trace.samples)
+    lane.begin()
+    cycles = int(round(lane.duration_us * 1e-6 / CHUNK_S)) + 1
+    await bench.cycles(cycles)
+    samples = bench.trace.since(mark)
+    end = samples[-1]
+    codes = [(sample.codes.range, sample.codes.band, sample.codes.fine) for sample in samples]
+    ring = sum(sample.ring_hz for sample in samples[-DRIFT_END_CHUNKS:]) / DRIFT_END_CHUNKS
+    return {
+        "drift_errors": await bench.read(ERROR_COUNT),
+        "drift_words": await bench.read(WORD_COUNT),
+        "drift_lane_errors": sum(sample.lane_errors for sample in samples),
+        "drift_flags": end.flags,
+        "drift_ever_unlocked": any(not sample.flags & LOCKED for sample in samples),
+        "drift_codes_first": list(codes[0]),
+        "drift_codes_last": list(codes[-1]),
+        "drift_codes_low": list(min(codes)),
+        "drift_codes_high": list(max(codes)),
+        "drift_ring_error_pct": (ring / TARGET_HZ - 1) * 100,
+        "drift_end_c": lane.temperature_c(),
+    }

@@ -14,8 +14,8 @@ from tb.checks import (STEP_DONE, STEP_FAILED, STEP_LOCK, STEP_SEARCH, STEP_SETT
                        offset_value, pack_codes, unknown_outputs, window_answer)
 from tb.lane_bench import (CAL_FAIL, CHUNK_S, CLEAR, CODES, DESER_RESET, DONE, ERROR_COUNT, LOCKED, OUTPUTS,
                            PACKAGE, PRBS31, PROFILE_BOARD, PROFILE_PACKAGE, SEARCH_SPAN, STATUS,
-                           TARGET_HZ, TIMEOUT, USE_PROFILE, WORD_COUNT, Bench, ScenarioLane, ring_codes_for,
-                           train)
+                           TARGET_HZ, TIMEOUT, USE_PROFILE, WORD_COUNT, Bench, DriftLane, ScenarioLane, drift_ramp,
+                           drift_run, ring_codes_for, train)
 
 # The search's running best sits beyond the fixed register map, so it is read only to explain a failure.
 SEARCH_BEST = 10
@@ -23,14 +23,20 @@ SEARCH_BEST = 10
 TRAIN_LIMIT_US = 500
 NO_DATA_LIMIT_US = 300
 CAL_FAIL_LIMIT_US = 100
-LOCK_LIMIT_US = 60
+RECALL_LIMIT_US = 100
+RECALL_WARMER_C = 60.0
+
+# die temperature ramp after training, at about a fifth of the integral path's fastest
+DRIFT_RATE_C_PER_US = 0.5
+DRIFT_RING_ERROR_PCT = 0.2
 
 # scenario eyes
 # Window edges sit halfway between the DAC's 5 mV steps.
 NARROW_MV = (-7.5, 7.5)
 WIDE_MV = (-12.5, 12.5)
 EYE_MARGIN_MV = 20.0
-CLOSED_RATE = 0.01
+# an empty window: the scenario fails every decision of a closed code
+SHUT_MV = (1.0, -1.0)
 RATE_SETTLE_CHUNKS = 40
 RATE_CHUNKS = 40
 
@@ -297,22 +303,49 @@ async def prbs31(dut):
 
 @cocotb.test()
 async def profile_recall(dut):
-    """A stored profile is applied by use_profile, which goes to lock without training."""
+    """A stored profile is applied by use_profile, which acquires the ring again and skips the search."""
     range_bit, band, fine = ring_codes_for(parameters())
     _, wide = physical_codes("board")
     stored = pack_codes(range_bit, band, fine, wide, 2, -3)
     bench = await started(dut, make_lane("board"))
     await bench.write(PROFILE_BOARD, stored)
-    run = await train(bench, USE_PROFILE, LOCK_LIMIT_US, stop=LOCKED | TIMEOUT | CAL_FAIL)
+    run = await train(bench, USE_PROFILE, RECALL_LIMIT_US)
     problems = Problems()
-    problems.expect(run.end.flags & LOCKED, f"not locked on the stored profile (flags {run.end.flags:#x})")
+    problems.expect(run.end.flags & DONE and run.end.flags & LOCKED,
+                    f"not done and locked on the stored profile (flags {run.end.flags:#x})")
     steps = set(run.steps())
-    problems.expect(not steps & {2, STEP_SEARCH}, f"steps {sorted(steps)} seen: training was not skipped")
+    problems.expect(STEP_SEARCH not in steps, f"steps {sorted(steps)} seen: the search was not skipped")
     live = await bench.read_codes(CODES)
-    for name, value in (("range", range_bit), ("band", band), ("ctle", wide), ("offset_i", 2),
-                        ("offset_ib", -3)):
+    for name, value in (("ctle", wide), ("offset_i", 2), ("offset_ib", -3)):
         problems.expect(live[name] == value, f"{name} {live[name]} after use_profile, stored {value}")
-    problems.expect(abs(live["fine"] - fine) <= 4, f"fine {live['fine']} after use_profile, stored {fine}")
+    ring = np.mean([sample.ring_hz for sample in bench.trace.samples[-64:]])
+    problems.expect(abs(ring / TARGET_HZ - 1) < 2e-3, f"ring at {ring / 1e9:.4f} GHz after the recall")
+    problems.finish()
+
+
+@cocotb.test()
+async def profile_recall_at_another_temperature(dut):
+    """A profile stored at the corner's temperature and recalled 60 C warmer, where its ring codes
+    run 9 % slow, still ends locked near 8 GHz on the profile's CTLE code and offsets."""
+    range_bit, band, fine = ring_codes_for(parameters())
+    _, wide = physical_codes("board")
+    stored = pack_codes(range_bit, band, fine, wide, 2, -3)
+    warm = parameters().temperature_c + RECALL_WARMER_C
+    lane = DriftLane(make_lane("board"), [(0.0, warm), (1.0, warm)])
+    lane.begin()
+    bench = await started(dut, lane)
+    await bench.write(PROFILE_BOARD, stored)
+    run = await train(bench, USE_PROFILE, RECALL_LIMIT_US)
+    problems = Problems()
+    problems.expect(run.end.flags & DONE and run.end.flags & LOCKED,
+                    f"not done and locked on the stored profile (flags {run.end.flags:#x})")
+    live = await bench.read_codes(CODES)
+    for name, value in (("ctle", wide), ("offset_i", 2), ("offset_ib", -3)):
+        problems.expect(live[name] == value, f"{name} {live[name]} after use_profile, stored {value}")
+    problems.expect((live["range"], live["band"]) != (range_bit, band),
+                    f"the ring kept its stored band {band} {RECALL_WARMER_C:g} C warmer")
+    ring = np.mean([sample.ring_hz for sample in bench.trace.samples[-64:]])
+    problems.expect(abs(ring / TARGET_HZ - 1) < 2e-3, f"ring at {ring / 1e9:.4f} GHz after the recall")
     problems.finish()
 
 
@@ -336,13 +369,40 @@ async def both_channels_keep_profiles(dut):
         problems.expect(board["ctle"] != package["ctle"], f"both channels trained to CTLE {board['ctle']}, "
                                                           "the board trace has more loss")
 
-    # back to the board on its stored codes
+    # back to the board on its stored codes, with the ring acquired again
     bench.use(make_lane("board", seed=3))
-    recall = await train(bench, USE_PROFILE, LOCK_LIMIT_US, stop=LOCKED | TIMEOUT | CAL_FAIL)
-    problems.expect(recall.end.flags & LOCKED, f"not locked on the board profile (flags {recall.end.flags:#x})")
+    recall = await train(bench, USE_PROFILE, RECALL_LIMIT_US)
+    problems.expect(recall.end.flags & DONE and recall.end.flags & LOCKED,
+                    f"not done and locked on the board profile (flags {recall.end.flags:#x})")
     live = await bench.read(CODES)
-    problems.expect(live & ~0xFC0 == board_profile & ~0xFC0, f"codes {live:#x} after recall, board profile "
-                                                             f"{board_profile:#x} (fine aside)")
+    problems.expect(live & ~0xFFF == board_profile & ~0xFFF, f"codes {live:#x} after recall, board profile "
+                                                             f"{board_profile:#x} (ring codes aside)")
+    problems.finish()
+
+
+# Die temperature moving after training
+
+@cocotb.test()
+async def temperature_drift(dut):
+    """The board lane trained at the corner's temperature keeps its data while the die warms to
+    105 C and then cools to -40 C, at 0.5 C a microsecond."""
+    problems = Problems()
+    lane = DriftLane(make_lane("board"), drift_ramp(parameters(), DRIFT_RATE_C_PER_US))
+    bench = await started(dut, lane)
+    run = await train(bench, 0, TRAIN_LIMIT_US)
+    if problems.expect(run.end.flags & DONE, f"no done before the drift (flags {run.end.flags:#x})"):
+        drift = await drift_run(bench)
+        problems.expect(drift["drift_errors"] == 0, f"{drift['drift_errors']} checker errors while the die moved")
+        problems.expect(drift["drift_lane_errors"] == 0,
+                        f"{drift['drift_lane_errors']} errors in the lane's words while the die moved")
+        problems.expect(drift["drift_words"] >= 0.9 * lane.duration_us * 1e-6 * 125e6,
+                        f"only {drift['drift_words']} words checked while the die moved")
+        problems.expect(not drift["drift_ever_unlocked"] and drift["drift_flags"] & DONE,
+                        f"locked or done dropped while the die moved (flags {drift['drift_flags']:#x})")
+        problems.expect(abs(drift["drift_ring_error_pct"]) < DRIFT_RING_ERROR_PCT,
+                        f"the ring ends {drift['drift_ring_error_pct']:+.3f} % off 8 GHz")
+        problems.expect(drift["drift_codes_low"][:2] != drift["drift_codes_high"][:2],
+                        "the band never moved while the die moved by 145 C")
     problems.finish()
 
 
@@ -415,9 +475,11 @@ def open_eye(channel, problems, widest_mv):
 
 
 def closed_eye(channel, problems):
+    """The code with the most errors on a channel. At tt no code closes the board eye by itself
+    (code 0 errs on 0.35 % of its decisions), so a scenario also gives a closed code an empty window."""
     closed, _ = physical_codes(channel)
     rate = error_rates(channel)[closed]
-    problems.expect(rate > CLOSED_RATE, f"no CTLE code closes the {channel} eye (code {closed} errs at {rate:.2g})")
+    problems.expect(rate > 0, f"no CTLE code of the {channel} trace errs at all (code {closed})")
     return closed
 
 
@@ -430,6 +492,7 @@ async def best_code_after_closed_eye(dut):
     ctle_map = [wide] * 16
     ctle_map[7] = closed
     windows = {code: (NARROW_MV, NARROW_MV) for code in range(16) if code != 7}
+    windows[7] = (SHUT_MV, SHUT_MV)
     windows[8] = (WIDE_MV, WIDE_MV)
     _, _, found = await scenario_training(dut, "board", ctle_map, windows, closed={7})
     problems.extend(found)
@@ -445,6 +508,7 @@ async def lock_retry(dut):
     ctle_map = [wide] * 16
     ctle_map[3] = ctle_map[4] = closed
     windows = {code: (NARROW_MV, NARROW_MV) for code in range(16) if code not in (3, 4)}
+    windows[3] = windows[4] = (SHUT_MV, SHUT_MV)
     windows[12] = (WIDE_MV, WIDE_MV)
 
     def start_codes(codes):

@@ -9,7 +9,8 @@ import cocotb
 from model.lane import Lane
 from model.parameters import load
 from tb.checks import pack_codes
-from tb.lane_bench import (CAL_FAIL, CODES, DONE, LOCKED, PACKAGE, PRBS31, STATUS, TIMEOUT, Bench, train)
+from tb.lane_bench import (CAL_FAIL, CODES, DONE, LOCKED, PACKAGE, PRBS31, STATUS, TIMEOUT, Bench, DriftLane,
+                           drift_run, train)
 
 STOPS = {"locked": LOCKED | TIMEOUT | CAL_FAIL, "done": DONE | TIMEOUT | CAL_FAIL}
 TRACE_EVERY = 8
@@ -75,6 +76,8 @@ async def one_run(bench, entry):
     if entry.get("trace"):
         record["trace"] = trace_record(run)
         record["search"] = search_record(run)
+    if entry.get("drift") and run.end.flags & DONE:
+        record.update(await drift_run(bench))
     return record
 
 
@@ -89,6 +92,8 @@ async def training_runs(dut):
         lane = Lane(parameters, channel=entry["channel"], pattern=entry["pattern"], seed=entry["seed"],
                     noise_mv_rms=1.0, tx_jitter_ps_rms=0.6,
                     sampler_offsets_mv=tuple(entry.get("sampler_offsets_mv", (0.0, 0.0))))
+        if entry.get("drift"):
+            lane = DriftLane(lane, entry["drift"])
         if bench is None:
             bench = Bench(dut, lane, entry["pattern"])
             await bench.start()

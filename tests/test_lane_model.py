@@ -8,7 +8,7 @@ from model import transmitter
 from model.lane import Codes, Lane, _sample, ring_frequency
 from model.parameters import ParameterError, load, save
 from model.pulse import PHASES, SPAN_UI, TAIL_UI
-from tests.cases.synthetic_lane import codes_for, synthetic_parameters
+from tests.cases.synthetic_lane import DRIFT_C, TEMPERATURE_C, codes_for, synthetic_parameters
 
 TARGET_HZ = 8e9
 CLK_REF = 8e-9
@@ -124,6 +124,7 @@ def test_ring_frequency_follows_the_table_and_scale(parameters):
     table[0, 3] = [6e9, 7e9, 7.5e9]
     parameters = synthetic_parameters()
     parameters.ring_hz = table
+    parameters.ring_drift_hz[DRIFT_C.index(TEMPERATURE_C)] = table
     weights = np.polyfit([0, 32, 63], [6e9, 7e9, 7.5e9], 2)
     for fine in (0, 16, 32, 63):
         codes = Codes(range=0, band=3, fine=fine)
@@ -319,3 +320,47 @@ def test_measured_tt_fractions_lock_and_swapped_ones_do_not():
     lane.advance(codes, 1e-6)
     _, margins = lane.advance_with_margins(codes, 2e-6)
     assert margins.wrong.mean() > 0.1
+
+
+def test_ring_frequency_between_die_temperatures(parameters):
+    codes = Codes(range=0, band=12, fine=40)
+    corner = ring_frequency(parameters, codes)
+    assert ring_frequency(parameters, codes, temperature_c=TEMPERATURE_C) == pytest.approx(corner, rel=1e-12)
+    # 0.15 % slower a degree, straight between the simulated temperatures
+    assert ring_frequency(parameters, codes, temperature_c=66.0) == pytest.approx(corner * (1 - 0.0015 * 39))
+    assert ring_frequency(parameters, codes, temperature_c=-40.0) == pytest.approx(corner * (1 + 0.0015 * 67))
+    assert ring_frequency(parameters, codes, 0.5, temperature_c=105.0) == pytest.approx(0.5 * corner * (1 - 0.0015 * 78))
+    for outside in (-41.0, 106.0, float("nan")):
+        with pytest.raises(ValueError):
+            ring_frequency(parameters, codes, temperature_c=outside)
+
+
+def test_lane_ring_follows_its_die_temperature(parameters):
+    parameters.prop_early_fraction = parameters.prop_late_fraction = 0.0
+    lane = Lane(parameters, seed=9)
+    codes = Codes(range=0, band=12, fine=40)
+    corner = ring_frequency(parameters, codes)
+    lane.advance(codes, 20e-9)
+    assert lane.ring_hz == pytest.approx(corner)
+    lane.temperature_c = 105.0
+    chunk = lane.advance(codes, 50e-9)
+    assert lane.ring_hz == pytest.approx(corner * (1 - 0.0015 * 78))
+    assert np.allclose(np.diff(chunk.edge_times), 32 / lane.ring_hz, rtol=1e-9)
+    lane.temperature_c = None
+    lane.advance(codes, 20e-9)
+    assert lane.ring_hz == pytest.approx(corner)
+
+
+def test_drift_tables_must_hold_the_corner():
+    parameters = synthetic_parameters()
+    parameters.ring_drift_hz = parameters.ring_drift_hz * 1.001
+    with pytest.raises(ParameterError):
+        parameters.check()
+    parameters = synthetic_parameters()
+    parameters.ring_drift_c = np.array([-40.0, 30.0, 105.0])
+    with pytest.raises(ParameterError):
+        parameters.check()
+    parameters = synthetic_parameters()
+    parameters.ring_drift_hz = parameters.ring_drift_hz[:2]
+    with pytest.raises(ParameterError):
+        parameters.check()

@@ -186,3 +186,67 @@ def test_training_refuses_groups_that_miss_or_repeat_a_run(tmp_path, groups):
     with pytest.raises(training.TrainingError):
         training.train_runs(runs, tmp_path / "parameters.json", "tt", tmp_path, groups)
     assert not (tmp_path / "training_0").exists()
+
+
+# the trained lane while the die moves
+
+def drift_record(**changes):
+    values = {"drift_errors": 0, "drift_words": 27000, "drift_lane_errors": 0, "drift_flags": 0x9,
+              "drift_ever_unlocked": False, "drift_codes_low": [0, 15, 20], "drift_codes_high": [0, 28, 40],
+              "drift_ring_error_pct": -0.012, "drift_end_c": -40.0}
+    values.update(changes)
+    return record("board_drift", **values)
+
+
+def test_plan_adds_a_drift_run_of_its_own():
+    ramp = [(0.0, 27.0), (78.0, 105.0), (223.0, -40.0)]
+    runs = bench.plan_runs({"board_drift": ramp})
+    drift = [run for run in runs if "drift" in run]
+    assert [run["name"] for run in drift] == ["board_drift"]
+    assert drift[0]["drift"] == [[0.0, 27.0], [78.0, 105.0], [223.0, -40.0]]
+    assert drift[0]["stop"] == "done" and drift[0]["pattern"] == "prbs7"
+    assert len({run["seed"] for run in runs}) == len(runs)
+    assert ["board_drift"] in bench.plan_groups(runs)
+    assert "board_drift" not in {run["name"] for run in bench.plan_runs()}
+
+
+def test_drift_ramps_start_at_the_corner_and_at_each_other_end():
+    from tests.cases.synthetic_lane import synthetic_parameters
+
+    parameters = synthetic_parameters()
+    ramps = bench.drift_ramps(parameters)
+    # 0.5 C a microsecond
+    assert ramps == {"board_drift": [(0.0, 27.0), (156.0, 105.0), (446.0, -40.0)],
+                     "board_drift_from_p105c": [(0.0, 105.0), (290.0, -40.0)],
+                     "board_drift_from_m40c": [(0.0, -40.0), (290.0, 105.0)]}
+    parameters.temperature_c = 105.0
+    assert bench.drift_ramps(parameters) == {"board_drift": [(0.0, 105.0), (290.0, -40.0)],
+                                             "board_drift_from_m40c": [(0.0, -40.0), (290.0, 105.0)]}
+
+
+def test_drift_figures_read_the_record():
+    figures = bench.drift_figures(drift_record(drift_errors=3, drift_lane_errors=5))
+    assert figures["drift_errors"] == 3 and figures["drift_lane_errors"] == 5
+    assert figures["drift_bits"] == 27000 * 128
+    assert figures["drift_unlocked"] == 0
+    assert figures["codes"] == ((0, 15, 20), (0, 28, 40))
+    assert bench.drift_figures(drift_record(drift_ever_unlocked=True))["drift_unlocked"] == 1
+    assert bench.drift_figures(drift_record(drift_flags=0x1))["drift_unlocked"] == 1
+
+
+@pytest.mark.parametrize("changes", [
+    {"flags": 0x2},
+    {"drift_errors": None},
+    {"drift_errors": -1},
+    {"drift_words": 1.5},
+    {"drift_ring_error_pct": float("nan")},
+    {"drift_codes_low": [0, 15]},
+    {"drift_ever_unlocked": None},
+    {"drift_end_c": "cold"},
+])
+def test_drift_records_missing_or_garbled_fail(changes):
+    flags = changes.pop("flags", 0x9)
+    entry = drift_record(**changes)
+    entry["flags"] = flags
+    with pytest.raises(CheckError):
+        bench.drift_figures(entry)

@@ -16,7 +16,7 @@ BUILD = ROOT / "build" / "rtl_modules"
 FLIP_FLOP_LIMIT = 1000
 
 CROSSINGS = ["sync_bit", "reset_sync", "gray_crossing", "snapshot_crossing"]
-ALL_MODULES = CROSSINGS + ["final_demux", "prbs_check", "check_counts", "freq_acq", "cdr_integral",
+ALL_MODULES = CROSSINGS + ["final_demux", "prbs_check", "check_counts", "freq_acq", "cdr_integral", "ring_track",
                            "vertical_search", "sequencer", "rx_regs", "rx_ctrl"]
 
 # top level, its sources, cocotb test module
@@ -26,6 +26,7 @@ BENCH_LIST = [
     ("check_counts", ["check_counts"], "test_check_counts"),
     ("freq_acq", ["sync_bit", "gray_crossing", "freq_acq"], "test_freq_acq"),
     ("cdr_integral", ["cdr_integral"], "test_cdr_integral"),
+    ("ring_track", ["ring_track"], "test_ring_track"),
     ("vertical_search", ["vertical_search"], "test_vertical_search"),
     ("sequencer", ["sequencer"], "test_sequencer"),
     ("rx_ctrl", ALL_MODULES, "test_rx_ctrl_top"),

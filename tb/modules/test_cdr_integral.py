@@ -1,14 +1,16 @@
-"""cdr_integral: sign of the fine steps, threshold, freeze and enable."""
+"""cdr_integral: sign of the fine steps, threshold, fast steps, freeze and enable."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 THRESHOLD = 16
+FAST_THRESHOLD = 2
 
 
 async def reset(dut):
     dut.enable.value = 0
     dut.freeze.value = 0
+    dut.fast.value = 0
     dut.early.value = 0
     dut.late.value = 0
     dut.rst_n.value = 0
@@ -75,5 +77,16 @@ async def disable_clears_the_accumulator(dut):
     await reset(dut)
     await drive(dut, 10, early=0, late=1)
     await drive(dut, 2, 0, 0, enable=0)
+    assert await drive(dut, THRESHOLD - 1, early=0, late=1) == (0, 0)
+    assert await drive(dut, 1, early=0, late=1) == (1, 0)
+
+
+@cocotb.test()
+async def fast_steps_after_a_hop(dut):
+    await reset(dut)
+    dut.fast.value = 1
+    assert await drive(dut, 10 * FAST_THRESHOLD, early=0, late=1) == (10, 0)
+    assert await drive(dut, 10 * FAST_THRESHOLD, early=1, late=0) == (0, 10)
+    dut.fast.value = 0
     assert await drive(dut, THRESHOLD - 1, early=0, late=1) == (0, 0)
     assert await drive(dut, 1, early=0, late=1) == (1, 0)

@@ -87,10 +87,20 @@ def check_locked_on(ring, result, expected_range, expected_band):
 
 @cocotb.test()
 async def target_in_the_slow_range(dut):
-    ring = Ring((5.3e9, 6.5e9))
+    ring = Ring((5.3e9, 8.5e9))
     result = await acquire(dut, ring)
     check_locked_on(ring, result, 0, nearest_band(ring, 0))
     assert result[2] == 17
+
+
+@cocotb.test()
+async def target_in_both_ranges_takes_range_one(dut):
+    """Range 0's band 17 and range 1's band 8 both reach the target, and range 1 is taken."""
+    ring = Ring((5.3e9, 6.5e9))
+    assert ring.hz(0, 31, 32) > TARGET_HZ
+    result = await acquire(dut, ring)
+    check_locked_on(ring, result, 1, nearest_band(ring, 1))
+    assert result[2] == 8
 
 
 @cocotb.test()

@@ -15,6 +15,8 @@ BRANCH_OF_SLOT = (1, 0, 3, 2)
 PERIOD = prbs7(127, seed=1)
 # puts the acquired fine code at 24, so the last fine trial (25) is rejected
 RING_BASE_HZ = 5.3e9 * 1.0005
+# range 1's bottom band above the target, so acquisition stays in range 0
+RANGE_RATIO = 1.6
 
 
 def branch_word(bits):
@@ -56,7 +58,7 @@ class Lane:
         """Codes as the lane sees them, read once a clk_ref cycle."""
         dut = self.dut
         band, fine, ring_range = int(dut.ring_band.value), int(dut.ring_fine.value), int(dut.ring_range.value)
-        self.half_period_ps = 16 / (RING_BASE_HZ * 1.025 ** band * (1 + 0.001 * (fine - 32)) * (1.3 if ring_range else 1.0)) * 1e12
+        self.half_period_ps = 16 / (RING_BASE_HZ * 1.025 ** band * (1 + 0.001 * (fine - 32)) * (RANGE_RATIO if ring_range else 1.0)) * 1e12
         half_width = self.eye(int(dut.ctle_code.value))
         # I decisions sit in branches 0 and 2, IB decisions in 1 and 3
         self.errors = 0
@@ -227,13 +229,14 @@ async def training_run_and_profile(dut):
     dut._log.info("acquisition and lock took %d clk_ref cycles, %d lock attempts", figures & 0xFFFF, figures >> 16)
     assert figures & 0xFFFF < 50000 // 8
 
-    # a start from the stored profile restores its codes and locks
+    # a start from the stored profile restores its codes, acquires the ring again and locks
     await write(dut, CODES, codes ^ (0xF << 12))
     await write(dut, CONTROL, 0b1001)
     await ClockCycles(dut.clk_ref, 2)
     assert await read(dut, CODES) == codes
-    status = await wait_status(dut, 0x7, 4000)
+    status = await wait_status(dut, 0x7, 6000)
     assert status & 0xF == 0b1001, f"status {status:#x}"
+    assert await read(dut, CODES) >> 12 == codes >> 12
 
 
 @cocotb.test()

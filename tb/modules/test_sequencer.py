@@ -5,7 +5,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 IDLE, BIAS, ACQUISITION, LOCK, SEARCH, DONE, FAILED = range(7)
 BIAS_CYCLES = 256
-INPUTS = ("start", "use_profile", "acquisition_done", "acquisition_failed", "lock_done", "lock_failed", "search_done")
+INPUTS = ("start", "use_profile", "acquisition_done", "acquisition_failed", "lock_done", "lock_failed", "probing",
+          "search_done")
 PULSES = ("abort", "acquisition_start", "lock_start", "search_start", "profile_load", "profile_save")
 
 
@@ -81,6 +82,7 @@ async def full_training_sequence(dut):
     await ClockCycles(dut.clk, 50)
     await FallingEdge(dut.clk)
     await pulse(dut, "lock_done")
+    await FallingEdge(dut.clk)
     assert recorder.events[-1] == (recorder.cycle, "search_start"), recorder.events[-3:]
     assert flags(dut)["locked"] == 1 and int(dut.step.value) == SEARCH
     assert int(dut.acquisition_cycles.value) in range(150, 160)
@@ -90,15 +92,17 @@ async def full_training_sequence(dut):
 
 
 @cocotb.test()
-async def profile_start_skips_training(dut):
+async def profile_start_skips_the_search(dut):
     recorder = await begin(dut, use_profile=1)
-    await wait_pulse(dut, "lock_start", BIAS_CYCLES + 4)
+    await wait_pulse(dut, "acquisition_start", BIAS_CYCLES + 4)
     assert recorder.first("profile_load") == recorder.first("abort")
+    await pulse(dut, "acquisition_done")
+    assert recorder.events[-1] == (recorder.cycle, "lock_start"), recorder.events[-3:]
     await pulse(dut, "lock_done")
     await ClockCycles(dut.clk, 3)
     assert flags(dut)["done"] == 1 and int(dut.step.value) == DONE
     names = [event for _, event in recorder.events]
-    assert "acquisition_start" not in names and "search_start" not in names and "profile_save" not in names
+    assert "search_start" not in names and "profile_save" not in names
 
 
 @cocotb.test()
@@ -145,3 +149,21 @@ async def restart_clears_the_flags(dut):
     await ClockCycles(dut.clk, 1)
     assert flags(dut) == {"done": 0, "timeout": 0, "cal_fail": 0, "locked": 0, "step": BIAS, "timeout_step": 0}
     assert int(dut.deser_reset.value) == 1
+
+
+@cocotb.test()
+async def search_waits_for_the_probe(dut):
+    recorder = await begin(dut)
+    await wait_pulse(dut, "acquisition_start", BIAS_CYCLES + 4)
+    await pulse(dut, "acquisition_done")
+    dut.probing.value = 1
+    await pulse(dut, "lock_done")
+    await ClockCycles(dut.clk, 300)
+    await FallingEdge(dut.clk)
+    assert flags(dut)["locked"] == 1 and int(dut.step.value) == LOCK
+    assert "search_start" not in [event for _, event in recorder.events]
+    dut.probing.value = 0
+    await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
+    assert int(dut.step.value) == SEARCH
+    assert [event for _, event in recorder.events].count("search_start") == 1

@@ -17,6 +17,11 @@ RANGE_BOTTOM_HZ = (5.3e9, 6.5e9)
 BAND_RATIO = 1.025
 FINE_SPAN = 0.06
 
+# The ring slows by 0.15 % a degree, straight over the temperature range.
+TEMPERATURE_C = 27.0
+DRIFT_C = (-40.0, 27.0, 105.0)
+DRIFT_PER_C = -1.5e-3
+
 
 def pole(freq, corner):
     return 1 / (1 + 1j * freq / corner)
@@ -63,6 +68,10 @@ def synthetic_parameters(front=default_front, buffer=None, limit_v=BUFFER_LIMIT_
         prop_early_fraction=prop[0],
         prop_late_fraction=prop[1],
         loop_latency_ui=latency_ui,
+        temperature_c=TEMPERATURE_C,
+        ring_drift_c=np.array(DRIFT_C),
+        ring_drift_hz=np.array([ring_table() * (1 + DRIFT_PER_C * (temperature - TEMPERATURE_C))
+                                for temperature in DRIFT_C]),
         notes={"source": "tests/cases/synthetic_lane.py, first-order responses"},
     ).check()
 

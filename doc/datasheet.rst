@@ -870,6 +870,21 @@ The tables at the ends of the temperature range keep the corner's process and su
      - −0.010
      - +0.109
      - ±0.15
+   * - ring at the 8 GHz code at −40 / 105 °C against the corner's temperature (%)
+     - +10.38 / −11.42
+     - +26.04 /
+     -  / −14.43
+     -
+   * - die moved over −40 to 105 °C after training: checker errors, fewest bits of the runs
+     - 0, 4640000
+     - 0, 4640256
+     - 0, 4640384
+     - 0, ≥ 2000000
+   * - codes visited while the die moved (range, band, fine)
+     - 0, 16, 21 to 0, 30, 42
+     - 1, 2, 35 to 1, 16, 32
+     - 0, 5, 26 to 0, 13, 24
+     -
    * - proportional step, early / late (%)
      - −0.641 / +0.625
      - −0.525 / +0.536
@@ -895,4 +910,6 @@ Every start gives the same acquisition time, because acquisition always begins i
 
 The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 
-``doc/training_trace.png`` shows a training from cold on both channels, and ``doc/margin_scan.png`` each CTLE code's error-free offset span (``model`` bench at tt, development run, model).
+In the drift runs the logic trains the board trace on the model at one die temperature, and the die then moves at 0.5 °C a µs while the checker counts. At tt the runs go from 27 °C up to 105 °C and down to −40 °C, from 105 °C down to −40 °C and from −40 °C up to 105 °C. At ss_hot they go from 105 °C down and from −40 °C up, and at ff_cold from −40 °C up to 105 °C and back, and from 105 °C down. The rate is about a fifth of what the integral path can follow and a thousand times faster than a die heats, so it tests the tracking harder than a die would.
+
+``doc/training_trace.png`` shows a training from cold on both channels, where the short step of the band after lock is the tracking probe, and ``doc/margin_scan.png`` each CTLE code's error-free offset span (``model`` bench at tt, development run, model).

@@ -26,6 +26,7 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | eye height, model against transistors, every corner | 5.71 % (tt), 5.90 % (ss_hot), 5.06 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
 | no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
+| die moved over −40 to 105 °C after training, checker errors (own rows) | 0 at every corner, at least 4.64 million bits a run | model | 0 in ≥ 2 million bits | met (model, development runs) |
 | jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.84 UIpp | model | ≥ 0.3 UIpp | met (model) |
 | jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.961 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
 | logic bench failures and tests | 0 of 15 | logic | 0, ≥ 6 | met |

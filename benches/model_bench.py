@@ -36,6 +36,7 @@ SPEED_CHUNKS = 400
 DRIFT_RATE_C_PER_US = 0.5
 DRIFT_ENDS_C = (105.0, -40.0)
 WORD_BITS = 128
+BIT_RATE = 16e9
 TIMEOUT_FLAG, DONE_FLAG, LOCKED_FLAG = 2, 1, 8
 
 CODE_NAMES = ("range", "band", "fine", "ctle", "offset_i", "offset_ib")
@@ -145,6 +146,13 @@ def no_data_flag(records):
     return int(all(record["flags"] & TIMEOUT_FLAG and not record["flags"] & DONE_FLAG
                    and not record.get("ever_done")
                    for record in runs))
+
+
+def untrained_drift(ramp):
+    """Figures of a drift run whose training never ended in done: every bit of its ramp is lost,
+    none was checked, and the lane was never locked, so each row fails on a figure."""
+    lost = int(round(ramp[-1][0] * 1e-6 * BIT_RATE))
+    return {"drift_errors": lost, "drift_bits": 0, "drift_lane_errors": lost, "drift_unlocked": 1}
 
 
 def drift_figures(record):
@@ -277,6 +285,14 @@ def model_figures(corner, header, netlist, folder, parameters):
     drifts = {}
     for name, ramp in ramps.items():
         print(f"{name} ramp: " + ", ".join(f"{temperature:g} C at {time_us:g} us" for time_us, temperature in ramp))
+        if not records[name]["flags"] & DONE_FLAG:
+            # A loop that does not train fails the rows, it does not void the bench.
+            print(f"{name} did not train (flags {records[name]['flags']:#x}), so every bit of its ramp counts "
+                  "as lost")
+            drifts[name] = untrained_drift(ramp)
+            for key, value in drifts[name].items():
+                figure(f"{name}_{key.removeprefix('drift_')}", value)
+            continue
         try:
             drifts[name] = drift_figures(records[name])
         except CheckError as error:

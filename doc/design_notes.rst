@@ -396,6 +396,9 @@ Probe that never ended
 Drift tables at ff and 27 °C
    The ring deck at the fast corner's process and supplies stopped on a time step too small at 27 and 30 °C from every start (operating point, transient operating point, supply ramp), while it runs at 20, −40 and 105 °C. The model's tables are now simulated at both ends of the temperature range and at the corner's own temperature, with straight lines between them. In the first runs the DAC sweep and the ring run at one temperature each wrote that temperature's header while the other's ngspice read it, so one of them found no ``rppd`` model; the headers are now written before any run starts.
 
+Drift runs of a loop that does not train
+   The CI run of the tracking change failed on the planted proportional-path fault: with the fault no training ends in done, and the drift runs' figures then raised an error, so the ``model`` bench exited with 1 and the jitter row was not measured instead of failing, as "Failed training voided the model bench" had already ruled out. A drift run that does not train now counts every bit of its ramp as lost, with no bit checked and the lane unlocked, so its rows fail on figures and the bench goes on.
+
 Closed eyes in the logic bench
    The tt parameter set was written again for the drift tables, and its front-end and buffer responses came out different from the earlier set's (the earlier set's run was not kept, so the cause was not traced). On the new set no CTLE code closes the board eye: code 0, the worst, errs on 0.35 % of its decisions against the 1 % that the closed-eye cases asked for, so two cases failed before they ran. Those cases now also give their closed codes an empty pass window, so every decision on them fails.
 

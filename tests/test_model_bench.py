@@ -250,3 +250,9 @@ def test_drift_records_missing_or_garbled_fail(changes):
     entry["flags"] = flags
     with pytest.raises(CheckError):
         bench.drift_figures(entry)
+
+
+def test_an_untrained_drift_run_fails_its_rows_on_figures():
+    figures = bench.untrained_drift([(0.0, 27.0), (156.0, 105.0), (446.0, -40.0)])
+    assert figures == {"drift_errors": 7136000, "drift_bits": 0, "drift_lane_errors": 7136000,
+                       "drift_unlocked": 1}

@@ -300,7 +300,7 @@ The table's runs were made on the schematic buffer with estimated wire loads. Th
 Lane
 ----
 
-``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench first takes the lane model's parameters from the block simulations at its corner and trains the real logic against the model in Icarus from cold, PRBS7 on the board trace. It then runs the transistor lane on the codes that the logic chose (range, band, fine, CTLE and both offsets). It sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 12 ns, 13.5 ns at the pad, after the supplies, the bias generator and the free-running ring have settled (design notes, "Data during the lane's power-up"). It counts a 200-bit preamble from the data's arrival at the pad and then compares every bit at the streams. The block simulations and the training run once a corner for ``model``, ``lane_long`` and ``stress`` together (``benches/trained_codes.py``).
+``spice/lane.sp`` joins every block from the pads to the four 4 GBd streams. The ``lane_long`` bench first takes the lane model's parameters from the block simulations at its corner and trains the real logic against the model in Icarus from cold, PRBS7 on the board trace. It then runs the transistor lane on the codes that the logic chose (range, band, fine, CTLE and both offsets). It sends PRBS7 through the board trace (15 dB at 8 GHz) from a transmitter with its own jitter, powers the lane up from zero with a 1 ns supply ramp and starts the data at 12 ns, 13.5 ns at the pad, after the supplies, the bias generator and the free-running ring have settled (design notes, "Data during the lane's power-up"). It counts a 200-bit preamble from the data's arrival at the pad and then compares every bit at the streams. ``model`` and ``lane_long`` each run their own block simulations and training, and ``stress`` trains nothing.
 
 The model's eye comes from the same transmitter waveform, jitter included, through the model's linear transfer from the transmitter to the sampler input at the trained CTLE code and the buffer's static limiting, measured exactly as the transistor eye. ``eye_height_error_pct`` is the difference of the two heights over the transistor height.
 
@@ -321,14 +321,14 @@ The figures are defined as follows:
      - ff_cold
      - limit
    * - codes used (range, band, fine, CTLE, offsets)
-     - 0, 21, 38, 9, 0, 0
+     - 0, 21, 37, 9, 0, 0
      - 1, 16, 32, 9, 0, 0
-     - 0, 5, 26, 8, 0, 0
+     - 0, 5, 27, 8, 0, 0
      -
    * - bits compared after the preamble
      - 1035
      - 1033
-     - 1033
+     - 1034
      - ≥ 1000
    * - errors
      - 0
@@ -336,14 +336,14 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 474.7
+     - 473.2
      - 373.8
-     - 521.5
+     - 519.7
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
      - 0.824
      - 0.865
-     - 0.752
+     - 0.750
      - ≥ 0.45 at ss_hot
    * - model eye height (mV)
      - 501.8
@@ -351,29 +351,29 @@ The figures are defined as follows:
      - 547.9
      -
    * - model against transistors, eye height (%)
-     - 5.71
+     - 6.04
      - 5.90
-     - 5.06
+     - 5.43
      - ≤ 20
    * - ring frequency error before the data (%)
-     - +0.16
+     - +0.09
      - +0.12
-     - −0.23
+     - −0.14
      -
    * - ring frequency error after the preamble (%)
-     - −0.003
+     - −0.004
      - +0.001
-     - −0.002
+     - −0.005
      -
    * - bit at which the CDR settled (16-edge average)
      - 0
      - 57
-     - 79
+     - 102
      -
    * - last single-edge excursion beyond 0.1 UI (bit)
      - 0
      - 43
-     - 63
+     - 88
      -
    * - lane power (mW)
      - 194.1
@@ -391,7 +391,7 @@ The figures are defined as follows:
      -
      - ≤ 20 at tt
 
-The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"); with the data at 12 ns its 16-edge average last left 0.1 UI of its final value at bit 79, and in the earlier CI run, with the data at 8 ns, at bit 281. The settled bit still depends on the ring's phase when the data arrive: at tt it reads 0 because the ring sat within 0.1 UI of its lock point (pending, ``cdr_settled_start``).
+The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"); with the data at 12 ns its 16-edge average last left 0.1 UI of its final value at bit 102 on the fine code 27, at bit 79 on the fine code 26 of the CI run before the tracking change, and at bit 281 with the data at 8 ns. The settled bit still depends on the ring's phase when the data arrive: at tt it reads 0 because the ring sat within 0.1 UI of its lock point (pending, ``cdr_settled_start``).
 
 .. figure:: eye_board_tt.png
 
@@ -688,7 +688,7 @@ yosys synthesises ``rx_ctrl`` to 5334 generic cells, 986 of them flip-flops, aga
 Logic through the stock flow
 ----------------------------
 
-``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow``, which writes under ``build/flow``, or the ``flow`` bench, which runs the same ``flow/run.sh`` afresh in its own run folder every time. yosys reads the SystemVerilog through slang. The core is sized from the synthesised area at 50 % utilisation with a 20 µm margin for the power ring, a 493 µm square die, and is placed at a density of 0.60, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5 with four threads. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate, on the flow's extraction and on that extraction scaled to the spread of the kit's minimum and maximum RC rules about their own nominal (ground capacitance ×0.862 and ×1.141, coupling ×0.882 and ×1.107, resistance ×0.984 and ×1.016). The kit's rules themselves put 2.6 times the capacitance of its nominal rules on the block, so they are not a corner of the same extraction. Decap cells are placed before routing, and metal fill covers the core and, through a hook of our own, the margin around it, with the kit's Activ fill pattern added to the margin of the final GDS, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run.
+``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow``, which writes under ``build/flow``, or the ``flow`` bench, which runs the same ``flow/run.sh`` afresh in its own run folder every time. yosys reads the SystemVerilog through slang. The core is sized from the synthesised area at 50 % utilisation with a 20 µm margin for the power ring, a 503 µm square die, and is placed at a density of 0.60, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5 with four threads. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate, on the flow's extraction and on that extraction scaled to the spread of the kit's minimum and maximum RC rules about their own nominal (ground capacitance ×0.862 and ×1.141, coupling ×0.882 and ×1.107, resistance ×0.984 and ×1.016). The kit's rules themselves put 2.6 times the capacitance of its nominal rules on the block, so they are not a corner of the same extraction. Decap cells are placed before routing, and metal fill covers the core and, through a hook of our own, the margin around it, with the kit's Activ fill pattern added to the margin of the final GDS, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run.
 
 ``clk_250`` is taken as asynchronous to ``clk_ref``, and every path between the two clocks has a 4 ns bound with no hold check. ``early``, ``late`` and ``rst_n`` have a 2 ns bound and no hold check. ``data_250`` arrives between 0.1 and 1.6 ns after ``clk_250``, and the ``deser`` bench reads the branch's word at that 1.6 ns. ``clk_250`` runs at 250 MHz after lock, but during the band search the ring visits every band of both ranges, up to 23.81 GHz at ff_cold, 744 MHz at ``clk_250``. Only the edge counter must count right then, so its own paths and its Gray code into ``clk_ref`` are bounded at 1.343 ns, with clock latency and uncertainty as a clock would have them. A second clock on the ``clk_250`` port would have been simpler, but the clock-tree step refuses it.
 
@@ -702,16 +702,16 @@ Logic through the stock flow
      - fast, minimum RC
      - limit
    * - setup slack (ns)
-     - 0.219
-     - 0.087
-     - 0.772
+     - 0.213
+     - 0.206
+     - 0.775
      - 0.765
      - ≥ 0
    * - hold slack (ns)
-     - 0.205
-     - 0.207
-     - 0.048
-     - 0.046
+     - 0.196
+     - 0.196
+     - 0.053
+     - 0.053
      - ≥ 0
    * - derate (%)
      - 5
@@ -726,25 +726,25 @@ Logic through the stock flow
      -
      - 0
    * - flip-flops, cells in the synthesised netlist, placed cells
-     - 971, 6642, 7058
+     - 986, 7066, 7373
      -
      -
      -
      - ≤ 1000 flip-flops (own row)
    * - cell area, utilisation, die
-     - 116278 µm², 57.1 %, 493.26 µm square
+     - 118551 µm², 56.0 %, 503.17 µm square
      -
      -
      -
      -
    * - flow wall and CPU time, threads
-     - 1689 s, 4489 CPU s, 4
+     - 1539 s, 4180 CPU s, 4
      -
      -
      -
      -
 
-The flow bench took 4489 CPU s in this run, against 3078 CPU s for the 10948-cell logic in the earlier CI run, although the logic shrank; the fill steps, the RC-cornered timing and four threads on a loaded machine are in it, and the split between them was not measured.
+The flow bench took 4180 CPU s in this run, against 3078 CPU s for the 10948-cell logic in an earlier CI run, although the logic shrank; the fill steps, the RC-cornered timing and four threads on a loaded machine are in it, and the split between them was not measured.
 
 .. figure:: flow_routed.png
 
@@ -789,7 +789,7 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - both channels in one power-up
      - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to done with its CTLE code and offsets
 
-The bench ran 17 tests with 0 failures and 0 unknown outputs in 605.9 CPU s and 887 s of wall time (development run on a machine loaded by three ``model`` benches). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
+The bench ran 17 tests with 0 failures and 0 unknown outputs in 810.7 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
 
 Planted faults
 --------------
@@ -846,34 +846,34 @@ The tables at the ends of the temperature range keep the corner's process and su
      - 1
      - 1
    * - jitter tolerance at 10 MHz, board trace (UIpp)
-     - 2.84
+     - 2.94
      -
      -
      - ≥ 0.3
    * - jitter tolerance at 40 MHz, board trace (UIpp)
-     - 0.961
+     - 0.981
      -
      -
      - ≥ 0.3 (stretch)
    * - codes the logic found, board (range, band, fine, CTLE)
-     - 0, 21, 38, 9
+     - 0, 21, 37, 9
      - 1, 16, 32, 9
-     - 0, 5, 26, 8
+     - 0, 5, 27, 8
      -
    * - codes the logic found, package (range, band, fine, CTLE)
-     - 0, 21, 37, 7
+     - 0, 21, 38, 7
      - 1, 16, 32, 7
      - 0, 5, 27, 7
      -
    * - ring at the board's codes against 8 GHz (%)
-     - +0.052
+     - −0.007
      - −0.010
      - +0.109
      - ±0.15
-   * - ring at the 8 GHz code at −40 / 105 °C against the corner's temperature (%)
-     - +10.38 / −11.42
-     - +26.04 /
-     -  / −14.43
+   * - ring at the 8 GHz code at the other end of the temperature range against the corner's own (%)
+     - +10.38 at −40 °C, −11.42 at 105 °C
+     - +26.04 at −40 °C
+     - −14.43 at 105 °C
      -
    * - die moved over −40 to 105 °C after training: checker errors, fewest bits of the runs
      - 0, 4640000
@@ -900,13 +900,13 @@ The tables at the ends of the temperature range keep the corner's process and su
      - 17.4
      - 9.2
      -
-   * - CPU s
-     - 1006
-     - 873
-     - 1661
+   * - bench CPU s (block simulations, training, checks)
+     - 2099
+     - 1702
+     - 1896
      -
 
-Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±100 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench's trainings on the shared block simulations of its corner in CI.
+Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±100 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench of its corner in CI, on its own block simulations and trainings.
 
 The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 

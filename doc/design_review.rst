@@ -196,7 +196,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - The control logic held 1782 flip-flops and 8121 cells, 384 flip-flops of them in four span tables that served only a debug read, and the flow needed a 600 µm die.
      - moderate
      - A running best in the vertical search, a checker that takes half a word a cycle with constant-half flags, short running counts; register 10 reads the running best.
-     - The flow bench's ``flip_flops`` (971) and ``cells`` (4939), judged by the project's row ``logic_flip_flops`` (at most 1000); the logic bench's 15 cases and the module tests (CI).
+     - The flow bench's ``flip_flops`` (986) and ``cells`` (7066), judged by the project's row ``logic_flip_flops`` (at most 1000); the logic bench's 17 cases and the module tests (CI).
    * - N6
      - ``clk_250`` was constrained at 4 ns, while acquisition drives the edge counters at up to the ring's fastest rate over 32, and one RC corner served both libraries.
      - minor

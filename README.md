@@ -19,21 +19,21 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | row | figure | bench | limit | status |
 |---|---|---|---|---|
 | PRBS7 over the board trace, errors and bits compared, tt | 0 errors in 1035 bits | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
-| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1033 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
+| PRBS7 over the board trace, every corner | 0 in 1033 bits (ss_hot), 0 in 1034 bits (ff_cold) | lane_long | 0 in ≥ 1000 | met, extracted buffer core, trained codes |
 | sampler-input eye height, ss_hot | 373.8 mV | lane_long | ≥ 100 mV | met, extracted buffer core, trained codes |
 | sampler-input eye width, ss_hot | 0.865 UI | lane_long | ≥ 0.45 UI (stretch 0.55) | met, extracted buffer core, trained codes |
 | energy a bit, tt | 16.10 pJ | lane_long | ≤ 20 pJ | met, extracted buffer core |
-| eye height, model against transistors, every corner | 5.71 % (tt), 5.90 % (ss_hot), 5.06 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
+| eye height, model against transistors, every corner | 6.04 % (tt), 5.90 % (ss_hot), 5.43 % (ff_cold) | lane_long | ≤ 20 % | met (model against the lane with the extracted buffer core) |
 | acquisition and lock from any start code, both channels | 32.33 µs at every corner | model | < 50 µs | met (model) |
 | no data ends in the time-out flag | 1 at every corner | model | 1 | met (model) |
-| die moved over −40 to 105 °C after training, checker errors (own rows) | 0 at every corner, at least 4.64 million bits a run | model | 0 in ≥ 2 million bits | met (model, development runs) |
-| jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.84 UIpp | model | ≥ 0.3 UIpp | met (model) |
-| jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.961 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
-| logic bench failures and tests | 0 of 15 | logic | 0, ≥ 6 | met |
+| die moved over −40 to 105 °C after training, checker errors (own rows) | 0 at every corner, at least 4.64 million bits a run | model | 0 in ≥ 2 million bits | met (model) |
+| jitter tolerance at 10 MHz, estimate at 1e-12, tt | 2.94 UIpp | model | ≥ 0.3 UIpp | met (model) |
+| jitter tolerance at 40 MHz, estimate at 1e-12, tt | 0.981 UIpp | model | ≥ 0.3 UIpp (stretch) | met (model) |
+| logic bench failures and tests | 0 of 17 | logic | 0, ≥ 6 | met |
 | unknown outputs after reset | 0 | logic | 0 | met |
 | logic through the stock flow: routing, DRC and antenna violations | 0 (routing 0, antenna 0, DRC 0) | flow | 0 | met (routed) |
-| worst setup slack, slow and fast corners, 5 % derate | 0.087 ns (slow, maximum RC) | flow | ≥ 0 | met (routed, extracted) |
-| worst hold slack, slow and fast corners, 5 % derate | 0.046 ns (fast, minimum RC) | flow | ≥ 0 | met (routed, extracted) |
+| worst setup slack, slow and fast corners, 5 % derate | 0.206 ns (slow, maximum RC) | flow | ≥ 0 | met (routed, extracted) |
+| worst hold slack, slow and fast corners, 5 % derate | 0.053 ns (fast, minimum RC) | flow | ≥ 0 | met (routed, extracted) |
 | derate in the flow's timing | 5 % | flow | ≥ 5 % | met |
 | CTLE boost, lowest code, ss_hot | 1.21 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.29 dB | ctle | ≥ 14 dB | met |
@@ -58,17 +58,17 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data leave the transmitter at 12 ns, after the supplies, the bias and the free-running ring have settled (design notes, "Data during the lane's power-up"). The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls, acquiring the ring again but skipping the search (`both_channels_keep_profiles` in the logic bench). After training the ring follows the die's temperature, which moves it by 22 % over −40 to 105 °C, by stepping the band with a learned worth in fine codes (datasheet, "Control logic"). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts the board trace's code within 0.11 % of 8 GHz at every corner (0.052, −0.010 and 0.109 %). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls, acquiring the ring again but skipping the search (`both_channels_keep_profiles` in the logic bench). After training the ring follows the die's temperature, which moves it by 22 % over −40 to 105 °C, by stepping the band with a learned worth in fine codes (datasheet, "Control logic"). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts the board trace's code within 0.11 % of 8 GHz at every corner (−0.007, −0.010 and +0.109 %). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
 
 | corner | board trace: range, band, fine, CTLE | package route: range, band, fine, CTLE |
 |---|---|---|
-| tt | 0, 21, 38, 9 | 0, 21, 37, 7 |
+| tt | 0, 21, 37, 9 | 0, 21, 38, 7 |
 | ss_hot | 1, 16, 32, 9 | 1, 16, 32, 7 |
-| ff_cold | 0, 5, 26, 8 | 0, 5, 27, 7 |
+| ff_cold | 0, 5, 27, 8 | 0, 5, 27, 7 |
 
 The codes are read from each training's codes register in the `model` bench of the CI run described under CI. Both offsets were 0 at every corner on the board trace, as `lane_long` printed them; the package route's offsets were not read out of that run.
 
-`lane_long` trains the board trace again inside its own run and takes those codes (0, 21, 38, 9 at tt, 1, 16, 32, 9 at ss_hot and 0, 5, 26, 8 at ff_cold, with both offsets 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found as 0, 21, 37, 7, 0, 0 (the `model` bench's training in CI found fine code 38). It compared 1033 bits without an error, with a sampler-input eye of 471.1 mV and 0.908 UI, against 521.9 mV from the model (10.79 %), and the CDR settled at bit 59 by the 16-edge average (`make lane-short` on a fresh clone, development run, extracted buffer core; `doc/eye_package_tt.png`).
+`lane_long` trains the board trace again inside its own run and takes those codes (0, 21, 37, 9 at tt, 1, 16, 32, 9 at ss_hot and 0, 5, 27, 8 at ff_cold, with both offsets 0, as above). `make lane-short` runs the package route on transistors at tt on the package route's own trained codes, which its run found as 0, 21, 37, 7, 0, 0 (the `model` bench's training in CI found fine code 38). It compared 1033 bits without an error, with a sampler-input eye of 471.1 mV and 0.908 UI, against 521.9 mV from the model (10.79 %), and the CDR settled at bit 59 by the 16-edge average (`make lane-short` on a fresh clone, development run, extracted buffer core; `doc/eye_package_tt.png`).
 
 The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. The `osc` and `deser` benches had stops of their own there (a check segment shorter than the ring's settling, a word read before the outputs settle, a step too long at ff and 105 °C), which are mended, and every block bench now meets its rows at every crossing (development runs, schematic). The buffer's ripple row binds at ss_hot only; at the fast crossings the extracted network peaks by up to 3.6 dB, self-heating step included (datasheet, "Crossed corners").
 

@@ -789,7 +789,7 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - both channels in one power-up
      - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to done with its CTLE code and offsets
 
-The bench ran 17 tests with 0 failures and 0 unknown outputs in 810.7 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
+The bench ran 17 tests with 0 failures and 0 unknown outputs in 663.9 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
 
 Planted faults
 --------------

@@ -514,7 +514,7 @@ The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with `
 
 Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. One 200-cycle window at range 1, band 0 and fine 32 picks the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3760 cycles (30 µs) in all. Range 1 is taken whenever its bottom band is at or below the target. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
 
-After training the ring must follow the die's temperature, which moves it by about −0.15 % a degree at fixed codes, 22 % over the range, while the fine code spans only about two bands (4 % of the band current). ``ring_track`` therefore moves the band: a step up at fine 56 moves to the next band and takes the fine code down by one band's worth of fine codes, and a step down at fine 7 does the reverse. A band is worth between 16 and 36 fine codes over process and temperature, because the DAC's band step and fine span drift apart, so the worth is learned, and a hop that lands more than about 6 codes off loses bits before the integral path catches up. Right after lock, before the search, a probe hops one band away and back while training can still take the errors. The first hop shows the worth, which the hop back already uses, and the two are averaged. After every later hop the fine code that the loop has settled on 128 cycles later shows where the hop should have landed, and the estimate moves halfway there. For the first 64 of those cycles the integral path steps on every 2 net early or late samples instead of 16. Carries into bands 8 and 24 take 6 codes more and the carry into band 16 takes 4 more, because DAC bits 3 and 4 are drawn above the sum of the bits below them. Bit 4's excess runs from −5 to +14 codes over process and temperature, and 4 suits the slow process near 100 °C, the only one of the three whose 8 GHz code crosses it. Tracking keeps the range that acquisition chose. A step past the last code of the range pins the fine code and raises ``track_end`` in the status register until the next start.
+After training the ring must follow the die's temperature, which moves it by about −0.15 % a degree at fixed codes, 22 % over the range at tt and 26 % at ss_hot (``model`` bench in CI), while the fine code spans only about two bands (4 % of the band current). ``ring_track`` therefore moves the band: a step up at fine 56 moves to the next band and takes the fine code down by one band's worth of fine codes, and a step down at fine 7 does the reverse. A band is worth between 16 and 36 fine codes over process and temperature, because the DAC's band step and fine span drift apart, so the worth is learned, and a hop that lands more than about 6 codes off loses bits before the integral path catches up. Right after lock, before the search, a probe hops one band away and back while training can still take the errors. The first hop shows the worth, which the hop back already uses, and the two are averaged. After every later hop the fine code that the loop has settled on 128 cycles later shows where the hop should have landed, and the estimate moves halfway there. For the first 64 of those cycles the integral path steps on every 2 net early or late samples instead of 16. Carries into bands 8 and 24 take 6 codes more and the carry into band 16 takes 4 more, because DAC bits 3 and 4 are drawn above the sum of the bits below them. Bit 4's excess runs from −5 to +14 codes over process and temperature, and 4 suits the slow process near 100 °C, the only one of the three whose 8 GHz code crosses it. Tracking keeps the range that acquisition chose. A step past the last code of the range pins the fine code and raises ``track_end`` in the status register until the next start.
 
 The PRBS checker is self-synchronising on the 128-bit word, for PRBS7 or PRBS31. It checks one 64-bit half a ``clk_250`` cycle as the final demultiplexer shifts it in, and one adder tree counts the half's mismatches, or its ones when it has none. It is in sync after 8 clean words and drops out on a constant word or more than 16 mismatches in a word. A flipped bit reads as three mismatches, and a constant word as 128. The error and word counts run as short counts on ``clk_250`` and are widened to 32 saturating bits on ``clk_ref``. Lock needs sync, 64 clean words in a row with 32 to 96 ones each, and early or late on at least 13 of 128 samples, within a 128-cycle settled attempt. An attempt with errors moves the CTLE code on, and the lock time-out is raised only after all 16 codes have failed.
 

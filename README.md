@@ -58,7 +58,7 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data leave the transmitter at 12 ns, after the supplies, the bias and the free-running ring have settled (design notes, "Data during the lane's power-up"). The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls, acquiring the ring again but skipping the search (`both_channels_keep_profiles` in the logic bench). After training the ring follows the die's temperature, which moves it by 22 % over −40 to 105 °C, by stepping the band with a learned worth in fine codes (datasheet, "Control logic"). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts the board trace's code within 0.11 % of 8 GHz at every corner (−0.007, −0.010 and +0.109 %). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls, acquiring the ring again but skipping the search (`both_channels_keep_profiles` in the logic bench). After training the ring follows the die's temperature, which moves it by 22 % over −40 to 105 °C at tt and 26 % at ss_hot (model block simulations in CI), by stepping the band with a learned worth in fine codes (datasheet, "Control logic"). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts the board trace's code within 0.11 % of 8 GHz at every corner (−0.007, −0.010 and +0.109 %). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
 
 | corner | board trace: range, band, fine, CTLE | package route: range, band, fine, CTLE |
 |---|---|---|

@@ -205,6 +205,18 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      - −5.08 / −98.0
      - −5.00 / −88.8
      - −7.5 to −2.5 / ≤ −80
+   * - offset DAC span in the lane's conditions, positive / negative (mV)
+     - sampler_lane
+     - 96.25 / 97.00
+     - 93.00 / 92.75
+     - 102.25 / 103.75
+     - ≥ 80 / ≥ 80 (own rows)
+   * - the DAC's reference from ``bias_gen`` (µA)
+     - sampler_lane
+     - 100.23
+     - 89.41
+     - 112.07
+     -
    * - deserialiser branch, errors in bits
      - deser
      - 0 in 256
@@ -237,6 +249,8 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      - ≤ 0.3 (own row, pending)
 
 The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
+
+The ``sampler`` bench gives the sampler and its DAC ideal 100 µA references and a 50 Ω source, and reads each threshold behind a value 40 mV beyond it, so its span, step and threshold figures hold on those references. The ``sampler_lane`` bench gives the span as the lane has it: the I sampler and its DAC on ``bias_gen``'s outputs 4 and 8, the lane's output loads, data through the buffer's 230 Ω with 20 fF a side, and 16 GBd bits of zero mean centred on the clock crossings, as the locked CDR holds them. Each threshold is the mean of the thresholds after a 0 and after a 1, read from grids of 2 mV, and the span is the mean over four random histories; a single history's span lies within 3.25 mV of that mean. Its figures hold for data of zero mean, because the input pair heats with the data's mean. With the bits centred 11 ps before or after the crossing, ss_hot reads 93.5 / 97.5 and 99.5 / 99.25 mV (development runs, schematic; design notes, "Offset DAC span in the lane's conditions").
 
 The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the data have reached the pad. It trains nothing: it runs two lane transients side by side on the codes that stress most, "top" (range 1, band 31, fine 63, CTLE 15, offsets +20 and −20) and "bottom" (range 0, band 0, fine 0, CTLE 15, offsets −20 and +20), which cover every code the logic can choose at the ring's ends and the highest boost. It prints every figure to six decimals and names the worst device and its codes. The largest collector-emitter voltage is 1.583292 V in the Q clock buffer at ff_cold on the top codes, and the largest lv pair 1.316222 V in a kit buffer of the branch's word register at ff_cold, 3.8 mV under the limit. On these codes buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) is forward biased past the 0.3 V row at every corner, which stands on the pending list; on the trained CTLE codes 8 and 9 it read 0.286 V at ff_cold (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). The supplies were still settling at 9.5 ns at ss_hot (design notes, "Data during the lane's power-up"), so the window opens before the bias is final there. Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
 

@@ -97,6 +97,9 @@ Sampler bench cost
 Sampler offset bench cost
    The ``sampler_offset`` bench took 248 CPU s over its 10 samples. It now uses the same search, with the typical sampler's slopes to steer the first tests. Only a depth with a slope of 200 or more can end the search, because the latch's own mismatch offsets the zero of the shallow depths (in one sample the zero at 7 ps lay 8 mV from the threshold). It takes 111 CPU s, every sample's offset is within 0.015 mV, and 3σ is 17.79 / −12.50 mV against 17.81 / −12.52 mV (development run, schematic).
 
+Offset DAC span in the lane's conditions
+   The ``sampler`` bench gives the sampler and its DAC ideal 100 µA references and a 50 Ω source, with each test behind a value 40 mV beyond it, while ``bias_gen`` gives 89.4 µA at ss_hot and 112.1 µA at ff_cold. A run with each test bit held over the master's whole track phase read about ±74 to ±79 mV at ss_hot. The ``sampler_lane`` bench measures the span as the lane has it: ``bias_gen``'s references, 230 Ω with 20 fF a side, the lane's output loads, and 16 GBd bits of zero mean centred on the clock crossings, as the locked CDR holds them, over four random histories. It reads 96.25 / 97.00 mV at tt, 93.00 / 92.75 mV at ss_hot and 102.25 / 103.75 mV at ff_cold, so ±80 mV holds and the DAC is unchanged. With the bits centred 11 ps before or after the crossing, ss_hot reads 93.5 / 97.5 and 99.5 / 99.25 mV. With the data moving at the crossings, the next bit reaches the master while its clock pair switches: 20 random bits of −300 mV at code −20 decided as ones at tt, so such runs measure the next bit as well as the DAC. A first version left the tests' levels in the data's mean, which the input pair's heating follows (see "Sampler bench cost"). The IB bit after each test now turns its level over, which moved ss_hot from 91.5 / 92.0 to 93.00 / 92.75 mV (``sampler_lane``, development runs, schematic).
+
 Phase detector follower sinks
    The level-shift followers in ``alexander_pd`` were sunk by lv NMOS whose drains sat one VBE below high-level outputs, 1.76 V at tt and 1.83 V at ff_cold in the ``phase_detector`` bench. Each sink is now an lv mirror under an npn cascode whose base hangs on an npn diode stacked over the mirror's lv diode, so the lv drains sit near 0.5 V. The largest lv voltage in the detector is now 0.96 V, on the XOR and OR tails at ss_hot.
 

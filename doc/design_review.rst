@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, a review of the lane at every corner added M1 to M9, a review of the sign-off's cost and the benches' results added N4, N6, N12 to N15 and P4 (the other N and P rows of that review belong to work not built yet), and a review of the lane over temperature added T1. The last column names the test or run that covers each fault, or says that it is still pending and why.
+The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, a review of the lane at every corner added M1 to M9, a review of the sign-off's cost and the benches' results added N4, N6, N12 to N15 and P4 (the other N and P rows of that review belong to work not built yet), a review of the lane over temperature added T1, and a review of the offset DAC on the lane's references added D1. The last column names the test or run that covers each fault, or says that it is still pending and why.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - serious
      - Band hops with a learned worth, a probe at lock, range 1 taken where it holds the drift, a profile start that acquires the ring.
      - ``temperature_drift`` rows of the ``model`` bench at every corner and the ``logic`` bench's drift case; pending: ``tracking_across_ranges``.
+   * - D1
+     - The DAC's span was judged on ideal 100 µA references; ``bias_gen`` gives 89 µA at ss_hot.
+     - moderate
+     - ``sampler_lane`` measures it on ``bias_gen``, 230 Ω and zero-mean data; ±80 mV holds unchanged.
+     - ``sampler_lane`` rows at every corner (CI).

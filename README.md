@@ -48,8 +48,9 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | smallest band overlap | 77.5 MHz (ss_hot) | osc | ≥ 0 | met |
 | ring I/Q error under mismatch, 3σ | −1.17 to +1.49° | osc_quadrature | ±5° | met |
 | I/Q error at the samplers under mismatch, 3σ (own row) | −2.67 to +2.20° | osc_quadrature | ±5° | met |
-| offset DAC span, worst | 88.77 mV (ff_cold) | sampler | ≥ 80 mV | met |
-| offset DAC steps, largest / smallest | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| offset DAC span, worst, ideal 100 µA references | 88.77 mV (ff_cold) | sampler | ≥ 80 mV | met |
+| offset DAC steps, largest / smallest, ideal 100 µA references | 5.43 / 4.14 mV | sampler | ≤ 7.5 / ≥ 2.5 mV | met |
+| offset DAC span in the lane's conditions, worst (own rows) | 92.75 mV (ss_hot), on bias_gen's 89.4 µA, zero-mean data through 230 Ω | sampler_lane | ≥ 80 mV | met |
 | sampler offset under mismatch, 3σ | −17.0 to +22.2 mV | sampler_offset | ±40 mV | met |
 | deserialiser branch, errors and bits | 0 in 256 at every corner | deser | 0 in ≥ 256 | met (fails at ss, −40 °C and 1.14 V, see crossed corners) |
 | largest HBT collector-emitter voltage | 1.583292 V (ff_cold, Q clock buffer, top codes) | stress | ≤ 1.6 V | met on the codes that stress most |

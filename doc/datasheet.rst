@@ -80,7 +80,7 @@ The inductors are not drawn, because the kit has no inductor model. They stay ``
 Block results
 -------------
 
-Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only.
+Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only. The ``ctle``, ``buffer`` and ``sampler`` benches bias their blocks from ideal 100 µA references, while ``bias_gen`` gives less current at ss_hot and more at ff_cold (89.41 and 112.07 µA into the I sampler's offset DAC, ``sampler_lane``, development runs, schematic), so the lane's buffer has less gain at ss_hot than the buffer row gives.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      - 69.5
      - 34.4
      -
-   * - buffer DC gain (dB)
+   * - buffer DC gain, stages on ideal 100 µA references (dB)
      - buffer, extracted core
      - 16.75
      - 14.11

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, a review of the lane at every corner added M1 to M9, a review of the sign-off's cost and the benches' results added N4, N6, N12 to N15 and P4 (the other N and P rows of that review belong to work not built yet), a review of the lane over temperature added T1, and a review of the offset DAC on the lane's references added D1. The last column names the test or run that covers each fault, or says that it is still pending and why.
+The plan was reviewed before design work started, by reading and hand calculation against the kit's model cards. Each fault below was shown with a failing case and fixed in the plan without easing a requirement. A second review of the plan added S1 to S4, a review of the first built lane added L1 to L8, a review of the lane at every corner added M1 to M9, a review of the sign-off's cost and the benches' results added N4, N6, N12 to N15 and P4 (the other N and P rows of that review belong to work not built yet), a review of the lane over temperature added T1, and a review of the offset DAC and the buffer on the lane's references added D1 and D2. The last column names the test or run that covers each fault, or says that it is still pending and why.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - moderate
      - ``sampler_lane`` measures it on ``bias_gen``, 230 Ω and zero-mean data; ±80 mV holds unchanged.
      - ``sampler_lane`` rows at every corner (CI).
+   * - D2
+     - The buffer's 14.11 dB at ss_hot is on ideal 100 µA references, which overstates the lane's gain there.
+     - minor
+     - The README and datasheet name the references beside the figure.
+     - Documents only; the ``buffer`` row still runs on ideal references.

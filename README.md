@@ -37,7 +37,7 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 | derate in the flow's timing | 5 % | flow | ≥ 5 % | met |
 | CTLE boost, lowest code, ss_hot | 1.21 dB | ctle | ≤ 3 dB | met |
 | CTLE boost, highest code, ss_hot | 19.29 dB | ctle | ≥ 14 dB | met |
-| buffer DC gain, worst corner | 14.11 dB (ss_hot) | buffer | ≥ 10 dB | met on the extracted core |
+| buffer DC gain, worst corner | 14.11 dB (ss_hot, stages on ideal 100 µA references; `bias_gen` gives less current at ss_hot, so the lane's gain there is lower) | buffer | ≥ 10 dB | met on the extracted core |
 | buffer bandwidth, ss_hot | 40.83 GHz | buffer | ≥ 12 GHz | met on the extracted core |
 | buffer ripple, ss_hot | 0.838 dB | buffer | < 1.5 dB | met on the extracted core |
 | bandwidth-enhancement ratio, ss_hot | 5.02 | buffer | ≥ 2.0 | met on the extracted core |

@@ -80,7 +80,7 @@ The inductors are not drawn, because the kit has no inductor model. They stay ``
 Block results
 -------------
 
-Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only. The ``ctle``, ``buffer`` and ``sampler`` benches bias their blocks from ideal 100 µA references, while ``bias_gen`` gives less current at ss_hot and more at ff_cold (89.41 and 112.07 µA into the I sampler's offset DAC, ``sampler_lane``, development runs, schematic), so the lane's buffer has less gain at ss_hot than the buffer row gives.
+Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only. The ``ctle``, ``buffer`` and ``sampler`` benches bias their blocks from ideal 100 µA references, while ``bias_gen`` gives less current at ss_hot and more at ff_cold (89.41 and 112.07 µA into the I sampler's offset DAC, ``sampler_lane`` in the same CI run), so the lane's buffer has less gain at ss_hot than the buffer row gives.
 
 .. list-table::
    :header-rows: 1
@@ -752,13 +752,13 @@ Logic through the stock flow
      -
      -
    * - flow wall and CPU time, threads
-     - 1539 s, 4180 CPU s, 4
+     - 1436 s, 3083 CPU s, 4
      -
      -
      -
      -
 
-The flow bench took 4180 CPU s in this run, against 3078 CPU s for the 10948-cell logic in an earlier CI run, although the logic shrank; the fill steps, the RC-cornered timing and four threads on a loaded machine are in it, and the split between them was not measured.
+The flow bench took 3083 CPU s in the CI run described in the README; the fill steps, the RC-cornered timing and four threads on a loaded machine are in it, and the split between them was not measured.
 
 .. figure:: flow_routed.png
 
@@ -803,7 +803,7 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - both channels in one power-up
      - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to done with its CTLE code and offsets
 
-The bench ran 17 tests with 0 failures and 0 unknown outputs in 663.9 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
+The bench ran 17 tests with 0 failures and 0 unknown outputs in 573.9 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
 
 Planted faults
 --------------
@@ -915,12 +915,12 @@ The tables at the ends of the temperature range keep the corner's process and su
      - 9.2
      -
    * - bench CPU s (block simulations, training, checks)
-     - 2099
-     - 1702
-     - 1896
+     - 1456
+     - 1250
+     - 1398
      -
 
-Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±100 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench of its corner in CI, on its own block simulations and trainings.
+Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±89 to ±98 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench of its corner in CI, on its own block simulations and trainings.
 
 The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 

@@ -95,20 +95,21 @@ The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Ver
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first and runs both configurations side by side. A whole run from a clean clone of the commit with ring tracking over temperature, with an empty `HOME`, on this 8-core machine with nothing else running took 4125 s for `make check` (69 minutes, of which the pytest suite took 2 minutes and `signoff run signoff/cavpeak_rx.toml` 61 minutes for its rows and 5 minutes for its faults). The pytest suite passed its 656 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF OPEN: 44 of 45 spec items passed, all but the forward base-collector row, which missed on the codes that stress most and stands on the pending list, and all three planted faults were caught. The project's own rows on the pending list are printed by every run.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first and runs both configurations side by side. A whole run from a clean clone of the commit that added the `sampler_lane` bench, with an empty `HOME`, on this 8-core machine with nothing else running took 3841 s for `make check` (64 minutes, of which the pytest suite took 2 minutes and `signoff run signoff/cavpeak_rx.toml` 58 minutes for its rows and 4 minutes for its faults). The pytest suite passed its 674 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF OPEN: 46 of 47 spec items passed, all but the forward base-collector row, which missed on the codes that stress most and stands on the pending list, and all three planted faults were caught. The project's own rows on the pending list are printed by every run.
 
-The sign-off misses its aim of 30 minutes (`signoff_time` on the pending list). No bench reads another's results: `lane_long` and `model` each make their own block simulations (up to 8 ngspice runs side by side) and training (up to eight Icarus processes), and `stress` trains nothing. The critical path is `lane_long` at ff_cold: about 10 minutes of block simulations and training, then one single-threaded lane transient, because the split of its bits over parallel lane runs is not built (`lane_parallel_runs`). The benches printed these CPU seconds in that run, about 23100 in all (385 CPU minutes):
+The sign-off misses its aim of 30 minutes (`signoff_time` on the pending list). No bench reads another's results: `lane_long` and `model` each make their own block simulations (up to 8 ngspice runs side by side) and training (up to eight Icarus processes), and `stress` trains nothing. The critical path is `lane_long` at ff_cold: about 10 minutes of block simulations and training, then one single-threaded lane transient, because the split of its bits over parallel lane runs is not built (`lane_parallel_runs`). The benches printed these CPU seconds in that run, about 22100 in all (369 CPU minutes):
 
 | bench | CPU s (tt, ss_hot, ff_cold) |
 |---|---|
-| lane_long | 2674, 2396, 3435 (the lane's own transient 1793, 1586, 2555) |
-| flow | 3796 once (1424 s of wall time, four threads) |
-| model | 1821, 1393, 1557 |
-| stress | 785, 672, 1202 |
-| deser | 629, 599, 750 |
-| logic | 664 once |
-| osc | 199, 225, 240 |
-| buffer | 5, 48, 8 |
+| lane_long | 2393, 2199, 3003 (the lane's own transient 1575, 1433, 2192) |
+| flow | 3083 once (1436 s of wall time, four threads) |
+| model | 1456, 1250, 1398 |
+| stress | 730, 611, 1023 |
+| deser | 561, 527, 681 |
+| logic | 574 once |
+| osc | 176, 210, 226 |
+| sampler_lane | 624, 643, 701 |
+| buffer | 5, 46, 7 |
 
 The `sampler`, `sampler_offset`, `ctle` and `osc_quadrature` benches are decks that print no CPU figure. The old CI run on the shared cache printed 12030 CPU s in all with 1442, 1185 and 2178 for the lane, so the machine's load roughly doubled every bench's CPU figure.
 

@@ -95,7 +95,7 @@ The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Ver
 
 ## CI
 
-`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first and runs both configurations side by side. A whole run from a clean clone of the commit that added the `sampler_lane` bench, with an empty `HOME`, on this 8-core machine with nothing else running took 3841 s for `make check` (64 minutes, of which the pytest suite took 2 minutes and `signoff run signoff/cavpeak_rx.toml` 58 minutes for its rows and 4 minutes for its faults). The pytest suite passed its 674 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF OPEN: 46 of 47 spec items passed, all but the forward base-collector row, which missed on the codes that stress most and stands on the pending list, and all three planted faults were caught. The project's own rows on the pending list are printed by every run.
+`.ci/run` installs `make` from Debian's packages and the Python packages of `requirements.txt` into `build/venv`, then runs `make check`, which draws the buffer core first and runs both configurations side by side. A whole run from a clean clone of the commit that added the `sampler_lane` bench and the buffer-gain wording, with an empty `HOME`, on this 8-core machine with nothing else running took 3841 s for `make check` (64 minutes, of which the pytest suite took 2 minutes and `signoff run signoff/cavpeak_rx.toml` 58 minutes for its rows and 4 minutes for its faults). The pytest suite passed its 674 tests. `signoff run signoff/buffer.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, its row and the planted via fault), and `signoff run signoff/cavpeak_rx.toml` in SIGNOFF OPEN: 46 of 47 spec items passed, all but the forward base-collector row, which missed on the codes that stress most and stands on the pending list, and all three planted faults were caught. The project's own rows on the pending list are printed by every run. A second clean-clone run, of the next commit, which changes only documents and the pending list's text, ended the same way (674 tests, 46 of 47 spec items, 3 of 3 faults) in 4616 s (77 minutes); the cause of its 13 minutes more was not looked into, and the CPU figures below are the first run's.
 
 The sign-off misses its aim of 30 minutes (`signoff_time` on the pending list). No bench reads another's results: `lane_long` and `model` each make their own block simulations (up to 8 ngspice runs side by side) and training (up to eight Icarus processes), and `stress` trains nothing. The critical path is `lane_long` at ff_cold: about 10 minutes of block simulations and training, then one single-threaded lane transient, because the split of its bits over parallel lane runs is not built (`lane_parallel_runs`). The benches printed these CPU seconds in that run, about 22100 in all (369 CPU minutes):
 

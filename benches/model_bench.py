@@ -59,9 +59,23 @@ def drift_ramps(parameters):
     return ramps
 
 
-def plan_runs(drifts=None):
+def supply_ramps(parameters, files):
+    """Die temperature ramps by run name for each supply end's parameter file: from training at
+    each end of the temperature range to the other end."""
+    from tb.lane_bench import drift_ramp
+
+    ramps = {}
+    for end, path in files.items():
+        for start, stop in zip(DRIFT_ENDS_C, DRIFT_ENDS_C[::-1]):
+            name = f"supply_{end}_drift_from_{'m' if start < 0 else 'p'}{abs(start):.0f}c"
+            ramps[name] = (drift_ramp(parameters, DRIFT_RATE_C_PER_US, (stop,), start_c=start), str(path))
+    return ramps
+
+
+def plan_runs(drifts=None, supplies=None):
     """Training runs of one corner: two whole trainings, acquisitions from six start codes a channel, no data,
-    and for each drift ramp (by name) a board training that the die's temperature then moves."""
+    for each drift ramp (by name) a board training that the die's temperature then moves, and the same
+    for each supply ramp (by name, with its parameter file)."""
     runs = []
     for channel in CHANNELS:
         runs.append({"name": f"{channel}_training", "channel": channel, "pattern": "prbs7", "stop": "done",
@@ -77,6 +91,9 @@ def plan_runs(drifts=None):
     for name, ramp in (drifts or {}).items():
         runs.append({"name": name, "channel": "board", "pattern": "prbs7", "stop": "done",
                      "limit_us": TRAIN_LIMIT_US, "drift": [list(point) for point in ramp]})
+    for name, (ramp, path) in (supplies or {}).items():
+        runs.append({"name": name, "channel": "board", "pattern": "prbs7", "stop": "done",
+                     "limit_us": TRAIN_LIMIT_US, "drift": [list(point) for point in ramp], "parameters": path})
     for seed, entry in enumerate(runs, start=1):
         entry["seed"] = seed
     return runs
@@ -200,6 +217,27 @@ def tolerance_figure(result):
     return float(amplitude), " ".join(assumptions.split())
 
 
+def drift_run_figures(name, ramp, record, problems):
+    """Figures of one drift run, printed; a run that does not train loses every bit of its ramp,
+    and a garbled record adds to problems and gives None."""
+    print(f"{name} ramp: " + ", ".join(f"{temperature:g} C at {time_us:g} us" for time_us, temperature in ramp))
+    if not record["flags"] & DONE_FLAG:
+        # A loop that does not train fails the rows, it does not void the bench.
+        print(f"{name} did not train (flags {record['flags']:#x}), so every bit of its ramp counts as lost")
+        figures = untrained_drift(ramp)
+    else:
+        try:
+            figures = drift_figures(record)
+        except CheckError as error:
+            problems.append(f"{name}: {error}")
+            return None
+        low, high = figures.pop("codes")
+        print(f"{name}: codes from {low} to {high}, ending at {figures.pop('drift_end_c'):g} C")
+    for key, value in figures.items():
+        figure(f"{name}_{key.removeprefix('drift_')}", value)
+    return figures
+
+
 def ring_error_pct(frequency_hz, target_hz=TARGET_HZ):
     if not (isinstance(frequency_hz, (int, float)) and math.isfinite(frequency_hz) and frequency_hz > 0):
         raise CheckError(f"the ring check gave {frequency_hz!r}")
@@ -236,26 +274,59 @@ def corner_environment():
 
 
 def block_simulations(corner, header, netlist, folder):
-    """This bench's own block simulations, their figures printed."""
+    """This bench's own block simulations, their figures printed, and the model_blocks that ran them."""
     import training
 
     started = time.time()
-    parameters = training.block_parameters(corner, header, netlist, folder)
+    blocks = training.model_blocks()
+    parameters = training.block_parameters(corner, header, netlist, folder, blocks)
     print(f"block simulations: {folder / 'blocks'}, {time.time() - started:.0f} s")
-    for name, value in training.model_blocks().summary(parameters):
+    for name, value in blocks.summary(parameters):
         figure(name, float(value), 6)
-    return parameters
+    return parameters, blocks
 
 
-def model_figures(corner, header, netlist, folder, parameters):
+def supply_files(corner, header, netlist, folder, parameters, blocks):
+    """A parameter file for each supply end that is not the corner's own, with the ring's tables
+    simulated at that end, its ring figures printed."""
+    from model.parameters import save
+
+    ring = blocks.simulate.details["ring"]
+    own = blocks.header_supplies(header)
+    files = {}
+    for end, supplies in blocks.SUPPLY_ENDS.items():
+        if all(math.isclose(value, mine) for value, mine in zip(supplies, own, strict=True)):
+            continue
+        started = time.time()
+        moved = blocks.supply_parameters(parameters, header, netlist, folder / "blocks", ring, end, supplies)
+        print(f"supply end {end} (vdd {supplies[0]:g} V, vcc {supplies[1]:g} V): {time.time() - started:.0f} s, "
+              f"{moved.notes['ring_supplies']}")
+        table = moved.ring_drift_hz
+        for index, temperature in enumerate(moved.ring_drift_c):
+            label = f"{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}c"
+            for code in ring["anchors"]:
+                figure(f"supply_{end}_{label}_ring_{code[0]}_{code[1]}_{code[2]}_ghz",
+                       float(blocks.table_frequency(table[index], code)) / 1e9, 6)
+        files[end] = folder / f"parameters_supply_{end}.json"
+        save(moved, files[end])
+    return files
+
+
+def model_figures(corner, header, netlist, folder, parameters, blocks):
     import training
     from model.lane import Codes
 
     problems = []
 
+    # the ring at the supply ends
+    try:
+        supplies = supply_ramps(parameters, supply_files(corner, header, netlist, folder, parameters, blocks))
+    except Exception as error:  # noqa: BLE001 (no ring at the supply ends voids the bench)
+        return f"model: the ring at the supply ends failed: {type(error).__name__}: {error}"
+
     # training runs of the logic in Icarus
     ramps = drift_ramps(parameters)
-    runs = plan_runs(ramps)
+    runs = plan_runs(ramps, supplies)
     started = time.time()
     try:
         results_file, training_cpu = training.train_runs(runs, folder / "parameters.json", corner, folder,
@@ -281,31 +352,17 @@ def model_figures(corner, header, netlist, folder, parameters):
             print(f"{name}: {ending} at {record['ended_us']:.1f} us")
     figure("no_data_timeout", no_data_flag(records))
 
-    # the trained board lane while the die moves
-    drifts = {}
-    for name, ramp in ramps.items():
-        print(f"{name} ramp: " + ", ".join(f"{temperature:g} C at {time_us:g} us" for time_us, temperature in ramp))
-        if not records[name]["flags"] & DONE_FLAG:
-            # A loop that does not train fails the rows, it does not void the bench.
-            print(f"{name} did not train (flags {records[name]['flags']:#x}), so every bit of its ramp counts "
-                  "as lost")
-            drifts[name] = untrained_drift(ramp)
-            for key, value in drifts[name].items():
-                figure(f"{name}_{key.removeprefix('drift_')}", value)
-            continue
-        try:
-            drifts[name] = drift_figures(records[name])
-        except CheckError as error:
-            problems.append(f"{name}: {error}")
-            continue
-        low, high = drifts[name].pop("codes")
-        print(f"{name}: codes from {low} to {high}, ending at {drifts[name].pop('drift_end_c'):g} C")
-        for key, value in drifts[name].items():
-            figure(f"{name}_{key.removeprefix('drift_')}", value)
-    if drifts:
-        for key, pick in (("drift_errors", max), ("drift_bits", min), ("drift_lane_errors", max),
-                          ("drift_unlocked", max)):
-            figure(key, pick(figures[key] for figures in drifts.values()))
+    # the trained board lane while the die moves, at the corner's supplies and at the supply ends
+    for prefix, group in (("", ramps), ("supply_", {name: ramp for name, (ramp, _) in supplies.items()})):
+        drifts = {}
+        for name, ramp in group.items():
+            figures = drift_run_figures(name, ramp, records[name], problems)
+            if figures is not None:
+                drifts[name] = figures
+        if drifts:
+            for key, pick in (("drift_errors", max), ("drift_bits", min), ("drift_lane_errors", max),
+                              ("drift_unlocked", max)):
+                figure(prefix + key, pick(figures[key] for figures in drifts.values()))
 
     # codes the logic found
     found = {}
@@ -390,7 +447,7 @@ def main():
         return f"{name}: {error}"
 
     try:
-        parameters = block_simulations(corner, header, netlist, folder)
+        parameters, blocks = block_simulations(corner, header, netlist, folder)
     except Exception as error:  # noqa: BLE001 (any failure of the block simulations voids the bench)
         return f"{name}: the block simulations failed: {type(error).__name__}: {error}"
 
@@ -400,7 +457,7 @@ def main():
             return f"lane: unknown channel {channel!r}"
         status = lane_figures(corner, header, netlist, folder, parameters, channel)
     else:
-        status = model_figures(corner, header, netlist, folder, parameters)
+        status = model_figures(corner, header, netlist, folder, parameters, blocks)
     figure("cpu_s", cpu_seconds(), 5)
     return status
 

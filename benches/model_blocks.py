@@ -12,6 +12,7 @@ import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from contextlib import contextmanager
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -97,6 +98,15 @@ DRIFT_TEMPERATURES_C = (-40.0, 105.0)
 # The ring may run a quarter slower there, so its runs are longer by this.
 DRIFT_STOP_SCALE = 1.3
 HEADER_TEMPERATURE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
+HEADER_SUPPLY = {name: re.compile(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$") for name in ("vdd", "vcc")}
+# The moved tables are pinned to the ring at these codes as well as at the 8 GHz code: the
+# top of range 0 and range 1's bottom band at fine 32, where acquisition picks the range.
+# How far range 1 lies above range 0 changes with the die's temperature (at tt 27 C range 0's
+# top runs 5 % above range 1's bottom, at 105 C level with it), which the DAC's currents
+# alone do not show.
+RANGE_ANCHORS = ((0, 31, 63), (1, 0, 32))
+# Both supplies 5 % low and 5 % high, as the specification holds them, (vdd, vcc)
+SUPPLY_ENDS = {"low": (1.14, 2.375), "high": (1.26, 2.625)}
 
 STARTS = ("operating point", "transient operating point", "supply ramp")
 OPTRAN_STEP = 200e-12
@@ -1142,12 +1152,34 @@ def header_temperature(header):
         raise BlockError(f".temp {found[0]!r} in {header} is not a number") from None
 
 
-def moved_header(header, temperature, folder):
-    """A copy of the corner's header at another die temperature."""
+def header_supplies(header):
+    """(vdd, vcc) that a corner's header sets."""
+    text = Path(header).read_text()
+    values = []
+    for name, pattern in HEADER_SUPPLY.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise BlockError(f"{header} sets {name} {len(found)} times, expected once")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise BlockError(f"{name} {found[0]!r} in {header} is not a number") from None
+    return tuple(values)
+
+
+def moved_header(header, temperature, folder, supplies=None):
+    """A copy of the corner's header at another die temperature and, if given, other (vdd, vcc)."""
     header_temperature(header)
-    path = Path(folder) / f"header_{temperature:+.0f}c.spice"
+    text = HEADER_TEMPERATURE.sub(f".temp {temperature:g}", Path(header).read_text())
+    name = f"header_{temperature:+.0f}c"
+    if supplies is not None:
+        header_supplies(header)
+        for (key, pattern), value in zip(HEADER_SUPPLY.items(), supplies, strict=True):
+            text = pattern.sub(f".param {key}={value:g}", text)
+        name += "_vdd{:g}_vcc{:g}".format(*supplies).replace(".", "p")
+    path = Path(folder) / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(HEADER_TEMPERATURE.sub(f".temp {temperature:g}", Path(header).read_text()))
+    path.write_text(text)
     return path
 
 
@@ -1167,25 +1199,40 @@ def range_slopes(samples):
     return slopes
 
 
-def drift_table(table, current, moved, samples, code, ratio):
-    """The ring table at another die temperature.
+def anchor_codes(code):
+    """The 8 GHz code and the range anchors, each once."""
+    return tuple(dict.fromkeys([tuple(code), *RANGE_ANCHORS]))
 
-    Every entry moves with its DAC current along its range's slope, and the whole table
-    by what the ring itself does, which the ring run at the 8 GHz code gives as `ratio`
-    (its frequency there over that at the corner's temperature).
+
+def drift_table(table, current, moved, samples, anchors):
+    """The ring table at another die temperature or other supplies.
+
+    Every entry moves with its DAC current along its range's slope. Each range then moves
+    by what the ring itself does at its anchors, given as {code: ratio} (the ring's frequency
+    there over that at the corner), on a straight line in log DAC current between two
+    anchors of a range and flat beyond them.
     """
     slopes = range_slopes([(sample, current[sample[0][1:]]) for sample in samples])
     entries = [(band, fine) for band in range(BANDS) for fine in RING_FINE_POINTS]
     if any(entry not in moved for entry in entries):
         raise BlockError("the moved DAC sweep lacks table codes")
-    rng, band, fine = code
-    own_move = (osc.code_current(moved, (band, fine)) / osc.code_current(current, (band, fine))) ** slopes[rng]
+
+    def dac_move(range_bit, code):
+        return (osc.code_current(moved, code) / osc.code_current(current, code)) ** slopes[range_bit]
+
     result = np.zeros_like(table)
     for range_bit in range(RANGES):
+        pins = sorted((float(np.log(osc.code_current(current, (band, fine)))),
+                       float(np.log(ratio / dac_move(range_bit, (band, fine)))))
+                      for (rng, band, fine), ratio in anchors.items() if rng == range_bit)
+        if not pins:
+            raise BlockError(f"range {range_bit} has no anchor")
         for band_code in range(BANDS):
             for column, fine_code in enumerate(RING_FINE_POINTS):
-                move = (moved[(band_code, fine_code)] / current[(band_code, fine_code)]) ** slopes[range_bit]
-                result[range_bit, band_code, column] = table[range_bit, band_code, column] * move * ratio / own_move
+                here = float(np.log(current[(band_code, fine_code)]))
+                pin = np.interp(here, [point for point, _ in pins], [value for _, value in pins])
+                result[range_bit, band_code, column] = (table[range_bit, band_code, column]
+                                                        * dac_move(range_bit, (band_code, fine_code)) * np.exp(pin))
     return result
 
 
@@ -1310,60 +1357,115 @@ def ring_run(header, netlist, folder):
     # The ring table at other die temperatures, the corner's process and supplies kept.
     # Moving the die moves the DAC's currents, and with them how many fine codes a band
     # is worth, as well as the ring, so each temperature has its own DAC sweep and a ring
-    # run at the 8 GHz code. Those runs try every start in turn, whatever the corner
-    # needed, because at ff and 27 C the operating point is found and the transient then
-    # stops on a time step too small.
+    # run at the 8 GHz code and the range anchors.
     own = header_temperature(header)
     temperatures = drift_temperatures(own)
+    anchors = anchor_codes(code)
     # written once here, before any run can read them
     headers = {temperature: moved_header(header, temperature, folder / "drift") for temperature in temperatures}
+    moved = [moved_conditions(headers[value], netlist, folder, cells, anchors, stop, f"{value:+.0f}c",
+                              sweep=value != own)
+             for value in temperatures]
+    calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
+    calls += [call for anchor_run, sweep_run in moved for call in (anchor_run, sweep_run) if call is not None]
+    results = side_by_side(calls)
+    early, late, (neither, prop_delay, fast_change, detector_delay, used) = results[:3]
+    rest = iter(results[3:])
+    anchor_hz, currents = {}, {}
+    for value, (_, sweep_run) in zip(temperatures, moved, strict=True):
+        anchor_hz[value] = dict(zip(anchors, next(rest), strict=True))
+        currents[value] = next(rest) if sweep_run is not None else current
+    held_out = float(table_frequency(table, code) / neither - 1)
+    drift_tables = np.array([
+        drift_table(table, current, currents[value],
+                    samples, {anchor: anchor_hz[value][anchor] / anchor_hz[own][anchor] for anchor in anchors})
+        for value in temperatures])
+    return {
+        "temperature": float(own), "drift_c": np.array(temperatures), "drift_tables": drift_tables,
+        "drift_hz": np.array([anchor_hz[value][tuple(code)] for value in temperatures]),
+        "anchors": anchors, "anchor_hz": anchor_hz, "stop": stop, "cells": cells,
+        "table": table, "current": current, "samples": samples, "held_out": held_out,
+        "early": early / neither - 1, "late": late / neither - 1, "neither_hz": neither, "code": code,
+        "prop_delay": prop_delay, "fast_change": fast_change, "detector_delay": detector_delay,
+        "transitions_used": used, "start": start,
+    }
 
-    def drift_point(temperature):
-        name = f"ring_drift_{temperature:+.0f}c"
+
+def moved_conditions(header, netlist, folder, cells, anchors, stop, label, sweep=True):
+    """Two calls for a moved header: the ring at the anchors and, if asked, the DAC sweep.
+
+    The ring runs try every start in turn, whatever the corner needed, because at ff and
+    27 C the operating point is found and the transient then stops on a time step too small.
+    """
+    name = f"ring_drift_{label}"
+
+    def anchor_run():
         failures = []
         for first in STARTS:
             try:
-                return ring_points(headers[temperature], netlist, folder, name,
-                                   f"ring with the lane's clock loads at {temperature:g} C",
-                                   [("drift", code, 0, 0)], [DRIFT_STOP_SCALE * stop], first)[0][0]
+                return ring_points(header, netlist, folder, name, f"ring with the lane's clock loads, {label}",
+                                   [("drift", anchor, 0, 0) for anchor in anchors],
+                                   [DRIFT_STOP_SCALE * stop] * len(anchors), first)[0]
             except BlockError as error:
                 failures.append(f"from the {first}: {error}")
                 print(f"model_blocks: {name} failed from the {first}, tried again from the next start",
                       file=sys.stderr)
         raise BlockError("; ".join(failures))
 
-    def drift_sweep(temperature):
-        place = run_folder(folder, f"osc_dac_{temperature:+.0f}c")
+    def sweep_run():
+        place = run_folder(folder, f"osc_dac_{label}")
         place.mkdir(parents=True, exist_ok=True)
         with SLOTS.held():
             try:
-                osc.simulate(place, "osc_dac", osc.sweep_deck(headers[temperature], netlist, cells,
-                                                              osc.table_codes()))
+                osc.simulate(place, "osc_dac", osc.sweep_deck(header, netlist, cells, osc.table_codes()))
                 return osc.dac_currents(place)
             except osc.OscError as error:
-                raise BlockError(f"{temperature:g} C: {error}") from None
+                raise BlockError(f"{label}: {error}") from None
 
-    moved_temperatures = [value for value in temperatures if value != own]
-    calls = [lambda point=point: prop(point) for point in prop_points(code)] + [step]
-    calls += [lambda temperature=temperature: drift_point(temperature) for temperature in temperatures]
-    calls += [lambda temperature=temperature: drift_sweep(temperature) for temperature in moved_temperatures]
-    results = side_by_side(calls)
-    early, late, (neither, prop_delay, fast_change, detector_delay, used) = results[:3]
-    drifted = results[3:3 + len(temperatures)]
-    currents = dict(zip(moved_temperatures, results[3 + len(temperatures):], strict=True))
-    currents[own] = current
-    held_out = float(table_frequency(table, code) / neither - 1)
-    at_own = drifted[temperatures.index(own)]
-    drift_tables = np.array([drift_table(table, current, currents[value], samples, code, ratio / at_own)
-                             for value, ratio in zip(temperatures, drifted, strict=True)])
-    return {
-        "temperature": float(own), "drift_c": np.array(temperatures), "drift_tables": drift_tables,
-        "drift_hz": np.array(drifted),
-        "table": table, "current": current, "samples": samples, "held_out": held_out,
-        "early": early / neither - 1, "late": late / neither - 1, "neither_hz": neither, "code": code,
-        "prop_delay": prop_delay, "fast_change": fast_change, "detector_delay": detector_delay,
-        "transitions_used": used, "start": start,
-    }
+    return anchor_run, (sweep_run if sweep else None)
+
+
+def supply_end(header, netlist, folder, ring, supplies):
+    """Ring tables at the corner's temperatures with both supplies at (vdd, vcc).
+
+    Each temperature has its own DAC sweep and ring run at the anchors, and the tables
+    move from the corner's own as the drift tables do.
+    """
+    folder = Path(folder)
+    label = "vdd{:g}_vcc{:g}".format(*supplies).replace(".", "p")
+    anchors, own = ring["anchors"], ring["temperature"]
+    moved = [moved_conditions(moved_header(header, value, folder / "drift", supplies), netlist, folder,
+                              ring["cells"], anchors, ring["stop"], f"{value:+.0f}c_{label}")
+             for value in ring["drift_c"]]
+    results = side_by_side([call for pair in moved for call in pair])
+    tables, ratios = [], []
+    for index in range(len(moved)):
+        found, current = results[2 * index], results[2 * index + 1]
+        pins = {anchor: value / ring["anchor_hz"][own][anchor] for anchor, value in zip(anchors, found, strict=True)}
+        ratios.append(pins)
+        tables.append(drift_table(ring["table"], ring["current"], current, ring["samples"], pins))
+    return np.array(tables), ratios
+
+
+def supply_parameters(parameters, header, netlist, folder, ring, name, supplies):
+    """The corner's parameters with the ring's tables at other supplies. Only the ring moves:
+    the front end, the buffer, the samplers and the proportional step keep the corner's supplies."""
+    tables, ratios = supply_end(header, netlist, folder, ring, supplies)
+    own = list(ring["drift_c"]).index(ring["temperature"])
+    notes = dict(parameters.notes)
+    notes["ring_supplies"] = (
+        f"ring tables with vdd {supplies[0]:g} V and vcc {supplies[1]:g} V ({name}) at "
+        f"{', '.join(f'{value:g}' for value in ring['drift_c'])} C: a DC sweep of the osc DAC and the ring with the "
+        "lane's clock loads at " + ", ".join(str(anchor) for anchor in ring["anchors"]) + " at each, against the "
+        "corner's own at its temperature: " + "; ".join(
+            ", ".join(f"{(value - 1) * 100:+.2f} %" for value in pins.values()) for pins in ratios)
+        + "; the other parameters keep the corner's supplies")
+    moved = replace(parameters, ring_hz=tables[own], ring_drift_hz=tables, notes=notes)
+    try:
+        moved.check()
+    except ParameterError as error:
+        raise BlockError(f"the {name} parameters fail their own check: {error}") from None
+    return moved
 
 
 def codes_of(codes):
@@ -1480,7 +1582,9 @@ def simulate(corner_name, header, netlist, folder):
                       "supplies, the ring with the lane's clock loads, bias_gen and the osc DAC at its 8 GHz code "
                       f"{ring['code']} ran at {', '.join(f'{value / 1e9:.4f}' for value in ring['drift_hz'])} GHz; "
                       "each table entry moves with its own DAC current from a DC sweep at that temperature, along "
-                      "its range's log-log slope, and the whole table with the ring at the 8 GHz code",
+                      "its range's log-log slope, and each range with the ring at its anchors ("
+                      + ", ".join(str(anchor) for anchor in ring["anchors"]) + "), on a line in log DAC current "
+                      "between two anchors of a range",
         "loop_latency_ui": "sum of measured block delays: data-sampler clock edge to the phase detector's output "
                            f"({ring['detector_delay'] * 1e12:.2f} ps, median of {ring['transitions_used']} data steps) "
                            f"and prop_path with the ring ({ring['prop_delay'] * 1e12:.2f} ps, the equivalent "

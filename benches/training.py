@@ -41,9 +41,10 @@ def model_blocks():
     return module
 
 
-def block_parameters(corner, header, netlist, folder):
-    """Lane parameters from this bench's own block simulations under folder/blocks."""
-    parameters = model_blocks().simulate(corner, header, netlist, Path(folder) / "blocks")
+def block_parameters(corner, header, netlist, folder, blocks=None):
+    """Lane parameters from this bench's own block simulations under folder/blocks, through
+    `blocks` (a loaded model_blocks) when given, so that its details stay at hand."""
+    parameters = (blocks or model_blocks()).simulate(corner, header, netlist, Path(folder) / "blocks")
     save(parameters, Path(folder) / "parameters.json")
     return parameters
 
@@ -73,13 +74,20 @@ def train_runs(runs, parameter_file, corner, folder, groups):
     """Every run of the plan, the runs split over parallel Icarus processes.
 
     groups lists the runs' names a process, and every run must sit in exactly one group.
-    The records of all groups go to folder/training.json in the plan's order, whose path
-    is returned with the CPU seconds of the processes.
+    A run may name a parameter file of its own ("parameters"), which every run of its
+    group must share. The records of all groups go to folder/training.json in the plan's
+    order, whose path is returned with the CPU seconds of the processes.
     """
     by_name = {entry["name"]: entry for entry in runs}
     listed = [name for group in groups for name in group]
     if sorted(listed) != sorted(by_name) or len(set(listed)) != len(listed):
         raise TrainingError("the training groups do not hold every run exactly once")
+    files = []
+    for group in groups:
+        named = {str(by_name[name].get("parameters", parameter_file)) for name in group}
+        if len(named) != 1:
+            raise TrainingError(f"the runs {', '.join(group)} share a process but not a parameter file")
+        files.append(named.pop())
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,9 +96,9 @@ def train_runs(runs, parameter_file, corner, folder, groups):
     context = multiprocessing.get_context("spawn")
     before = os.times()
     with ProcessPoolExecutor(max_workers=workers(len(groups)), mp_context=context) as pool:
-        futures = [pool.submit(_train_group, [by_name[name] for name in group], str(parameter_file), corner,
+        futures = [pool.submit(_train_group, [by_name[name] for name in group], named, corner,
                                str(folder / f"training_{index}"))
-                   for index, group in enumerate(groups)]
+                   for index, (group, named) in enumerate(zip(groups, files, strict=True))]
         try:
             outcomes = [future.result() for future in futures]
         except BrokenProcessPool as error:

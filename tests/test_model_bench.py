@@ -256,3 +256,55 @@ def test_an_untrained_drift_run_fails_its_rows_on_figures():
     figures = bench.untrained_drift([(0.0, 27.0), (156.0, 105.0), (446.0, -40.0)])
     assert figures == {"drift_errors": 7136000, "drift_bits": 0, "drift_lane_errors": 7136000,
                        "drift_unlocked": 1}
+
+
+# the supply ends
+
+def test_supply_ramps_train_at_each_end_of_the_range_for_each_file():
+    from tests.cases.synthetic_lane import synthetic_parameters
+
+    ramps = bench.supply_ramps(synthetic_parameters(), {"low": Path("low.json"), "high": Path("high.json")})
+    assert ramps == {
+        "supply_low_drift_from_p105c": ([(0.0, 105.0), (290.0, -40.0)], "low.json"),
+        "supply_low_drift_from_m40c": ([(0.0, -40.0), (290.0, 105.0)], "low.json"),
+        "supply_high_drift_from_p105c": ([(0.0, 105.0), (290.0, -40.0)], "high.json"),
+        "supply_high_drift_from_m40c": ([(0.0, -40.0), (290.0, 105.0)], "high.json"),
+    }
+    assert bench.supply_ramps(synthetic_parameters(), {}) == {}
+
+
+def test_plan_gives_each_supply_run_its_file_and_process():
+    supplies = {"supply_low_drift_from_p105c": ([(0.0, 105.0), (290.0, -40.0)], "low.json")}
+    runs = bench.plan_runs({}, supplies)
+    run = [entry for entry in runs if entry["name"] == "supply_low_drift_from_p105c"]
+    assert len(run) == 1 and run[0]["parameters"] == "low.json"
+    assert run[0]["drift"] == [[0.0, 105.0], [290.0, -40.0]]
+    assert not any("parameters" in entry for entry in runs if entry["name"] != run[0]["name"])
+    assert ["supply_low_drift_from_p105c"] in bench.plan_groups(runs)
+
+
+def test_training_refuses_a_process_with_two_parameter_files(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import training
+
+    runs = [{"name": "a"}, {"name": "b", "parameters": "low.json"}]
+    with pytest.raises(training.TrainingError):
+        training.train_runs(runs, tmp_path / "parameters.json", "tt", tmp_path, [["a", "b"]])
+    assert not (tmp_path / "training_0").exists()
+
+
+def test_drift_run_figures_of_a_run_that_did_not_train():
+    problems = []
+    figures = bench.drift_run_figures("supply_low_drift_from_p105c", [(0.0, 105.0), (290.0, -40.0)],
+                                      record("supply_low_drift_from_p105c", flags=0x2), problems)
+    assert figures["drift_bits"] == 0 and figures["drift_unlocked"] == 1
+    assert figures["drift_errors"] == round(290e-6 * 16e9)
+    assert problems == []
+
+
+def test_drift_run_figures_of_a_garbled_record_add_a_problem():
+    problems = []
+    assert bench.drift_run_figures("board_drift", [(0.0, 27.0), (156.0, 105.0)],
+                                   drift_record(drift_words=None), problems) is None
+    assert len(problems) == 1 and "board_drift" in problems[0]

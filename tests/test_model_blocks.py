@@ -595,3 +595,82 @@ def test_front_gains_put_every_code_in_place():
         blocks.front_gains(runs[1:])
     with pytest.raises(blocks.BlockError):
         blocks.front_gains(runs + runs[:1])
+
+
+# tables at other temperatures and supplies
+
+def power_law_table(exponent=0.7):
+    current = {(band, fine): 20e-6 * 1.0185 ** band * (1 + 0.04 * fine / 63) for band in range(BANDS)
+               for fine in range(64)}
+    samples = []
+    for rng, scale in ((0, 1.0), (1, 1.3)):
+        for code in blocks.sample_codes(current, rng):
+            samples.append((code, scale * 8e9 * (current[code[1:]] / 30e-6) ** exponent))
+    return current, samples, blocks.ring_table(current, samples)
+
+
+def test_drift_table_moves_with_the_dac_along_the_slope():
+    current, samples, table = power_law_table()
+    moved = {code: 1.1 * value for code, value in current.items()}
+    ratio = 1.1 ** 0.7
+    result = blocks.drift_table(table, current, moved, samples, {(0, 31, 63): ratio, (1, 0, 32): ratio})
+    assert result == pytest.approx(table * ratio, rel=1e-9)
+
+
+def test_drift_table_moves_each_range_by_its_own_anchor():
+    current, samples, table = power_law_table()
+    result = blocks.drift_table(table, current, current, samples, {(0, 31, 63): 1.05, (1, 0, 32): 0.98})
+    assert result[0] == pytest.approx(1.05 * table[0], rel=1e-9)
+    assert result[1] == pytest.approx(0.98 * table[1], rel=1e-9)
+
+
+def test_drift_table_runs_between_two_anchors_of_a_range_and_flat_beyond():
+    current, samples, table = power_law_table()
+    anchors = {(0, 8, 32): 1.02, (0, 24, 32): 1.10, (1, 0, 32): 1.0}
+    result = blocks.drift_table(table, current, current, samples, anchors)
+    middle = RING_FINE_POINTS.index(32)
+    assert result[0, 8, middle] == pytest.approx(1.02 * table[0, 8, middle], rel=1e-9)
+    assert result[0, 24, middle] == pytest.approx(1.10 * table[0, 24, middle], rel=1e-9)
+    # halfway in log current, halfway in log ratio
+    assert result[0, 16, middle] / table[0, 16, middle] == pytest.approx(np.sqrt(1.02 * 1.10), rel=1e-6)
+    assert result[0, 0, 0] == pytest.approx(1.02 * table[0, 0, 0], rel=1e-9)
+    assert result[0, 31, -1] == pytest.approx(1.10 * table[0, 31, -1], rel=1e-9)
+
+
+def test_drift_table_fails_without_an_anchor_or_moved_codes():
+    current, samples, table = power_law_table()
+    with pytest.raises(blocks.BlockError):
+        blocks.drift_table(table, current, current, samples, {(0, 31, 63): 1.0})
+    partial = {code: value for code, value in current.items() if code[0] != 5}
+    with pytest.raises(blocks.BlockError):
+        blocks.drift_table(table, current, partial, samples, {(0, 31, 63): 1.0, (1, 0, 32): 1.0})
+
+
+def test_anchor_codes_hold_the_8_ghz_code_once():
+    assert blocks.anchor_codes((0, 21, 35)) == ((0, 21, 35), (0, 31, 63), (1, 0, 32))
+    assert blocks.anchor_codes((1, 0, 32)) == ((1, 0, 32), (0, 31, 63))
+
+
+HEADER = "* tt\n.lib models mos_tt\n.temp 27\n.param vdd=1.2\n.param vcc=2.5\n.param lscale=1.0\n"
+
+
+def test_moved_header_sets_temperature_and_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    assert blocks.header_supplies(header) == (1.2, 2.5)
+    moved = blocks.moved_header(header, -40.0, tmp_path / "drift", (1.14, 2.375))
+    assert blocks.header_temperature(moved) == -40.0
+    assert blocks.header_supplies(moved) == (1.14, 2.375)
+    assert ".param lscale=1.0" in moved.read_text()
+    kept = blocks.moved_header(header, 105.0, tmp_path / "drift")
+    assert blocks.header_supplies(kept) == (1.2, 2.5) and kept != moved
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".param vdd=1.2\n", ""),
+                                  HEADER + ".param vcc=2.6\n",
+                                  HEADER.replace("vcc=2.5", "vcc=high")])
+def test_header_supplies_fail_on_a_missing_repeated_or_garbled_supply(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.header_supplies(header)

@@ -519,16 +519,16 @@ Codes
      - Sign and magnitude. ``sign`` high moves the threshold negative, and magnitudes above 20 are clamped to 20. A logic value of -1 is sent as ``sign`` = 1, ``s0`` = 1.
    * - ring
      - ``range``, ``b0`` to ``b4``, ``f0`` to ``f5``
-     - ``range`` high switches in five more input-tail units a stage (the fast range). Bands are geometric, fine is a fixed fraction of the band current.
+     - ``range`` high switches in 4.8 more input-tail units a stage (the fast range). Bands are geometric, fine is a fixed fraction of the band current.
 
 Control logic
 -------------
 
 The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with ``rx_ctrl`` at its top. After a start the sequencer holds the divider chain in reset for 256 ``clk_ref`` cycles (2 µs) of bias settling, then runs frequency acquisition, lock, the vertical search and done. Every step has its own watchdog (acquisition and lock 8192 cycles, search 65536), and a step that overruns raises ``timeout`` and records itself in the status register. A start with ``use_profile`` loads the channel's stored codes and skips the search, but it still acquires the ring, because the die may be at another temperature than when the profile was stored.
 
-Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. One 200-cycle window at range 1, band 0 and fine 32 picks the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3760 cycles (30 µs) in all. Range 1 is taken whenever its bottom band is at or below the target. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
+Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. Two 200-cycle windows, at range 1, band 0 and fine 32 and at range 0, band 31 and fine 63, pick the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3970 cycles (32 µs) in all. Tracking keeps the range, so the range must hold the 8 GHz code from −40 to 105 °C whatever the die's temperature at training: range 1 for the slow process, range 0 for the typical and fast ones. Range 1's bottom band alone cannot tell them apart, because the slow process at −40 °C with both supplies 5 % high runs it at the same 7.98 GHz as the typical process at 105 °C with both supplies 5 % low. Range 0's top tells them apart, since range 1's extra tail units lift the ring less on a cold die: it runs 11 to 12 % above range 1's bottom on the slow process at −40 °C and 1 to 2 % above it on the typical process at 105 °C (development runs, schematic). Range 1 is taken when its bottom band runs at most 7.6 GHz (380 edges), or at most 8.2 GHz (410 edges) on a die whose range 0 top counts at least 17/16 of it. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
 
-After training the ring must follow the die's temperature, which moves it by about −0.15 % a degree at fixed codes, 22 % over the range at tt and 26 % at ss_hot (``model`` bench in CI), while the fine code spans only about two bands (4 % of the band current). ``ring_track`` therefore moves the band: a step up at fine 56 moves to the next band and takes the fine code down by one band's worth of fine codes, and a step down at fine 7 does the reverse. A band is worth between 16 and 36 fine codes over process and temperature, because the DAC's band step and fine span drift apart, so the worth is learned, and a hop that lands more than about 6 codes off loses bits before the integral path catches up. Right after lock, before the search, a probe hops one band away and back while training can still take the errors. The first hop shows the worth, which the hop back already uses, and the two are averaged. After every later hop the fine code that the loop has settled on 128 cycles later shows where the hop should have landed, and the estimate moves halfway there. For the first 64 of those cycles the integral path steps on every 2 net early or late samples instead of 16. Carries into bands 8 and 24 take 6 codes more and the carry into band 16 takes 4 more, because DAC bits 3 and 4 are drawn above the sum of the bits below them. Bit 4's excess runs from −5 to +14 codes over process and temperature, and 4 suits the slow process near 100 °C, the only one of the three whose 8 GHz code crosses it. Tracking keeps the range that acquisition chose. A step past the last code of the range pins the fine code and raises ``track_end`` in the status register until the next start.
+After training the ring must follow the die's temperature, which moves it by about −0.15 % a degree at fixed codes, 22 % over the range at tt and 26 % at ss_hot (``model`` bench in CI), while the fine code spans only about two bands (4 % of the band current). ``ring_track`` therefore moves the band: a step up at fine 56 moves to the next band and takes the fine code down by one band's worth of fine codes, and a step down at fine 7 does the reverse. A band is worth between 16 and 36 fine codes over process and temperature, because the DAC's band step and fine span drift apart, so the worth is learned, and a hop that lands more than about 6 codes off loses bits before the integral path catches up. Right after lock, before the search, a probe hops one band away and back while training can still take the errors. The first hop shows the worth, which the hop back already uses, and the two are averaged. After every later hop the fine code that the loop has settled on 128 cycles later shows where the hop should have landed, and the estimate moves halfway there. For the first 64 of those cycles the integral path steps on every 2 net early or late samples instead of 16. Carries into bands 8 and 24 take 6 codes more and the carry into band 16 takes 4 more, because DAC bits 3 and 4 are drawn above the sum of the bits below them. Bit 4's excess runs from −5 to +14 codes over process and temperature, and 4 suits the slow process near 100 °C, the only one of the three whose 8 GHz code crosses it. Tracking keeps the range that acquisition chose, because the map between the ranges moves by several bands with temperature. A step past the last code of the range pins the fine code and raises ``track_end`` in the status register until the next start.
 
 The PRBS checker is self-synchronising on the 128-bit word, for PRBS7 or PRBS31. It checks one 64-bit half a ``clk_250`` cycle as the final demultiplexer shifts it in, and one adder tree counts the half's mismatches, or its ones when it has none. It is in sync after 8 clean words and drops out on a constant word or more than 16 mismatches in a word. A flipped bit reads as three mismatches, and a constant word as 128. The error and word counts run as short counts on ``clk_250`` and are widened to 32 saturating bits on ``clk_ref``. Lock needs sync, 64 clean words in a row with 32 to 96 ones each, and early or late on at least 13 of 128 samples, within a 128-cycle settled attempt. An attempt with errors moves the CTLE code on, and the lock time-out is raised only after all 16 codes have failed.
 
@@ -839,7 +839,7 @@ The noise is 1 mV rms at the transmitter's open-circuit voltage, white to 32 GHz
 
 Every parameter comes from block simulations at the corner (``benches/model_blocks.py``), which the ``model`` and ``lane_long`` benches each run for themselves at their corner, up to 8 ngspice runs side by side, with nothing shared between benches: AC of the front end for all 16 codes and of the buffer, the buffer's DC transfer, the data sampler's thresholds and aperture, the ring's frequency over its codes with the lane's clock loads, its table at −40 and 105 °C, the proportional step with early or late asserted, and the loop latency as the sum of the sampler and detector delay and the ring's response. The logic picks its codes on the model, and a short ring transient checks them against 8 GHz.
 
-The tables at the ends of the temperature range keep the corner's process and supplies. At each end a DC sweep gives the osc DAC's currents at every table code and a ring transient gives the frequency at the corner's 8 GHz code. Each entry of the corner's table then moves with its own DAC current along its range's slope of frequency against current in log-log, and the whole table with the ring at the 8 GHz code, so the table follows both the ring and the DAC's band step, whose worth in fine codes changes with temperature. Between the simulated temperatures (the corner's own among them) the model interpolates on straight lines, which at tt would pass 0.3 % off the ring at 27 °C if that point were left out.
+The tables at the ends of the temperature range keep the corner's process and supplies. At each end a DC sweep gives the osc DAC's currents at every table code, and ring transients give the frequency at the corner's 8 GHz code and at the range anchors, range 0's top (band 31, fine 63) and range 1's bottom band at fine 32, where acquisition picks the range. Each entry of the corner's table then moves with its own DAC current along its range's slope of frequency against current in log-log, and each range with the ring at its anchors, on a line in log DAC current between two anchors of a range and flat beyond them, so the table follows the ring, the DAC's band step, whose worth in fine codes changes with temperature, and the ranges' distance, which the DAC's currents do not show. The ``model`` bench also makes the tables at both supplies 5 % low and both 5 % high, at each end that is not the corner's own, in the same way at the same temperatures; in those parameter sets only the ring moves, and the other blocks keep the corner's supplies. Between the simulated temperatures (the corner's own among them) the model interpolates on straight lines, which at tt would pass 0.3 % off the ring at 27 °C if that point were left out.
 
 .. list-table::
    :header-rows: 1
@@ -924,6 +924,6 @@ Every start gives the same acquisition time, because acquisition always begins i
 
 The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 
-In the drift runs the logic trains the board trace on the model at one die temperature, and the die then moves at 0.5 °C a µs while the checker counts. At tt the runs go from 27 °C up to 105 °C and down to −40 °C, from 105 °C down to −40 °C and from −40 °C up to 105 °C. At ss_hot they go from 105 °C down and from −40 °C up, and at ff_cold from −40 °C up to 105 °C and back, and from 105 °C down. The rate is about a fifth of what the integral path can follow and a thousand times faster than a die heats, so it tests the tracking harder than a die would.
+In the drift runs the logic trains the board trace on the model at one die temperature, and the die then moves at 0.5 °C a µs while the checker counts. At tt the runs go from 27 °C up to 105 °C and down to −40 °C, from 105 °C down to −40 °C and from −40 °C up to 105 °C. At ss_hot they go from 105 °C down and from −40 °C up, and at ff_cold from −40 °C up to 105 °C and back, and from 105 °C down. The supply runs train at 105 °C and go down to −40 °C, and train at −40 °C and go up to 105 °C, with both supplies 5 % low and with both 5 % high at tt, both 5 % high at ss_hot and both 5 % low at ff_cold (the ``supply_drift`` rows). The rate is about a fifth of what the integral path can follow and a thousand times faster than a die heats, so it tests the tracking harder than a die would.
 
 ``doc/training_trace.png`` shows a training from cold on both channels, where the short step of the band after lock is the tracking probe, and ``doc/margin_scan.png`` each CTLE code's error-free offset span (``model`` bench at tt, development run, model).

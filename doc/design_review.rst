@@ -242,3 +242,8 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - minor
      - The README and datasheet name the references beside the figure.
      - Documents only; the ``buffer`` row still runs on ideal references.
+   * - T2
+     - Trained at tt, 105 °C and low supplies, the lane took range 1's bottom band and lost lock on cooling.
+     - serious
+     - Acquisition also reads range 0's top, showing a cold die; range 0 rises 1.5 %.
+     - ``supply_drift`` rows, ``model`` bench.

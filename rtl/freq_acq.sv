@@ -2,11 +2,25 @@
 
 // Frequency acquisition of the ring against the 125 MHz reference. We count clk_250
 // edges over windows of reference cycles (2 edges a cycle on target), first at range 1's
-// bottom band to choose the range, then in a binary search of the band, then once more to
-// pick the nearer of the two bands around the target, and last in a binary search of
-// the fine code. A reference outside every band, or a fine code ending in the 8 codes
-// at either end, raises cal_fail.
+// bottom band and at range 0's top code to choose the range, then in a binary search of
+// the band, then once more to pick the nearer of the two bands around the target, and
+// last in a binary search of the fine code. A reference outside every band, or a fine code
+// ending in the 8 codes at either end, raises cal_fail.
+//
+// Tracking keeps the range, so the range must hold the ring's 8 GHz code from -40 to
+// 105 C whatever the die's temperature at training: range 1 for the slow process, range 0
+// for the typical and fast ones. Range 1's bottom band alone cannot tell them apart, as a
+// slow die at -40 C with both supplies 5 % high runs it at the same 7.98 GHz as a typical
+// die at 105 C with both 5 % low. How far range 0's top runs above range 1's bottom does:
+// 11 to 12 % on the slow die at -40 C, 1 to 2 % on the typical die at 105 C. So range 1 is
+// taken when its bottom band runs at most 7.6 GHz (RANGE_SLOW_EDGES), and when it runs at
+// most 8.2 GHz (RANGE_NEAR_EDGES) on a die that range 0's top shows cold, at least
+// RANGE_COLD_NUM over RANGE_COLD_DEN times range 1's bottom.
 module freq_acq #(
+    parameter int RANGE_SLOW_EDGES = 380,
+    parameter int RANGE_NEAR_EDGES = 410,
+    parameter int RANGE_COLD_NUM = 17,
+    parameter int RANGE_COLD_DEN = 16,
     parameter int BAND_WINDOW = 200,
     parameter int FINE_WINDOW_FIRST = 250,
     parameter int FINE_WINDOW_STEP = 50,
@@ -31,7 +45,7 @@ module freq_acq #(
     localparam int COUNT_WIDTH = 12;
 
     typedef enum logic [2:0] {IDLE, WAIT, OPEN, COUNT, DECIDE, FINISH} state_t;
-    typedef enum logic [1:0] {PICK_RANGE, SEARCH_BAND, NEAREST_BAND, SEARCH_FINE} phase_t;
+    typedef enum logic [2:0] {RANGE_BOTTOM, RANGE_TOP, SEARCH_BAND, NEAREST_BAND, SEARCH_FINE} phase_t;
 
     state_t state;
     phase_t phase;
@@ -74,6 +88,21 @@ module freq_acq #(
     logic [COUNT_WIDTH-1:0] above_gap;
 
     assign slow_enough = measured <= target;
+
+    // range choice, with range 1's bottom count kept in count_above until the band search
+    localparam int PRODUCT_WIDTH = COUNT_WIDTH + 5;
+
+    logic                     range_slow;
+    logic                     range_near;
+    logic                     range_cold;
+    logic [PRODUCT_WIDTH-1:0] top_scaled;
+    logic [PRODUCT_WIDTH-1:0] bottom_scaled;
+
+    assign top_scaled    = PRODUCT_WIDTH'(measured) * PRODUCT_WIDTH'(RANGE_COLD_DEN);
+    assign bottom_scaled = PRODUCT_WIDTH'(count_above) * PRODUCT_WIDTH'(RANGE_COLD_NUM);
+    assign range_slow    = count_above <= COUNT_WIDTH'(RANGE_SLOW_EDGES);
+    assign range_near    = count_above <= COUNT_WIDTH'(RANGE_NEAR_EDGES);
+    assign range_cold    = top_scaled >= bottom_scaled;
     assign band_next   = slow_enough ? band : band_kept;
     assign fine_next   = slow_enough ? fine : fine_kept;
     assign below_gap   = target - measured;
@@ -82,7 +111,7 @@ module freq_acq #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
-            phase         <= PICK_RANGE;
+            phase         <= RANGE_BOTTOM;
             active        <= 1'b0;
             ring_range    <= 1'b0;
             band          <= '0;
@@ -105,7 +134,7 @@ module freq_acq #(
                 active <= 1'b0;
             end else if (start) begin
                 state      <= WAIT;
-                phase      <= PICK_RANGE;
+                phase      <= RANGE_BOTTOM;
                 active     <= 1'b1;
                 ring_range <= 1'b1;
                 band       <= 5'd0;
@@ -142,12 +171,18 @@ module freq_acq #(
                         timer <= 10'(GAP);
 
                         case (phase)
-                            // Range 1 whenever its bottom band is slow enough. The ring drifts by
-                            // about 15 bands over temperature, and tracking stays in its range, so a
-                            // cold die whose target lies near range 0's top must start in range 1.
-                            PICK_RANGE: begin
-                                ring_range <= slow_enough;
+                            RANGE_BOTTOM: begin
+                                count_above <= measured;
+                                ring_range  <= 1'b0;
+                                band        <= 5'd31;
+                                fine        <= 6'd63;
+                                phase       <= RANGE_TOP;
+                            end
+
+                            RANGE_TOP: begin
+                                ring_range <= range_slow || (range_near && range_cold);
                                 band       <= 5'd16;
+                                fine       <= 6'd32;
                                 band_kept  <= 5'd0;
                                 bit_index  <= 3'd4;
                                 phase      <= SEARCH_BAND;

@@ -172,7 +172,10 @@ xtl2_r6 tl2_e6 vss vss rppd w=2u l=8.33u
 xtl2_7 tlat2 reflat tl2_e7 vss npn13G2 Nx=1
 xtl2_r7 tl2_e7 vss vss rppd w=2u l=8.33u
 
-* fast range, five more input-tail units a stage switched in at their resistors
+* fast range, 4.8 more input-tail units a stage switched in at their resistors:
+* four units and one of 0.8 (a longer resistor), which with the input line's
+* 1:3.045 put range 1's bottom band at 7.98 GHz on the slow process at -40 C with
+* both supplies 5 % high (8 GHz at band 0, fine 37 there)
 * Switched at the bottom, an off unit's emitter floats up to a few hundred mV and
 * the switch drain never goes below ground. The gates take the range bit through
 * 2.5 kohm (about 0.12 ns), because a sharp turn-off kicked the drains to -0.6 V
@@ -186,7 +189,8 @@ xtr1_r2 tr1_e2 rng1 vss rppd w=2u l=8.33u
 xtr1_3 tin1 refin tr1_e3 vss npn13G2 Nx=1
 xtr1_r3 tr1_e3 rng1 vss rppd w=2u l=8.33u
 xtr1_4 tin1 refin tr1_e4 vss npn13G2 Nx=1
-xtr1_r4 tr1_e4 rng1 vss rppd w=2u l=8.33u
+xtr1_r4 tr1_e4 rng1 vss rppd w=2u l=11.1u
+* 0.8 of a unit: the resistor's 0.75 and the lower Vbe of the lower current
 xtr2_0 tin2 refin tr2_e0 vss npn13G2 Nx=1
 xtr2_r0 tr2_e0 rng2 vss rppd w=2u l=8.33u
 xtr2_1 tin2 refin tr2_e1 vss npn13G2 Nx=1
@@ -196,12 +200,12 @@ xtr2_r2 tr2_e2 rng2 vss rppd w=2u l=8.33u
 xtr2_3 tin2 refin tr2_e3 vss npn13G2 Nx=1
 xtr2_r3 tr2_e3 rng2 vss rppd w=2u l=8.33u
 xtr2_4 tin2 refin tr2_e4 vss npn13G2 Nx=1
-xtr2_r4 tr2_e4 rng2 vss rppd w=2u l=8.33u
+xtr2_r4 tr2_e4 rng2 vss rppd w=2u l=11.1u
 xrg range rgate vss rppd w=0.5u l=4.75u
 xsr1 rng1 rgate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 xsr2 rng2 rgate vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=21.7u ps=21.7u
 
-* references, four units at three times the DAC line current
+* references, four units at three times the DAC line current (3.045 for the input line)
 * Four units quarter the reference impedance, so the tails follow a code
 * change or the proportional path within about 0.2 ns.
 xri_0 refin refin ri_e0 vss npn13G2 Nx=1
@@ -221,11 +225,15 @@ xrl_r2 rl_e2 vss vss rppd w=2u l=8.33u
 xrl_3 reflat reflat rl_e3 vss npn13G2 Nx=1
 xrl_r3 rl_e3 vss vss rppd w=2u l=8.33u
 
-* DAC lines turned around, 1:3, hv because the gates sit 1 V below vcc
+* DAC lines turned around, 1:3.045 for the input line and 1:3 for the latch
+* line, hv because the gates sit 1 V below vcc
 * Minimum length and a small ratio keep each gate node near 80 fF, so it slews
 * to its level within 0.3 ns of the DAC current arriving at power-up.
+* The input line's 1.5 % over the latch line lifts range 0 by 1.5 % at its top:
+* band 31, fine 63 runs at 8.10 GHz on the typical process at 105 C with both
+* supplies 5 % low, and band 0, fine 0 at 7.10 GHz at ff_cold.
 xmpi iin iin vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2 ad=3p as=3p pd=21.2u ps=21.2u
-xmpio refin iin vcc vcc sg13_hv_pmos w=30u l=0.4u ng=6 ad=9p as=9p pd=63.6u ps=63.6u
+xmpio refin iin vcc vcc sg13_hv_pmos w=30.45u l=0.4u ng=6 ad=9.135p as=9.135p pd=64.5u ps=64.5u
 xmpl ilat ilat vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2 ad=3p as=3p pd=21.2u ps=21.2u
 xmplo reflat ilat vcc vcc sg13_hv_pmos w=30u l=0.4u ng=6 ad=9p as=9p pd=63.6u ps=63.6u
 

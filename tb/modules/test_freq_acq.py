@@ -9,7 +9,7 @@ from cocotb.utils import get_sim_time
 TARGET_HZ = 8e9
 DIVIDE = 32
 # frequency acquisition must leave room for lock inside 50 us
-CYCLE_LIMIT = 3800
+CYCLE_LIMIT = 4000
 
 
 class Ring:
@@ -27,6 +27,14 @@ class Ring:
 def base_for(band, error, band_ratio=1.025):
     """Range base that puts this band, at fine 32, at the target times (1 + error)."""
     return TARGET_HZ * (1 + error) / band_ratio ** band
+
+
+def overlap_ring(bottom_hz, top_over_bottom):
+    """Range 1's band 0 at fine 32 runs at bottom_hz, and range 0's band 31 at fine 63 at
+    top_over_bottom times that."""
+    ring = Ring((1.0, bottom_hz))
+    ring.base_hz = (bottom_hz * top_over_bottom / ring.hz(0, 31, 63), bottom_hz)
+    return ring
 
 
 async def drive_ring(dut, ring):
@@ -151,3 +159,37 @@ async def fine_range_too_short_to_reach(dut):
     outcome, ring_range, band, fine, _ = await acquire(dut, ring)
     assert outcome == "cal_fail", (outcome, band, fine)
     assert fine < 8 or fine > 55
+
+
+@cocotb.test()
+async def range_one_near_the_target_on_a_cold_die(dut):
+    """Range 1's bottom 0.6 % under the target and range 0's top 12 % over it: a slow die
+    below 0 C, which only runs slower as it warms, takes range 1."""
+    ring = overlap_ring(0.994 * TARGET_HZ, 1.12)
+    result = await acquire(dut, ring)
+    check_locked_on(ring, result, 1, 0)
+
+
+@cocotb.test()
+async def range_one_near_the_target_on_a_hot_die(dut):
+    """The same bottom with range 0's top 2 % over it: a typical die near 105 C, which only
+    runs faster as it cools, takes range 0 at its top band."""
+    ring = overlap_ring(0.994 * TARGET_HZ, 1.02)
+    result = await acquire(dut, ring)
+    check_locked_on(ring, result, 0, 31)
+
+
+@cocotb.test()
+async def range_one_slow_takes_it_whatever_the_top(dut):
+    """Range 1's bottom 5.5 % slow is taken even when range 0's top is level with it."""
+    ring = overlap_ring(0.945 * TARGET_HZ, 1.0)
+    result = await acquire(dut, ring)
+    check_locked_on(ring, result, 1, nearest_band(ring, 1))
+
+
+@cocotb.test()
+async def range_one_fast_leaves_it_whatever_the_top(dut):
+    """Range 1's bottom 3.5 % fast is left even when range 0's top shows a cold die."""
+    ring = overlap_ring(1.035 * TARGET_HZ, 1.12)
+    result = await acquire(dut, ring)
+    check_locked_on(ring, result, 0, nearest_band(ring, 0))

@@ -14,7 +14,7 @@ Its buffer sets it apart: the loads of its two CML stages are a synthesised two-
 
 ## Results
 
-The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layout/buffer.py` and extracted for capacitance, and every bench that contains it simulates that extraction. The other blocks are the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models and estimated wire loads, so a row whose bench holds them is met on the schematic of those blocks. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. Each row names its bench. Every figure in the table comes from `signoff run` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. `doc/datasheet.rst` has the full tables with every corner.
+The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layout/buffer.py` and extracted for capacitance, and every bench that contains it simulates that extraction. The other blocks are the hand-written transistor subcircuits in `spice/`, simulated in ngspice with the kit's models and estimated wire loads, so a row whose bench holds them is met on the schematic of those blocks. The model figures come from the bit-by-bit lane model in `model/`, whose parameters come from block simulations at the same corner, with the real logic in `rtl/` trained against it in Icarus. The transistor lane runs at each corner on the codes that the logic found on the model there. Each row names its bench. Every figure in the table comes from `signoff run` in the clean-clone CI run described under CI, which ran every bench at every corner its rows need. The ring's input line, its fast range and acquisition's range rule have changed since that run (design notes, "Range at a supply end"), so the figures below are that run's, of the earlier ring, and the development runs of the change are in the design notes; the rows `supply_drift_errors`, `supply_drift_bits` and `supply_drift_unlocked` are new and were met at every corner in those development runs (0 errors, at least 4639872 bits a run, never unlocked, model). `doc/datasheet.rst` has the full tables with every corner.
 
 | row | figure | bench | limit | status |
 |---|---|---|---|---|

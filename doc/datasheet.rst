@@ -80,7 +80,7 @@ The inductors are not drawn, because the kit has no inductor model. They stay ``
 Block results
 -------------
 
-Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only. The ``ctle``, ``buffer`` and ``sampler`` benches bias their blocks from ideal 100 µA references, while ``bias_gen`` gives less current at ss_hot and more at ff_cold (89.41 and 112.07 µA into the I sampler's offset DAC, ``sampler_lane`` in the same CI run), so the lane's buffer has less gain at ss_hot than the buffer row gives.
+Figures from the CI run of ``signoff run`` described in the README, schematic except the buffer rows, which are on the extracted core. The ``ctle`` figures at tt and ff_cold come from its own development runs with the earlier buffer load, since CI runs that bench at ss_hot only. The ``ctle``, ``buffer`` and ``sampler`` benches bias their blocks from ideal 100 µA references, while ``bias_gen`` gives less current at ss_hot and more at ff_cold (89.39 and 112.06 µA into the I sampler's offset DAC, ``sampler_lane`` in the same CI run), so the lane's buffer has less gain at ss_hot than the buffer row gives.
 
 .. list-table::
    :header-rows: 1
@@ -135,45 +135,45 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      - ≥ 2.0 at ss_hot
    * - ring, lowest frequency (GHz)
      - osc
-     - 5.27
-     - 3.91
-     - 6.97
+     - 5.37
+     - 3.97
+     - 7.13
      - ≤ 7.2
    * - ring, highest frequency (GHz)
      - osc
      - 15.16
-     - 9.80
+     - 9.81
      - 23.66
      - ≥ 8.8
    * - smallest band overlap (MHz)
      - osc
-     - 120.2
-     - 77.5
-     - 184.9
+     - 121.7
+     - 78.5
+     - 187.2
      - ≥ 0
    * - 8 GHz code, range / band / fine
      - osc
-     - 0 / 21 / 35
-     - 1 / 16 / 33
-     - 0 / 5 / 25
+     - 0 / 20 / 37
+     - 1 / 16 / 29
+     - 0 / 4 / 29
      -
    * - frequency error at that code (%)
      - osc
-     - −0.026
-     - +0.035
-     - −0.026
+     - −0.065
+     - +0.014
+     - −0.059
      - ±0.15
    * - ring settled after the supply ramp (ns)
      - osc
-     - 5.87
-     - 10.11
-     - 5.83
+     - 5.85
+     - 10.05
+     - 5.78
      -
    * - worst forward base-collector bias, ring / clk_buf (V)
      - osc
-     - 0.214 / 0.187
-     - 0.174 / 0.139
-     - 0.268 / 0.198
+     - 0.213 / 0.183
+     - 0.174 / 0.138
+     - 0.266 / 0.195
      - ≤ 0.3
    * - offset DAC span, positive (mV)
      - sampler
@@ -213,9 +213,9 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      - ≥ 80 / ≥ 80 (own rows)
    * - the DAC's reference from ``bias_gen`` (µA)
      - sampler_lane
-     - 100.23
-     - 89.41
-     - 112.07
+     - 100.22
+     - 89.39
+     - 112.06
      -
    * - deserialiser branch, errors in bits
      - deser
@@ -231,28 +231,28 @@ Figures from the CI run of ``signoff run`` described in the README, schematic ex
      -
    * - largest HBT collector-emitter (V)
      - stress
-     - 1.435322
-     - 1.410562
-     - 1.583292
+     - 1.435558
+     - 1.410745
+     - 1.582768
      - ≤ 1.6
    * - largest lv terminal voltage (V)
      - stress
-     - 1.255642
-     - 1.192977
-     - 1.316222
+     - 1.255724
+     - 1.192965
+     - 1.316051
      - ≤ 1.32
    * - largest forward base-collector bias (V)
      - stress
-     - 0.366617
-     - 0.328145
-     - 0.399122
+     - 0.361896
+     - 0.327902
+     - 0.394264
      - ≤ 0.3 (own row, pending)
 
-The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.17 to +1.49° at the ring and −2.67 to +2.20° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
+The figures come from the CI run of a clean clone described in the README (schematic), except the CTLE boost at tt and ff_cold, which comes from development runs of the same netlists, since CI runs the ``ctle`` bench at ss_hot only. The mismatch rows run at tt with 10 samples. ``osc_quadrature`` gives an I/Q error of 3σ −1.12 to +1.44° at the ring and −2.66 to +2.16° at the samplers' clock pins, and ``sampler_offset`` an offset of 3σ −17.0 to +22.2 mV.
 
 The ``sampler`` bench gives the sampler and its DAC ideal 100 µA references and a 50 Ω source, and reads each threshold behind a value 40 mV beyond it, so its span, step and threshold figures hold on those references. The ``sampler_lane`` bench gives the span as the lane has it: the I sampler and its DAC on ``bias_gen``'s outputs 4 and 8, the lane's output loads, data through the buffer's 230 Ω with 20 fF a side, and 16 GBd bits of zero mean centred on the clock crossings, as the locked CDR holds them. Each threshold is the mean of the thresholds after a 0 and after a 1, read from grids of 2 mV, and the span is the mean over four random histories; a single history's span lies within 3.25 mV of that mean. Its figures hold for data of zero mean, because the input pair heats with the data's mean. With the bits centred 11 ps before or after the crossing, ss_hot reads 93.5 / 97.5 and 99.5 / 99.25 mV (development runs, schematic; design notes, "Offset DAC span in the lane's conditions").
 
-The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the data have reached the pad. It trains nothing: it runs two lane transients side by side on the codes that stress most, "top" (range 1, band 31, fine 63, CTLE 15, offsets +20 and −20) and "bottom" (range 0, band 0, fine 0, CTLE 15, offsets −20 and +20), which cover every code the logic can choose at the ring's ends and the highest boost. It prints every figure to six decimals and names the worst device and its codes. The largest collector-emitter voltage is 1.583292 V in the Q clock buffer at ff_cold on the top codes, and the largest lv pair 1.316222 V in a kit buffer of the branch's word register at ff_cold, 3.8 mV under the limit. On these codes buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) is forward biased past the 0.3 V row at every corner, which stands on the pending list; on the trained CTLE codes 8 and 9 it read 0.286 V at ff_cold (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). The supplies were still settling at 9.5 ns at ss_hot (design notes, "Data during the lane's power-up"), so the window opens before the bias is final there. Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the data have reached the pad. It trains nothing: it runs two lane transients side by side on the codes that stress most, "top" (range 1, band 31, fine 63, CTLE 15, offsets +20 and −20) and "bottom" (range 0, band 0, fine 0, CTLE 15, offsets −20 and +20), which cover every code the logic can choose at the ring's ends and the highest boost. It prints every figure to six decimals and names the worst device and its codes. The largest collector-emitter voltage is 1.582768 V in the I clock buffer at ff_cold on the top codes, and the largest lv pair 1.316051 V in a kit buffer of the branch's word register at ff_cold, 3.9 mV under the limit. On these codes buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) is forward biased past the 0.3 V row at every corner, which stands on the pending list; on the trained CTLE codes 8 and 9 it read 0.286 V at ff_cold (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). The supplies were still settling at 9.5 ns at ss_hot (design notes, "Data during the lane's power-up"), so the window opens before the bias is final there. Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
 
 Crossed corners
 ---------------
@@ -335,14 +335,14 @@ The figures are defined as follows:
      - ff_cold
      - limit
    * - codes used (range, band, fine, CTLE, offsets)
-     - 0, 21, 37, 9, 0, 0
-     - 1, 16, 32, 9, 0, 0
-     - 0, 5, 27, 8, 0, 0
+     - 0, 20, 40, 9, 0, 0
+     - 1, 16, 29, 9, 0, 0
+     - 0, 4, 30, 9, 0, 0
      -
    * - bits compared after the preamble
      - 1035
      - 1033
-     - 1034
+     - 1033
      - ≥ 1000
    * - errors
      - 0
@@ -350,47 +350,47 @@ The figures are defined as follows:
      - 0
      - 0
    * - sampler-input eye height (mV)
-     - 473.2
-     - 373.8
-     - 519.7
+     - 473.0
+     - 373.9
+     - 542.1
      - ≥ 100 at ss_hot
    * - sampler-input eye width (UI)
      - 0.824
      - 0.865
-     - 0.750
+     - 0.779
      - ≥ 0.45 at ss_hot
    * - model eye height (mV)
      - 501.8
      - 395.9
-     - 547.9
+     - 557.8
      -
    * - model against transistors, eye height (%)
-     - 6.04
-     - 5.90
-     - 5.43
+     - 6.09
+     - 5.89
+     - 2.90
      - ≤ 20
    * - ring frequency error before the data (%)
-     - +0.09
-     - +0.12
-     - −0.14
+     - +0.15
+     - +0.14
+     - −0.24
      -
    * - ring frequency error after the preamble (%)
-     - −0.004
-     - +0.001
-     - −0.005
+     - −0.003
+     - −0.002
+     - −0.001
      -
    * - bit at which the CDR settled (16-edge average)
      - 0
+     - 45
      - 57
-     - 102
      -
    * - last single-edge excursion beyond 0.1 UI (bit)
      - 0
-     - 43
-     - 88
+     - 31
+     - 41
      -
    * - lane power (mW)
-     - 194.1
+     - 194.0
      - 155.8
      - 236.4
      -
@@ -405,7 +405,7 @@ The figures are defined as follows:
      -
      - ≤ 20 at tt
 
-The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"); with the data at 12 ns its 16-edge average last left 0.1 UI of its final value at bit 102 on the fine code 27, at bit 79 on the fine code 26 of the CI run before the tracking change, and at bit 281 with the data at 8 ns. The settled bit still depends on the ring's phase when the data arrive: at tt it reads 0 because the ring sat within 0.1 UI of its lock point (pending, ``cdr_settled_start``).
+The figures come from ``lane_long`` in the CI run of a clean clone described in the README, which trained the logic on the model at each corner and found the codes in the table. The transistor figures are schematic with the extracted buffer core, and the model figures come from the same runs' transmitter waveforms and block simulations (model). At ff_cold the ring's phase wanders up to 0.12 UI around its lock point (design notes, "Settled bit at ff_cold"); with the data at 12 ns its 16-edge average last left 0.1 UI of its final value at bit 57 on the fine code 30, at bit 102 and 79 on the fine codes 27 and 26 in CI runs of the earlier ring, and at bit 281 with the data at 8 ns. The settled bit still depends on the ring's phase when the data arrive: at tt it reads 0 because the ring sat within 0.1 UI of its lock point (pending, ``cdr_settled_start``).
 
 .. figure:: eye_board_tt.png
 
@@ -702,7 +702,7 @@ yosys synthesises ``rx_ctrl`` to 5334 generic cells, 986 of them flip-flops, aga
 Logic through the stock flow
 ----------------------------
 
-``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow``, which writes under ``build/flow``, or the ``flow`` bench, which runs the same ``flow/run.sh`` afresh in its own run folder every time. yosys reads the SystemVerilog through slang. The core is sized from the synthesised area at 50 % utilisation with a 20 µm margin for the power ring, a 503 µm square die, and is placed at a density of 0.60, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5 with four threads. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate, on the flow's extraction and on that extraction scaled to the spread of the kit's minimum and maximum RC rules about their own nominal (ground capacitance ×0.862 and ×1.141, coupling ×0.882 and ×1.107, resistance ×0.984 and ×1.016). The kit's rules themselves put 2.6 times the capacitance of its nominal rules on the block, so they are not a corner of the same extraction. Decap cells are placed before routing, and metal fill covers the core and, through a hook of our own, the margin around it, with the kit's Activ fill pattern added to the margin of the final GDS, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run.
+``rx_ctrl`` goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with ``make flow``, which writes under ``build/flow``, or the ``flow`` bench, which runs the same ``flow/run.sh`` afresh in its own run folder every time. yosys reads the SystemVerilog through slang. The core is sized from the synthesised area at 50 % utilisation with a 20 µm margin for the power ring, a 506 µm square die, and is placed at a density of 0.60, gets clock trees for ``clk_ref`` (125 MHz) and ``clk_250`` (250 MHz), and is routed on Metal2 to Metal5 with four threads. Timing is repaired and judged at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, with a 5 % early and late derate, on the flow's extraction and on that extraction scaled to the spread of the kit's minimum and maximum RC rules about their own nominal (ground capacitance ×0.862 and ×1.141, coupling ×0.882 and ×1.107, resistance ×0.984 and ×1.016). The kit's rules themselves put 2.6 times the capacitance of its nominal rules on the block, so they are not a corner of the same extraction. Decap cells are placed before routing, and metal fill covers the core and, through a hook of our own, the margin around it, with the kit's Activ fill pattern added to the margin of the final GDS, so that the block meets the kit's global density rules in the flow's KLayout DRC. The flow's ``make lvs`` fails as installed and is not run.
 
 ``clk_250`` is taken as asynchronous to ``clk_ref``, and every path between the two clocks has a 4 ns bound with no hold check. ``early``, ``late`` and ``rst_n`` have a 2 ns bound and no hold check. ``data_250`` arrives between 0.1 and 1.6 ns after ``clk_250``, and the ``deser`` bench reads the branch's word at that 1.6 ns. ``clk_250`` runs at 250 MHz after lock, but during the band search the ring visits every band of both ranges, up to 23.81 GHz at ff_cold, 744 MHz at ``clk_250``. Only the edge counter must count right then, so its own paths and its Gray code into ``clk_ref`` are bounded at 1.343 ns, with clock latency and uncertainty as a clock would have them. A second clock on the ``clk_250`` port would have been simpler, but the clock-tree step refuses it.
 
@@ -716,16 +716,16 @@ Logic through the stock flow
      - fast, minimum RC
      - limit
    * - setup slack (ns)
-     - 0.213
      - 0.206
-     - 0.775
-     - 0.765
+     - 0.197
+     - 0.772
+     - 0.763
      - ≥ 0
    * - hold slack (ns)
-     - 0.196
-     - 0.196
-     - 0.053
-     - 0.053
+     - 0.194
+     - 0.195
+     - 0.052
+     - 0.050
      - ≥ 0
    * - derate (%)
      - 5
@@ -740,25 +740,25 @@ Logic through the stock flow
      -
      - 0
    * - flip-flops, cells in the synthesised netlist, placed cells
-     - 986, 7066, 7373
+     - 987, 7137, 7532
      -
      -
      -
      - ≤ 1000 flip-flops (own row)
    * - cell area, utilisation, die
-     - 118551 µm², 56.0 %, 503.17 µm square
+     - 121077 µm², 56.4 %, 505.54 µm square
      -
      -
      -
      -
    * - flow wall and CPU time, threads
-     - 1436 s, 3083 CPU s, 4
+     - 873 s, 1816 CPU s, 4
      -
      -
      -
      -
 
-The flow bench took 3083 CPU s in the CI run described in the README; the fill steps, the RC-cornered timing and four threads on a loaded machine are in it, and the split between them was not measured.
+The flow bench took 1816 CPU s in the CI run described in the README; the fill steps, the RC-cornered timing and four threads are in it, and the split between them was not measured.
 
 .. figure:: flow_routed.png
 
@@ -803,7 +803,7 @@ The ``logic`` bench builds ``rx_ctrl`` in Icarus and closes every loop around th
    * - both channels in one power-up
      - board, then package, trained from cold, each profile equal to its own live codes, the board profile untouched by the package training, the two CTLE codes different, and the board profile recalled to done with its CTLE code and offsets
 
-The bench ran 17 tests with 0 failures and 0 unknown outputs in 573.9 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
+The bench ran 17 tests with 0 failures and 0 unknown outputs in 333.9 CPU s (CI). The planted fault ``tests/faults/cdr_integral_swapped_early_late.patch`` swaps early and late in the integral path, and the logic bench must then fail.
 
 Planted faults
 --------------
@@ -850,9 +850,9 @@ The tables at the ends of the temperature range keep the corner's process and su
      - ff_cold
      - limit
    * - acquisition and lock, worst of 14 starts on both channels (µs)
-     - 32.33
-     - 32.33
-     - 32.33
+     - 34.01
+     - 34.01
+     - 34.01
      - < 50
    * - no data ends in the time-out flag
      - 1
@@ -860,54 +860,64 @@ The tables at the ends of the temperature range keep the corner's process and su
      - 1
      - 1
    * - jitter tolerance at 10 MHz, board trace (UIpp)
-     - 2.94
+     - 2.86
      -
      -
      - ≥ 0.3
    * - jitter tolerance at 40 MHz, board trace (UIpp)
-     - 0.981
+     - 0.953
      -
      -
      - ≥ 0.3 (stretch)
    * - codes the logic found, board (range, band, fine, CTLE)
-     - 0, 21, 37, 9
-     - 1, 16, 32, 9
-     - 0, 5, 27, 8
+     - 0, 20, 40, 9
+     - 1, 16, 29, 9
+     - 0, 4, 30, 9
      -
    * - codes the logic found, package (range, band, fine, CTLE)
-     - 0, 21, 38, 7
-     - 1, 16, 32, 7
-     - 0, 5, 27, 7
+     - 0, 20, 40, 7
+     - 1, 16, 29, 7
+     - 0, 4, 31, 7
      -
    * - ring at the board's codes against 8 GHz (%)
-     - −0.007
-     - −0.010
-     - +0.109
+     - +0.056
+     - +0.012
+     - +0.011
      - ±0.15
    * - ring at the 8 GHz code at the other end of the temperature range against the corner's own (%)
-     - +10.38 at −40 °C, −11.42 at 105 °C
-     - +26.04 at −40 °C
-     - −14.43 at 105 °C
+     - +10.27 at −40 °C, −11.27 at 105 °C
+     - +26.41 at −40 °C
+     - −13.62 at 105 °C
      -
    * - die moved over −40 to 105 °C after training: checker errors, fewest bits of the runs
      - 0, 4640000
-     - 0, 4640256
-     - 0, 4640384
+     - 0, 4639872
+     - 0, 4640128
      - 0, ≥ 2000000
    * - codes visited while the die moved (range, band, fine)
-     - 0, 16, 21 to 0, 30, 42
-     - 1, 2, 35 to 1, 16, 32
-     - 0, 5, 26 to 0, 13, 24
+     - 0, 15, 31 to 0, 29, 43
+     - 1, 3, 37 to 1, 16, 29
+     - 0, 4, 30 to 0, 12, 41
+     -
+   * - the same with both supplies 5 % low and 5 % high (tt), high (ss_hot) or low (ff_cold): checker errors, fewest bits
+     - 0, 4640000
+     - 0, 4640128
+     - 0, 4639872
+     - 0, ≥ 2000000 (own rows)
+   * - codes visited at those supplies (range, band, fine)
+     - 0, 14, 31 to 0, 31, 44
+     - 1, 0, 36 to 1, 13, 20
+     - 0, 5, 26 to 0, 14, 28
      -
    * - proportional step, early / late (%)
-     - −0.641 / +0.625
-     - −0.525 / +0.536
-     - −0.879 / +0.848
+     - −0.632 / +0.616
+     - −0.517 / +0.528
+     - −0.867 / +0.839
      -
    * - loop latency (UI)
-     - 6.78
-     - 7.91
-     - 6.43
+     - 6.80
+     - 7.98
+     - 6.45
      -
    * - sampler aperture (ps)
      - 12.0
@@ -915,14 +925,14 @@ The tables at the ends of the temperature range keep the corner's process and su
      - 9.2
      -
    * - bench CPU s (block simulations, training, checks)
-     - 1456
-     - 1250
-     - 1398
+     - 1790
+     - 1068
+     - 1168
      -
 
 Every start gives the same acquisition time, because acquisition always begins its search afresh and the model's ring settles at once. The offsets of zero follow from the search's saturation rule: at every corner the DAC's ±89 to ±98 mV lies inside the open eye of most CTLE codes, so the search takes the middle of the saturated run. Every figure in the table comes from the ``model`` bench of its corner in CI, on its own block simulations and trainings.
 
-The model runs 0.6 to 0.8 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
+The model runs 1.07 to 1.3 million bits a CPU second when called once a ``clk_ref`` cycle (``model`` bench in CI).
 
 In the drift runs the logic trains the board trace on the model at one die temperature, and the die then moves at 0.5 °C a µs while the checker counts. At tt the runs go from 27 °C up to 105 °C and down to −40 °C, from 105 °C down to −40 °C and from −40 °C up to 105 °C. At ss_hot they go from 105 °C down and from −40 °C up, and at ff_cold from −40 °C up to 105 °C and back, and from 105 °C down. The supply runs train at 105 °C and go down to −40 °C, and train at −40 °C and go up to 105 °C, with both supplies 5 % low and with both 5 % high at tt, both 5 % high at ss_hot and both 5 % low at ff_cold (the ``supply_drift`` rows). The rate is about a fifth of what the integral path can follow and a thousand times faster than a die heats, so it tests the tracking harder than a die would.
 

@@ -494,4 +494,4 @@ Data during the lane's power-up
    The lane's data reached the board's pad at 9.5 ns, while the lane was still settling. Power-up runs of the lane with an idle input to 30 ns on the tt codes (ff_cold on its own) show the supply current at ss_hot 6.7 % under its final 64.1 mA at 9.5 ns, 1.1 % under at 12.5 ns and 0.3 % under at 15 ns, with the bias generator's own outputs settled by 6 to 9.5 ns and the offset DACs' bias nodes last (16 to 25 ns to within 2 mV); at tt the free-running ring was 0.19 % fast at 9.5 ns and 0.03 % at 12.5 ns, and at ff_cold the current had settled by 4 ns (development runs, schematic). The data now leave the transmitter at 12 ns, which adds 64 UI to each lane run. The offset DACs' slow start stays on the pending list.
 
 Base-collector bias on the codes that stress most
-   Once the ``stress`` bench stopped training and judged the codes that stress most (CTLE 15 at both ends of the ring's range), buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) was forward biased by 0.366617 V at tt, 0.328145 V at ss_hot and 0.399122 V at ff_cold against the 0.3 V row, where it read 0.286 V on the trained CTLE code 8 at ff_cold (``stress`` in the clean-clone CI run described in the README, extracted buffer core). Both code sets put the worst device in stage 2's input pair, so the highest boost is the likely cause, but the swing there was not read out of the runs. No fix is built yet: a stage-2 load or network that holds the junction at 0.3 V at CTLE 15 is needed, and the row stands on the pending list.
+   Once the ``stress`` bench stopped training and judged the codes that stress most (CTLE 15 at both ends of the ring's range), buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) was forward biased by 0.366617 V at tt, 0.328145 V at ss_hot and 0.399122 V at ff_cold against the 0.3 V row, where it read 0.286 V on the trained CTLE code 8 at ff_cold (``stress`` in the clean-clone CI runs of the earlier ring, extracted buffer core; 0.361896, 0.327902 and 0.394264 V in the run described in the README). Both code sets put the worst device in stage 2's input pair, so the highest boost is the likely cause, but the swing there was not read out of the runs. No fix is built yet: a stage-2 load or network that holds the junction at 0.3 V at CTLE 15 is needed, and the row stands on the pending list.

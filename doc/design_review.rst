@@ -41,7 +41,7 @@ The plan was reviewed before design work started, by reading and hand calculatio
      - A 50-cycle count window resolves 1%, coarser than the fine range, so a good channel can end in the lock time-out.
      - serious
      - 200-cycle band windows, a final nearest-band decision, a fine range of two band steps, and a calibration flag near either end of the fine code.
-     - ``acquisition_time`` in the ``model`` bench at every corner, from start codes at both ends and the middle of each range on both channels (32.33 µs at every corner, CI, model). The ``freq_acq`` module test with a band just above the target that reads 0.4 % fast, with a target in each range and with targets outside every band. At ss_hot 8 GHz lies in the fast range, and the logic picks range 1 there on the model (``model`` bench, CI).
+     - ``acquisition_time`` in the ``model`` bench at every corner, from start codes at both ends and the middle of each range on both channels (34.01 µs at every corner, CI, model). The ``freq_acq`` module test with a band just above the target that reads 0.4 % fast, with a target in each range and with targets outside every band. At ss_hot 8 GHz lies in the fast range, and the logic picks range 1 there on the model (``model`` bench, CI).
    * - R7
      - With no data, noise balances early and late, and a sampler offset gives all-zero words that a PRBS7 checker accepts, so the sequence ends in done.
      - serious

@@ -231,7 +231,7 @@ xrl_r3 rl_e3 vss vss rppd w=2u l=8.33u
 * to its level within 0.3 ns of the DAC current arriving at power-up.
 * The input line's 1.5 % over the latch line lifts range 0 by 1.5 % at its top:
 * band 31, fine 63 runs at 8.10 GHz on the typical process at 105 C with both
-* supplies 5 % low, and band 0, fine 0 at 7.10 GHz at ff_cold.
+* supplies 5 % low (ring runs), and band 0, fine 0 at 7.13 GHz at ff_cold (osc bench).
 xmpi iin iin vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2 ad=3p as=3p pd=21.2u ps=21.2u
 xmpio refin iin vcc vcc sg13_hv_pmos w=30.45u l=0.4u ng=6 ad=9.135p as=9.135p pd=64.5u ps=64.5u
 xmpl ilat ilat vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2 ad=3p as=3p pd=21.2u ps=21.2u

@@ -406,7 +406,7 @@ Closed eyes in the logic bench
    The tt parameter set was written again for the drift tables, and its front-end and buffer responses came out different from the earlier set's (the earlier set's run was not kept, so the cause was not traced). On the new set no CTLE code closes the board eye: code 0, the worst, errs on 0.35 % of its decisions against the 1 % that the closed-eye cases asked for, so two cases failed before they ran. Those cases now also give their closed codes an empty pass window, so every decision on them fails.
 
 Range at a supply end
-   Acquisition took range 1 whenever its bottom band at fine 32 ran at or below 8 GHz, which kept each process's 8 GHz code in one range from −40 to 105 °C at the corner's own supplies. At tt with both supplies 5 % low and the die at 105 °C that code ran at 7.977 GHz, so a lane trained there took range 1 at its bottom band, and as the die cooled tracking ran out of codes at range 1, band 0, fine 0: 1300368 checker errors, and the ring 18.61 % fast at −40 °C (``model`` bench at tt, development run, ring tables from transistor runs at those supplies). Range 0 would not have served either, since its top, band 31 at fine 63, also ran at 7.977 GHz there. No threshold on range 1's bottom band can mend it: the slow process at −40 °C with both supplies 5 % high runs that code at 7.978 GHz too, and it needs range 1, because it only slows as it warms (ring runs with bias_gen, the osc DAC and the lane's clock loads at both supply ends, development runs, schematic). How far range 0's top runs above range 1's bottom tells the two apart, 10.6 % on the slow die at −40 °C and 0.0 % on the typical die at 105 °C, because range 1's extra tail units lift the ring less on a cold die. Acquisition now also counts range 0's top and takes range 1 when its bottom runs at most 7.6 GHz, or at most 8.2 GHz on a die whose range 0 top runs at least 17/16 of it. The input line's mirror is 1:3.045 instead of 1:3, which lifts range 0's top by 1.5 % to 8.096 GHz at tt, 105 °C and low supplies, and range 1 keeps its place with 4.8 switched units instead of 5. Range 0's bottom rose 2.2 % with it, to 7.125 GHz at ff_cold against the 7.2 GHz row, which bounds the lift (osc bench, development runs, schematic). The model's tables at other temperatures and supplies are now pinned to the ring at both ranges' anchors as well as at the 8 GHz code, because the DAC's currents alone do not show how the ranges move apart. With the change every drift run at both supply ends met its rows at all three corners (``model`` bench, development runs).
+   Acquisition took range 1 whenever its bottom band at fine 32 ran at or below 8 GHz, which kept each process's 8 GHz code in one range from −40 to 105 °C at the corner's own supplies. At tt with both supplies 5 % low and the die at 105 °C that code ran at 7.977 GHz, so a lane trained there took range 1 at its bottom band, and as the die cooled tracking ran out of codes at range 1, band 0, fine 0: 1300368 checker errors, and the ring 18.61 % fast at −40 °C (``model`` bench at tt, development run, ring tables from transistor runs at those supplies). Range 0 would not have served either, since its top, band 31 at fine 63, also ran at 7.977 GHz there. No threshold on range 1's bottom band can mend it: the slow process at −40 °C with both supplies 5 % high runs that code at 7.978 GHz too, and it needs range 1, because it only slows as it warms (ring runs with bias_gen, the osc DAC and the lane's clock loads at both supply ends, development runs, schematic). How far range 0's top runs above range 1's bottom tells the two apart, 10.6 % on the slow die at −40 °C and 0.0 % on the typical die at 105 °C, because range 1's extra tail units lift the ring less on a cold die. Acquisition now also counts range 0's top and takes range 1 when its bottom runs at most 7.6 GHz, or at most 8.2 GHz on a die whose range 0 top runs at least 17/16 of it. The input line's mirror is 1:3.045 instead of 1:3, which lifts range 0's top by 1.5 % to 8.096 GHz at tt, 105 °C and low supplies, and range 1 keeps its place with 4.8 switched units instead of 5. A first mirror of 1:3.07 lifted range 0's top by 2.3 %, but its bottom by 3.3 %, to 7.186 GHz at ff_cold with the lane's clock loads, too near the 7.2 GHz row (ring runs, development runs, schematic). With 1:3.045 range 0's bottom rose 2.2 %, to 7.125 GHz at ff_cold, which bounds the lift (osc bench, development runs, schematic). The model's tables at other temperatures and supplies are now pinned to the ring at both ranges' anchors as well as at the 8 GHz code, because the DAC's currents alone do not show how the ranges move apart. With the change every drift run at both supply ends met its rows at all three corners (``model`` bench, development runs).
 
 Crossed corners
 ---------------

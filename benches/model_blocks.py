@@ -101,8 +101,9 @@ HEADER_TEMPERATURE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
 HEADER_SUPPLY = {name: re.compile(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$") for name in ("vdd", "vcc")}
 # The moved tables are pinned to the ring at these codes as well as at the 8 GHz code: the
 # top of range 0 and range 1's bottom band at fine 32, where acquisition picks the range.
-# How far range 1 lies above range 0 changes with the die's temperature (at tt 27 C range 0's
-# top runs 5 % above range 1's bottom, at 105 C level with it), which the DAC's currents
+# How far range 1 lies above range 0 changes with the die's temperature (at tt range 0's top
+# runs 6.9 % above range 1's bottom at 27 C and 1.8 % at 105 C, ring runs with bias_gen, the
+# osc DAC and the lane's clock loads, development runs, schematic), which the DAC's currents
 # alone do not show.
 RANGE_ANCHORS = ((0, 31, 63), (1, 0, 32))
 # Both supplies 5 % low and 5 % high, as the specification holds them, (vdd, vcc)

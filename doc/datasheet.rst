@@ -252,7 +252,7 @@ The figures come from the CI run of a clean clone described in the README (schem
 
 The ``sampler`` bench gives the sampler and its DAC ideal 100 µA references and a 50 Ω source, and reads each threshold behind a value 40 mV beyond it, so its span, step and threshold figures hold on those references. The ``sampler_lane`` bench gives the span as the lane has it: the I sampler and its DAC on ``bias_gen``'s outputs 4 and 8, the lane's output loads, data through the buffer's 230 Ω with 20 fF a side, and 16 GBd bits of zero mean centred on the clock crossings, as the locked CDR holds them. Each threshold is the mean of the thresholds after a 0 and after a 1, read from grids of 2 mV, and the span is the mean over four random histories; a single history's span lies within 3.25 mV of that mean. Its figures hold for data of zero mean, because the input pair heats with the data's mean. With the bits centred 11 ps before or after the crossing, ss_hot reads 93.5 / 97.5 and 99.5 / 99.25 mV (development runs, schematic; design notes, "Offset DAC span in the lane's conditions").
 
-The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the data have reached the pad. It trains nothing: it runs two lane transients side by side on the codes that stress most, "top" (range 1, band 31, fine 63, CTLE 15, offsets +20 and −20) and "bottom" (range 0, band 0, fine 0, CTLE 15, offsets −20 and +20), which cover every code the logic can choose at the ring's ends and the highest boost. It prints every figure to six decimals and names the worst device and its codes. The largest collector-emitter voltage is 1.582768 V in the I clock buffer at ff_cold on the top codes, and the largest lv pair 1.316051 V in a kit buffer of the branch's word register at ff_cold, 3.9 mV under the limit. On these codes buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) is forward biased past the 0.3 V row at every corner, which stands on the pending list; on the trained CTLE codes 8 and 9 it read 0.286 V at ff_cold (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). The supplies were still settling at 9.5 ns at ss_hot (design notes, "Data during the lane's power-up"), so the window opens before the bias is final there. Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs, schematic; design notes, "Power-up at a realistic ramp").
+The ``stress`` bench judges the lane and one deserialiser branch from 9.5 ns on, after the data have reached the pad. It trains nothing: it runs two lane transients side by side on the codes that stress most, "top" (range 1, band 31, fine 63, CTLE 15, offsets +20 and −20) and "bottom" (range 0, band 0, fine 0, CTLE 15, offsets −20 and +20), which cover every code the logic can choose at the ring's ends and the highest boost. It prints every figure to six decimals and names the worst device and its codes. The largest collector-emitter voltage is 1.582768 V in the I clock buffer at ff_cold on the top codes, and the largest lv pair 1.316051 V in a kit buffer of the branch's word register at ff_cold, 3.9 mV under the limit. On these codes buffer stage 2's input pair (``xlane.xbuf.xcore.xq21`` and ``xq22``) is forward biased past the 0.3 V row at every corner, which stands on the pending list; on the trained CTLE codes 8 and 9 it read 0.286 V at ff_cold (design notes, "Buffer stage 2 forward bias" and "Network after the core was drawn"). The supplies were still settling at 9.5 ns at ss_hot (design notes, "Data during the lane's power-up"), so the window opens before the bias is final there. Power-up with a realistic 1 µs ramp on the bias, the ring with its DACs, the clock buffers, the proportional path, ``div2`` and the divider chain is judged by ``make powerup`` outside the sign-off. The largest collector-emitter voltage there is 1.4495 V and the largest lv pair 1.2968 V, both at ff_cold, and the chain's tails saturate at part supply with up to 0.89 V of forward base-collector bias (development runs of the earlier ring, schematic; design notes, "Power-up at a realistic ramp").
 
 Crossed corners
 ---------------
@@ -281,11 +281,11 @@ Every block bench also ran once at the crossings between the locked corners that
    * - ff_hot_high
      - ff, bcs, lscale 0.85
      - 105 °C, 1.26 V, 2.625 V
-     - as ff_hot_low
+     - as ff_hot_low on the earlier ring. On the changed ring ``osc`` stops: ngspice's time step falls too small at 16.2 ns in a dummy load of the I clock buffer (``xidummy1n``).
    * - ff_passive_slow
      - ff, wcs, lscale 1.15
      - −40 °C, 1.26 V, 2.625 V
-     - every bench meets its rows
+     - every bench meets its rows on the earlier ring. On the changed ring ``osc`` stops with the ring still moving by 0.137 % over 3 periods at 10.60 ns.
    * - ss_passive_fast
      - ss, bcs, lscale 0.85
      - 105 °C, 1.14 V, 2.375 V
@@ -301,13 +301,13 @@ Every block bench also ran once at the crossings between the locked corners that
    * - tt_cold
      - tt
      - −40 °C, 1.2 V, 2.5 V
-     - ``osc`` as at tt_vdd_low_vcc_high. ``deser`` decided 15 of its 16 words, because the word clock started 2.61 ns after reset, past the bench's fixed stop. With the stop at 3 ns it decides all 256 bits without an error.
+     - ``osc`` as at tt_vdd_low_vcc_high on the earlier ring; on the changed ring it stops as at ff_hot_high, at 10.1 ns. ``deser`` decided 15 of its 16 words, because the word clock started 2.61 ns after reset, past the bench's fixed stop. With the stop at 3 ns it decides all 256 bits without an error.
    * - tt_hot
      - tt
      - 105 °C, 1.2 V, 2.5 V
      - every bench meets its rows
 
-The one circuit failure was at ss_cold, in the divider chain's counter, which is mended (design notes, "Word clock at ss_cold"). The other stops were the benches' own. The ``deser`` bench read the word 0.5 ns after the word clock, before the outputs settle at ss_cold, and now reads it at the logic's 1.6 ns input delay with a hold check 0.1 ns after the next edge ("Word read at ss_cold"). Its 8 ps step is too long at ff and 105 °C, where it now retries once at 4 ps, and its fixed stop was too short at tt_cold. The ``osc`` bench's check segment after a band step was shorter than the ring's settling at five crossings, and each check is now looked at until the ring settles ("Osc bench checks that look until settled"). Every block bench now meets its rows at all ten crossings (development runs, schematic).
+The one circuit failure was at ss_cold, in the divider chain's counter, which is mended (design notes, "Word clock at ss_cold"). The other stops were the benches' own. The ``deser`` bench read the word 0.5 ns after the word clock, before the outputs settle at ss_cold, and now reads it at the logic's 1.6 ns input delay with a hold check 0.1 ns after the next edge ("Word read at ss_cold"). Its 8 ps step is too long at ff and 105 °C, where it now retries once at 4 ps, and its fixed stop was too short at tt_cold. The ``osc`` bench's check segment after a band step was shorter than the ring's settling at five crossings, and each check is now looked at until the ring settles ("Osc bench checks that look until settled"). Every block bench met its rows at all ten crossings on the earlier ring (development runs, schematic). On the changed ring (input line 1:3.045, 4.8 range units) ``osc`` and ``osc_quadrature`` ran again at every crossing: ``osc_quadrature`` meets its rows at all ten and ``osc`` at seven, with 6.21 GHz at the low end, 11.04 GHz at the high end and 71.9 MHz of band overlap at the least, while at tt_cold, ff_hot_high and ff_passive_slow it stops before it measures, where the earlier ring ran through (``make crossings`` with ``--bench osc --bench osc_quadrature``, development runs, schematic; design notes, "Osc bench at three crossings on the changed ring"; pending, ``crossing_osc_stops``). The other benches were not run again.
 
 The table's runs were made on the schematic buffer with estimated wire loads. The ``buffer`` bench ran again at every crossing on the extracted core with its retuned network (development runs, extracted core). Gain and bandwidth hold everywhere (10.73 dB and 38.9 GHz at the least), but the ripple, which the specification binds at ss_hot, reads 1.71 to 3.84 dB at nine crossings and 0.67 dB at ss_passive_fast. A network that is flat at ss_hot rises at the fast corners, where the inductors are 15 % smaller and the stages faster, and the cold corners add a 1.2 dB self-heating step below 1 GHz. That case is on the pending list (design notes, "Network after the core was drawn").
 
@@ -425,7 +425,7 @@ The figures come from ``lane_long`` in the CI run of a clean clone described in 
 
 At ff_cold the trapezoidal rule at a 3 ps limit meets a NaN in a Newton iterate, so the bench takes 2.5 ps there (design notes, "Lane stop at ff_cold").
 
-The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step STEP_CORNER=tt``, and likewise ``ss_hot`` and ``ff_cold``) compares the KLU solver and the trapezoidal rule at 3 ps and 2.5 ps limits with a 1 ps Gear run over 268 decisions. No decision differs at any corner, and the eye height is within 2.3 % at 3 ps and within 1.2 % at 2.5 ps (development runs, schematic; the decisions at ss_hot and ff_cold were read again from the runs' raw files after the bench's stream order was mended, design notes, "Lock point and stream order"). ``lane_long`` takes 3 ps at tt and ss_hot and 2.5 ps at ff_cold, where a 3 ps run stops on a NaN.
+The lane delivers the four bits of each 4 GBd period in the order ``d4g1``, ``d4g0``, ``d4g3``, ``d4g2``. The energy counts the lane's own supply power, its clock buffers and divider chain included, and four deserialiser branches, each measured by a short branch run inside the same bench. The ``lane_step`` bench (``make lane-step STEP_CORNER=tt``, and likewise ``ss_hot`` and ``ff_cold``) compares the KLU solver and the trapezoidal rule at 3 ps and 2.5 ps limits with a 1 ps Gear run over 268 decisions. No decision differs at any corner, and the eye height is within 2.3 % at 3 ps and within 1.2 % at 2.5 ps (development runs of the earlier ring, schematic; the decisions at ss_hot and ff_cold were read again from the runs' raw files after the bench's stream order was mended, design notes, "Lock point and stream order"). ``lane_long`` takes 3 ps at tt and ss_hot and 2.5 ps at ff_cold, where a 3 ps run stops on a NaN.
 
 Ports
 -----
@@ -526,7 +526,7 @@ Control logic
 
 The control logic is SystemVerilog in ``rtl/``, synthesisable at 125 MHz, with ``rx_ctrl`` at its top. After a start the sequencer holds the divider chain in reset for 256 ``clk_ref`` cycles (2 µs) of bias settling, then runs frequency acquisition, lock, the vertical search and done. Every step has its own watchdog (acquisition and lock 8192 cycles, search 65536), and a step that overruns raises ``timeout`` and records itself in the status register. A start with ``use_profile`` loads the channel's stored codes and skips the search, but it still acquires the ring, because the die may be at another temperature than when the profile was stored.
 
-Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. Two 200-cycle windows, at range 1, band 0 and fine 32 and at range 0, band 31 and fine 63, pick the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3970 cycles (32 µs) in all. Tracking keeps the range, so the range must hold the 8 GHz code from −40 to 105 °C whatever the die's temperature at training: range 1 for the slow process, range 0 for the typical and fast ones. Range 1's bottom band alone cannot tell them apart, because the slow process at −40 °C with both supplies 5 % high runs it at the same 7.98 GHz as the typical process at 105 °C with both supplies 5 % low. Range 0's top tells them apart, since range 1's extra tail units lift the ring less on a cold die: it runs 11 to 12 % above range 1's bottom on the slow process at −40 °C and 1 to 2 % above it on the typical process at 105 °C (development runs, schematic). Range 1 is taken when its bottom band runs at most 7.6 GHz (380 edges), or at most 8.2 GHz (410 edges) on a die whose range 0 top counts at least 17/16 of it. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
+Frequency acquisition counts ``clk_250`` edges against ``clk_ref`` (two a cycle at 8 GHz) through a 4-bit Gray counter. Two 200-cycle windows, at range 1, band 0 and fine 32 and at range 0, band 31 and fine 63, pick the range, five windows of 200 cycles run the band's binary search, one more picks the nearer of the two bands around the target, and six windows from 250 to 500 cycles run the fine search, about 3970 cycles (32 µs) in all. Tracking keeps the range, so the range must hold the 8 GHz code from −40 to 105 °C whatever the die's temperature at training: range 1 for the slow process, range 0 for the typical and fast ones. Range 1's bottom band alone cannot tell them apart, because the slow process at −40 °C with both supplies 5 % high runs it at the same 7.98 GHz as the typical process at 105 °C with both supplies 5 % low. Range 0's top tells them apart, since range 1's extra tail units lift the ring less on a cold die: it runs 11 to 12 % above range 1's bottom on the slow process at −40 °C and 1 to 2 % above it on the typical process at 105 °C (ring runs with ``bias_gen``, the osc DAC and the lane's clock loads at both supply ends, development runs, schematic). Range 1 is taken when its bottom band runs at most 7.6 GHz (380 edges), or at most 8.2 GHz (410 edges) on a die whose range 0 top counts at least 17/16 of it. ``cal_fail`` is raised when range 0's bottom band is already fast, when range 1's top band is still slow, or when the fine code ends within 8 of either end. The integral path then steps ``fine`` by one for every 16 net early or late samples (late raises it), and it is frozen only while errors are counted.
 
 After training the ring must follow the die's temperature, which moves it by about −0.15 % a degree at fixed codes, 22 % over the range at tt and 26 % at ss_hot (``model`` bench in CI), while the fine code spans only about two bands (4 % of the band current). ``ring_track`` therefore moves the band: a step up at fine 56 moves to the next band and takes the fine code down by one band's worth of fine codes, and a step down at fine 7 does the reverse. A band is worth between 16 and 36 fine codes over process and temperature, because the DAC's band step and fine span drift apart, so the worth is learned, and a hop that lands more than about 6 codes off loses bits before the integral path catches up. Right after lock, before the search, a probe hops one band away and back while training can still take the errors. The first hop shows the worth, which the hop back already uses, and the two are averaged. After every later hop the fine code that the loop has settled on 128 cycles later shows where the hop should have landed, and the estimate moves halfway there. For the first 64 of those cycles the integral path steps on every 2 net early or late samples instead of 16. Carries into bands 8 and 24 take 6 codes more and the carry into band 16 takes 4 more, because DAC bits 3 and 4 are drawn above the sum of the bits below them. Bit 4's excess runs from −5 to +14 codes over process and temperature, and 4 suits the slow process near 100 °C, the only one of the three whose 8 GHz code crosses it. Tracking keeps the range that acquisition chose, because the map between the ranges moves by several bands with temperature. A step past the last code of the range pins the fine code and raises ``track_end`` in the status register until the next start.
 

@@ -406,10 +406,16 @@ Closed eyes in the logic bench
    The tt parameter set was written again for the drift tables, and its front-end and buffer responses came out different from the earlier set's (the earlier set's run was not kept, so the cause was not traced). On the new set no CTLE code closes the board eye: code 0, the worst, errs on 0.35 % of its decisions against the 1 % that the closed-eye cases asked for, so two cases failed before they ran. Those cases now also give their closed codes an empty pass window, so every decision on them fails.
 
 Range at a supply end
-   Acquisition took range 1 whenever its bottom band at fine 32 ran at or below 8 GHz, which kept each process's 8 GHz code in one range from −40 to 105 °C at the corner's own supplies. At tt with both supplies 5 % low and the die at 105 °C that code ran at 7.977 GHz, so a lane trained there took range 1 at its bottom band, and as the die cooled tracking ran out of codes at range 1, band 0, fine 0: 1300368 checker errors, and the ring 18.61 % fast at −40 °C (``model`` bench at tt, development run, ring tables from transistor runs at those supplies). Range 0 would not have served either, since its top, band 31 at fine 63, also ran at 7.977 GHz there. No threshold on range 1's bottom band can mend it: the slow process at −40 °C with both supplies 5 % high runs that code at 7.978 GHz too, and it needs range 1, because it only slows as it warms (ring runs with bias_gen, the osc DAC and the lane's clock loads at both supply ends, development runs, schematic). How far range 0's top runs above range 1's bottom tells the two apart, 10.6 % on the slow die at −40 °C and 0.0 % on the typical die at 105 °C, because range 1's extra tail units lift the ring less on a cold die. Acquisition now also counts range 0's top and takes range 1 when its bottom runs at most 7.6 GHz, or at most 8.2 GHz on a die whose range 0 top runs at least 17/16 of it. The input line's mirror is 1:3.045 instead of 1:3, which lifts range 0's top by 1.5 % to 8.096 GHz at tt, 105 °C and low supplies, and range 1 keeps its place with 4.8 switched units instead of 5. A first mirror of 1:3.07 lifted range 0's top by 2.3 %, but its bottom by 3.3 %, to 7.186 GHz at ff_cold with the lane's clock loads, too near the 7.2 GHz row (ring runs, development runs, schematic). With 1:3.045 range 0's bottom rose 2.2 %, to 7.125 GHz at ff_cold, which bounds the lift (osc bench, development runs, schematic). The model's tables at other temperatures and supplies are now pinned to the ring at both ranges' anchors as well as at the 8 GHz code, because the DAC's currents alone do not show how the ranges move apart. With the change every drift run at both supply ends met its rows at all three corners (``model`` bench, development runs).
+   Acquisition took range 1 whenever its bottom band at fine 32 ran at or below 8 GHz, which kept each process's 8 GHz code in one range from −40 to 105 °C at the corner's own supplies. At tt with both supplies 5 % low and the die at 105 °C that code ran at 7.977 GHz, so a lane trained there took range 1 at its bottom band, and as the die cooled tracking ran out of codes at range 1, band 0, fine 0: 1300368 checker errors, and the ring 18.61 % fast at −40 °C (``model`` bench at tt, development run, model, with ring tables from schematic runs at those supplies). Range 0 would not have served either, since its top, band 31 at fine 63, also ran at 7.977 GHz there. No threshold on range 1's bottom band can mend it: the slow process at −40 °C with both supplies 5 % high runs that code at 7.978 GHz too, and it needs range 1, because it only slows as it warms (ring runs with bias_gen, the osc DAC and the lane's clock loads at both supply ends, development runs, schematic). How far range 0's top runs above range 1's bottom tells the two apart, 10.6 % on the slow die at −40 °C and 0.0 % on the typical die at 105 °C (the same ring runs), because range 1's extra tail units lift the ring less on a cold die. Acquisition now also counts range 0's top and takes range 1 when its bottom runs at most 7.6 GHz, or at most 8.2 GHz on a die whose range 0 top runs at least 17/16 of it. The input line's mirror is 1:3.045 instead of 1:3, which lifts range 0's top by 1.5 % to 8.096 GHz at tt, 105 °C and low supplies, and range 1 keeps its place with 4.8 switched units instead of 5. A first mirror of 1:3.07 lifted range 0's top by 2.3 %, but its bottom by 3.3 %, to 7.186 GHz at ff_cold with the lane's clock loads, too near the 7.2 GHz row (ring runs, development runs, schematic). With 1:3.045 range 0's bottom rose 2.2 %, to 7.125 GHz at ff_cold, which bounds the lift (osc bench, development runs, schematic). The model's tables at other temperatures and supplies are now pinned to the ring at both ranges' anchors as well as at the 8 GHz code, because the DAC's currents alone do not show how the ranges move apart. With the change every drift run at both supply ends met its rows at all three corners (``model`` bench, development runs, model).
+
+Acquisition test midway between two bands
+   A new ``freq_acq`` module test put range 1's bottom band at 6 % under the target and expected the band whose fine code 32 lies nearest the target, band 3. The target lay midway between bands 2 and 3 (1.24 % and 1.23 % off at fine 32), acquisition kept band 2 at fine 45, within 0.21 % of the target as the other tests ask, and the test failed on the band (module test, development run). The test's expectation, not acquisition, was wrong there: the nearer band is picked from counts that differ by a fraction of one. The test now puts range 1's bottom 5.5 % under the target, where band 2 is clearly the nearer.
 
 Crossed corners
 ---------------
+
+Osc bench at three crossings on the changed ring
+   After the input line's mirror went to 1:3.045 and the fast range to 4.8 units, ``make crossings`` with only the ``osc`` and ``osc_quadrature`` benches stopped ``osc`` at three crossings that the earlier ring had passed: ngspice's time step fell too small in a dummy load of the I clock buffer (``xidummy1n``) at 10.1 ns at tt_cold and at 16.2 ns at ff_hot_high, and at ff_passive_slow the bench stopped with the ring still moving by 0.137 % over 3 periods at 10.60 ns. The same three crossings on a worktree of the earlier ring ran through (development runs, schematic). The cause was not traced in this session, so no fix is built, and the case stands on the pending list (``crossing_osc_stops``). The locked corners and the other seven crossings meet the ``osc`` rows.
 
 Word clock at ss_cold
    At ss, −40 °C and 1.14 V the word clock ``ck250`` ran at 200 MHz, and the ``deser`` bench found no alignment. The Johnson counter in ``div_chain`` misses one write of flip-flop a in every count. ``count_b`` falls 0.44 ns after ``ck1_local`` falls, and ``next_a`` reaches mid-rail 0.17 ns later through the NOR's series PMOS and the capacitors that slow its inputs. The 0.39 ns left before the master closes is too short for the 0.15/0.3 µm input gate to overwrite the master past its keeper, while writes that get 0.42 ns succeed. At 1.26 V, with the corner otherwise the same, the branch has no error in 256 bits (crossings run and a rerun with the counter's nodes saved, schematic). Two mends were tried: input transmission gates of twice the width, and master keepers 2 µm long in place of 1 µm. Each brought the word clock back to 4.00 ns periods at ss_cold. The keepers were kept, because they add no charge to the master node. The bench then still found 68 of 256 bits wrong there (``deser``, development runs, schematic; see "Word read at ss_cold").

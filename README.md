@@ -60,7 +60,7 @@ The buffer core (`buffer_core`, both CML stages of the buffer) is drawn by `layo
 
 The transistor lane (`spice/lane.sp`) carries PRBS7 over the board trace at every corner without an error. It powers up from zero with a 1 ns supply ramp, because ngspice finds no DC operating point for it (`doc/design_notes.rst`, "Start from the blocks' operating points"), and data leave the transmitter at 12 ns, after the supplies, the bias and the free-running ring have settled (design notes, "Data during the lane's power-up"). The lane delivers the four bits of each 4 GBd period in the order `d4g1`, `d4g0`, `d4g3`, `d4g2`, and the logic's final demultiplexer takes them in that order. Its step limit is 3 ps, and 2.5 ps at ff_cold, chosen against a 1 ps run at every corner (`make lane-step`, design notes, "Step limit and damping").
 
-The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls, acquiring the ring again but skipping the search (`both_channels_keep_profiles` in the logic bench). After training the ring follows the die's temperature, which moves it by 22 % over −40 to 105 °C at tt and 26 % at ss_hot (model block simulations in CI), by stepping the band with a learned worth in fine codes within the range that acquisition chose, which holds from −40 to 105 °C with both supplies at either end of 5 % (datasheet, "Control logic"). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts the board trace's code within 0.06 % of 8 GHz at every corner (+0.056, +0.012 and +0.011 %). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
+The logic trains itself from cold on the model: frequency acquisition over both ranges, lock with a retry over CTLE codes, and the vertical search of each data sampler's offset (datasheet, "Control logic"). Both channels are trained, and each keeps its own profile of codes in the register block, which a start with `use_profile` recalls, acquiring the ring again but skipping the search (`both_channels_keep_profiles` in the logic bench). After training the ring follows the die's temperature, which moves it by 22 % over −40 to 105 °C at tt and 26 % at ss_hot (model block simulations in CI), by stepping the band with a learned worth in fine codes within the range that acquisition chose, which holds from −40 to 105 °C with both supplies at either end of 5 % (`supply_drift` rows of the `model` bench in CI, model; datasheet, "Control logic"). The codes it found on the model are below (`model` bench in CI, model). A short ring transient puts the board trace's code within 0.06 % of 8 GHz at every corner (+0.056, +0.012 and +0.011 %). `doc/training_trace.png` shows that training on both channels and `doc/margin_scan.png` each code's error-free offset span.
 
 | corner | board trace: range, band, fine, CTLE | package route: range, band, fine, CTLE |
 |---|---|---|
@@ -72,7 +72,7 @@ The codes are read from each training's codes register in the `model` bench of t
 
 `lane_long` trains the board trace again inside its own run and takes those codes (0, 20, 40, 9 at tt, 1, 16, 29, 9 at ss_hot and 0, 4, 30, 9 at ff_cold, with both offsets 0, as above). `make lane-short` ran the package route on transistors at tt, on the earlier ring, on the package route's own trained codes, which its run found as 0, 21, 37, 7, 0, 0 (the `model` bench's training in the CI run of that ring found fine code 38). It compared 1033 bits without an error, with a sampler-input eye of 471.1 mV and 0.908 UI, against 521.9 mV from the model (10.79 %), and the CDR settled at bit 59 by the 16-edge average (`make lane-short` on a fresh clone, development run, extracted buffer core; `doc/eye_package_tt.png`).
 
-The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. The `osc` and `deser` benches had stops of their own there (a check segment shorter than the ring's settling, a word read before the outputs settle, a step too long at ff and 105 °C), which are mended, and every block bench now meets its rows at every crossing (development runs, schematic). The buffer's ripple row binds at ss_hot only; at the fast crossings the extracted network peaks by up to 3.6 dB, self-heating step included (datasheet, "Crossed corners").
+The block benches also ran once at ten crossings between the locked corners: slow devices cold, fast devices hot at both supply ends, passives against transistors and split supplies (`make crossings`, schematic; datasheet, "Crossed corners"). The divider chain's counter failed at ss, −40 °C and 1.14 V and is mended. The `osc` and `deser` benches had stops of their own there (a check segment shorter than the ring's settling, a word read before the outputs settle, a step too long at ff and 105 °C), which are mended, and every block bench met its rows at every crossing on the earlier ring (development runs, schematic). On the changed ring `osc` stops before it measures at tt_cold, ff_hot_high and ff_passive_slow, where the earlier ring ran through, and meets its rows at the other seven, and `osc_quadrature` meets its rows at all ten; the other benches were not run again (pending, `crossing_osc_stops`). The buffer's ripple row binds at ss_hot only; at the fast crossings the extracted network peaks by up to 3.6 dB, self-heating step included (datasheet, "Crossed corners").
 
 The channels are the project's own RLGC ladders (`model/channel.py`): the package route loses 4.0 dB and the board trace 15.0 dB at 8 GHz between 50 Ω ports (model, `python3 -m model.channel`, checked against ngspice AC and transient runs of the written ladders in `tests/test_channel.py`; `doc/channel_loss.png`). The whole list of what is not met or not built stands in `signoff/pending`, which CI prints.
 
